@@ -1,0 +1,469 @@
+"""RC extraction of library cells with Magic, checked against the kit."""
+
+import argparse
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from flop_slack import kit as pdk
+
+TEMPLATE = Path(__file__).with_name("templates") / "extract.tcl"
+CELLS_FILE = Path(__file__).resolve().parents[1] / "config" / "cells.toml"
+MAGIC = "magic"
+MAGIC_TIMEOUT = 300
+CAP_TOLERANCE = 0.02
+RAILS = {"VGND", "VPWR", "VNB", "VPB"}
+DEVICE_PARAMETERS = {"w", "l", "ad", "as", "pd", "ps"}
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
+SUBNODE = re.compile(r"\.[nt]\d+$")
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+
+@dataclass
+class Element:
+    name: str
+    first: str
+    second: str
+    value: float
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+
+
+@dataclass
+class Summary:
+    cell: str
+    devices: int
+    resistors: int
+    capacitors: int
+    rc_total: float
+    conly_total: float
+    worst_net: str
+    worst_ratio: float
+    net_totals: dict
+    seconds: float = 0.0
+
+
+# SPICE text
+
+def parse_value(text):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIXES[match.group(2)]
+    return value
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((len(lines) + 1, line))
+    return lines
+
+
+def parse_element(line, netlist, where):
+    body = line.split("$", 1)[0].split()
+    kind = body[0][0].upper() if body else ""
+    try:
+        if kind == "X":
+            words = [word for word in body[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in body[1:] if "=" in word)
+            if len(words) < 2:
+                raise ValueError("no model")
+            netlist.devices.append(Device(body[0], words[:-1], words[-1],
+                                          {key.lower(): parse_value(value)
+                                           for key, value in params.items()}))
+        elif kind in "RC" and len(body) == 4:
+            element = Element(body[0], body[1], body[2], parse_value(body[3]))
+            (netlist.resistors if kind == "R" else netlist.capacitors).append(element)
+        else:
+            raise ValueError("unknown element")
+    except ValueError as error:
+        raise ExtractError(f"{where}: cannot read {line!r} ({error})") from None
+
+
+def parse_netlist(text, where="netlist"):
+    """Read a file that holds one subcircuit and nothing else."""
+    netlist = None
+    closed = False
+    for number, line in logical_lines(text):
+        if not line or line.startswith("*"):
+            continue
+        place = f"{where} line {number}"
+        words = line.split()
+        keyword = words[0].lower()
+        if closed:
+            raise ExtractError(f"{place}: {line!r} after .ends")
+        if keyword == ".subckt":
+            if netlist is not None:
+                raise ExtractError(f"{place}: second .subckt")
+            if len(words) < 2:
+                raise ExtractError(f"{place}: .subckt without a name")
+            netlist = Netlist(words[1], words[2:])
+        elif netlist is None:
+            raise ExtractError(f"{place}: {line!r} outside the subcircuit")
+        elif keyword == ".ends":
+            closed = True
+        else:
+            parse_element(line, netlist, place)
+    if netlist is None or not closed:
+        raise ExtractError(f"{where}: no complete .subckt ... .ends")
+    return netlist
+
+
+def kit_subcircuit(cell, kit="sky130A"):
+    path = pdk.spice_netlist(kit)
+    if not path.is_file():
+        raise pdk.KitError(f"kit SPICE netlist not found: {path}")
+    text = path.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b",
+                      text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise pdk.KitError(f"{cell} not found in {path}")
+    return parse_netlist(match.group(0), where=str(path))
+
+
+# Net names
+
+def net_of(node):
+    """Net of a node, for Magic names such as a_27_47#, a_27_47.t3 or D.n0."""
+    return SUBNODE.sub("", node).rstrip("#")
+
+
+def capacitance_by_net(netlist):
+    totals = {}
+    for cap in netlist.capacitors:
+        for node in (cap.first, cap.second):
+            net = net_of(node)
+            totals[net] = totals.get(net, 0.0) + cap.value
+    return totals
+
+
+def merged_devices(netlist):
+    """Sum W over parallel devices (same model, L and nets, D and S either way)."""
+    merged = {}
+    for device in netlist.devices:
+        if len(device.nodes) != 4:
+            raise ExtractError(f"{device.name}: expected 4 terminals, found {len(device.nodes)}")
+        drain, gate, source, bulk = (net_of(node) for node in device.nodes)
+        if "w" not in device.params or "l" not in device.params:
+            raise ExtractError(f"{device.name}: no w or l")
+        unknown = set(device.params) - DEVICE_PARAMETERS
+        if unknown:
+            raise ExtractError(f"{device.name}: unexpected parameter {' '.join(sorted(unknown))}")
+        length = round(device.params["l"], 9)
+        key = (device.model, tuple(sorted((drain, source))), gate, bulk, length)
+        merged[key] = merged.get(key, 0.0) + device.params["w"]
+    return merged
+
+
+def worst_net(ratios):
+    """Net whose ratio is furthest from 1, and that ratio."""
+    if not ratios:
+        raise ExtractError("no net capacitance to compare")
+    net = max(sorted(ratios), key=lambda name: abs(ratios[name] - 1.0))
+    return net, ratios[net]
+
+
+# Checks
+
+def check_netlist(netlist, cell, kit_netlist, conly):
+    problems = []
+
+    # subcircuit and ports
+    if netlist.name != cell:
+        problems.append(f"subcircuit is {netlist.name}, expected {cell}")
+    if netlist.ports != kit_netlist.ports:
+        problems.append(f"ports {' '.join(netlist.ports)} differ from the kit's "
+                        f"{' '.join(kit_netlist.ports)}")
+    used = {node for device in netlist.devices for node in device.nodes}
+    used |= {node for element in netlist.resistors + netlist.capacitors
+             for node in (element.first, element.second)}
+    for port in netlist.ports:
+        if port not in used:
+            problems.append(f"port {port} is connected to nothing")
+
+    # devices against the kit schematic
+    ours = merged_devices(netlist)
+    theirs = merged_devices(kit_netlist)
+    for key in sorted(set(ours) | set(theirs)):
+        model, (drain, source), gate, bulk, length = key
+        label = f"{model} {drain}/{gate}/{source}/{bulk} l={length:g}"
+        if key not in ours:
+            problems.append(f"device {label} of the kit is missing")
+        elif key not in theirs:
+            problems.append(f"device {label} is not in the kit")
+        elif not math.isclose(ours[key], theirs[key], rel_tol=1e-6):
+            problems.append(f"device {label} has w={ours[key]:g}, kit w={theirs[key]:g}")
+
+    # parasitics present
+    if not netlist.resistors:
+        problems.append("no resistor")
+    if not netlist.capacitors:
+        problems.append("no capacitor")
+    for cap in netlist.capacitors:
+        if cap.value < 0.0:
+            problems.append(f"{cap.name} has value {cap.value:g}")
+    for resistor in netlist.resistors:
+        if resistor.value <= 0.0:
+            problems.append(f"{resistor.name} has value {resistor.value:g}")
+        if net_of(resistor.first) != net_of(resistor.second):
+            problems.append(f"{resistor.name} joins nets {net_of(resistor.first)} "
+                            f"and {net_of(resistor.second)}")
+
+    # capacitance per net against the C-only pass
+    ours_cap = capacitance_by_net(netlist)
+    theirs_cap = capacitance_by_net(conly)
+    ratios = {}
+    for net in sorted(set(ours_cap) | set(theirs_cap)):
+        rc, reference = ours_cap.get(net, 0.0), theirs_cap.get(net, 0.0)
+        if reference == 0.0:
+            if rc != 0.0:
+                problems.append(f"net {net} has {rc * 1e15:.4g} fF, C-only has none")
+            continue
+        ratios[net] = rc / reference
+        if abs(ratios[net] - 1.0) > CAP_TOLERANCE:
+            problems.append(f"net {net} has {rc * 1e15:.4g} fF, C-only {reference * 1e15:.4g} fF "
+                            f"(ratio {ratios[net]:.3f})")
+
+    if problems:
+        raise ExtractError("; ".join(problems))
+    net, ratio = worst_net(ratios)
+    return Summary(cell, len(netlist.devices), len(netlist.resistors), len(netlist.capacitors),
+                   sum(cap.value for cap in netlist.capacitors),
+                   sum(cap.value for cap in conly.capacitors), net, ratio, ours_cap)
+
+
+# Magic run
+
+def read_weights(res_path):
+    """Capacitance that extresist gave each subnode, used only as a weight."""
+    weights = {}
+    for line in res_path.read_text().splitlines():
+        words = shlex.split(line)
+        if words and words[0] == "rnode":
+            weights[words[1]] = max(float(words[3]), 0.0)
+    return weights
+
+
+def spread_capacitance(rc, conly, weights):
+    """Place every C-only capacitor on the subnodes of the RC network.
+
+    Magic's extresist moves coupling capacitance to the substrate on its
+    subnodes, and ext2spice still writes the original coupling of every net
+    that keeps its name. On dfxtp_1 that gave D 0.79 fF against 0.63 fF C-only,
+    less on the renamed internal nets and four times on VNB. We therefore drop
+    every capacitor of the resistance pass and rebuild them from the C-only
+    pass. A capacitor from a signal net to a rail is split over the signal's
+    subnodes in proportion to the capacitance extresist gave them. Coupling
+    between two signals, or two rails, goes between the anchors of the nets,
+    which are the subnode that keeps the net's name (a pin) or else the one with
+    the most capacitance. Spreading coupling over both networks as well gave
+    five times the capacitors and ten times the ngspice run time on dfxtp_1 for
+    a 0.1% change in clock-to-Q.
+    """
+    subnodes = {}
+    for device in rc.devices:
+        for node in device.nodes:
+            subnodes.setdefault(net_of(node), set()).add(node)
+    for resistor in rc.resistors:
+        for node in (resistor.first, resistor.second):
+            subnodes.setdefault(net_of(node), set()).add(node)
+    subnodes = {net: sorted(nodes) for net, nodes in subnodes.items()}
+
+    def anchor(net):
+        for node in subnodes[net]:
+            if node in (net, net + "#"):
+                return node
+        return max(subnodes[net], key=lambda node: (weights.get(node, 0.0), node))
+
+    def shares(net):
+        nodes = subnodes[net]
+        total = sum(weights.get(node, 0.0) for node in nodes)
+        if total <= 0.0:
+            return [(node, 1.0 / len(nodes)) for node in nodes]
+        return [(node, weights.get(node, 0.0) / total) for node in nodes]
+
+    pieces = {}
+
+    def add(first, second, value):
+        pair = tuple(sorted((first, second)))
+        pieces[pair] = pieces.get(pair, 0.0) + value
+
+    for cap in conly.capacitors:
+        if cap.value == 0.0:
+            continue
+        first, second = net_of(cap.first), net_of(cap.second)
+        for net in (first, second):
+            if net not in subnodes:
+                raise ExtractError(f"net {net} of the C-only pass is not in the RC netlist")
+        if first == second:
+            raise ExtractError(f"{cap.name} of the C-only pass has both ends on {first}")
+        if (first in RAILS) == (second in RAILS):
+            add(anchor(first), anchor(second), cap.value)
+            continue
+        signal, rail = (second, first) if first in RAILS else (first, second)
+        for node, share in shares(signal):
+            if share > 0.0:
+                add(node, anchor(rail), share * cap.value)
+
+    return [Element(f"C{index}", first, second, value)
+            for index, ((first, second), value) in enumerate(sorted(pieces.items()))]
+
+
+def format_netlist(netlist, header):
+    lines = [f"* {header}", f".subckt {netlist.name} {' '.join(netlist.ports)}"]
+    for device in netlist.devices:
+        params = " ".join(f"{key}={value:.6g}" for key, value in device.params.items())
+        lines.append(f"{device.name} {' '.join(device.nodes)} {device.model} {params}")
+    for index, resistor in enumerate(netlist.resistors):
+        lines.append(f"R{index} {resistor.first} {resistor.second} {resistor.value:.6g}")
+    for index, cap in enumerate(netlist.capacitors):
+        lines.append(f"C{index} {cap.first} {cap.second} {cap.value * 1e15:.6g}f")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def run_magic(cell, layout, rcfile, work):
+    if shutil.which(MAGIC) is None:
+        raise ExtractError(f"{MAGIC} not found on PATH")
+    if work.exists():
+        shutil.rmtree(work)
+    (work / "conly").mkdir(parents=True)
+    (work / "rc").mkdir()
+
+    # Magic writes .ext files next to the layout unless told otherwise, and the
+    # kit directory may be writable, so we extract a private copy of the layout.
+    shutil.copy(layout, work / layout.name)
+
+    script = TEMPLATE.read_text()
+    for key, value in {"@CELL@": cell, "@CONLY@": str(work / "conly"),
+                       "@RC@": str(work / "rc")}.items():
+        script = script.replace(key, value)
+    (work / "extract.tcl").write_text(script)
+
+    environment = dict(os.environ, PDK_ROOT=str(pdk.pdk_root()))
+    command = [MAGIC, "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"]
+    log = work / "magic.log"
+    try:
+        with log.open("w") as stream:
+            result = subprocess.run(command, cwd=work, env=environment, stdin=subprocess.DEVNULL,
+                                    stdout=stream, stderr=subprocess.STDOUT,
+                                    timeout=MAGIC_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ExtractError(f"magic timed out after {MAGIC_TIMEOUT} s, see {log}") from None
+    if result.returncode != 0:
+        raise ExtractError(f"magic exited with {result.returncode}, see {log}")
+
+    # a Tcl error stops the script, but magic still exits with 0
+    errors = [line for line in log.read_text(errors="replace").splitlines()
+              if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise ExtractError(f"magic reported {errors[0].strip()!r}, see {log}")
+
+    outputs = [work / "conly" / f"{cell}.spice", work / "rc" / f"{cell}.spice",
+               work / "rc" / f"{cell}.res.ext"]
+    for path in outputs:
+        if not path.is_file():
+            raise ExtractError(f"magic wrote no {path.relative_to(work)}, see {log}")
+    return outputs
+
+
+def extract_cell(cell, out_dir, kit="sky130A"):
+    return extract_with_summary(cell, out_dir, kit)[0]
+
+
+def extract_with_summary(cell, out_dir, kit="sky130A"):
+    start = time.monotonic()
+    out_dir = Path(out_dir).resolve()
+    target = out_dir / f"{cell}.spice"
+    target.unlink(missing_ok=True)
+
+    layout = pdk.layout(cell, kit)
+    rcfile = pdk.magicrc(kit)
+    kit_netlist = kit_subcircuit(cell, kit)
+
+    work = out_dir / "work" / cell
+    conly_path, rc_path, res_path = run_magic(cell, layout, rcfile, work)
+    conly = parse_netlist(conly_path.read_text(), where=str(conly_path))
+    rc = parse_netlist(rc_path.read_text(), where=str(rc_path))
+
+    rc.capacitors = spread_capacitance(rc, conly, read_weights(res_path))
+    text = format_netlist(rc, f"{cell} from {kit} layout, Magic RC extraction with C-only capacitance")
+
+    summary = check_netlist(parse_netlist(text, where=str(target)), cell, kit_netlist, conly)
+    temporary = target.with_suffix(".spice.tmp")
+    temporary.write_text(text)
+    temporary.replace(target)
+    summary.seconds = time.monotonic() - start
+    return target, summary
+
+
+def configured_cells():
+    with CELLS_FILE.open("rb") as stream:
+        return [entry["name"] for entry in tomllib.load(stream)["cell"]]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m flop_slack.extract",
+                                     description="Extract RC netlists of library cells with Magic.")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell of config/cells.toml)")
+    parser.add_argument("--out", default="build/extract", type=Path)
+    parser.add_argument("--kit", default="sky130A")
+    args = parser.parse_args(argv)
+
+    failed = []
+    print(f"{'cell':28} {'dev':>4} {'R':>5} {'C':>5} {'C rc/fF':>9} {'C-only/fF':>9} "
+          f"{'worst net':>14} {'ratio':>9} {'time/s':>7}")
+    for cell in args.cells or configured_cells():
+        try:
+            _, summary = extract_with_summary(cell, args.out, args.kit)
+        except (ExtractError, pdk.KitError) as error:
+            print(f"extract: {cell}: {error}", file=sys.stderr)
+            failed.append(cell)
+            continue
+        print(f"{cell:28} {summary.devices:4d} {summary.resistors:5d} {summary.capacitors:5d} "
+              f"{summary.rc_total * 1e15:9.4f} {summary.conly_total * 1e15:9.4f} "
+              f"{summary.worst_net:>14} {summary.worst_ratio:9.6f} {summary.seconds:7.2f}")
+    if failed:
+        print(f"extract: failed: {' '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+"""Threshold crossings on sampled waveforms."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    delay_rise: float = 0.5
+    delay_fall: float = 0.5
+    slew_lower_rise: float = 0.2
+    slew_upper_rise: float = 0.8
+    slew_lower_fall: float = 0.2
+    slew_upper_fall: float = 0.8
+    slew_derate: float = 1.0
+
+    @classmethod
+    def from_header(cls, header: dict) -> "Thresholds":
+        def fraction(key):
+            if key not in header:
+                raise MeasureError(f"header has no {key}")
+            return float(header[key]) / 100.0
+
+        return cls(
+            delay_rise=fraction("output_threshold_pct_rise"),
+            delay_fall=fraction("output_threshold_pct_fall"),
+            slew_lower_rise=fraction("slew_lower_threshold_pct_rise"),
+            slew_upper_rise=fraction("slew_upper_threshold_pct_rise"),
+            slew_lower_fall=fraction("slew_lower_threshold_pct_fall"),
+            slew_upper_fall=fraction("slew_upper_threshold_pct_fall"),
+            slew_derate=float(header.get("slew_derate_from_library", 1.0)),
+        )
+
+    def ramp_time(self, slew: float, rising: bool = True) -> float:
+        """Full 0-100% time of a straight ramp whose table slew is `slew`."""
+        if rising:
+            span = self.slew_upper_rise - self.slew_lower_rise
+        else:
+            span = self.slew_upper_fall - self.slew_lower_fall
+        return slew / self.slew_derate / span
+
+
+@dataclass(frozen=True)
+class Edge:
+    """Outcome of looking for one edge: count of crossings, the first one's time and slew."""
+
+    count: int
+    time: float = float("nan")
+    slew: float = float("nan")
+
+    @property
+    def found(self) -> bool:
+        return self.count == 1
+
+
+def crossings(time: np.ndarray, wave: np.ndarray, level: float, rising: bool,
+              start: float = -np.inf, stop: float = np.inf) -> list[float]:
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2:
+        raise MeasureError("waveform and time axis differ in length or are empty")
+    if not np.all(np.isfinite(wave)):
+        raise MeasureError("waveform holds NaN or infinite samples")
+    above = wave >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    found = []
+    for i in index:
+        t0, t1 = time[i], time[i + 1]
+        v0, v1 = wave[i], wave[i + 1]
+        t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= t <= stop:
+            found.append(float(t))
+    return found
+
+
+def edge(time, wave, vdd: float, rising: bool, thresholds: Thresholds,
+         start: float = -np.inf, stop: float = np.inf) -> Edge:
+    """Find one output edge in [start, stop] by its delay threshold.
+
+    More than one delay crossing in the window is reported as such, never averaged.
+    """
+    delay_level = (thresholds.delay_rise if rising else thresholds.delay_fall) * vdd
+    times = crossings(time, wave, delay_level, rising, start, stop)
+    if len(times) != 1:
+        return Edge(len(times))
+
+    if rising:
+        lower, upper = thresholds.slew_lower_rise * vdd, thresholds.slew_upper_rise * vdd
+    else:
+        lower, upper = thresholds.slew_upper_fall * vdd, thresholds.slew_lower_fall * vdd
+    first = crossings(time, wave, lower, rising, start, times[0])
+    second = crossings(time, wave, upper, rising, times[0], stop)
+    if not first or not second:
+        return Edge(1, times[0])
+    slew = (second[0] - first[-1]) * thresholds.slew_derate
+    return Edge(1, times[0], slew)
+
+
+def settled(time, wave, at: float, target: float, vdd: float, fraction: float = 0.1) -> bool:
+    """True when the wave sits within `fraction` of the swing of `target` at time `at`."""
+    value = float(np.interp(at, time, wave))
+    return abs(value - target) <= fraction * vdd

@@ -1,0 +1,199 @@
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from flop_slack import extract
+from flop_slack.kit import KitError, model_lib
+
+CASES = Path(__file__).parent / "cases"
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def case(name):
+    path = CASES / f"extract_inv_1_{name}.spice"
+    return extract.parse_netlist(path.read_text(), where=str(path))
+
+
+def check(netlist):
+    return extract.check_netlist(netlist, INV, extract.kit_subcircuit(INV), case("conly"))
+
+
+def shifted(netlist, amount):
+    """Move capacitance from Y to A through VGND, leaving VGND unchanged."""
+    for cap in netlist.capacitors:
+        if cap.name == "C0":
+            cap.value += amount
+        if cap.name == "C4":
+            cap.value -= amount
+    return netlist
+
+
+# checks on written netlists
+
+def test_good_netlist_passes():
+    summary = check(case("good"))
+    assert summary.resistors == 4 and summary.capacitors == 7
+    assert summary.net_totals["Y"] == pytest.approx(0.8e-15)
+
+
+def test_ports_out_of_order_fail():
+    with pytest.raises(extract.ExtractError, match="ports Y VGND VNB VPB VPWR A differ"):
+        check(case("ports"))
+
+
+def test_device_width_mismatch_fails():
+    with pytest.raises(extract.ExtractError, match="w=0.64, kit w=0.65"):
+        check(case("width"))
+
+
+def test_parallel_fingers_merge():
+    check(case("fingers"))
+
+
+def test_fingers_of_unequal_length_fail():
+    with pytest.raises(extract.ExtractError, match="l=0.18 is not in the kit"):
+        check(case("lengths"))
+
+
+def test_netlist_without_resistors_fails():
+    with pytest.raises(extract.ExtractError, match="no resistor"):
+        check(case("nores"))
+
+
+def test_netlist_without_capacitors_fails():
+    netlist = case("good")
+    netlist.capacitors = []
+    with pytest.raises(extract.ExtractError, match="no capacitor"):
+        check(netlist)
+
+
+def test_double_counted_capacitance_fails():
+    with pytest.raises(extract.ExtractError, match=r"net Y has 1.05 fF, C-only 0.8 fF"):
+        check(case("double"))
+
+
+@pytest.mark.parametrize("ratio", [1.021, 0.979])
+def test_capacitance_just_past_limit_fails(ratio):
+    # A holds 0.7 fF and Y 0.8 fF, so A moves further than Y
+    netlist = shifted(case("good"), (ratio - 1) * 0.7e-15)
+    with pytest.raises(extract.ExtractError, match=f"net A has .* \\(ratio {ratio:.3f}\\)$"):
+        check(netlist)
+
+
+@pytest.mark.parametrize("ratio", [1.019, 0.981])
+def test_capacitance_just_inside_limit_passes(ratio):
+    summary = check(shifted(case("good"), (ratio - 1) * 0.7e-15))
+    assert summary.worst_net == "A"
+    assert summary.worst_ratio == pytest.approx(ratio)
+
+
+def test_worst_net_in_both_orders():
+    assert extract.worst_net({"A": 1.019, "Y": 0.985}) == ("A", 1.019)
+    assert extract.worst_net({"A": 1.015, "Y": 0.981}) == ("Y", 0.981)
+    assert extract.worst_net({"Y": 0.981, "A": 1.015}) == ("Y", 0.981)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("trailer", r"'\.end' after \.ends"),
+    ("garbled", "cannot read 'R2 Y Y.t0 sixty'"),
+])
+def test_garbled_files_fail(name, message):
+    with pytest.raises(extract.ExtractError, match=message):
+        case(name)
+
+
+def test_spice_numbers():
+    assert extract.parse_value("420000u") == pytest.approx(0.42)
+    assert extract.parse_value("1e+06u") == pytest.approx(1.0)
+    assert extract.parse_value("0.13899f") == pytest.approx(0.13899e-15)
+    assert extract.parse_value("2meg") == pytest.approx(2e6)
+    with pytest.raises(ValueError):
+        extract.parse_value("0.1.2f")
+
+
+# Magic runs
+
+def test_wrong_kit_fails(tmp_path):
+    with pytest.raises(KitError, match="nokit"):
+        extract.extract_cell(INV, tmp_path, kit="nokit")
+
+
+def test_missing_layout_fails(tmp_path, capsys):
+    with pytest.raises(KitError, match="layout of sky130_fd_sc_hd__nosuch_1 not found"):
+        extract.extract_cell("sky130_fd_sc_hd__nosuch_1", tmp_path)
+    assert extract.main(["sky130_fd_sc_hd__nosuch_1", "--out", str(tmp_path)]) == 1
+    assert "sky130_fd_sc_hd__nosuch_1: layout" in capsys.readouterr().err
+
+
+def test_all_cells_extract(tmp_path):
+    start = time.monotonic()
+    assert extract.main(["--out", str(tmp_path)]) == 0
+    assert time.monotonic() - start < 60
+    for cell in extract.configured_cells():
+        netlist = extract.parse_netlist((tmp_path / f"{cell}.spice").read_text())
+        assert netlist.name == cell
+        assert netlist.ports == extract.kit_subcircuit(cell).ports
+
+
+def inverter_deck(extracted, references):
+    lines = ["* inv_1 extracted against the C-only pass and the kit schematic",
+             f".lib {model_lib()} tt", f".include {extracted}"]
+    lines += [f".include {path}" for path in references.values()]
+    lines += [".temp 25", ".option num_threads=1", "Vpwr vpwr 0 1.8",
+              "Vin in 0 pulse(0 1.8 1n 50p 50p 2n 4n)", ".tran 1p 5n"]
+    for name, subcircuit in [("rc", INV)] + [(name, f"{name}_inv_1") for name in references]:
+        lines += [f"X{name} in 0 0 vpwr vpwr out_{name} {subcircuit}",
+                  f"Cload_{name} out_{name} 0 2f",
+                  f".meas tran {name}_fall trig v(in) val=0.9 rise=1 targ v(out_{name}) val=0.9 fall=1",
+                  f".meas tran {name}_rise trig v(in) val=0.9 fall=1 targ v(out_{name}) val=0.9 rise=1"]
+    lines += [".meas tran rc_low min v(out_rc) from=2n to=3n",
+              ".meas tran rc_high max v(out_rc) from=4n to=5n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_inverter_simulates_in_ngspice(tmp_path):
+    netlist = extract.extract_cell(INV, tmp_path)
+    sources = {"conly": extract.parse_netlist((tmp_path / "work" / INV / "conly" / f"{INV}.spice").read_text()),
+               "kit": extract.kit_subcircuit(INV)}
+    references = {}
+    for name, block in sources.items():
+        references[name] = tmp_path / f"{name}_inv_1.spice"
+        text = extract.format_netlist(block, f"{name} copy of {INV}")
+        references[name].write_text(text.replace(f".subckt {INV} ", f".subckt {name}_inv_1 "))
+    deck = tmp_path / "inverter.cir"
+    deck.write_text(inverter_deck(netlist, references))
+
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = dict(re.findall(r"^(\w+)\s+=\s+([-+0-9.e]+)", result.stdout, re.MULTILINE))
+    names = [f"{name}_{edge}" for name in ("rc", "conly", "kit") for edge in ("fall", "rise")]
+    values = {name: float(found[name]) for name in names + ["rc_low", "rc_high"]}
+    assert values["rc_low"] < 0.05 and values["rc_high"] > 1.75
+
+    # Resistance adds a few percent to the C-only delay. The kit schematic has
+    # no wiring or junction capacitance, so it is faster by about a fifth.
+    for edge in ("fall", "rise"):
+        assert 1.0 < values[f"rc_{edge}"] / values[f"conly_{edge}"] < 1.1, values
+        assert 1.0 < values[f"rc_{edge}"] / values[f"kit_{edge}"] < 1.5, values
+
+
+def test_negative_capacitor_and_shorting_resistor_fail():
+    netlist = shifted(case("good"), 0.3e-15)
+    netlist.resistors[0].second = "Y.t0"
+    with pytest.raises(extract.ExtractError) as caught:
+        check(netlist)
+    assert "C4 has value -5e-17" in str(caught.value)
+    assert "R0 joins nets A and Y" in str(caught.value)
+
+
+def test_magic_script_error_fails(tmp_path, monkeypatch):
+    template = tmp_path / "broken.tcl"
+    template.write_text("load @CELL@\nextract nosuchoption\nquit -noprompt\n")
+    monkeypatch.setattr(extract, "TEMPLATE", template)
+    with pytest.raises(extract.ExtractError, match="magic"):
+        extract.extract_cell(INV, tmp_path / "out")

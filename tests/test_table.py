@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+from flop_slack.table import TableError, bilinear, geometric_middle
+
+INDEX_1 = [0.01, 0.1, 0.5]
+INDEX_2 = [0.001, 0.01, 0.05]
+# every value differs, so a swapped axis or interval shows
+VALUES = [[0.10, 0.13, 0.31],
+          [0.15, 0.19, 0.40],
+          [0.32, 0.37, 0.61]]
+
+
+def by_hand(x, y, i, j):
+    u = (x - INDEX_1[i]) / (INDEX_1[i + 1] - INDEX_1[i])
+    v = (y - INDEX_2[j]) / (INDEX_2[j + 1] - INDEX_2[j])
+    return ((1 - u) * (1 - v) * VALUES[i][j] + u * (1 - v) * VALUES[i + 1][j]
+            + (1 - u) * v * VALUES[i][j + 1] + u * v * VALUES[i + 1][j + 1])
+
+
+def test_on_grid_points():
+    for i, x in enumerate(INDEX_1):
+        for j, y in enumerate(INDEX_2):
+            assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(VALUES[i][j])
+
+
+def test_off_grid_first_interval_both_axes():
+    assert bilinear(INDEX_1, INDEX_2, VALUES, 0.04, 0.004) == pytest.approx(by_hand(0.04, 0.004, 0, 0))
+
+
+def test_off_grid_last_interval_both_axes():
+    value = bilinear(INDEX_1, INDEX_2, VALUES, 0.3, 0.03)
+    assert value == pytest.approx(by_hand(0.3, 0.03, 1, 1))
+    # the hand value at u = 0.5, v = 0.5 of the last cell
+    assert value == pytest.approx(0.25 * (0.19 + 0.40 + 0.37 + 0.61))
+
+
+def test_axes_are_not_swapped():
+    forward = bilinear(INDEX_1, INDEX_2, VALUES, 0.1, 0.05)
+    assert forward == pytest.approx(0.40)
+    transposed = bilinear(INDEX_1, INDEX_2, np.array(VALUES).T, 0.1, 0.05)
+    assert transposed != pytest.approx(forward)
+
+
+def test_extrapolates_from_the_end_intervals():
+    assert bilinear(INDEX_1, INDEX_2, VALUES, 1.0, 0.05) == pytest.approx(by_hand(1.0, 0.05, 1, 1))
+    assert bilinear(INDEX_1, INDEX_2, VALUES, 0.0, 0.001) == pytest.approx(by_hand(0.0, 0.001, 0, 0))
+
+
+@pytest.mark.parametrize("values, index_1", [
+    ([[0.1, 0.2], [0.3, 0.4]], INDEX_1),
+    ([[0.1, 0.2, float("nan")]] * 3, INDEX_1),
+    (VALUES, [0.01, 0.01, 0.5]),
+    (VALUES, [0.5, 0.1, 0.01]),
+])
+def test_garbled_tables_fail(values, index_1):
+    with pytest.raises(TableError):
+        bilinear(index_1, INDEX_2, values, 0.05, 0.005)
+
+
+def test_geometric_middle():
+    assert geometric_middle(0.01, 1.0) == pytest.approx(0.1)
