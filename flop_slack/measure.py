@@ -13,6 +13,8 @@ class MeasureError(ValueError):
 class Thresholds:
     delay_rise: float = 0.5
     delay_fall: float = 0.5
+    input_rise: float = 0.5
+    input_fall: float = 0.5
     slew_lower_rise: float = 0.2
     slew_upper_rise: float = 0.8
     slew_lower_fall: float = 0.2
@@ -21,20 +23,30 @@ class Thresholds:
 
     @classmethod
     def from_header(cls, header: dict) -> "Thresholds":
-        def fraction(key):
-            if key not in header:
-                raise MeasureError(f"header has no {key}")
-            return float(header[key]) / 100.0
+        levels = header.get("thresholds", {})
 
+        def fraction(key):
+            if key not in levels:
+                raise MeasureError(f"header has no {key}")
+            return float(levels[key]) / 100.0
+
+        if "slew_derate_from_library" not in header:
+            raise MeasureError("header has no slew_derate_from_library")
         return cls(
             delay_rise=fraction("output_threshold_pct_rise"),
             delay_fall=fraction("output_threshold_pct_fall"),
+            input_rise=fraction("input_threshold_pct_rise"),
+            input_fall=fraction("input_threshold_pct_fall"),
             slew_lower_rise=fraction("slew_lower_threshold_pct_rise"),
             slew_upper_rise=fraction("slew_upper_threshold_pct_rise"),
             slew_lower_fall=fraction("slew_lower_threshold_pct_fall"),
             slew_upper_fall=fraction("slew_upper_threshold_pct_fall"),
-            slew_derate=float(header.get("slew_derate_from_library", 1.0)),
+            slew_derate=float(header["slew_derate_from_library"]),
         )
+
+    def input_crossing(self, rising: bool) -> float:
+        """Share of a straight input ramp's duration at which it crosses the input threshold."""
+        return self.input_rise if rising else 1.0 - self.input_fall
 
     def ramp_time(self, slew: float, rising: bool = True) -> float:
         """Full 0-100% time of a straight ramp whose table slew is `slew`."""

@@ -53,13 +53,18 @@ def test_garbled_waveform_fails():
 
 
 def test_thresholds_from_header_and_missing_key():
-    header = {"output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
-              "slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
-              "slew_lower_threshold_pct_fall": 20, "slew_upper_threshold_pct_fall": 80,
-              "slew_derate_from_library": 1.0}
+    header = {"thresholds": {
+        "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+        "input_threshold_pct_rise": 40, "input_threshold_pct_fall": 60,
+        "slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
+        "slew_lower_threshold_pct_fall": 20, "slew_upper_threshold_pct_fall": 80},
+        "slew_derate_from_library": 1.0}
     levels = Thresholds.from_header(header)
     assert levels.ramp_time(0.6e-9) == pytest.approx(1.0e-9)
-    del header["slew_upper_threshold_pct_fall"]
+    # a rising ramp crosses 40% at 0.4 of its time, a falling one crosses 60% at 0.4 too
+    assert levels.input_crossing(True) == pytest.approx(0.4)
+    assert levels.input_crossing(False) == pytest.approx(0.4)
+    del header["thresholds"]["slew_upper_threshold_pct_fall"]
     with pytest.raises(MeasureError):
         Thresholds.from_header(header)
 

@@ -1,0 +1,139 @@
+"""flop-slack command line."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import config
+
+
+def _cv(name):
+    return config.corner_voltage(name)
+
+
+def command_fo4(args):
+    from .characterise import BUILD, measure_fo4, write_json
+    cv = _cv(args.cv)
+    write_json(BUILD / "char" / cv.name / "fo4.json", measure_fo4(cv))
+
+
+def command_characterise(args):
+    from .characterise import BUILD, flop_part, write_json
+    cv = _cv(args.cv)
+    record = flop_part(args.cell, cv, args.part)
+    write_json(BUILD / "char" / cv.name / f"{args.cell}.{args.part}.json", record)
+    for failure in record["failed"]:
+        print(f"{args.cell} {cv.name} {args.part}: left out: {failure['reason']}", file=sys.stderr)
+
+
+def command_merge(args):
+    from .characterise import BUILD, write_json
+    from .library import merge_cell
+    cv = _cv(args.cv)
+    directory = BUILD / "char" / cv.name
+    write_json(directory / f"{args.cell}.json", merge_cell(directory, args.cell))
+
+
+def command_unseen(args):
+    from .characterise import BUILD, _flop_bench, load_index, open_session, write_json
+    from .liberty import shipped
+    from .unseen import check_arc
+    cv = _cv(args.cv)
+    directory = BUILD / "char" / cv.name
+    merged = json.loads((directory / f"{args.cell}.json").read_text())
+    max_capacitance = float(shipped.read_cell(cv.corner.header, args.cell)["pins"]["Q"]["max_capacitance"])
+    session = open_session(f"{args.cell}.sp", [args.cell], cv)
+    bench = _flop_bench(cv, session, load_index(max_capacitance * 1e-12))
+    arcs = []
+    for arc in merged["arcs"]:
+        kind = arc["timing_type"].split("_")[0]
+        if kind in ("setup", "hold"):
+            arcs.append(check_arc(bench, kind, arc["tables"]))
+    write_json(directory / f"{args.cell}.unseen.json", {"cell": args.cell, "cv": cv.name, "arcs": arcs})
+
+
+def command_liberty(args):
+    from .characterise import BUILD, write_json
+    from .library import written_cell
+    from .liberty.writer import write_library
+    cv = _cv(args.cv)
+    directory = BUILD / "char" / cv.name
+    cells, left_out = [], {}
+    for cell in args.cells:
+        merged = json.loads((directory / f"{cell}.json").read_text())
+        unseen_path = directory / f"{cell}.unseen.json"
+        unseen_record = json.loads(unseen_path.read_text()) if unseen_path.is_file() else None
+        written, missing = written_cell(merged, unseen_record)
+        if written:
+            cells.append(written)
+        if missing or not written:
+            left_out[cell] = {"written": bool(written), "left_out": missing}
+    output = BUILD / "lib" / f"{cv.name}.lib"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    slews = [limit["max_transition"] for cell in cells for limit in cell["limits"].values()]
+    write_library(output, corner=cv.corner.name, volts=cv.volts, temp=cv.corner.temp,
+                  header_name=cv.corner.header, cells=cells,
+                  max_transition=max(slews) if slews else None)
+    write_json(BUILD / "lib" / f"{cv.name}.left_out.json", left_out)
+    for cell, entry in left_out.items():
+        for item in entry["left_out"]:
+            print(f"{cv.name} {cell} {item.get('timing_type')}: left out: {item['reason']}",
+                  file=sys.stderr)
+
+
+def command_check_unseen(args):
+    from .gates import check_unseen
+    sys.exit(check_unseen([_cv(name) for name in args.cvs]))
+
+
+def command_check_pincap(args):
+    from .pincap import check_pin
+    sys.exit(check_pin(args.cell, args.pin, _cv(args.cv)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="flop-slack")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    sub = commands.add_parser("fo4", help="FO4 delay of inv_1 at a corner-voltage")
+    sub.add_argument("cv")
+    sub.set_defaults(run=command_fo4)
+
+    sub = commands.add_parser("characterise", help="one part of a cell's tables")
+    sub.add_argument("cell")
+    sub.add_argument("cv")
+    sub.add_argument("part", choices=["nldm", "setup", "hold", "pins"])
+    sub.set_defaults(run=command_characterise)
+
+    sub = commands.add_parser("merge", help="combine a cell's parts")
+    sub.add_argument("cell")
+    sub.add_argument("cv")
+    sub.set_defaults(run=command_merge)
+
+    sub = commands.add_parser("unseen", help="direct constraint runs off the grid")
+    sub.add_argument("cell")
+    sub.add_argument("cv")
+    sub.set_defaults(run=command_unseen)
+
+    sub = commands.add_parser("liberty", help="write the library of a corner-voltage")
+    sub.add_argument("cv")
+    sub.add_argument("cells", nargs="+")
+    sub.set_defaults(run=command_liberty)
+
+    sub = commands.add_parser("check-unseen", help="gate: written constraints against direct runs")
+    sub.add_argument("cvs", nargs="+")
+    sub.set_defaults(run=command_check_unseen)
+
+    sub = commands.add_parser("check-pincap", help="pin capacitance against an equal-delay load")
+    sub.add_argument("cell")
+    sub.add_argument("pin")
+    sub.add_argument("cv")
+    sub.set_defaults(run=command_check_pincap)
+
+    args = parser.parse_args(argv)
+    args.run(args)
+
+
+if __name__ == "__main__":
+    main()

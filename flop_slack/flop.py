@@ -1,0 +1,215 @@
+"""Clock-to-Q, constraint and pin-capacitance measurements on an edge-triggered flop."""
+
+from dataclasses import dataclass
+from typing import Callable
+
+import numpy as np
+
+from .bisect import Boundary, bisect
+from .measure import Edge, MeasureError, Thresholds, edge, settled
+from .stimulus import Waveform
+
+# other margin held long, and the pushout allowed over the reference, as in
+# "A timing characteristic model of flip-flops operating over a wide voltage range", 3.1
+LONG_MARGIN_FO4 = 20.0
+PUSHOUT = 1.05
+
+
+class PointError(RuntimeError):
+    """A measurement point that cannot be taken; the arc that needs it fails."""
+
+
+@dataclass
+class Schedule:
+    clock: Waveform
+    data: Waveform
+    stop: float
+    active_edges: list  # 50% times of the rising clock edges, in order
+    falling_edges: list
+
+
+def constraint_reference(schedule: Schedule) -> float:
+    """Clock reference of every constraint run, for offsets and clock-to-Q alike."""
+    return schedule.active_edges[1]
+
+
+def _integral(values, time) -> float:
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
+
+
+@dataclass
+class FlopBench:
+    """Measurements on a D flop with pins CLK and D and output Q.
+
+    `simulate(params, step, stop)` returns the saved vectors of one transient.
+    """
+
+    simulate: Callable[[dict, float, float], dict]
+    vdd: float
+    fo4: float
+    thresholds: Thresholds
+    step: float
+    constraint_load: float
+
+    # schedules
+    def _clock_train(self, clock_slew: float, half_periods: list[float], start: float):
+        ramp = self.thresholds.ramp_time(clock_slew)
+        clock = Waveform(0.0)
+        time = start
+        rising, falling = [], []
+        level = 0.0
+        for half in half_periods:
+            level = 1.0 - level
+            clock.ramp(time, ramp, level)
+            crossing = time + self.thresholds.input_crossing(level == 1.0) * ramp
+            (rising if level == 1.0 else falling).append(crossing)
+            time += ramp + half
+        return clock, rising, falling
+
+    def _data_ramp(self, data: Waveform, crossing: float, slew: float, level: float):
+        """A data ramp that crosses the input threshold at `crossing`."""
+        ramp = self.thresholds.ramp_time(slew)
+        data.ramp(crossing - self.thresholds.input_crossing(level == 1.0) * ramp, ramp, level)
+
+    def _run(self, schedule: Schedule, load: float, step: float | None = None) -> dict:
+        params = {"vdd": self.vdd, "cload": load}
+        params.update(schedule.clock.params("clk", schedule.stop))
+        params.update(schedule.data.params("d", schedule.stop))
+        return self.simulate(params, step or self.step, schedule.stop)
+
+    def _q_settle(self, load: float) -> float:
+        # generous: an inv_1-sized output needs about 0.3 FO4 a femtofarad to swing
+        return 20 * self.fo4 + 0.7 * self.fo4 * load / 1e-15
+
+    # clock-to-Q tables
+    def delay_point(self, clock_slew: float, load: float, step: float | None = None) -> dict:
+        clock_ramp = self.thresholds.ramp_time(clock_slew)
+        half = LONG_MARGIN_FO4 * self.fo4 + clock_ramp + self._q_settle(load)
+        clock, rising, falling = self._clock_train(clock_slew, [half] * 5, 4 * self.fo4)
+        stop = rising[2] + half
+        data = Waveform(0.0)
+        fast = 2 * self.fo4
+        self._data_ramp(data, rising[1] - LONG_MARGIN_FO4 * self.fo4, fast, 1.0)
+        self._data_ramp(data, rising[1] + LONG_MARGIN_FO4 * self.fo4, fast, 0.0)
+        schedule = Schedule(clock, data, stop, rising, falling)
+        waves = self._run(schedule, load, step)
+
+        result = {}
+        for number, rising_q, key in ((1, True, "rise"), (2, False, "fall")):
+            reference = schedule.active_edges[number]
+            window_end = reference + half
+            found = edge(waves["time"], waves["v(q)"], self.vdd, rising_q, self.thresholds,
+                         reference, window_end)
+            if not found.found or not np.isfinite(found.slew):
+                raise PointError(f"Q {key} at slew {clock_slew:g} s, load {load:g} F: "
+                                 f"{found.count} crossings")
+            if not settled(waves["time"], waves["v(q)"], window_end,
+                           self.vdd if rising_q else 0.0, self.vdd):
+                raise PointError(f"Q {key} not settled within the half period")
+            result[f"cell_{key}"] = found.time - reference
+            result[f"{key}_transition"] = found.slew
+        return result
+
+    # constraints
+    def constraint_schedule(self, kind: str, data_rising: bool, clock_slew: float,
+                            data_slew: float, margin: float):
+        """Stimulus for one setup or hold run.
+
+        Setup moves the D edge that writes the new value, `margin` before the active edge.
+        Hold moves the D edge that undoes it, `margin` after the active edge.
+        """
+        long = LONG_MARGIN_FO4 * self.fo4
+        clock_ramp = self.thresholds.ramp_time(clock_slew)
+        data_ramp = self.thresholds.ramp_time(data_slew)
+        if kind == "setup":
+            captured = 1.0 if data_rising else 0.0
+        elif kind == "hold":
+            captured = 0.0 if data_rising else 1.0
+        else:
+            raise ValueError(f"unknown constraint kind {kind!r}")
+        before = max(long, margin if kind == "setup" else 0.0)
+        after = max(long, margin if kind == "hold" else 0.0)
+        half = 0.5 * (before + long) + clock_ramp + data_ramp + 4 * self.fo4
+        settle = self._q_settle(self.constraint_load)
+        clock, rising, falling = self._clock_train(clock_slew, [half, half, after + data_ramp + settle],
+                                                   4 * self.fo4)
+        reference = constraint_reference(Schedule(clock, Waveform(0.0), 0.0, rising, falling))
+        stop = reference + after + data_ramp + settle
+
+        data = Waveform(1.0 - captured)
+        if kind == "setup":
+            self._data_ramp(data, reference - margin, data_slew, captured)
+        else:
+            self._data_ramp(data, reference - long, data_slew, captured)
+            self._data_ramp(data, reference + margin, data_slew, 1.0 - captured)
+        return Schedule(clock, data, stop, rising, falling), captured, reference
+
+    def constraint_run(self, kind, data_rising, clock_slew, data_slew, margin, step=None):
+        try:
+            schedule, captured, reference = self.constraint_schedule(
+                kind, data_rising, clock_slew, data_slew, margin)
+        except ValueError as error:
+            raise PointError(f"{kind} margin {margin:g} s gives no valid stimulus: {error}")
+        waves = self._run(schedule, self.constraint_load, step)
+        found = edge(waves["time"], waves["v(q)"], self.vdd, captured == 1.0, self.thresholds,
+                     reference, schedule.stop)
+        holds = settled(waves["time"], waves["v(q)"], schedule.stop, captured * self.vdd, self.vdd)
+        return found, holds, reference
+
+    def reference_delay(self, kind, data_rising, clock_slew, data_slew, step=None) -> float:
+        long = LONG_MARGIN_FO4 * self.fo4
+        found, holds, reference = self.constraint_run(kind, data_rising, clock_slew, data_slew,
+                                                      long, step)
+        if not found.found or not holds:
+            raise PointError(f"{kind} reference run with {long:g} s margin does not capture "
+                             f"({found.count} Q crossings, settled {holds})")
+        return found.time - reference
+
+    def constraint_point(self, kind, data_rising, clock_slew, data_slew, rule="pushout",
+                         tolerance=None, step=None) -> dict:
+        reference_cq = self.reference_delay(kind, data_rising, clock_slew, data_slew, step)
+        bound = max(2e-12, 0.05 * reference_cq)
+        if tolerance is None:
+            tolerance = bound / 10
+
+        def passes(margin):
+            found, holds, reference = self.constraint_run(kind, data_rising, clock_slew,
+                                                          data_slew, margin, step)
+            if rule == "passfail":
+                return holds
+            return found.found and holds and found.time - reference <= PUSHOUT * reference_cq
+
+        long = LONG_MARGIN_FO4 * self.fo4
+        try:
+            boundary: Boundary = bisect(passes, long, -0.5 * long, tolerance)
+        except RuntimeError as error:
+            raise PointError(f"{kind} {'rise' if data_rising else 'fall'} at clock slew "
+                             f"{clock_slew:g} s, data slew {data_slew:g} s: {error}")
+        return {"value": boundary.value, "reference_cq": reference_cq, "bound": bound,
+                "runs": boundary.runs + 1, "history": boundary.history}
+
+    # pin capacitance
+    def pin_charge(self, pin: str, side_level: float, slew: float) -> dict:
+        """Charge drawn from the pin's source over a rise and a fall, divided by the swing."""
+        ramp = self.thresholds.ramp_time(slew)
+        settle = 20 * self.fo4
+        start = 4 * self.fo4
+        moving = Waveform(0.0).ramp(start, ramp, 1.0).ramp(start + ramp + settle, ramp, 0.0)
+        stop = start + 2 * (ramp + settle)
+        held = Waveform(side_level)
+        if pin == "CLK":
+            clock, data = moving, held
+        elif pin == "D":
+            clock, data = held, moving
+        else:
+            raise ValueError(f"no pin {pin}")
+        schedule = Schedule(clock, data, stop, [], [])
+        waves = self._run(schedule, self.constraint_load)
+        time = waves["time"]
+        current = waves[f"i(v{pin.lower()})"]
+        middle = start + ramp + 0.5 * settle
+        rise = (time <= middle)
+        # the source's branch current flows into its plus node, so charge delivered is minus it
+        charge_rise = -_integral(current[rise], time[rise])
+        charge_fall = _integral(current[~rise], time[~rise])
+        return {"rise_capacitance": charge_rise / self.vdd, "fall_capacitance": charge_fall / self.vdd}

@@ -1,0 +1,91 @@
+"""Accuracy gates on what was written: constraints against direct runs off the grid."""
+
+import json
+import sys
+
+from liberty.parser import parse_liberty
+
+from .characterise import BUILD
+from .table import bilinear
+
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+
+
+class GateError(RuntimeError):
+    pass
+
+
+def _text(value) -> str:
+    return str(value).strip('"')
+
+
+def written_constraints(path):
+    """{(cell, pin, timing_type, table): (index_1, index_2, values)} in ns, read from the file."""
+    if not path.is_file():
+        raise GateError(f"library {path} is missing")
+    library = parse_liberty(path.read_text())
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = _text(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            pin_name = _text(pin.args[0])
+            for timing in pin.get_groups("timing"):
+                timing_type = _text(timing["timing_type"])
+                if timing_type not in CONSTRAINT_TYPES:
+                    continue
+                for key in ("rise_constraint", "fall_constraint"):
+                    for table in timing.get_groups(key):
+                        found[(cell_name, pin_name, timing_type, key)] = (
+                            table.get_array("index_1")[0], table.get_array("index_2")[0],
+                            table.get_array("values"))
+    return found
+
+
+def check_unseen(cvs) -> int:
+    """Print every unseen point of every written constraint table; 1 if any misses or is missing."""
+    failures = 0
+    rows = []
+    for cv in cvs:
+        try:
+            tables = written_constraints(BUILD / "lib" / f"{cv.name}.lib")
+        except Exception as error:
+            print(f"{cv.name}: cannot read library: {error}")
+            failures += 1
+            continue
+        records = {}
+        for (cell, pin, timing_type, key) in tables:
+            if cell not in records:
+                path = BUILD / "char" / cv.name / f"{cell}.unseen.json"
+                if not path.is_file():
+                    print(f"{cv.name} {cell}: unseen-point record {path} is missing")
+                    failures += 1
+                    records[cell] = {}
+                    continue
+                data = json.loads(path.read_text())
+                records[cell] = {arc["timing_type"]: arc for arc in data["arcs"]}
+        for (cell, pin, timing_type, key), (index_1, index_2, values) in sorted(tables.items()):
+            arc = records.get(cell, {}).get(timing_type)
+            entry = arc["tables"].get(key) if arc else None
+            points = (entry.get("refined") or entry.get("first")) if entry else None
+            if not points:
+                print(f"{cv.name} {cell} {pin} {timing_type} {key}: no unseen points recorded")
+                failures += 1
+                continue
+            for point in points:
+                table = bilinear(index_1, index_2, values, point["clock_slew"] * 1e9,
+                                 point["data_slew"] * 1e9) * 1e-9
+                error = table - point["direct"]
+                passed = abs(error) <= point["bound"]
+                failures += not passed
+                rows.append((cv.name, cell, timing_type, key, point["clock_slew"] * 1e12,
+                             point["data_slew"] * 1e12, table * 1e12, point["direct"] * 1e12,
+                             error * 1e12, point["bound"] * 1e12, "pass" if passed else "MISS"))
+    print("cv cell timing_type table clock_slew_ps data_slew_ps table_ps direct_ps error_ps bound_ps result")
+    for row in rows:
+        print(" ".join(f"{v:.2f}" if isinstance(v, float) else str(v) for v in row))
+    if not rows:
+        print("no constraint table was checked")
+        failures += 1
+    print(f"unseen-point gate: {len(rows) - sum(r[-1] == 'MISS' for r in rows)} passed, "
+          f"{failures} failed")
+    return 1 if failures else 0

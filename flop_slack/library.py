@@ -1,0 +1,79 @@
+"""Assemble the written library of one corner-voltage from characterisation records."""
+
+import json
+from pathlib import Path
+
+from . import unseen
+
+NLDM = "nldm"
+CONSTRAINTS = ("setup", "hold")
+PINS = "pins"
+
+
+def _load(path: Path) -> dict:
+    if not path.is_file():
+        raise FileNotFoundError(f"characterisation record {path} is missing")
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def merge_cell(char_dir: Path, cell: str) -> dict:
+    """Combine a flop's part records into one record of arcs, pins and failures."""
+    merged = {"cell": cell, "arcs": [], "failed": [], "passfail": [], "step_check": [],
+              "parts": {}}
+    for part in (NLDM, *CONSTRAINTS, PINS):
+        record = _load(char_dir / f"{cell}.{part}.json")
+        merged["parts"][part] = {key: record.get(key) for key in ("seconds", "runs", "transients")}
+        merged["arcs"].extend(record.get("arcs", []))
+        merged["failed"].extend(record.get("failed", []))
+        merged["passfail"].extend(record.get("passfail", []))
+        merged["step_check"].extend(record.get("step_check", []))
+        if part == PINS:
+            merged["pins"] = record["pins"]
+        merged["fo4"] = record["fo4"]
+        merged["step"] = record["step"]
+    for check in merged["step_check"]:
+        if not check["passed"]:
+            merged["failed"].append({"pin": "*", "timing_type": "*",
+                                     "reason": f"time-step check of {check['quantity']} missed: "
+                                               f"{check['step']:.4g} s against {check['quarter_step']:.4g} s "
+                                               f"at a quarter step, limit {check['limit']:.3g} s"})
+    return merged
+
+
+def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None, list]:
+    """The cell as the writer takes it, and the arcs left out with their reasons.
+
+    A time-step miss leaves the whole cell out. A constraint arc is written only when its
+    unseen-point check passed, with the tables that check ended on.
+    """
+    left_out = list(merged["failed"])
+    if any(f["timing_type"] == "*" for f in left_out):
+        return None, left_out
+    arcs = []
+    checked = {arc["timing_type"]: arc for arc in (unseen_record or {}).get("arcs", [])}
+    for arc in merged["arcs"]:
+        if arc["timing_type"] in ("setup_rising", "hold_rising"):
+            check = checked.get(arc["timing_type"])
+            if check is None:
+                left_out.append({"pin": arc["pin"], "timing_type": arc["timing_type"],
+                                 "reason": "no unseen-point check was run"})
+                continue
+            if not check["passed"]:
+                worst = unseen.worst_error(check)
+                left_out.append({"pin": arc["pin"], "timing_type": arc["timing_type"],
+                                 "reason": "unseen-point check missed", "worst": worst})
+                continue
+            arc = dict(arc)
+            arc["tables"] = {key: entry["table"] for key, entry in check["tables"].items()}
+        arcs.append({k: arc[k] for k in ("pin", "related_pin", "timing_type", "tables")})
+
+    # the outputs are characterised up to the largest input slew of the index, not beyond
+    limits = {}
+    for arc in arcs:
+        if "cell_rise" in arc["tables"]:
+            limits[arc["pin"]] = {"max_transition": max(arc["tables"]["cell_rise"]["index_1"])}
+    return {"cell": merged["cell"], "limits": limits, "pins": {pin: {k: v for k, v in values.items()
+                                                   if k in ("rise_capacitance", "fall_capacitance")}
+                                             for pin, values in merged["pins"].items()},
+            "arcs": arcs}, left_out

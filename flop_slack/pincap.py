@@ -1,0 +1,63 @@
+"""Second measure of a pin's capacitance: the capacitor that gives an inv_1 driver the same delay."""
+
+import json
+import sys
+
+from .bisect import bisect
+from .characterise import BUILD, fo4_of, open_session, thresholds
+from .measure import edge
+
+# the two measures differ in kind (charge against delay), so we only ask them to agree
+# closely enough to expose a factor of 2 or a swapped edge
+AGREEMENT = 0.15
+
+
+def equivalent_load(session, cv, pin, level_other, levels, fo4):
+    ramp = 2 * fo4
+    start, settle = 4 * fo4, 40 * fo4
+    fall = start + ramp + settle
+    stop = fall + ramp + settle
+    base = {"vdd": cv.volts, "in_t1": start, "in_t2": start + ramp, "in_t3": fall,
+            "in_t4": fall + ramp, "clk_level": level_other, "d_level": level_other}
+    node = f"v(pin_{pin.lower()})"
+
+    def delays(cx):
+        waves = session.run({**base, "cx": cx}, fo4 / 32, stop, [node, "v(load)"])
+        out = {}
+        # the inverters invert: input rise gives a falling pin, input fall a rising one
+        for name, window, rising in (("fall", (start, fall), False), ("rise", (fall, stop), True)):
+            pin_edge = edge(waves["time"], waves[node], cv.volts, rising, levels, *window)
+            cap_edge = edge(waves["time"], waves["v(load)"], cv.volts, rising, levels, *window)
+            if not (pin_edge.found and cap_edge.found):
+                raise RuntimeError(f"no single edge at {name} with cx = {cx:g} F")
+            out[name] = (pin_edge.time, cap_edge.time)
+        return out
+
+    result = {}
+    for name in ("rise", "fall"):
+        # a load passes while it is lighter than the pin, so the boundary is the equal load
+        boundary = bisect(lambda cx: delays(cx)[name][1] <= delays(cx)[name][0],
+                          passing=0.1e-15, failing=20e-15, tolerance=0.005e-15)
+        result[f"{name}_capacitance"] = boundary.value * 1e12
+    return result
+
+
+def check_pin(cell, pin, cv) -> int:
+    record = json.loads((BUILD / "char" / cv.name / f"{cell}.json").read_text())
+    charge = record["pins"][pin]
+    session = open_session(f"pincap_{cell.split('__')[1]}.sp", ["sky130_fd_sc_hd__inv_1", cell], cv)
+    fo4 = fo4_of(cv)["fo4"]
+    # the side input level that gave the larger charge
+    states = charge["states"]
+    level = 0.0 if states[0]["rise_capacitance"] >= states[1]["rise_capacitance"] else 1.0
+    equal_delay = equivalent_load(session, cv, pin, level, thresholds(cv), fo4)
+    failures = 0
+    print(f"{cell} {pin} at {cv.name}: edge charge_pF equal_delay_pF ratio result")
+    for name in ("rise", "fall"):
+        key = f"{name}_capacitance"
+        ratio = equal_delay[key] / charge[key]
+        passed = abs(ratio - 1) <= AGREEMENT
+        failures += not passed
+        print(f"{name} {charge[key]:.6f} {equal_delay[key]:.6f} {ratio:.3f} "
+              f"{'pass' if passed else 'MISS'}")
+    return 1 if failures else 0

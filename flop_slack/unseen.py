@@ -1,0 +1,108 @@
+"""Direct runs of constraints at points the table was never built on."""
+
+import json
+
+import numpy as np
+
+from .flop import PointError
+from .spice.session import SpiceError
+from .table import bilinear, geometric_middle
+
+BOUND_PS = 2.0
+BOUND_PCT = 5.0
+
+
+def bound(reference_cq: float) -> float:
+    """Allowed error at a point: 2 ps or 5% of clock-to-Q there, whichever is larger (seconds)."""
+    return max(BOUND_PS * 1e-12, BOUND_PCT / 100 * reference_cq)
+
+
+def unseen_points(index_1, index_2):
+    """First interval's middle, last interval's middle, and last interval of axis 1 on a grid
+    value of axis 2."""
+    first = (geometric_middle(index_1[0], index_1[1]), geometric_middle(index_2[0], index_2[1]))
+    last = (geometric_middle(index_1[-2], index_1[-1]), geometric_middle(index_2[-2], index_2[-1]))
+    edge = (geometric_middle(index_1[-2], index_1[-1]), index_2[len(index_2) // 2])
+    return [first, last, edge]
+
+
+def check_table(bench, kind, data_rising, index_1, index_2, values):
+    """Seconds throughout. Returns one record a point."""
+    records = []
+    for x, y in unseen_points(index_1, index_2):
+        point = bench.constraint_point(kind, data_rising, x, y)
+        table = bilinear(index_1, index_2, values, x, y)
+        error = table - point["value"]
+        limit = bound(point["reference_cq"])
+        records.append({"clock_slew": x, "data_slew": y, "table": table,
+                        "direct": point["value"], "reference_cq": point["reference_cq"],
+                        "error": error, "bound": limit, "passed": abs(error) <= limit,
+                        "runs": point["runs"]})
+    return records
+
+
+def refined_grid(index, records, axis):
+    """Add the geometric middle of every interval that holds a missed point."""
+    added = set()
+    for record in records:
+        if record["passed"]:
+            continue
+        value = record["clock_slew"] if axis == 1 else record["data_slew"]
+        for low, high in zip(index[:-1], index[1:]):
+            if low < value < high:
+                added.add(geometric_middle(low, high))
+    return sorted(set(index) | added)
+
+
+def check_arc(bench, kind, tables_ns):
+    """Unseen-point check of one constraint arc, refined once on a miss.
+
+    `tables_ns` maps rise_constraint and fall_constraint to tables in ns, as in the
+    characterisation record. Returns the record, with refined tables where refinement ran.
+    """
+    result = {"timing_type": f"{kind}_rising", "tables": {}, "passed": True}
+    for key, table in tables_ns.items():
+        data_rising = key == "rise_constraint"
+        index_1 = [v * 1e-9 for v in table["index_1"]]
+        index_2 = [v * 1e-9 for v in table["index_2"]]
+        values = np.asarray(table["values"]) * 1e-9
+        entry = {"first": None, "refined": None}
+        try:
+            records = check_table(bench, kind, data_rising, index_1, index_2, values)
+            entry["first"] = records
+            final = (index_1, index_2, values)
+            if not all(r["passed"] for r in records):
+                new_1 = refined_grid(index_1, records, 1)
+                new_2 = refined_grid(index_2, records, 2)
+                new_values = np.array([[bench.constraint_point(kind, data_rising, x, y)["value"]
+                                        for y in new_2] for x in new_1])
+                records = check_table(bench, kind, data_rising, new_1, new_2, new_values)
+                entry["refined"] = records
+                final = (new_1, new_2, new_values)
+            entry["passed"] = all(r["passed"] for r in records)
+            entry["table"] = {"index_1": [v * 1e9 for v in final[0]],
+                              "index_2": [v * 1e9 for v in final[1]],
+                              "values": (np.asarray(final[2]) * 1e9).tolist()}
+        except (PointError, SpiceError) as error:
+            entry["passed"] = False
+            entry["reason"] = str(error)
+        result["tables"][key] = entry
+        result["passed"] = result["passed"] and entry["passed"]
+    return result
+
+
+def worst_error(record) -> dict:
+    """Largest error over the final points of an arc, as ps and as a share of its bound."""
+    worst = None
+    for entry in record["tables"].values():
+        for point in entry.get("refined") or entry.get("first") or []:
+            share = abs(point["error"]) / point["bound"]
+            if worst is None or share > worst["share"]:
+                worst = {"error_ps": point["error"] * 1e12, "bound_ps": point["bound"] * 1e12,
+                         "share": share}
+    return worst
+
+
+def load(path):
+    with open(path) as handle:
+        return json.load(handle)
