@@ -78,26 +78,31 @@ class FlopBench:
         return self.simulate(params, step or self.step, schedule.stop)
 
     def _q_settle(self, load: float) -> float:
-        # generous: an inv_1-sized output needs about 0.3 FO4 a femtofarad to swing
-        return 20 * self.fo4 + 0.7 * self.fo4 * load / 1e-15
+        # time for Q to cross and settle after the clock: an inv_1-sized output swings
+        # a femtofarad in well under 0.25 FO4, and the settled check catches a shortfall
+        return 6 * self.fo4 + 0.25 * self.fo4 * load / 1e-15
 
     # clock-to-Q tables
     def delay_point(self, clock_slew: float, load: float, step: float | None = None) -> dict:
-        clock_ramp = self.thresholds.ramp_time(clock_slew)
-        half = LONG_MARGIN_FO4 * self.fo4 + clock_ramp + self._q_settle(load)
-        clock, rising, falling = self._clock_train(clock_slew, [half] * 5, 4 * self.fo4)
-        stop = rising[2] + half
-        data = Waveform(0.0)
+        """Q rises at the second active edge and falls at the third, with D held long."""
+        long = LONG_MARGIN_FO4 * self.fo4
         fast = 2 * self.fo4
-        self._data_ramp(data, rising[1] - LONG_MARGIN_FO4 * self.fo4, fast, 1.0)
-        self._data_ramp(data, rising[1] + LONG_MARGIN_FO4 * self.fo4, fast, 0.0)
+        data_ramp = self.thresholds.ramp_time(fast)
+        # Q may only start once a slow clock ramp is near its end
+        settle = self._q_settle(load) + self.thresholds.ramp_time(clock_slew)
+        halves = [settle, long + data_ramp, max(settle, long + data_ramp), long + data_ramp, settle]
+        clock, rising, falling = self._clock_train(clock_slew, halves, 4 * self.fo4)
+        stop = rising[2] + settle
+        data = Waveform(0.0)
+        self._data_ramp(data, rising[1] - long, fast, 1.0)
+        self._data_ramp(data, rising[1] + long, fast, 0.0)
         schedule = Schedule(clock, data, stop, rising, falling)
         waves = self._run(schedule, load, step)
 
         result = {}
         for number, rising_q, key in ((1, True, "rise"), (2, False, "fall")):
             reference = schedule.active_edges[number]
-            window_end = reference + half
+            window_end = min(reference + settle, stop)
             found = edge(waves["time"], waves["v(q)"], self.vdd, rising_q, self.thresholds,
                          reference, window_end)
             if not found.found or not np.isfinite(found.slew):
@@ -105,7 +110,8 @@ class FlopBench:
                                  f"{found.count} crossings")
             if not settled(waves["time"], waves["v(q)"], window_end,
                            self.vdd if rising_q else 0.0, self.vdd):
-                raise PointError(f"Q {key} not settled within the half period")
+                raise PointError(f"Q {key} at slew {clock_slew:g} s, load {load:g} F "
+                                 f"not settled {settle:g} s after the clock")
             result[f"cell_{key}"] = found.time - reference
             result[f"{key}_transition"] = found.slew
         return result
@@ -116,31 +122,32 @@ class FlopBench:
         """Stimulus for one setup or hold run.
 
         Setup moves the D edge that writes the new value, `margin` before the active edge.
-        Hold moves the D edge that undoes it, `margin` after the active edge.
+        Hold moves the D edge that undoes it, `margin` after the active edge. The first
+        active edge stores the old value.
         """
         long = LONG_MARGIN_FO4 * self.fo4
-        clock_ramp = self.thresholds.ramp_time(clock_slew)
         data_ramp = self.thresholds.ramp_time(data_slew)
         if kind == "setup":
             captured = 1.0 if data_rising else 0.0
+            before = max(long, margin) + data_ramp
         elif kind == "hold":
             captured = 0.0 if data_rising else 1.0
+            before = long + 2 * data_ramp
         else:
             raise ValueError(f"unknown constraint kind {kind!r}")
-        before = max(long, margin if kind == "setup" else 0.0)
-        after = max(long, margin if kind == "hold" else 0.0)
-        half = 0.5 * (before + long) + clock_ramp + data_ramp + 4 * self.fo4
-        settle = self._q_settle(self.constraint_load)
-        clock, rising, falling = self._clock_train(clock_slew, [half, half, after + data_ramp + settle],
-                                                   4 * self.fo4)
+        after = max(long, margin) + data_ramp if kind == "hold" else 0.0
+        settle = self._q_settle(self.constraint_load) + self.thresholds.ramp_time(clock_slew)
+        halves = [settle, before + 2 * self.fo4, after + settle]
+        clock, rising, falling = self._clock_train(clock_slew, halves, 4 * self.fo4)
         reference = constraint_reference(Schedule(clock, Waveform(0.0), 0.0, rising, falling))
-        stop = reference + after + data_ramp + settle
+        stop = reference + after + settle
 
         data = Waveform(1.0 - captured)
         if kind == "setup":
             self._data_ramp(data, reference - margin, data_slew, captured)
         else:
-            self._data_ramp(data, reference - long, data_slew, captured)
+            # the new value arrives a long margin before the clock, counted from the end of its ramp
+            self._data_ramp(data, reference - long - data_ramp, data_slew, captured)
             self._data_ramp(data, reference + margin, data_slew, 1.0 - captured)
         return Schedule(clock, data, stop, rising, falling), captured, reference
 

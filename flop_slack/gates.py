@@ -7,6 +7,7 @@ from liberty.parser import parse_liberty
 
 from .characterise import BUILD
 from .table import bilinear
+from .unseen import bound
 
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
 
@@ -41,13 +42,14 @@ def written_constraints(path):
     return found
 
 
-def check_unseen(cvs) -> int:
+def check_unseen(cvs, build=None) -> int:
     """Print every unseen point of every written constraint table; 1 if any misses or is missing."""
+    build = BUILD if build is None else build
     failures = 0
     rows = []
     for cv in cvs:
         try:
-            tables = written_constraints(BUILD / "lib" / f"{cv.name}.lib")
+            tables = written_constraints(build / "lib" / f"{cv.name}.lib")
         except Exception as error:
             print(f"{cv.name}: cannot read library: {error}")
             failures += 1
@@ -55,7 +57,7 @@ def check_unseen(cvs) -> int:
         records = {}
         for (cell, pin, timing_type, key) in tables:
             if cell not in records:
-                path = BUILD / "char" / cv.name / f"{cell}.unseen.json"
+                path = build / "char" / cv.name / f"{cell}.unseen.json"
                 if not path.is_file():
                     print(f"{cv.name} {cell}: unseen-point record {path} is missing")
                     failures += 1
@@ -75,11 +77,13 @@ def check_unseen(cvs) -> int:
                 table = bilinear(index_1, index_2, values, point["clock_slew"] * 1e9,
                                  point["data_slew"] * 1e9) * 1e-9
                 error = table - point["direct"]
-                passed = abs(error) <= point["bound"]
+                # the bound is worked out again here, never taken from the record
+                limit = bound(point["reference_cq"])
+                passed = abs(error) <= limit
                 failures += not passed
                 rows.append((cv.name, cell, timing_type, key, point["clock_slew"] * 1e12,
                              point["data_slew"] * 1e12, table * 1e12, point["direct"] * 1e12,
-                             error * 1e12, point["bound"] * 1e12, "pass" if passed else "MISS"))
+                             error * 1e12, limit * 1e12, "pass" if passed else "MISS"))
     print("cv cell timing_type table clock_slew_ps data_slew_ps table_ps direct_ps error_ps bound_ps result")
     for row in rows:
         print(" ".join(f"{v:.2f}" if isinstance(v, float) else str(v) for v in row))

@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the requirements
+and the plan. This table keeps each finding that held, what was done about it, and the test
+or run that covers it now. A finding whose part is not built yet says so, and the part
+stands in signoff/pending under the key given.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The best-corner fault patches ``worst_corner()``, and the plan used it on both the STA
+       and the transistor-level side, so both verdicts moved together. tt and ff at 0.8 V
+       also differed by less than the path tolerance.
+     - high
+     - The path gate takes the transistor-level worst as its own minimum. The sample holds two
+       corners at one low voltage whose hold slacks differ by more than the tolerance.
+     - Not built yet: ``flop-slack:unbuilt:sta``, ``flop-slack:unbuilt:fault-best-corner``.
+   * - R2
+     - With only the eight specified cells, Yosys mapped the flops of a counter and then ABC
+       found no inverter or two-input gate. At 0.8 V, ``dfflibmap`` stopped on an
+       asynchronous reset.
+     - high
+     - inv_1 and nand2_1 are characterised and written at every cv. The counter is chosen by
+       the flops a library holds.
+     - Not built yet: ``flop-slack:unbuilt:yosys``. inv_1 is extracted and used for FO4.
+   * - R3
+     - The CI budget counted only characterisation. Recounted, the sample needed about 215
+       CPU-minutes.
+     - high
+     - Pass-fail only at the middle point of each table, targets per cv, cell and part, and
+       the sample sized by measured cost.
+     - doc/results.rst gives the measured cost of every part and the CI wall time.
+   * - R4
+     - signoff judges every listed cell at every corner, so one configuration cannot cover
+       cvs with different cells.
+     - medium
+     - One configuration per set of cvs with the same cells.
+     - signoff/sample.toml covers tt_1v80 and tt_0v80, which hold the same cell. The sweep's
+       generated configurations are not built yet (``flop-slack:unbuilt:sweep``).
+   * - R5
+     - The failing end of a bracket stores the wrong value, so Q never switches, and a
+       measurement that raised on a missing edge could not form a bracket.
+     - high
+     - Measurement returns an outcome (one crossing, none, several) and only ngspice failures
+       raise. Every arc kind has its own pass rule.
+     - tests/test_measure.py (no crossing and several crossings), tests/test_flop.py (a
+       point deep in violation reads as a fail for setup and hold, both data edges). The
+       recovery, removal and latch rules come with their cells.
+   * - R6
+     - ``option temp`` is dropped at every ``reset`` without a message, so a −40 °C session
+       ran at 25 °C.
+     - high
+     - ``.temp`` is written into the deck text per session and never altered.
+     - tests/test_session.py, ``test_cold_session_keeps_its_temperature``: a −40 °C session
+       after several resets gives the same delay as a fresh one.
+   * - R7
+     - Corners that stop capturing drop out of the verdict, and corner spread is taken over
+       fewer corners where one stops working.
+     - high
+     - A capture-failure entry outranks any slack, and ``worst_corner()`` raises on a corner
+       that is neither present nor marked failed.
+     - Not built yet: ``flop-slack:unbuilt:vmin``, ``flop-slack:unbuilt:sta``.
+   * - R8
+     - The falling-edge fault dropped arcs instead of moving a slack, and a fault copy could
+       reuse results made before the patch.
+     - high
+     - One clock reference per arc kind (``constraint_reference()`` in flop_slack/flop.py),
+       targets that depend on their sources, and a cache key that hashes every included file.
+     - Makefile (every target depends on the sources it runs), tests/test_session.py
+       ``test_key_follows_included_contents``. The fault itself is not built yet
+       (``flop-slack:unbuilt:fault-falling-edge``).
+   * - R9
+     - At a 20 ps step, a write-1 hold moved by 2.2 ps against a 5 ps step.
+     - high
+     - The step is FO4/16, and each cell re-runs one delay and one constraint point at a
+       quarter step. A miss leaves the cell out.
+     - The ``step_check`` entries of every characterisation record, and
+       tests/test_library.py for a miss leaving the cell out.
+   * - R10
+     - The sweep did not fit a session, and a cache that saved every node would have filled
+       the disk.
+     - high
+     - Every deck ``.save``\ s only the nodes it measures, and the sweep is resumable.
+     - flop_slack/decks/. The sweep is not built yet (``flop-slack:unbuilt:sweep``).
+   * - R11
+     - 10% of path delay is tight against per-arc errors at signoff's 5%.
+     - medium
+     - Tables gain index points where an interval's middle misses bilinear interpolation by
+       more than 2% or 1 ps.
+     - ``refine_nldm`` and ``refine_constraint`` in flop_slack/characterise.py, whose
+       findings stand in each record. The path gate is not built yet
+       (``flop-slack:unbuilt:path-gate``).
+   * - R12
+     - A resistance extraction counted the capacitance of every net with resistors nearly
+       twice, which put clock-to-Q 13% from the kit.
+     - high
+     - Each net's total capacitance must equal a C-only extraction within 2%. The written
+       netlist keeps Magic's resistors and rebuilds its capacitors from the C-only pass.
+     - tests/test_extract.py (cases at 2.1% fail and 1.9% pass, a double-counted netlist
+       fails, all ten cells extract), and signoff's kit comparison at tt_1v80.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. Each holds for a part that is not built yet, so
+the rule is written into that part's row of signoff/pending and will be tested when the
+part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A hold arc left out of a library at ss 0.80 V leaves OpenSTA with no hold check on
+       those paths. The corner is present, so ``worst_corner()`` takes the minimum over the
+       other corners, and the voltage can pass.
+     - high
+     - Every path needs a hold and a setup result at every corner. A missing result is a
+       failed verdict that outranks any slack, and names the omitted arc.
+     - Not built yet: ``flop-slack:unbuilt:missing-arc-verdict``.
+   * - 2
+     - edfxtp_1 DE setup with DE falling and D ≠ Q: with ample margin the flop holds its
+       value, so Q does not switch and the clock-to-Q rule fails at the passing end.
+     - high
+     - DE falling setup and DE rising hold pass when Q stays within 10% of the swing of its
+       stored value.
+     - Not built yet: ``flop-slack:unbuilt:sky130_fd_sc_hd__edfxtp_1``.
+   * - 3
+     - OpenSTA reports the worse of rising and falling data, while a path runner that
+       simulates one data edge can agree with an optimistic table for the other.
+     - medium
+     - The runner bisects both data edges at the capture pin and compares each with the
+       OpenSTA slack for the same edge.
+     - Not built yet: ``flop-slack:unbuilt:pathsim``.

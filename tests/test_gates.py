@@ -1,0 +1,138 @@
+"""Tests of the unseen-point gate on a small written library."""
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from flop_slack import config, gates, unseen
+from flop_slack.liberty import writer
+from flop_slack.table import bilinear
+
+CASES = Path(__file__).parent / "cases"
+CV = config.corner_voltage("tt_0v80")
+BOUND = 2e-12
+
+
+@pytest.fixture(scope="module")
+def case():
+    return json.loads((CASES / "gates_dfxtp_cells.json").read_text())
+
+
+def write(path, cells, case):
+    return writer.write_library(path, corner=case["corner"], volts=case["volts"], temp=case["temp"],
+                                header_name=case["header"], cells=cells)
+
+
+@pytest.fixture(scope="module")
+def library_text(case, tmp_path_factory):
+    return write(tmp_path_factory.mktemp("lib") / "tt_0v80.lib", case["cells"], case).read_text()
+
+
+@pytest.fixture
+def build(tmp_path, library_text):
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"{CV.name}.lib").write_text(library_text)
+    return tmp_path
+
+
+def write_record(build, case, shares=None):
+    """Direct values placed at a given share of the bound from the table, ±0.99 unless named."""
+    cell = case["cells"][0]
+    arcs = []
+    for arc in cell["arcs"]:
+        tables = {}
+        for key, table in arc["tables"].items():
+            index_1 = [v * 1e-9 for v in table["index_1"]]
+            index_2 = [v * 1e-9 for v in table["index_2"]]
+            points = []
+            for number, (x, y) in enumerate(unseen.unseen_points(index_1, index_2)):
+                share = (shares or {}).get((arc["timing_type"], key, number), 0.99 * (-1) ** number)
+                value = bilinear(table["index_1"], table["index_2"], table["values"], x * 1e9, y * 1e9) * 1e-9
+                # 5% of this clock-to-Q is the bound; the record's own bound is set wrong on
+                # purpose, because the gate must work the bound out again
+                points.append({"clock_slew": x, "data_slew": y, "direct": value - share * BOUND,
+                               "reference_cq": BOUND / 0.05, "bound": 10 * BOUND,
+                               "passed": abs(share) <= 1})
+            tables[key] = {"first": points, "refined": None, "passed": True}
+        arcs.append({"timing_type": arc["timing_type"], "tables": tables, "passed": True})
+    path = build / "char" / CV.name / f"{cell['cell']}.unseen.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": cell["cell"], "cv": CV.name, "arcs": arcs}))
+
+
+def result_rows(output):
+    return [line.split() for line in output.splitlines() if line.endswith((" pass", " MISS"))]
+
+
+# Outcomes
+
+def test_points_within_bound_pass(build, case, capsys):
+    write_record(build, case)
+    assert gates.check_unseen([CV], build) == 0
+    rows = result_rows(capsys.readouterr().out)
+    assert len(rows) == 12
+    assert {row[-1] for row in rows} == {"pass"}
+
+
+@pytest.mark.parametrize("share", [1.01, -1.01])
+def test_point_just_past_bound_fails(build, case, capsys, share):
+    write_record(build, case, {("hold_rising", "fall_constraint", 1): share})
+    assert gates.check_unseen([CV], build) == 1
+    rows = result_rows(capsys.readouterr().out)
+    missed = [row for row in rows if row[-1] == "MISS"]
+    assert len(rows) == 12 and len(missed) == 1
+    assert missed[0][2:4] == ["hold_rising", "fall_constraint"]
+    assert float(missed[0][8]) == pytest.approx(share * 2.0, abs=0.006)
+
+
+def test_missing_unseen_record_fails(build, capsys):
+    assert gates.check_unseen([CV], build) == 1
+    assert "unseen-point record" in capsys.readouterr().out
+
+
+def test_missing_library_fails(tmp_path, capsys):
+    assert gates.check_unseen([CV], tmp_path) == 1
+    assert "cannot read library" in capsys.readouterr().out
+
+
+def test_garbled_library_fails(build, case, library_text, capsys):
+    write_record(build, case)
+    (build / "lib" / f"{CV.name}.lib").write_text(library_text[: len(library_text) // 2])
+    assert gates.check_unseen([CV], build) == 1
+    assert "cannot read library" in capsys.readouterr().out
+
+
+def test_library_without_constraints_fails(tmp_path, case, capsys):
+    cells = copy.deepcopy(case["cells"])
+    cells[0]["arcs"] = []
+    write(tmp_path / "lib" / f"{CV.name}.lib", cells, case)
+    assert gates.check_unseen([CV], tmp_path) == 1
+    assert "no constraint table was checked" in capsys.readouterr().out
+
+
+# Table value at one point
+
+def test_table_value_against_hand_calculation(build, case, capsys):
+    write_record(build, case)
+    gates.check_unseen([CV], build)
+    rows = result_rows(capsys.readouterr().out)
+
+    # first point of the setup rise table: middle of 0.01..0.1 ns clock slew and 0.02..0.1 ns data slew
+    x = math.sqrt(0.01 * 0.1)
+    y = math.sqrt(0.02 * 0.1)
+    u = (x - 0.01) / (0.1 - 0.01)
+    v = (y - 0.02) / (0.1 - 0.02)
+    expected = ((1 - u) * (1 - v) * 0.1021 + u * (1 - v) * 0.0847
+                + (1 - u) * v * 0.1402 + u * v * 0.1236) * 1e3
+
+    row = next(row for row in rows if row[2:6] == ["setup_rising", "rise_constraint",
+                                                   f"{x * 1e3:.2f}", f"{y * 1e3:.2f}"])
+    assert float(row[6]) == pytest.approx(expected, abs=0.006)
+
+    # a gate that read clock slew as data slew would land this far off
+    table = case["cells"][0]["arcs"][0]["tables"]["rise_constraint"]
+    swapped = bilinear(table["index_1"], table["index_2"], table["values"], y, x) * 1e3
+    assert abs(swapped - expected) > BOUND * 1e12

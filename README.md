@@ -1,0 +1,67 @@
+# flop-slack
+
+flop-slack tells a chip team whether its hold sign-off still holds when the supply drops.
+It re-characterises sky130_fd_sc_hd flip-flops from our own Magic RC extractions with
+ngspice, at a falling supply, and writes one Liberty library per corner-voltage
+(`tt_0v80` is the tt corner at 0.80 V). The design is in doc/design.rst and its review in
+doc/design_review.rst. What is built so far, and what is not, is listed in
+signoff/pending.
+
+## Set-up and use
+
+On a fresh machine these two commands do all the set-up. The first runs the main job on the
+default sample and the second runs the tests:
+
+```
+make -j$(nproc) sample
+make test
+```
+
+`make sample` creates a virtual environment in `.venv`, extracts the cells, measures FO4,
+characterises sky130_fd_sc_hd__dfxtp_1 at tt_1v80 and tt_0v80, runs the direct unseen-point
+checks, and writes `build/lib/tt_1v80.lib` and `build/lib/tt_0v80.lib`. It ends with two
+gates: the unseen-point gate on every written constraint and the second measure of pin
+capacitance. A run that fails a gate fails `make`.
+
+The sign-off of the written models is a separate step:
+
+```
+signoff run signoff/sample.toml
+```
+
+Only a last line of `SIGNOFF PASS` means the models are signed off. `SIGNOFF OPEN` means every
+failing item stands in signoff/pending with its reason, and `SIGNOFF FAIL` means something
+failed that is not on that list. CI (`.ci/run`) runs the tests, the sample, every
+`signoff/sample*.toml` and prints signoff/pending.
+
+## Tools
+
+The flow uses the tools of the machine image, where they lie:
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | RC and C-only extraction of each cell |
+| ngspice 45 (libngspice) | every simulation, through ctypes |
+| OpenSTA 3.1 (`sta`) | reading the written Liberty in the tests |
+| Yosys 0.69 | reading the written Liberty in the tests |
+| `signoff` | sign-off of the written models against fresh ngspice runs and the kit's tables |
+| sky130A in `$PDK_ROOT` | layouts, device models (`libs.tech/combined`) and the shipped Liberty headers |
+
+Python packages (numpy, liberty-parser, pytest) come from PyPI into `.venv`.
+
+## Layout
+
+| path | contents |
+|---|---|
+| config/ | the cell list and the corner table |
+| flop_slack/ | the kit: extraction, ngspice session, measurement, bisection, Liberty writer |
+| flop_slack/decks/ | ngspice deck templates, one per cell and bench |
+| signoff/ | signoff configurations and the list of open items |
+| samples/ | a small written library, committed with the run that made it |
+| doc/ | design, review table and results |
+| tests/ | tests; inputs we write are in tests/cases, files taken from elsewhere in tests/fixtures |
+
+## Running on a cluster
+
+Every target runs one process with one ngspice thread, and targets share nothing but the
+cache in `build/cache`. Setting `RUN="srun -n1 -c1"` prefixes every simulating recipe.
