@@ -11,7 +11,8 @@ FLOP := $(PYTHON) -m flop_slack.cli
 SAMPLE_CVS := tt_1v80 tt_0v80
 SAMPLE_FLOPS := sky130_fd_sc_hd__dfxtp_1
 EXTRACTED := sky130_fd_sc_hd__inv_1 $(SAMPLE_FLOPS)
-PARTS := nldm setup hold pins
+CONSTRAINT_PARTS := setup_rise setup_fall hold_rise hold_fall
+PARTS := nldm $(CONSTRAINT_PARTS) pins
 PINCAP_CV := tt_1v80
 
 SOURCES := $(wildcard flop_slack/*.py flop_slack/*/*.py flop_slack/decks/*.sp flop_slack/templates/*) \
@@ -21,11 +22,11 @@ EXTRACT_SOURCES := flop_slack/extract.py flop_slack/kit.py flop_slack/templates/
 
 corner_of = $(firstword $(subst _, ,$(1)))
 
-.PHONY: sample test libraries extract check-unseen check-pincap clean
+.PHONY: sample test libraries extract check-unseen check-pending check-pincap clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
-sample: libraries check-unseen check-pincap
+sample: libraries check-unseen check-pending check-pincap
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q
@@ -47,6 +48,9 @@ $(BUILD)/char/%/fo4.json: $(BUILD)/extract/sky130_fd_sc_hd__inv_1.spice $(SOURCE
 
 # one target per cv, cell and part; the slew index scales with FO4 at 1.80 V of the corner
 define cell_rules
+$(BUILD)/char/$(1)/$(2).%.unseen.json: $(BUILD)/char/$(1)/$(2).%.json
+	$$(RUN) $$(FLOP) unseen $(2) $(1) $$*
+
 $(BUILD)/char/$(1)/$(2).%.json: $(BUILD)/extract/$(2).spice $(BUILD)/char/$(1)/fo4.json \
 		$(BUILD)/char/$(call corner_of,$(1))_1v80/fo4.json $(SOURCES)
 	$$(RUN) $$(FLOP) characterise $(2) $(1) $$*
@@ -54,8 +58,8 @@ $(BUILD)/char/$(1)/$(2).%.json: $(BUILD)/extract/$(2).spice $(BUILD)/char/$(1)/f
 $(BUILD)/char/$(1)/$(2).json: $(foreach part,$(PARTS),$(BUILD)/char/$(1)/$(2).$(part).json)
 	$$(FLOP) merge $(2) $(1)
 
-$(BUILD)/char/$(1)/$(2).unseen.json: $(BUILD)/char/$(1)/$(2).json
-	$$(RUN) $$(FLOP) unseen $(2) $(1)
+$(BUILD)/char/$(1)/$(2).unseen.json: $(foreach part,$(CONSTRAINT_PARTS),$(BUILD)/char/$(1)/$(2).$(part).unseen.json)
+	$$(FLOP) merge-unseen $(2) $(1)
 endef
 
 define cv_rules
@@ -68,6 +72,9 @@ $(foreach cv,$(SAMPLE_CVS),$(eval $(call cv_rules,$(cv))))
 
 check-unseen: libraries | $(SETUP)
 	$(FLOP) check-unseen $(SAMPLE_CVS)
+
+check-pending: libraries | $(SETUP)
+	$(FLOP) check-pending $(SAMPLE_CVS)
 
 check-pincap: $(BUILD)/char/$(PINCAP_CV)/sky130_fd_sc_hd__dfxtp_1.json $(BUILD)/extract/sky130_fd_sc_hd__inv_1.spice | $(SETUP)
 	$(RUN) $(FLOP) check-pincap sky130_fd_sc_hd__dfxtp_1 D $(PINCAP_CV)

@@ -22,6 +22,7 @@ BUILD = Path(os.environ.get("FLOP_SLACK_BUILD", config.ROOT / "build"))
 SLEW_FIRST, SLEW_LAST, POINTS = 10e-12, 1.5e-9, 7
 LOAD_FIRST = 0.5e-15
 STEPS_PER_FO4 = 16
+CONSTRAINT_PARTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 REFINE_PCT, REFINE_PS = 2.0, 1.0
 NOMINAL_VOLTS = 1.8
 
@@ -65,20 +66,20 @@ def measure_fo4(cv: config.CornerVoltage, session: Session | None = None) -> dic
         params = {"vdd": cv.volts, "in_t1": start, "in_t2": start + ramp,
                   "in_t3": fall, "in_t4": fall + ramp}
         waves = session.run(params, step, stop, ["v(n2)", "v(n3)"])
-        delays = []
+        delays, slews = [], []
         for input_rising, window in ((True, (start, fall)), (False, (fall, stop))):
             # n2 follows the input, n3 is its inverse
             into = edge(waves["time"], waves["v(n2)"], cv.volts, input_rising, levels, *window)
             out = edge(waves["time"], waves["v(n3)"], cv.volts, not input_rising, levels, *window)
-            if into.found and out.found:
+            if into.found and out.found and np.isfinite(out.slew):
                 delays.append(out.time - into.time)
+                slews.append(out.slew)
         if len(delays) == 2 and all(d > 0 for d in delays):
             fo4 = float(np.mean(delays))
-            if fo4 < 4 * guess and fo4 > guess / 4:
-                # accept once the window and step were sized from a guess near the answer
-                if abs(fo4 - guess) / fo4 < 0.25:
-                    return {"cv": cv.name, "fo4": fo4, "rise": delays[1], "fall": delays[0],
-                            "step": step}
+            # accept once the window and step were sized from a guess near the answer
+            if abs(fo4 - guess) / fo4 < 0.25:
+                return {"cv": cv.name, "fo4": fo4, "rise": delays[1], "fall": delays[0],
+                        "rise_slew": slews[1], "fall_slew": slews[0], "step": step}
             guess = fo4
         else:
             guess *= 4
@@ -157,8 +158,19 @@ def _flop_bench(cv, session, load_index_values):
     def simulate(params, step, stop):
         return session.run(params, step, stop, ["v(clk)", "v(d)", "v(q)", "i(vclk)", "i(vd)"])
 
-    return FlopBench(simulate, cv.volts, fo4, thresholds(cv), fo4 / STEPS_PER_FO4,
+    return FlopBench(simulate, cv.volts, fo4, thresholds(cv), time_step(cv),
                      constraint_load=load_index_values[2])
+
+
+def time_step(cv: config.CornerVoltage) -> float:
+    """Maximum transient step: a sixteenth of FO4, or of the faster FO4 output edge.
+
+    Near threshold the hvt pull-up sets FO4 while nfet pull-downs stay several times
+    faster, so FO4/16 alone left a 2.4 ns fall transition with three steps at tt 0.80 V
+    and missed the quarter-step check.
+    """
+    record = fo4_of(cv)
+    return min(record["fo4"], record["rise_slew"], record["fall_slew"]) / STEPS_PER_FO4
 
 
 def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
@@ -198,55 +210,25 @@ def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
                     "quantity": key, "step": coarse[key], "quarter_step": fine[key],
                     "limit": limit, "passed": abs(coarse[key] - fine[key]) <= limit})
 
-    elif part in ("setup", "hold"):
+    elif part in CONSTRAINT_PARTS:
+        kind, edge_name = part.split("_")
+        key = f"{edge_name}_constraint"
         constraint_slews = [slews[0], slews[3], slews[6]]
-        arcs = {}
-        passfail = []
-        runs = 0
-        for data_rising, key in ((True, "rise_constraint"), (False, "fall_constraint")):
-            try:
-                values = np.zeros((3, 3))
-                references = np.zeros((3, 3))
-                for i, clock_slew in enumerate(constraint_slews):
-                    for j, data_slew in enumerate(constraint_slews):
-                        point = bench.constraint_point(part, data_rising, clock_slew, data_slew)
-                        values[i, j] = point["value"]
-                        references[i, j] = point["reference_cq"]
-                        runs += point["runs"]
-                index_1, index_2, values, refinement, extra = refine_constraint(
-                    bench, part, data_rising, constraint_slews, values, references)
-                runs += extra
-                arcs[key] = {"index_1": _ns(index_1), "index_2": _ns(index_2),
-                             "values": _ns(values), "reference_cq": _ns(references),
-                             "refinement": refinement}
+        try:
+            table = constraint_table(bench, kind, edge_name == "rise", constraint_slews)
+        except (PointError, SpiceError) as error:
+            result["failed"].append({"pin": "D", "timing_type": f"{kind}_rising",
+                                     "table": key, "reason": str(error)})
+        else:
+            result["arcs"] = [{"pin": "D", "related_pin": "CLK", "timing_type": f"{kind}_rising",
+                               "tables": {key: {k: table[k] for k in ("index_1", "index_2", "values")}},
+                               "reference_cq": {key: table["reference_cq"]},
+                               "refinement": {key: table["refinement"]}}]
+            result["passfail"] = [dict(table["passfail"], table=key)]
+            result["runs"] = table["runs"]
 
-                # pass-fail criterion beside the pushout at the middle point
-                middle = bench.constraint_point(part, data_rising, constraint_slews[1],
-                                                constraint_slews[1], rule="passfail")
-                runs += middle["runs"]
-                passfail.append({"table": key, "clock_slew": constraint_slews[1] * 1e9,
-                                 "data_slew": constraint_slews[1] * 1e9,
-                                 "pushout": values[1, 1] * 1e9 if len(index_1) == 3 else
-                                 float(bilinear(index_1, index_2, values, constraint_slews[1],
-                                                constraint_slews[1])) * 1e9,
-                                 "passfail": middle["value"] * 1e9,
-                                 "reference_cq": middle["reference_cq"] * 1e9})
-            except (PointError, SpiceError) as error:
-                result["failed"].append({"pin": "D", "timing_type": f"{part}_rising",
-                                         "table": key, "reason": str(error)})
-        if len(arcs) == 2:
-            result["arcs"] = [{"pin": "D", "related_pin": "CLK", "timing_type": f"{part}_rising",
-                               "tables": {key: {k: v for k, v in table.items()
-                                                if k in ("index_1", "index_2", "values")}
-                                          for key, table in arcs.items()},
-                               "reference_cq": {key: table["reference_cq"]
-                                                for key, table in arcs.items()},
-                               "refinement": {key: table["refinement"]
-                                              for key, table in arcs.items()}}]
-        result["passfail"] = passfail
-        result["runs"] = runs
-
-        if part == "hold":
+        # time-step check on one constraint point of the cell
+        if part == "hold_fall":
             result["step_check"] = constraint_step_check(bench, constraint_slews[1])
 
     elif part == "pins":
@@ -265,51 +247,89 @@ def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
     return result
 
 
-def refine_constraint(bench, kind, data_rising, index, values, references):
-    """Check the centre of every interval cell and add both middles where it misses."""
+def constraint_table(bench, kind, data_rising, index) -> dict:
+    """A constraint table on `index` in both axes, refined once, with the pass-fail value
+    at its middle point. Seconds throughout, ns in the record."""
     runs = 0
-    misses = []
-    add = set()
+    points = {}
+
+    def at(x, y, guess):
+        nonlocal runs
+        if (x, y) not in points:
+            point = bench.constraint_point(kind, data_rising, x, y, guess=guess)
+            runs += point["runs"]
+            points[(x, y)] = point
+        return points[(x, y)]
+
+    def fill(grid, seed):
+        values = np.zeros((len(grid), len(grid)))
+        references = np.zeros_like(values)
+        for i, x in enumerate(grid):
+            for j, y in enumerate(grid):
+                if seed is not None:
+                    guess = seed(x, y)
+                elif j > 0:
+                    guess = values[i, j - 1]
+                elif i > 0:
+                    guess = values[i - 1, j]
+                else:
+                    guess = None
+                point = at(x, y, guess)
+                values[i, j] = point["value"]
+                references[i, j] = point["reference_cq"]
+        return values, references
+
+    values, references = fill(index, None)
+
+    # centre of every interval cell against bilinear interpolation
+    misses, added = [], set()
     for i in range(len(index) - 1):
         for j in range(len(index) - 1):
             x = 0.5 * (index[i] + index[i + 1])
             y = 0.5 * (index[j] + index[j + 1])
-            point = bench.constraint_point(kind, data_rising, x, y)
-            runs += point["runs"]
             table = bilinear(index, index, values, x, y)
+            point = at(x, y, table)
             error = abs(table - point["value"])
             if error > refine_limit(point["value"], point["reference_cq"]):
-                misses.append({"clock_slew": x * 1e9, "data_slew": y * 1e9,
-                               "error_ps": error * 1e12})
-                add.update((x, y))
-    if not add:
-        return index, index, values, {"misses": misses}, runs
+                misses.append({"clock_slew": x * 1e9, "data_slew": y * 1e9, "error_ps": error * 1e12})
+                added.update((x, y))
+    grid = list(index)
+    if added:
+        coarse = (list(index), values)
+        grid = sorted(set(index) | added)
+        values, references = fill(grid, lambda x, y: bilinear(coarse[0], coarse[0], coarse[1], x, y))
 
-    # rebuild on the union grid; points already taken come from the cache
-    grid = sorted(set(index) | add)
-    table = np.zeros((len(grid), len(grid)))
-    refs = np.zeros_like(table)
-    for i, x in enumerate(grid):
-        for j, y in enumerate(grid):
-            point = bench.constraint_point(kind, data_rising, x, y)
-            runs += point["runs"]
-            table[i, j] = point["value"]
-            refs[i, j] = point["reference_cq"]
-    references.resize(refs.shape, refcheck=False)
-    references[...] = refs
-    return grid, grid, table, {"misses": misses, "added": [g * 1e9 for g in sorted(add)]}, runs
+    # pass-fail criterion beside the pushout at the middle point
+    middle = index[len(index) // 2]
+    pushout = points[(middle, middle)]
+    passfail = bench.constraint_point(kind, data_rising, middle, middle, rule="passfail",
+                                      guess=pushout["value"])
+    runs += passfail["runs"]
+    return {"index_1": _ns(grid), "index_2": _ns(grid), "values": _ns(values),
+            "reference_cq": _ns(references),
+            "refinement": {"misses": misses, "added": _ns(sorted(added))},
+            "passfail": {"clock_slew": middle * 1e9, "data_slew": middle * 1e9,
+                         "pushout": pushout["value"] * 1e9, "passfail": passfail["value"] * 1e9,
+                         "reference_cq": pushout["reference_cq"] * 1e9},
+            "runs": runs}
 
 
 def constraint_step_check(bench, slew):
-    coarse = bench.constraint_point("hold", False, slew, slew, tolerance=None)
+    """Write-1 hold at the middle point, at the step and a quarter of it.
+
+    Both bisections run to a hundredth of the bound, so that their difference resolves
+    the tenth of the bound that the check allows.
+    """
+    coarse = bench.constraint_point("hold", False, slew, slew)
     bound = coarse["bound"]
     tight = bound / 100
-    coarse = bench.constraint_point("hold", False, slew, slew, tolerance=tight)
+    coarse = bench.constraint_point("hold", False, slew, slew, tolerance=tight,
+                                    guess=coarse["value"])
     fine = bench.constraint_point("hold", False, slew, slew, tolerance=tight,
-                                  step=bench.step / 4)
+                                  step=bench.step / 4, guess=coarse["value"])
     difference = abs(coarse["value"] - fine["value"])
     return [{"quantity": "hold fall_constraint", "step": coarse["value"],
-             "quarter_step": fine["value"], "limit": bound / 10,
+             "quarter_step": fine["value"], "limit": bound / 10, "resolution": tight,
              "passed": difference <= bound / 10}]
 
 

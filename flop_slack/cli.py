@@ -41,16 +41,24 @@ def command_unseen(args):
     from .unseen import check_arc
     cv = _cv(args.cv)
     directory = BUILD / "char" / cv.name
-    merged = json.loads((directory / f"{args.cell}.json").read_text())
-    max_capacitance = float(shipped.read_cell(cv.corner.header, args.cell)["pins"]["Q"]["max_capacitance"])
-    session = open_session(f"{args.cell}.sp", [args.cell], cv)
-    bench = _flop_bench(cv, session, load_index(max_capacitance * 1e-12))
+    record = json.loads((directory / f"{args.cell}.{args.part}.json").read_text())
     arcs = []
-    for arc in merged["arcs"]:
-        kind = arc["timing_type"].split("_")[0]
-        if kind in ("setup", "hold"):
-            arcs.append(check_arc(bench, kind, arc["tables"]))
-    write_json(directory / f"{args.cell}.unseen.json", {"cell": args.cell, "cv": cv.name, "arcs": arcs})
+    if record.get("arcs"):
+        max_capacitance = float(shipped.read_cell(cv.corner.header, args.cell)["pins"]["Q"]["max_capacitance"])
+        session = open_session(f"{args.cell}.sp", [args.cell], cv)
+        bench = _flop_bench(cv, session, load_index(max_capacitance * 1e-12))
+        for arc in record["arcs"]:
+            arcs.append(check_arc(bench, arc["timing_type"].split("_")[0], arc["tables"]))
+    write_json(directory / f"{args.cell}.{args.part}.unseen.json",
+               {"cell": args.cell, "cv": cv.name, "part": args.part, "arcs": arcs})
+
+
+def command_merge_unseen(args):
+    from .characterise import BUILD, write_json
+    from .library import merge_unseen
+    cv = _cv(args.cv)
+    directory = BUILD / "char" / cv.name
+    write_json(directory / f"{args.cell}.unseen.json", merge_unseen(directory, args.cell))
 
 
 def command_liberty(args):
@@ -87,6 +95,11 @@ def command_check_unseen(args):
     sys.exit(check_unseen([_cv(name) for name in args.cvs]))
 
 
+def command_check_pending(args):
+    from .gates import check_pending
+    sys.exit(check_pending([_cv(name) for name in args.cvs], Path(args.pending)))
+
+
 def command_check_pincap(args):
     from .pincap import check_pin
     sys.exit(check_pin(args.cell, args.pin, _cv(args.cv)))
@@ -103,7 +116,8 @@ def main(argv=None):
     sub = commands.add_parser("characterise", help="one part of a cell's tables")
     sub.add_argument("cell")
     sub.add_argument("cv")
-    sub.add_argument("part", choices=["nldm", "setup", "hold", "pins"])
+    sub.add_argument("part", choices=["nldm", "setup_rise", "setup_fall", "hold_rise",
+                                      "hold_fall", "pins"])
     sub.set_defaults(run=command_characterise)
 
     sub = commands.add_parser("merge", help="combine a cell's parts")
@@ -114,7 +128,13 @@ def main(argv=None):
     sub = commands.add_parser("unseen", help="direct constraint runs off the grid")
     sub.add_argument("cell")
     sub.add_argument("cv")
+    sub.add_argument("part", choices=["setup_rise", "setup_fall", "hold_rise", "hold_fall"])
     sub.set_defaults(run=command_unseen)
+
+    sub = commands.add_parser("merge-unseen", help="combine a cell's unseen-point records")
+    sub.add_argument("cell")
+    sub.add_argument("cv")
+    sub.set_defaults(run=command_merge_unseen)
 
     sub = commands.add_parser("liberty", help="write the library of a corner-voltage")
     sub.add_argument("cv")
@@ -124,6 +144,11 @@ def main(argv=None):
     sub = commands.add_parser("check-unseen", help="gate: written constraints against direct runs")
     sub.add_argument("cvs", nargs="+")
     sub.set_defaults(run=command_check_unseen)
+
+    sub = commands.add_parser("check-pending", help="every left-out part stands in the pending list")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("cvs", nargs="+")
+    sub.set_defaults(run=command_check_pending)
 
     sub = commands.add_parser("check-pincap", help="pin capacitance against an equal-delay load")
     sub.add_argument("cell")

@@ -93,3 +93,53 @@ def check_unseen(cvs, build=None) -> int:
     print(f"unseen-point gate: {len(rows) - sum(r[-1] == 'MISS' for r in rows)} passed, "
           f"{failures} failed")
     return 1 if failures else 0
+
+
+def pending_keys(path) -> set:
+    if not path.is_file():
+        raise GateError(f"pending list {path} is missing")
+    keys = set()
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if line and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def left_out_keys(cv_name: str, record: dict) -> set:
+    keys = set()
+    for cell, entry in record.items():
+        if not entry["written"]:
+            keys.add(f"flop-slack:miss:{cv_name}/{cell}")
+            continue
+        for item in entry["left_out"]:
+            keys.add(f"flop-slack:miss:{cv_name}/{cell}/{item['pin']}/{item['timing_type']}")
+    return keys
+
+
+def check_pending(cvs, pending, build=None) -> int:
+    """Every part left out of a written library stands in the pending list by name, and
+    every miss row there names a part that is still left out."""
+    build = build or BUILD
+    try:
+        listed = {key for key in pending_keys(pending) if key.startswith("flop-slack:miss:")}
+    except GateError as error:
+        print(error)
+        return 1
+    missing = set()
+    for cv in cvs:
+        path = build / "lib" / f"{cv.name}.left_out.json"
+        if not path.is_file():
+            print(f"{cv.name}: record of left-out parts {path} is missing")
+            return 1
+        missing |= left_out_keys(cv.name, json.loads(path.read_text()))
+    unlisted = sorted(missing - listed)
+    stale = sorted(key for key in listed - missing
+                   if any(key.startswith(f"flop-slack:miss:{cv.name}/") for cv in cvs))
+    for key in unlisted:
+        print(f"left out of the library but not in {pending}: {key}")
+    for key in stale:
+        print(f"listed in {pending} but no longer left out: {key}")
+    print(f"pending check: {len(missing) - len(unlisted)} left-out parts listed, "
+          f"{len(unlisted)} unlisted, {len(stale)} stale rows")
+    return 1 if unlisted or stale else 0

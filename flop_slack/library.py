@@ -6,7 +6,7 @@ from pathlib import Path
 from . import unseen
 
 NLDM = "nldm"
-CONSTRAINTS = ("setup", "hold")
+CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 PINS = "pins"
 
 
@@ -24,7 +24,8 @@ def merge_cell(char_dir: Path, cell: str) -> dict:
     for part in (NLDM, *CONSTRAINTS, PINS):
         record = _load(char_dir / f"{cell}.{part}.json")
         merged["parts"][part] = {key: record.get(key) for key in ("seconds", "runs", "transients")}
-        merged["arcs"].extend(record.get("arcs", []))
+        for arc in record.get("arcs", []):
+            _add_arc(merged["arcs"], arc)
         merged["failed"].extend(record.get("failed", []))
         merged["passfail"].extend(record.get("passfail", []))
         merged["step_check"].extend(record.get("step_check", []))
@@ -39,6 +40,37 @@ def merge_cell(char_dir: Path, cell: str) -> dict:
                                                f"{check['step']:.4g} s against {check['quarter_step']:.4g} s "
                                                f"at a quarter step, limit {check['limit']:.3g} s"})
     return merged
+
+
+def _add_arc(arcs: list, arc: dict) -> None:
+    """Join the rise and fall tables of one arc, which come from separate parts."""
+    for known in arcs:
+        if all(known[k] == arc[k] for k in ("pin", "related_pin", "timing_type")):
+            overlap = set(known["tables"]) & set(arc["tables"])
+            if overlap:
+                raise ValueError(f"{arc['pin']} {arc['timing_type']}: {sorted(overlap)} given twice")
+            known["tables"].update(arc["tables"])
+            for extra in ("reference_cq", "refinement"):
+                if extra in arc:
+                    known.setdefault(extra, {}).update(arc[extra])
+            return
+    arcs.append({**arc, "tables": dict(arc["tables"])})
+
+
+def merge_unseen(char_dir: Path, cell: str) -> dict:
+    """Join the unseen-point records of a cell's constraint parts into one."""
+    arcs = []
+    for part in CONSTRAINTS:
+        record = _load(char_dir / f"{cell}.{part}.unseen.json")
+        for arc in record["arcs"]:
+            for known in arcs:
+                if known["timing_type"] == arc["timing_type"]:
+                    known["tables"].update(arc["tables"])
+                    known["passed"] = known["passed"] and arc["passed"]
+                    break
+            else:
+                arcs.append({**arc, "tables": dict(arc["tables"])})
+    return {"cell": cell, "arcs": arcs}
 
 
 def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None, list]:

@@ -30,8 +30,8 @@ def check_table(bench, kind, data_rising, index_1, index_2, values):
     """Seconds throughout. Returns one record a point."""
     records = []
     for x, y in unseen_points(index_1, index_2):
-        point = bench.constraint_point(kind, data_rising, x, y)
         table = bilinear(index_1, index_2, values, x, y)
+        point = bench.constraint_point(kind, data_rising, x, y, guess=table)
         error = table - point["value"]
         limit = bound(point["reference_cq"])
         records.append({"clock_slew": x, "data_slew": y, "table": table,
@@ -74,8 +74,9 @@ def check_arc(bench, kind, tables_ns):
             if not all(r["passed"] for r in records):
                 new_1 = refined_grid(index_1, records, 1)
                 new_2 = refined_grid(index_2, records, 2)
-                new_values = np.array([[bench.constraint_point(kind, data_rising, x, y)["value"]
-                                        for y in new_2] for x in new_1])
+                new_values = np.array([[bench.constraint_point(
+                    kind, data_rising, x, y, guess=bilinear(index_1, index_2, values, x, y))["value"]
+                    for y in new_2] for x in new_1])
                 records = check_table(bench, kind, data_rising, new_1, new_2, new_values)
                 entry["refined"] = records
                 final = (new_1, new_2, new_values)

@@ -136,3 +136,51 @@ def test_table_value_against_hand_calculation(build, case, capsys):
     table = case["cells"][0]["arcs"][0]["tables"]["rise_constraint"]
     swapped = bilinear(table["index_1"], table["index_2"], table["values"], y, x) * 1e3
     assert abs(swapped - expected) > BOUND * 1e12
+
+
+# Left-out parts against the pending list
+LEFT_OUT = {"sky130_fd_sc_hd__dfxtp_1": {"written": True, "left_out": [
+    {"pin": "D", "timing_type": "hold_rising", "reason": "unseen-point check missed"}]}}
+
+
+def write_left_out(build, record):
+    (build / "lib").mkdir(exist_ok=True)
+    (build / "lib" / f"{CV.name}.left_out.json").write_text(json.dumps(record))
+
+
+def test_left_out_arc_listed_passes(tmp_path):
+    write_left_out(tmp_path, LEFT_OUT)
+    pending = tmp_path / "pending"
+    pending.write_text(f"# open items\nflop-slack:miss:{CV.name}/sky130_fd_sc_hd__dfxtp_1/D/hold_rising  "
+                       "error 3.1 ps against 2.5 ps\nflop-slack:unbuilt:sweep  not built\n")
+    assert gates.check_pending([CV], pending, tmp_path) == 0
+
+
+def test_left_out_arc_unlisted_fails(tmp_path):
+    write_left_out(tmp_path, LEFT_OUT)
+    pending = tmp_path / "pending"
+    pending.write_text("flop-slack:unbuilt:sweep  not built\n")
+    assert gates.check_pending([CV], pending, tmp_path) == 1
+
+
+def test_stale_miss_row_fails(tmp_path):
+    write_left_out(tmp_path, {"sky130_fd_sc_hd__dfxtp_1": {"written": True, "left_out": []}})
+    pending = tmp_path / "pending"
+    pending.write_text(f"flop-slack:miss:{CV.name}/sky130_fd_sc_hd__dfxtp_1/D/hold_rising  old\n")
+    assert gates.check_pending([CV], pending, tmp_path) == 1
+
+
+def test_whole_cell_left_out_needs_its_own_row(tmp_path):
+    write_left_out(tmp_path, {"sky130_fd_sc_hd__dfxtp_1": {"written": False, "left_out": []}})
+    pending = tmp_path / "pending"
+    pending.write_text(f"flop-slack:miss:{CV.name}/sky130_fd_sc_hd__dfxtp_1/D/hold_rising  arc only\n")
+    assert gates.check_pending([CV], pending, tmp_path) == 1
+    pending.write_text(f"flop-slack:miss:{CV.name}/sky130_fd_sc_hd__dfxtp_1  time-step miss\n")
+    assert gates.check_pending([CV], pending, tmp_path) == 0
+
+
+def test_missing_inputs_fail(tmp_path):
+    pending = tmp_path / "pending"
+    assert gates.check_pending([CV], pending, tmp_path) == 1
+    pending.write_text("flop-slack:unbuilt:sweep  not built\n")
+    assert gates.check_pending([CV], pending, tmp_path) == 1

@@ -9,7 +9,7 @@ import pytest
 from flop_slack.library import merge_cell, written_cell
 
 CASES = Path(__file__).parent / "cases"
-PARTS = ("nldm", "setup", "hold", "pins")
+PARTS = ["nldm", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pins"]
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +47,7 @@ def test_missing_part_fails(case, tmp_path, part):
 
 def test_step_miss_becomes_failed_entry(case, tmp_path):
     spoilt = copy.deepcopy(case)
-    spoilt["parts"]["hold"]["step_check"][0].update(quarter_step=-1.171e-10, passed=False)
+    spoilt["parts"]["hold_fall"]["step_check"][0].update(quarter_step=-1.171e-10, passed=False)
     write_parts(tmp_path, spoilt)
     merged = merge_cell(tmp_path, case["cell"])
     assert len(merged["failed"]) == 1

@@ -26,7 +26,7 @@ class Bench:
         self.error = error
         self.calls = []
 
-    def constraint_point(self, kind, data_rising, x, y):
+    def constraint_point(self, kind, data_rising, x, y, guess=None):
         self.calls.append((kind, data_rising, x, y))
         if self.error:
             raise self.error
