@@ -110,6 +110,36 @@ First review of the plan
      - tests/test_extract.py (cases at 2.1% fail and 1.9% pass, a double-counted netlist
        fails, all ten cells extract), and signoff's kit comparison at tt_1v80.
 
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12b
+     - With each net's capacitance held to the C-only extraction (R12), dfxtp_1 at tt_1v80
+       is still 14.7% from the kit's tables at the median. Shorting every extracted resistor
+       gives exactly the C-only delays, and the C-only netlist is 5.6% from the kit, so the
+       resistance itself (licon contacts and li1) sets the gap.
+     - high
+     - None in the netlist, because the resistance is the kit's own extraction rule. The
+       tt_1v80 library is left out of sign-off and stands in signoff/pending with its error.
+     - signoff's reference check on tt_1v80 in the run of doc/results.rst, and the C-only
+       comparison described there.
+   * - R13
+     - At tt 0.80 V the hvt pull-up sets FO4 (11.2 ns) while Q falls in 2.4 ns, so a step of
+       FO4/16 left three steps on that edge, and the quarter-step check missed by 1.8%
+       against 0.5%.
+     - medium
+     - The step is a sixteenth of the smallest of FO4 and the FO4 stage's two output slews.
+     - The ``step_check`` entries of the tt_0v80 records.
+
 Second review of the plan
 -------------------------
 

@@ -315,22 +315,30 @@ def constraint_table(bench, kind, data_rising, index) -> dict:
 
 
 def constraint_step_check(bench, slew):
-    """Write-1 hold at the middle point, at the step and a quarter of it.
+    """Write-1 hold at the middle point, at the step and at a quarter of it.
 
-    Both bisections run to a hundredth of the bound, so that their difference resolves
-    the tenth of the bound that the check allows.
+    Both bisections run to a hundredth of the bound inside a bracket of a tenth of the
+    bound either side of the first value, which is all the check allows. A value outside
+    that bracket is a miss and widens nothing.
     """
-    coarse = bench.constraint_point("hold", False, slew, slew)
-    bound = coarse["bound"]
+    first = bench.constraint_point("hold", False, slew, slew)
+    bound = first["bound"]
+    limit = bound / 10
     tight = bound / 100
-    coarse = bench.constraint_point("hold", False, slew, slew, tolerance=tight,
-                                    guess=coarse["value"])
-    fine = bench.constraint_point("hold", False, slew, slew, tolerance=tight,
-                                  step=bench.step / 4, guess=coarse["value"])
-    difference = abs(coarse["value"] - fine["value"])
-    return [{"quantity": "hold fall_constraint", "step": coarse["value"],
-             "quarter_step": fine["value"], "limit": bound / 10, "resolution": tight,
-             "passed": difference <= bound / 10}]
+    values = {}
+    try:
+        for name, step in (("step", bench.step), ("quarter_step", bench.step / 4)):
+            values[name] = bench.constraint_point(
+                "hold", False, slew, slew, tolerance=tight, step=step, guess=first["value"],
+                width=limit, doublings=0)["value"]
+        passed = abs(values["step"] - values["quarter_step"]) <= limit
+        reason = None
+    except PointError as error:
+        passed = False
+        reason = str(error)
+    return [{"quantity": "hold fall_constraint", "step": values.get("step"),
+             "quarter_step": values.get("quarter_step"), "limit": limit, "resolution": tight,
+             "passed": passed, "reason": reason}]
 
 
 def _ns(values):

@@ -100,6 +100,11 @@ def command_check_pending(args):
     sys.exit(check_pending([_cv(name) for name in args.cvs], Path(args.pending)))
 
 
+def command_results(args):
+    from .results import report
+    print(report(args.cvs, args.cell, args.signoff))
+
+
 def command_check_pincap(args):
     from .pincap import check_pin
     sys.exit(check_pin(args.cell, args.pin, _cv(args.cv)))
@@ -149,6 +154,12 @@ def main(argv=None):
     sub.add_argument("--pending", default="signoff/pending")
     sub.add_argument("cvs", nargs="+")
     sub.set_defaults(run=command_check_pending)
+
+    sub = commands.add_parser("results", help="result tables of a run, in reStructuredText")
+    sub.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
+    sub.add_argument("--signoff", help="signoff's report.json")
+    sub.add_argument("cvs", nargs="+")
+    sub.set_defaults(run=command_results)
 
     sub = commands.add_parser("check-pincap", help="pin capacitance against an equal-delay load")
     sub.add_argument("cell")

@@ -173,12 +173,14 @@ class FlopBench:
         return found.time - reference
 
     def constraint_point(self, kind, data_rising, clock_slew, data_slew, rule="pushout",
-                         tolerance=None, step=None, guess=None) -> dict:
+                         tolerance=None, step=None, guess=None, width=None,
+                         doublings=12) -> dict:
         """Bisect the margin at which `rule` turns from pass to fail.
 
         Without a guess the bracket runs from the long margin down to minus half of it.
         A guess (a neighbour's value, or the table's) starts a bracket half an FO4 or three
-        bounds either side of it, which the bisection widens by doubling when it misses.
+        bounds either side of it, or `width` when given, which the bisection widens by
+        doubling when it misses.
         """
         reference_cq = self.reference_delay(kind, data_rising, clock_slew, data_slew, step)
         bound = max(2e-12, 0.05 * reference_cq)
@@ -196,12 +198,13 @@ class FlopBench:
         if guess is None:
             passing, failing = long, -0.5 * long
         else:
-            width = max(0.5 * self.fo4, 3 * bound)
+            width = width or max(0.5 * self.fo4, 3 * bound)
             passing, failing = guess + width, max(guess - width, -0.5 * long)
             if failing >= passing:
                 passing, failing = long, -0.5 * long
         try:
-            boundary: Boundary = bisect(passes, passing, failing, tolerance)
+            boundary: Boundary = bisect(passes, passing, failing, tolerance,
+                                        max_doublings=doublings)
         except RuntimeError as error:
             raise PointError(f"{kind} {'rise' if data_rising else 'fall'} at clock slew "
                              f"{clock_slew:g} s, data slew {data_slew:g} s: {error}")

@@ -35,10 +35,13 @@ def merge_cell(char_dir: Path, cell: str) -> dict:
         merged["step"] = record["step"]
     for check in merged["step_check"]:
         if not check["passed"]:
+            if check.get("reason"):
+                detail = check["reason"]
+            else:
+                detail = (f"{check['step']:.4g} s against {check['quarter_step']:.4g} s "
+                          f"at a quarter step, limit {check['limit']:.3g} s")
             merged["failed"].append({"pin": "*", "timing_type": "*",
-                                     "reason": f"time-step check of {check['quantity']} missed: "
-                                               f"{check['step']:.4g} s against {check['quarter_step']:.4g} s "
-                                               f"at a quarter step, limit {check['limit']:.3g} s"})
+                                     "reason": f"time-step check of {check['quantity']} missed: {detail}"})
     return merged
 
 

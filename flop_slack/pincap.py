@@ -7,9 +7,11 @@ from .bisect import bisect
 from .characterise import BUILD, fo4_of, open_session, thresholds
 from .measure import edge
 
-# the two measures differ in kind (charge against delay), so we only ask them to agree
-# closely enough to expose a factor of 2 or a swapped edge
-AGREEMENT = 0.15
+# The equal-delay load counts only the charge drawn before the pin crosses 50%, while the
+# charge measure also counts the Miller charge of the gate behind the pin. On dfxtp_1 at
+# tt_1v80 the first came out at 0.74 to 0.82 of the second on all four edges, so we pass
+# ratios from 0.6 to 1.2. A charge measure off by a factor of 2 gives about 0.4 or 1.6.
+LOWEST_RATIO, HIGHEST_RATIO = 0.6, 1.2
 
 
 def equivalent_load(session, cv, pin, level_other, levels, fo4):
@@ -51,13 +53,23 @@ def check_pin(cell, pin, cv) -> int:
     states = charge["states"]
     level = 0.0 if states[0]["rise_capacitance"] >= states[1]["rise_capacitance"] else 1.0
     equal_delay = equivalent_load(session, cv, pin, level, thresholds(cv), fo4)
-    failures = 0
     print(f"{cell} {pin} at {cv.name}: edge charge_pF equal_delay_pF ratio result")
+    failures = 0
+    for name, row in judge(charge, equal_delay).items():
+        failures += not row["passed"]
+        print(f"{name} {row['charge']:.6f} {row['equal_delay']:.6f} {row['ratio']:.3f} "
+              f"{'pass' if row['passed'] else 'MISS'}")
+    return 1 if failures else 0
+
+
+def judge(charge: dict, equal_delay: dict) -> dict:
+    """Ratio of the two measures for each edge, and whether it lies in the allowed band."""
+    rows = {}
     for name in ("rise", "fall"):
         key = f"{name}_capacitance"
+        if not charge.get(key) or not equal_delay.get(key):
+            raise ValueError(f"no {key} to compare")
         ratio = equal_delay[key] / charge[key]
-        passed = abs(ratio - 1) <= AGREEMENT
-        failures += not passed
-        print(f"{name} {charge[key]:.6f} {equal_delay[key]:.6f} {ratio:.3f} "
-              f"{'pass' if passed else 'MISS'}")
-    return 1 if failures else 0
+        rows[name] = {"charge": charge[key], "equal_delay": equal_delay[key], "ratio": ratio,
+                      "passed": LOWEST_RATIO <= ratio <= HIGHEST_RATIO}
+    return rows
