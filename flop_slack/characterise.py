@@ -199,16 +199,7 @@ def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
             result["refinement"] = checks
             result["runs"] = runs
 
-            # time-step check at the middle grid point
-            x, y = slews[3], loads[3]
-            coarse = bench.delay_point(x, y)
-            fine = bench.delay_point(x, y, step=bench.step / 4)
-            result["step_check"] = []
-            for key in keys:
-                limit = max(0.2e-12, 0.005 * abs(coarse[key]))
-                result["step_check"].append({
-                    "quantity": key, "step": coarse[key], "quarter_step": fine[key],
-                    "limit": limit, "passed": abs(coarse[key] - fine[key]) <= limit})
+            result["step_check"] = delay_step_check(bench, slews[3], loads[3])
 
     elif part in CONSTRAINT_PARTS:
         kind, edge_name = part.split("_")
@@ -312,6 +303,19 @@ def constraint_table(bench, kind, data_rising, index) -> dict:
                          "pushout": pushout["value"] * 1e9, "passfail": passfail["value"] * 1e9,
                          "reference_cq": pushout["reference_cq"] * 1e9},
             "runs": runs}
+
+
+def delay_step_check(bench, slew, load):
+    """Clock-to-Q at one point, at the step and at a quarter of it. The four values must
+    agree within a tenth of the arc bound, 0.2 ps or 0.5%."""
+    coarse = bench.delay_point(slew, load)
+    fine = bench.delay_point(slew, load, step=bench.step / 4)
+    entries = []
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        limit = max(0.2e-12, 0.005 * abs(coarse[key]))
+        entries.append({"quantity": key, "step": coarse[key], "quarter_step": fine[key],
+                        "limit": limit, "passed": abs(coarse[key] - fine[key]) <= limit})
+    return entries
 
 
 def constraint_step_check(bench, slew):

@@ -100,6 +100,11 @@ def command_check_pending(args):
     sys.exit(check_pending([_cv(name) for name in args.cvs], Path(args.pending)))
 
 
+def command_check_list(args):
+    from .gates import check_list
+    sys.exit(check_list(Path(args.pending)))
+
+
 def command_results(args):
     from .results import report
     print(report(args.cvs, args.cell, args.signoff))
@@ -154,6 +159,10 @@ def main(argv=None):
     sub.add_argument("--pending", default="signoff/pending")
     sub.add_argument("cvs", nargs="+")
     sub.set_defaults(run=command_check_pending)
+
+    sub = commands.add_parser("check-list", help="no accuracy check stands in the pending list")
+    sub.add_argument("pending", nargs="?", default="signoff/pending")
+    sub.set_defaults(run=command_check_list)
 
     sub = commands.add_parser("results", help="result tables of a run, in reStructuredText")
     sub.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")

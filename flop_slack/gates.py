@@ -143,3 +143,30 @@ def check_pending(cvs, pending, build=None) -> int:
     print(f"pending check: {len(missing) - len(unlisted)} left-out parts listed, "
           f"{len(unlisted)} unlisted, {len(stale)} stale rows")
     return 1 if unlisted or stale else 0
+
+
+ACCURACY_CHECKS = ("reference", "arcs", "gate")
+
+
+def accuracy_rows(pending) -> list:
+    """Rows of the pending list that would hold an accuracy check open: a key whose check
+    part is signoff's reference or arcs check, or one of our own gates."""
+    rows = []
+    for key in sorted(pending_keys(pending)):
+        parts = key.split(":")
+        if len(parts) < 2 or not all(parts):
+            raise GateError(f"{pending}: key {key!r} is not NAME:CHECK or NAME:CHECK:ITEM")
+        if parts[1] in ACCURACY_CHECKS:
+            rows.append(key)
+    return rows
+
+
+def check_list(pending) -> int:
+    try:
+        rows = accuracy_rows(pending)
+    except GateError as error:
+        print(error)
+        return 1
+    for key in rows:
+        print(f"an accuracy check stands in {pending}: {key}")
+    return 1 if rows else 0

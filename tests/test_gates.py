@@ -184,3 +184,26 @@ def test_missing_inputs_fail(tmp_path):
     assert gates.check_pending([CV], pending, tmp_path) == 1
     pending.write_text("flop-slack:unbuilt:sweep  not built\n")
     assert gates.check_pending([CV], pending, tmp_path) == 1
+
+
+# Accuracy checks on the pending list
+@pytest.mark.parametrize("key, listed", [
+    ("sample:reference:tt_1v80/extracted", True),
+    ("sample:arcs", True),
+    ("flop-slack:gate:unseen", True),
+    ("sample:liberty:tt_1v80/present", False),
+    ("flop-slack:miss:tt_0v80/sky130_fd_sc_hd__dfxtp_1/D/hold_rising", False),
+    ("flop-slack:unbuilt:path-gate", False),
+])
+def test_accuracy_rows(tmp_path, key, listed):
+    pending = tmp_path / "pending"
+    pending.write_text(f"# comment\n\n{key}  reason\nflop-slack:unbuilt:sdc  not built\n")
+    assert (gates.accuracy_rows(pending) == [key]) is listed
+    assert gates.check_list(pending) == (1 if listed else 0)
+
+
+def test_accuracy_rows_garbled_or_missing(tmp_path):
+    pending = tmp_path / "pending"
+    assert gates.check_list(pending) == 1
+    pending.write_text("sample  reason without a check part\n")
+    assert gates.check_list(pending) == 1
