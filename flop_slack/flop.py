@@ -13,6 +13,7 @@ from .stimulus import Waveform
 # "A timing characteristic model of flip-flops operating over a wide voltage range", 3.1
 LONG_MARGIN_FO4 = 20.0
 PUSHOUT = 1.05
+SHORTEST_LOW_FO4 = 10.0
 
 
 class PointError(RuntimeError):
@@ -127,15 +128,20 @@ class FlopBench:
         """
         long = LONG_MARGIN_FO4 * self.fo4
         data_ramp = self.thresholds.ramp_time(data_slew)
+
+        # The window only reaches as far as the moved D edge needs: the low time before a
+        # setup edge and the wait after a hold edge shrink with the margin, and the low time
+        # never drops below 10 FO4, so that the clock pulse stays wide.
         if kind == "setup":
             captured = 1.0 if data_rising else 0.0
-            before = max(long, margin) + data_ramp
+            before = max(SHORTEST_LOW_FO4 * self.fo4, margin) + data_ramp
+            after = 0.0
         elif kind == "hold":
             captured = 0.0 if data_rising else 1.0
             before = long + 2 * data_ramp
+            after = max(margin, 0.0) + data_ramp
         else:
             raise ValueError(f"unknown constraint kind {kind!r}")
-        after = max(long, margin) + data_ramp if kind == "hold" else 0.0
         settle = self._q_settle(self.constraint_load) + self.thresholds.ramp_time(clock_slew)
         halves = [settle, before + 2 * self.fo4, after + settle]
         clock, rising, falling = self._clock_train(clock_slew, halves, 4 * self.fo4)
