@@ -7,12 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, kit
+from . import config
 from .flop import FlopBench, PointError
 from .liberty import shipped
 from .measure import Thresholds, edge
 from .spice.session import Session, SpiceError
-from .stimulus import Waveform
 from .table import bilinear
 
 DECKS = Path(__file__).resolve().parent / "decks"

@@ -107,7 +107,7 @@ def command_check_list(args):
 
 def command_results(args):
     from .results import report
-    print(report(args.cvs, args.cell, args.signoff))
+    print(report(args.cvs, args.cell, args.signoff, args.reference or ()))
 
 
 def command_check_pincap(args):
@@ -167,6 +167,8 @@ def main(argv=None):
     sub = commands.add_parser("results", help="result tables of a run, in reStructuredText")
     sub.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
     sub.add_argument("--signoff", help="signoff's report.json")
+    sub.add_argument("--reference", action="append",
+                     help="signoff's models/reference.CORNER.csv, for the kit comparison")
     sub.add_argument("cvs", nargs="+")
     sub.set_defaults(run=command_results)
 

@@ -6,7 +6,7 @@ from typing import Callable
 import numpy as np
 
 from .bisect import Boundary, bisect
-from .measure import Edge, MeasureError, Thresholds, edge, settled
+from .measure import Thresholds, edge, settled
 from .stimulus import Waveform
 
 # other margin held long, and the pushout allowed over the reference, as in

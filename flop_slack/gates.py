@@ -1,7 +1,6 @@
 """Accuracy gates on what was written: constraints against direct runs off the grid."""
 
 import json
-import sys
 
 from liberty.parser import parse_liberty
 

@@ -1,7 +1,6 @@
 """Second measure of a pin's capacitance: the capacitor that gives an inv_1 driver the same delay."""
 
 import json
-import sys
 
 from .bisect import bisect
 from .characterise import BUILD, fo4_of, open_session, thresholds

@@ -9,7 +9,6 @@ import numpy as np
 import pytest
 
 from flop_slack.kit import KitError
-from flop_slack.spice import session as session_module
 from flop_slack.spice.cache import Cache, CacheError
 from flop_slack.spice.session import Session, SpiceError
 

@@ -19,9 +19,11 @@ make test
 
 `make sample` creates a virtual environment in `.venv`, extracts the cells, measures FO4,
 characterises sky130_fd_sc_hd__dfxtp_1 at tt_1v80 and tt_0v80, runs the direct unseen-point
-checks, and writes `build/lib/tt_1v80.lib` and `build/lib/tt_0v80.lib`. It ends with two
-gates: the unseen-point gate on every written constraint and the second measure of pin
-capacitance. A run that fails a gate fails `make`.
+checks, and writes `build/lib/tt_1v80.lib` and `build/lib/tt_0v80.lib`. It ends with three
+checks: the unseen-point gate on every written constraint, a comparison of every part left
+out of a library with signoff/pending, and the second measure of pin capacitance. A run that
+fails any of them fails `make`. The results of the first sample, and the run that made them,
+are in doc/results.rst.
 
 The sign-off of the written models is a separate step:
 
@@ -32,7 +34,9 @@ signoff run signoff/sample.toml
 Only a last line of `SIGNOFF PASS` means the models are signed off. `SIGNOFF OPEN` means every
 failing item stands in signoff/pending with its reason, and `SIGNOFF FAIL` means something
 failed that is not on that list. CI (`.ci/run`) runs the tests, the sample, every
-`signoff/sample*.toml` and prints signoff/pending.
+`signoff/sample*.toml`, prints signoff/pending and fails if an accuracy check stands in it.
+The sample ends in `SIGNOFF OPEN` today, because the tt_1v80 library is left out on the kit
+comparison (doc/results.rst).
 
 ## Tools
 
