@@ -178,3 +178,79 @@ part is built.
      - The runner bisects both data edges at the capture pin and compares each with the
        OpenSTA slack for the same edge.
      - Not built yet: ``flop-slack:unbuilt:pathsim``.
+
+Review of the changes made while building
+-----------------------------------------
+
+The changes of the first issue (the time step from the FO4 edges, clock-low start with a
+storing edge and shorter windows, seeded brackets, refinement of constraint tables, the
+pin-capacitance band and the tt_1v80 library left out) went to one fresh reviewer, who saw
+only the specification and doc/design.rst. The reviewer probed the kit's plain netlists in
+ngspice. Case 4 was repeated here on our extracted dfxtp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - With tt_1v80 left out, the sample holds no kit-matched corner, so no kit median is
+       judged in CI, and ``make sample`` still writes ``build/lib/tt_1v80.lib``.
+     - high
+     - None in this issue. Leaving the corner out and listing it with its error is the
+       specification's rule for a model that misses, and keeping it in would fail CI on
+       every run. The library stays in build/ because the unseen-point gate and
+       ``signoff/kit_tt_1v80.toml`` still measure it, but it is in no signoff configuration
+       and is not committed. The kit median comes back with the sweep's other kit-matched
+       cvs.
+     - ``sample:liberty:tt_1v80/present`` in signoff/pending, ``signoff/kit_tt_1v80.toml``.
+   * - C2
+     - Q's settling allowance (6 FO4 + 0.25 FO4/fF + the clock ramp) is 46.7 FO4 at 162 fF,
+       while ss −40 °C at 1.0 V and 0.8 V needs 52.6 and 56.2 FO4, so those points would fail
+       and drop the clock-to-Q arc.
+     - high
+     - A delay point that has not settled runs once more with twice the wait before it
+       fails.
+     - ``_delay_run`` in flop_slack/flop.py. Not exercised until the ss corner is built
+       (``flop-slack:unbuilt:sweep``).
+   * - C3
+     - The FO4 search starts at 50 ps and grows fourfold up to eight times, which cannot reach
+       the 552 ns FO4 of ss −40 °C at 0.8 V.
+     - medium
+     - A missed window grows the guess eightfold, up to twelve runs.
+     - ``measure_fo4`` in flop_slack/characterise.py. Not exercised until the ss corner is
+       built.
+   * - C4
+     - The quarter-step check took only the middle grid point. At the sharpest slew and
+       lightest load, our dfxtp_1 fall transition at tt_1v80 moved 0.94% (0.20 ps) between
+       the step and a quarter of it, past 0.5%.
+     - medium
+     - A delay point whose faster output edge spans fewer than 10 steps runs again at a
+       tenth of that edge, and the check now also takes the sharpest-slew, lightest-load
+       point.
+     - ``step_check`` entries of every nldm record (doc/results.rst),
+       tests/test_flop.py ``test_fast_edge_is_run_again_at_a_finer_step``.
+   * - C5
+     - At tt 0.8 V Q's rise transition at 162 fF is about 235 ns, past the 151 ns written as
+       max_transition, so downstream tables would be read outside their index.
+     - low
+     - Q's max_capacitance is the load at which its worst transition reaches max_transition.
+     - ``largest_load`` in flop_slack/library.py and tests/test_library.py.
+   * - C6
+     - The sweep meets shipped libraries at ss_1v40 as well as the nominal headers.
+     - low
+     - Every cv whose corner, temperature and voltage equal a shipped library is compared
+       with it.
+     - Not built yet, written into ``flop-slack:unbuilt:sweep``.
+   * - C7
+     - Charge over swing gives equal rise and fall capacitance by construction, so the
+       equal-delay check cannot see a swapped edge.
+     - low
+     - None yet. The case is kept as an expected failure and listed.
+     - tests/test_pincap.py ``test_swapped_edge_is_caught`` (xfail),
+       ``flop-slack:test:pincap-swapped-edge`` in signoff/pending.
+

@@ -55,8 +55,10 @@ def write_json(path: Path, data: dict) -> None:
 def measure_fo4(cv: config.CornerVoltage, session: Session | None = None) -> dict:
     session = session or open_session("fo4.sp", ["sky130_fd_sc_hd__inv_1"], cv)
     levels = thresholds(cv)
+    # a missed window grows the guess eightfold, so twelve runs reach from 50 ps to
+    # beyond the 0.5 ms that the slowest corner near threshold could need
     guess = 50e-12
-    for _ in range(8):
+    for _ in range(12):
         step = guess / 64
         ramp = 4 * guess
         start = 10 * guess
@@ -81,7 +83,7 @@ def measure_fo4(cv: config.CornerVoltage, session: Session | None = None) -> dic
                         "rise_slew": slews[1], "fall_slew": slews[0], "step": step}
             guess = fo4
         else:
-            guess *= 4
+            guess *= 8
     raise PointError(f"FO4 at {cv.name} did not settle")
 
 
@@ -198,7 +200,9 @@ def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
             result["refinement"] = checks
             result["runs"] = runs
 
-            result["step_check"] = delay_step_check(bench, slews[3], loads[3])
+            # the middle point, and the lightest load at the sharpest slew, where Q is fastest
+            result["step_check"] = delay_step_check(bench, [(slews[3], loads[3]),
+                                                            (slews[0], loads[0])])
 
     elif part in CONSTRAINT_PARTS:
         kind, edge_name = part.split("_")
@@ -304,16 +308,18 @@ def constraint_table(bench, kind, data_rising, index) -> dict:
             "runs": runs}
 
 
-def delay_step_check(bench, slew, load):
-    """Clock-to-Q at one point, at the step and at a quarter of it. The four values must
-    agree within a tenth of the arc bound, 0.2 ps or 0.5%."""
-    coarse = bench.delay_point(slew, load)
-    fine = bench.delay_point(slew, load, step=bench.step / 4)
+def delay_step_check(bench, points):
+    """Clock-to-Q at each point, at the step it was taken with and at a quarter of that.
+    The four values must agree within a tenth of the arc bound, 0.2 ps or 0.5%."""
     entries = []
-    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        limit = max(0.2e-12, 0.005 * abs(coarse[key]))
-        entries.append({"quantity": key, "step": coarse[key], "quarter_step": fine[key],
-                        "limit": limit, "passed": abs(coarse[key] - fine[key]) <= limit})
+    for slew, load in points:
+        coarse = bench.delay_point(slew, load)
+        fine = bench.delay_point(slew, load, step=coarse["step"] / 4)
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            limit = max(0.2e-12, 0.005 * abs(coarse[key]))
+            entries.append({"quantity": key, "slew": slew, "load": load, "step": coarse[key],
+                            "quarter_step": fine[key], "limit": limit,
+                            "passed": abs(coarse[key] - fine[key]) <= limit})
     return entries
 
 

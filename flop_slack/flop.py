@@ -14,10 +14,15 @@ from .stimulus import Waveform
 LONG_MARGIN_FO4 = 20.0
 PUSHOUT = 1.05
 SHORTEST_LOW_FO4 = 10.0
+STEPS_PER_TRANSITION = 10
 
 
 class PointError(RuntimeError):
     """A measurement point that cannot be taken; the arc that needs it fails."""
+
+
+class UnsettledError(PointError):
+    """Q had not settled when the run ended."""
 
 
 @dataclass
@@ -85,12 +90,34 @@ class FlopBench:
 
     # clock-to-Q tables
     def delay_point(self, clock_slew: float, load: float, step: float | None = None) -> dict:
-        """Q rises at the second active edge and falls at the third, with D held long."""
+        """Clock-to-Q and output transitions at one grid point, with D held long.
+
+        Without a given step, a point whose faster output transition spans fewer than
+        STEPS_PER_TRANSITION bench steps is run again at a step that resolves it, because
+        lightly loaded edges are several times faster than the FO4 stage that sets the
+        bench step. A point that has not settled is run once more with twice the wait.
+        """
+        if step is not None:
+            return self._delay_run(clock_slew, load, step)
+        result = self._delay_run(clock_slew, load, self.step)
+        fastest = min(result["rise_transition"], result["fall_transition"])
+        if fastest < STEPS_PER_TRANSITION * self.step:
+            result = self._delay_run(clock_slew, load, fastest / STEPS_PER_TRANSITION)
+        return result
+
+    def _delay_run(self, clock_slew: float, load: float, step: float) -> dict:
+        try:
+            return self._delay_schedule_run(clock_slew, load, step, 1.0)
+        except UnsettledError:
+            return self._delay_schedule_run(clock_slew, load, step, 2.0)
+
+    def _delay_schedule_run(self, clock_slew, load, step, stretch) -> dict:
+        """Q rises at the second active edge and falls at the third."""
         long = LONG_MARGIN_FO4 * self.fo4
         fast = 2 * self.fo4
         data_ramp = self.thresholds.ramp_time(fast)
         # Q may only start once a slow clock ramp is near its end
-        settle = self._q_settle(load) + self.thresholds.ramp_time(clock_slew)
+        settle = stretch * self._q_settle(load) + self.thresholds.ramp_time(clock_slew)
         halves = [settle, long + data_ramp, max(settle, long + data_ramp), long + data_ramp, settle]
         clock, rising, falling = self._clock_train(clock_slew, halves, 4 * self.fo4)
         stop = rising[2] + settle
@@ -100,19 +127,19 @@ class FlopBench:
         schedule = Schedule(clock, data, stop, rising, falling)
         waves = self._run(schedule, load, step)
 
-        result = {}
+        result = {"step": step}
         for number, rising_q, key in ((1, True, "rise"), (2, False, "fall")):
             reference = schedule.active_edges[number]
             window_end = min(reference + settle, stop)
             found = edge(waves["time"], waves["v(q)"], self.vdd, rising_q, self.thresholds,
                          reference, window_end)
+            if not settled(waves["time"], waves["v(q)"], window_end,
+                           self.vdd if rising_q else 0.0, self.vdd):
+                raise UnsettledError(f"Q {key} at slew {clock_slew:g} s, load {load:g} F "
+                                     f"not settled {settle:g} s after the clock")
             if not found.found or not np.isfinite(found.slew):
                 raise PointError(f"Q {key} at slew {clock_slew:g} s, load {load:g} F: "
                                  f"{found.count} crossings")
-            if not settled(waves["time"], waves["v(q)"], window_end,
-                           self.vdd if rising_q else 0.0, self.vdd):
-                raise PointError(f"Q {key} at slew {clock_slew:g} s, load {load:g} F "
-                                 f"not settled {settle:g} s after the clock")
             result[f"cell_{key}"] = found.time - reference
             result[f"{key}_transition"] = found.slew
         return result

@@ -76,6 +76,26 @@ def merge_unseen(char_dir: Path, cell: str) -> dict:
     return {"cell": cell, "arcs": arcs}
 
 
+def largest_load(tables: dict, max_transition: float) -> float:
+    """The largest load of the index at which no transition table exceeds `max_transition`,
+    interpolated linearly inside the interval where the worst row crosses it."""
+    index_2 = None
+    worst = None
+    for key in ("rise_transition", "fall_transition"):
+        table = tables[key]
+        index_2 = table["index_2"]
+        rows = table["values"]
+        column_worst = [max(row[j] for row in rows) for j in range(len(index_2))]
+        worst = column_worst if worst is None else [max(a, b) for a, b in zip(worst, column_worst)]
+    if worst[0] > max_transition:
+        raise ValueError(f"the transition exceeds {max_transition} even at the lightest load")
+    for j in range(1, len(index_2)):
+        if worst[j] > max_transition:
+            share = (max_transition - worst[j - 1]) / (worst[j] - worst[j - 1])
+            return index_2[j - 1] + share * (index_2[j] - index_2[j - 1])
+    return index_2[-1]
+
+
 def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None, list]:
     """The cell as the writer takes it, and the arcs left out with their reasons.
 
@@ -103,11 +123,14 @@ def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None,
             arc["tables"] = {key: entry["table"] for key, entry in check["tables"].items()}
         arcs.append({k: arc[k] for k in ("pin", "related_pin", "timing_type", "tables")})
 
-    # the outputs are characterised up to the largest input slew of the index, not beyond
+    # the outputs are characterised up to the largest input slew of the index, not beyond,
+    # and may drive only the load at which their own transition stays within it
     limits = {}
     for arc in arcs:
         if "cell_rise" in arc["tables"]:
-            limits[arc["pin"]] = {"max_transition": max(arc["tables"]["cell_rise"]["index_1"])}
+            max_transition = max(arc["tables"]["cell_rise"]["index_1"])
+            limits[arc["pin"]] = {"max_transition": max_transition,
+                                  "max_capacitance": largest_load(arc["tables"], max_transition)}
     return {"cell": merged["cell"], "limits": limits, "pins": {pin: {k: v for k, v in values.items()
                                                    if k in ("rise_capacitance", "fall_capacitance")}
                                              for pin, values in merged["pins"].items()},

@@ -10,7 +10,7 @@ class DelayBench:
     step = 4e-12
 
     def __init__(self, coarse, fine):
-        self.values = {self.step: coarse, self.step / 4: fine}
+        self.values = {self.step: {**coarse, "step": self.step}, self.step / 4: fine}
 
     def delay_point(self, slew, load, step=None):
         return dict(self.values[step or self.step])
@@ -19,16 +19,16 @@ class DelayBench:
 def test_delay_step_check_just_inside_and_just_past():
     coarse = {key: 400e-12 for key in KEYS}
     # 0.5% of 400 ps is 2 ps
-    inside = delay_step_check(DelayBench(coarse, {key: 401.99e-12 for key in KEYS}), 1e-10, 1e-15)
-    past = delay_step_check(DelayBench(coarse, {key: 402.01e-12 for key in KEYS}), 1e-10, 1e-15)
+    inside = delay_step_check(DelayBench(coarse, {key: 401.99e-12 for key in KEYS}), [(1e-10, 1e-15)])
+    past = delay_step_check(DelayBench(coarse, {key: 402.01e-12 for key in KEYS}), [(1e-10, 1e-15)])
     assert all(entry["passed"] for entry in inside)
     assert not any(entry["passed"] for entry in past)
 
 
 def test_delay_step_check_floor_of_0p2_ps():
     coarse = {key: 10e-12 for key in KEYS}
-    inside = delay_step_check(DelayBench(coarse, {key: 10.19e-12 for key in KEYS}), 1e-10, 1e-15)
-    past = delay_step_check(DelayBench(coarse, {key: 10.21e-12 for key in KEYS}), 1e-10, 1e-15)
+    inside = delay_step_check(DelayBench(coarse, {key: 10.19e-12 for key in KEYS}), [(1e-10, 1e-15)])
+    past = delay_step_check(DelayBench(coarse, {key: 10.21e-12 for key in KEYS}), [(1e-10, 1e-15)])
     assert all(entry["passed"] for entry in inside)
     assert not any(entry["passed"] for entry in past)
 
@@ -62,3 +62,11 @@ def test_refine_limit_floor_and_share():
     assert refine_limit(10e-12) == pytest.approx(1e-12)
     assert refine_limit(100e-12) == pytest.approx(2e-12)
     assert refine_limit(10e-12, scale=400e-12) == pytest.approx(8e-12)
+
+
+def test_delay_step_check_takes_every_point():
+    coarse = {key: 400e-12 for key in KEYS}
+    entries = delay_step_check(DelayBench(coarse, {key: 401e-12 for key in KEYS}),
+                               [(1e-10, 1e-15), (1e-11, 5e-16)])
+    assert len(entries) == 8
+    assert {(entry["slew"], entry["load"]) for entry in entries} == {(1e-10, 1e-15), (1e-11, 5e-16)}

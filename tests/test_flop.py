@@ -104,3 +104,15 @@ def test_fo4_against_ngspice_measure(netlists, tmp_path, monkeypatch):
               re.findall(r"^(fall_delay|rise_delay)\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)}
     assert set(values) == {"fall_delay", "rise_delay"}, output[-2000:]
     assert ours == pytest.approx(0.5 * (values["fall_delay"] + values["rise_delay"]), rel=0.02)
+
+
+def test_fast_edge_is_run_again_at_a_finer_step(bench):
+    # with 0.5 fF the output edges are a few bench steps long
+    light = bench.delay_point(10e-12, 0.5e-15)
+    coarse = bench.delay_point(10e-12, 0.5e-15, step=bench.step)
+    # the finer step is a tenth of the faster edge as the first run measured it
+    assert light["step"] == pytest.approx(
+        min(coarse["rise_transition"], coarse["fall_transition"]) / 10)
+    assert light["step"] < bench.step
+    heavy = bench.delay_point(SLEW, 20e-15)
+    assert heavy["step"] == bench.step

@@ -68,7 +68,9 @@ def test_passing_arc_uses_final_tables(case, merged):
     assert cell["arcs"][0]["tables"] == merged["arcs"][0]["tables"]
 
     # largest input slew of the delay table, not of a load or constraint index
-    assert cell["limits"] == {"Q": {"max_transition": 0.75}}
+    from flop_slack.library import largest_load
+    assert cell["limits"]["Q"]["max_transition"] == 0.75
+    assert cell["limits"]["Q"]["max_capacitance"] == largest_load(cell["arcs"][0]["tables"], 0.75)
     assert cell["pins"]["CLK"] == {"rise_capacitance": 0.00181, "fall_capacitance": 0.00169}
 
 
@@ -103,3 +105,20 @@ def test_step_miss_leaves_cell_out(case, merged):
     cell, left_out = written_cell(merged, case["unseen"])
     assert cell is None
     assert failure in left_out
+
+
+def test_largest_load_by_hand():
+    from flop_slack.library import largest_load
+    tables = {
+        "rise_transition": {"index_2": [0.001, 0.01, 0.1],
+                            "values": [[0.05, 0.3, 2.0], [0.06, 0.4, 2.2]]},
+        "fall_transition": {"index_2": [0.001, 0.01, 0.1],
+                            "values": [[0.04, 0.5, 1.0], [0.05, 0.2, 1.1]]},
+    }
+    # the worst column values are 0.06, 0.5 and 2.2; 1.5 is crossed at 0.01 + (1.0 / 1.7) * 0.09
+    assert largest_load(tables, 1.5) == pytest.approx(0.01 + 1.0 / 1.7 * 0.09)
+    # the fall table sets the limit where it is the worse one
+    assert largest_load(tables, 0.45) == pytest.approx(0.001 + (0.39 / 0.44) * 0.009)
+    assert largest_load(tables, 3.0) == 0.1
+    with pytest.raises(ValueError):
+        largest_load(tables, 0.01)
