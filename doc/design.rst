@@ -211,7 +211,8 @@ ramp. The margin that is not being measured is held at the long margin of 20 FO4
 A clock-to-Q point uses the table's clock slew and load. D rises the long margin before the
 second edge and falls the long margin after it, with a slew of 2 FO4. Q rises at the second
 edge and falls at the third. Each Q edge must have exactly one crossing and settle within the
-settling time, or the point fails.
+settling time. A point that has not settled runs once more with twice the settling time, and
+fails if it still has not.
 
 In a constraint run D starts at the opposite of the value to be stored, so the first edge
 stores the old value. For hold, D takes the new value the long margin plus one ramp before
@@ -277,7 +278,8 @@ Grids
 FO4 is the delay of an inv_1 stage driving four inv_1 inputs, in a chain so that the measured
 stage sees an FO4 slew. ``fo4.sp`` is run from a guess of 50 ps, with the step and window
 sized from the guess, and run again from the result until the result lies within 25% of the
-guess, at most 8 times. FO4 is the mean of the rise and fall delays.
+guess, at most 12 times. A run that finds no edge grows the guess eightfold. FO4 is the mean
+of the rise and fall delays.
 
 NLDM tables are 7×7, clock slew by Q load. The slew index runs geometrically from 10 ps to
 1.5 ns at 1.80 V and is scaled at every other voltage by FO4(V)/FO4(1.80 V) of the same
@@ -302,9 +304,14 @@ the FO4 stage at that cv. FO4 alone is not enough near threshold, because the hv
 sets FO4 while the nfet pull-downs stay several times faster, and FO4/16 left a fall
 transition with only a few steps at tt 0.80 V.
 
-Each cell is checked at a quarter of the step. The nldm part re-runs the clock-to-Q point at
-the middle slew and middle load, and each of its four values must agree within 0.2 ps or
-0.5%, whichever is larger. The hold_fall part bisects the write-1 hold at the middle slews
+Lightly loaded output edges are several times faster than the FO4 stage. A clock-to-Q point
+whose faster output transition spans fewer than 10 steps is therefore run again at a tenth
+of that transition.
+
+Each cell is checked at a quarter of the step. The nldm part re-runs two clock-to-Q points,
+the middle slew and middle load and the sharpest slew at the lightest load, at a quarter of
+the step each was taken with. Each of the four values must agree within 0.2 ps or 0.5%,
+whichever is larger. The hold_fall part bisects the write-1 hold at the middle slews
 once, then again at the step and at a quarter of it, to a hundredth of the bound inside a
 bracket of a tenth of the bound either side of the first value. The two must agree within
 that tenth, and a value outside the bracket is a miss. A miss leaves the whole cell out of
@@ -352,15 +359,17 @@ read by ``flop_slack/liberty/shipped.py``, gives the units, the eight threshold 
 ``slew_derate_from_library``, the delay model, ``in_place_swap_mode``, the ``default_*``
 attributes and the names in ``voltage_map``. The writer stops unless the header uses 1 ns and
 1 pF. The shipped cell gives the area, footprint, ff group, pg_pins, test_cell, each pin's
-direction, clock flag, function and related power pins, Q's max_capacitance, and each timing
-group's related_pin, timing_type, timing_sense, when and sdf_cond.
+direction, clock flag, function and related power pins, and each timing group's related_pin,
+timing_type, timing_sense, when and sdf_cond.
 
 Ours are the library name, nom_process (1), nom_temperature, nom_voltage and an
 operating_conditions group named by the suffix (``tt_025C_0v80``). ``voltage_map`` keeps the
 header's names, with ground at 0 V and every other rail at our supply. Every table, the table
 templates (named by kind and size, such as ``delay_7x7``), every rise and fall capacitance,
-and Q's max_transition are ours as well.
-max_transition and default_max_transition are the largest slew of our index. ``capacitance``
+and Q's max_transition and max_capacitance are ours as well. max_transition and
+default_max_transition are the largest slew of our index. Q's max_capacitance is the load at
+which its worst rise or fall transition reaches that slew, interpolated in the load index,
+so that Q never drives a slew that the library was not characterised for. ``capacitance``
 is the larger of rise and fall, so that tools which read only that attribute never see less
 load than either edge. Each arc must match exactly one shipped arc and carry the same set of
 tables. The file is written to a temporary name, synced and renamed, so a failed target
@@ -369,8 +378,7 @@ leaves no partial library.
 An arc that failed characterisation is left out, and so is a constraint arc whose unseen-point
 check missed. A constraint arc that passed is written with the tables its check ended on. A
 time-step miss leaves the whole cell out. Every omission is printed and kept with its reason,
-and with its worst error where the unseen-point check missed. Q's max_capacitance is copied
-from the shipped cell and is not tested at low voltage.
+and with its worst error where the unseen-point check missed.
 
 Sign-off
 --------

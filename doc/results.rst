@@ -3,7 +3,7 @@ Results
 
 These are the results of the first sample, sky130_fd_sc_hd__dfxtp_1 at tt_1v80 and tt_0v80.
 Unless a paragraph names another run, every figure comes from one run: ``.ci/run`` on a clean
-clone of commit 36d73b2, on the 8-core development machine, followed by
+clone of commit 3ee1b4f, on the 8-core development machine, followed by
 ``signoff run signoff/kit_tt_1v80.toml`` on the same build. The tables in
 results_tables.rst were generated from that build by ``flop-slack results``.
 
@@ -13,13 +13,13 @@ Sign-off
 ``signoff run signoff/sample.toml`` ends in ``SIGNOFF OPEN``. At tt_0v80 every check that
 applies passes: OpenSTA and Yosys read the library, the logic of the transistor netlist
 matches the ff group, and all 14 arc items pass. Signoff's direct runs of delay and slew
-agree with our tables within 0.7% (the last table of results_tables.rst), its pin
+agree with our tables within 0.8% (the last table of results_tables.rst), its pin
 capacitances agree with ours within 0.6%, and the cell works at each of its sampled setup and
 hold values and is disturbed 30% short of them. The kit ships no library at 0.80 V, so there
 is no kit comparison at tt_0v80.
 
-The tt_1v80 library misses the kit comparison. Its delays and slews are 14.7% from the kit's
-tables at the median of 196 entries, against the specification's 10% for extracted netlists.
+The tt_1v80 library misses the kit comparison. Its delays and slews are 14.67% from the
+kit's tables at the median of 196 entries, against the specification's 10% for extracted netlists.
 The library is therefore left out of the sample, and the corner stands in signoff/pending as
 ``sample:liberty:tt_1v80/present``. ``signoff run signoff/kit_tt_1v80.toml`` repeats the
 measurement and ends in ``SIGNOFF FAIL`` until the miss is closed. Everything else about the
@@ -67,9 +67,13 @@ Time step
 ---------
 
 The maximum step is a sixteenth of the smallest of FO4 and the FO4 stage's output slews:
-4.58 ps at tt_1v80 and 267 ps at tt_0v80. At a quarter of the step, clock-to-Q and the
-transitions at the middle grid point moved by at most 0.38% against a limit of 0.5% (tt_0v80
-fall transition), and the write-1 hold at the middle point did not move at all at the check's
+4.58 ps at tt_1v80 and 267 ps at tt_0v80. A clock-to-Q point whose faster output edge spans
+fewer than 10 such steps is run again at a tenth of that edge. With that rule and the second
+checked point, the nldm part simulated 188 transients at tt_1v80 and 208 at tt_0v80, against
+134 at each in the clean-clone CI run of commit 36d73b2, which had neither. At a quarter of the step, clock-to-Q and the
+transitions moved by at most 0.32% at the middle grid point (tt_0v80 fall transition) and
+0.41% (0.09 ps against the 0.2 ps floor) at the sharpest slew and lightest load (tt_1v80 fall
+transition). The write-1 hold at the middle point did not move at all at the check's
 resolution, a hundredth of its bound, at either cv. An earlier run of the code of commit
 e8ee735, with a step of FO4/16, moved the tt_0v80 fall transition by 1.8%, which is why the
 step now follows the faster FO4 edge (design review R13).
@@ -98,16 +102,12 @@ Cost
    * - transients per constraint point
      - 10 to 11.4 with seeded brackets
    * - seconds per transient, 8 processes on 8 cores
-     - 1.0 to 1.5 (tt_1v80 constraints), 1.6 to 2.0 (tt_0v80 constraints), 2.2 and 3.0 (NLDM)
+     - 0.8 to 1.1 (tt_1v80 constraints), 1.2 to 1.6 (tt_0v80 constraints), 1.9 and 2.6 (NLDM)
    * - characterisation parts, process time summed
-     - 69 minutes, plus 224 transients of unseen-point runs
+     - 60 minutes, plus 224 transients of unseen-point runs
    * - ``make test``
-     - 159 tests in 133 s
+     - 162 tests passed and 1 expected failure in 110 s
    * - ``.ci/run`` wall time, 8 cores
-     - 1189 s
-
-On 2 cores the same work would take about 40 minutes of characterisation, which is over the
-plan's 40-minute target for the whole of ``.ci/run``. This stands in signoff/pending as
-``flop-slack:budget:ci-two-cores``.
+     - 961 s
 
 .. include:: results_tables.rst
