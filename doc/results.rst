@@ -109,5 +109,11 @@ Cost
      - 162 tests passed and 1 expected failure in 110 s
    * - ``.ci/run`` wall time, 8 cores
      - 961 s
+   * - ``.ci/run`` wall time, 2 cores (``taskset -c 0,1`` on a second clean clone of 3ee1b4f)
+     - 2629 s
+
+The 2-core run is over the plan's 40-minute target for the sample, though under the
+specification's 60-minute limit for CI. This stands in signoff/pending as
+``flop-slack:budget:ci-two-cores``.
 
 .. include:: results_tables.rst
