@@ -174,13 +174,17 @@ def time_step(cv: config.CornerVoltage) -> float:
     return min(record["fo4"], record["rise_slew"], record["fall_slew"]) / STEPS_PER_FO4
 
 
-def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
+def flop_bench(cell: str, cv: config.CornerVoltage):
+    """The cell's bench at a cv, with its session and its slew and load indices."""
     shipped_cell = shipped.read_cell(cv.corner.header, cell)
     max_capacitance = float(shipped_cell["pins"]["Q"]["max_capacitance"]) * 1e-12
     loads = load_index(max_capacitance)
-    slews = slew_index(cv)
     session = open_session(f"{cell}.sp", [cell], cv)
-    bench = _flop_bench(cv, session, loads)
+    return _flop_bench(cv, session, loads), session, slew_index(cv), loads
+
+
+def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
+    bench, session, slews, loads = flop_bench(cell, cv)
     started = time.time()
     result = {"cell": cell, "cv": cv.name, "part": part, "fo4": bench.fo4, "step": bench.step,
               "constraint_load": bench.constraint_load, "failed": []}
@@ -237,7 +241,7 @@ def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
         raise ValueError(f"unknown part {part!r}")
 
     result["seconds"] = time.time() - started
-    result["transients"] = session.stats() if hasattr(session, "stats") else None
+    result["transients"] = session.stats()
     return result
 
 

@@ -36,17 +36,14 @@ def command_merge(args):
 
 
 def command_unseen(args):
-    from .characterise import BUILD, _flop_bench, load_index, open_session, write_json
-    from .liberty import shipped
+    from .characterise import BUILD, flop_bench, write_json
     from .unseen import check_arc
     cv = _cv(args.cv)
     directory = BUILD / "char" / cv.name
     record = json.loads((directory / f"{args.cell}.{args.part}.json").read_text())
     arcs = []
     if record.get("arcs"):
-        max_capacitance = float(shipped.read_cell(cv.corner.header, args.cell)["pins"]["Q"]["max_capacitance"])
-        session = open_session(f"{args.cell}.sp", [args.cell], cv)
-        bench = _flop_bench(cv, session, load_index(max_capacitance * 1e-12))
+        bench = flop_bench(args.cell, cv)[0]
         for arc in record["arcs"]:
             arcs.append(check_arc(bench, arc["timing_type"].split("_")[0], arc["tables"]))
     write_json(directory / f"{args.cell}.{args.part}.unseen.json",

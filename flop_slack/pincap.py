@@ -37,8 +37,11 @@ def equivalent_load(session, cv, pin, level_other, levels, fo4):
     result = {}
     for name in ("rise", "fall"):
         # a load passes while it is lighter than the pin, so the boundary is the equal load
-        boundary = bisect(lambda cx: delays(cx)[name][1] <= delays(cx)[name][0],
-                          passing=0.1e-15, failing=20e-15, tolerance=0.005e-15)
+        def lighter(cx):
+            pin_time, cap_time = delays(cx)[name]
+            return cap_time <= pin_time
+
+        boundary = bisect(lighter, passing=0.1e-15, failing=20e-15, tolerance=0.005e-15)
         result[f"{name}_capacitance"] = boundary.value * 1e12
     return result
 
