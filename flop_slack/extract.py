@@ -22,6 +22,7 @@ MAGIC_TIMEOUT = 300
 CAP_TOLERANCE = 0.02
 RAILS = {"VGND", "VPWR", "VNB", "VPB"}
 DEVICE_PARAMETERS = {"w", "l", "ad", "as", "pd", "ps"}
+ACCESS_PARAMETERS = ("nrd", "nrs")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -69,6 +70,7 @@ class Summary:
     worst_net: str
     worst_ratio: float
     net_totals: dict
+    net_resistance: dict = field(default_factory=dict)
     seconds: float = 0.0
 
 
@@ -173,6 +175,60 @@ def capacitance_by_net(netlist):
     return totals
 
 
+def resistance_by_net(netlist):
+    totals = {}
+    for resistor in netlist.resistors:
+        net = net_of(resistor.first)
+        totals[net] = totals.get(net, 0.0) + resistor.value
+    return totals
+
+
+def resistance_between(netlist, first, second):
+    """Effective resistance between two nodes of the resistor network."""
+    import numpy
+
+    neighbours = {}
+    for resistor in netlist.resistors:
+        if resistor.value <= 0.0 or not math.isfinite(resistor.value):
+            raise ExtractError(f"{resistor.name} has value {resistor.value:g}")
+        neighbours.setdefault(resistor.first, []).append(resistor)
+        neighbours.setdefault(resistor.second, []).append(resistor)
+    for node in (first, second):
+        if node not in neighbours:
+            raise ExtractError(f"node {node} has no resistor")
+    if first == second:
+        return 0.0
+
+    # nodes reached from the first one
+    reached, waiting = {first}, [first]
+    while waiting:
+        node = waiting.pop()
+        for resistor in neighbours[node]:
+            for other in (resistor.first, resistor.second):
+                if other not in reached:
+                    reached.add(other)
+                    waiting.append(other)
+    if second not in reached:
+        raise ExtractError(f"{first} and {second} are not joined by resistors")
+
+    # ground the second node and drive 1 A into the first
+    kept = sorted(reached - {second})
+    index = {node: number for number, node in enumerate(kept)}
+    conductance = numpy.zeros((len(kept), len(kept)))
+    for resistor in {id(r): r for node in reached for r in neighbours[node]}.values():
+        g = 1.0 / resistor.value
+        ends = [index.get(resistor.first), index.get(resistor.second)]
+        for end in ends:
+            if end is not None:
+                conductance[end, end] += g
+        if None not in ends:
+            conductance[ends[0], ends[1]] -= g
+            conductance[ends[1], ends[0]] -= g
+    current = numpy.zeros(len(kept))
+    current[index[first]] = 1.0
+    return float(numpy.linalg.solve(conductance, current)[index[first]])
+
+
 def merged_devices(netlist):
     """Sum W over parallel devices (same model, L and nets, D and S either way)."""
     merged = {}
@@ -182,9 +238,12 @@ def merged_devices(netlist):
         drain, gate, source, bulk = (net_of(node) for node in device.nodes)
         if "w" not in device.params or "l" not in device.params:
             raise ExtractError(f"{device.name}: no w or l")
-        unknown = set(device.params) - DEVICE_PARAMETERS
+        unknown = set(device.params) - DEVICE_PARAMETERS - set(ACCESS_PARAMETERS)
         if unknown:
             raise ExtractError(f"{device.name}: unexpected parameter {' '.join(sorted(unknown))}")
+        for key in ACCESS_PARAMETERS:
+            if device.params.get(key, 0.0) != 0.0:
+                raise ExtractError(f"{device.name}: {key}={device.params[key]:g}, only 0 is allowed")
         length = round(device.params["l"], 9)
         key = (device.model, tuple(sorted((drain, source))), gate, bulk, length)
         merged[key] = merged.get(key, 0.0) + device.params["w"]
@@ -216,6 +275,12 @@ def check_netlist(netlist, cell, kit_netlist, conly):
     for port in netlist.ports:
         if port not in used:
             problems.append(f"port {port} is connected to nothing")
+
+    # access resistance from the layout only
+    for device in netlist.devices:
+        missing = [key for key in ACCESS_PARAMETERS if key not in device.params]
+        if missing:
+            problems.append(f"device {device.name} has no {' '.join(f'{key}=0' for key in missing)}")
 
     # devices against the kit schematic
     ours = merged_devices(netlist)
@@ -265,7 +330,8 @@ def check_netlist(netlist, cell, kit_netlist, conly):
     net, ratio = worst_net(ratios)
     return Summary(cell, len(netlist.devices), len(netlist.resistors), len(netlist.capacitors),
                    sum(cap.value for cap in netlist.capacitors),
-                   sum(cap.value for cap in conly.capacitors), net, ratio, ours_cap)
+                   sum(cap.value for cap in conly.capacitors), net, ratio, ours_cap,
+                   resistance_by_net(netlist))
 
 
 # Magic run
@@ -423,6 +489,12 @@ def extract_with_summary(cell, out_dir, kit="sky130A"):
     rc = parse_netlist(rc_path.read_text(), where=str(rc_path))
 
     rc.capacitors = spread_capacitance(rc, conly, read_weights(res_path))
+
+    # Magic already extracts each device's contacts and the diffusion up to its
+    # gate. nfet_01v8 and pfet_01v8_hvt add their own default nrd = nrs = 0.14/w
+    # on top, so we switch that share off to count the access resistance once.
+    for device in rc.devices:
+        device.params.update({key: 0.0 for key in ACCESS_PARAMETERS})
     text = format_netlist(rc, f"{cell} from {kit} layout, Magic RC extraction with C-only capacitance")
 
     summary = check_netlist(parse_netlist(text, where=str(target)), cell, kit_netlist, conly)
@@ -436,6 +508,13 @@ def extract_with_summary(cell, out_dir, kit="sky130A"):
 def configured_cells():
     with CELLS_FILE.open("rb") as stream:
         return [entry["name"] for entry in tomllib.load(stream)["cell"]]
+
+
+def print_nets(summary):
+    print(f"  {'net':24} {'R/ohm':>10} {'C/fF':>9}")
+    for net in sorted(set(summary.net_totals) | set(summary.net_resistance)):
+        print(f"  {net:24} {summary.net_resistance.get(net, 0.0):10.1f} "
+              f"{summary.net_totals.get(net, 0.0) * 1e15:9.4f}")
 
 
 def main(argv=None):
@@ -459,6 +538,7 @@ def main(argv=None):
         print(f"{cell:28} {summary.devices:4d} {summary.resistors:5d} {summary.capacitors:5d} "
               f"{summary.rc_total * 1e15:9.4f} {summary.conly_total * 1e15:9.4f} "
               f"{summary.worst_net:>14} {summary.worst_ratio:9.6f} {summary.seconds:7.2f}")
+        print_nets(summary)
     if failed:
         print(f"extract: failed: {' '.join(failed)}", file=sys.stderr)
         return 1

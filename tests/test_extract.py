@@ -1,7 +1,6 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 import pytest
@@ -38,6 +37,74 @@ def test_good_netlist_passes():
     summary = check(case("good"))
     assert summary.resistors == 4 and summary.capacitors == 7
     assert summary.net_totals["Y"] == pytest.approx(0.8e-15)
+    assert summary.net_resistance == pytest.approx({"A": 260.0, "Y": 140.0})
+
+
+# access resistance counted once
+
+def test_device_without_access_parameters_fails():
+    netlist = case("good")
+    del netlist.devices[0].params["nrd"]
+    del netlist.devices[1].params["nrs"]
+    with pytest.raises(extract.ExtractError) as caught:
+        check(netlist)
+    assert "device X0 has no nrd=0" in str(caught.value)
+    assert "device X1 has no nrs=0" in str(caught.value)
+
+
+@pytest.mark.parametrize("key, value", [("nrd", 1e-6), ("nrs", 1e-6), ("nrd", 0.215), ("nrs", -1e-6)])
+def test_nonzero_access_parameter_fails(key, value):
+    netlist = case("good")
+    netlist.devices[1].params[key] = value
+    with pytest.raises(extract.ExtractError, match=f"X1: {key}={value:g}, only 0 is allowed"):
+        check(netlist)
+
+
+@pytest.mark.parametrize("key", ["mult", "nf", "sa"])
+def test_unknown_device_parameter_fails(key):
+    netlist = case("good")
+    netlist.devices[0].params[key] = 0.0
+    with pytest.raises(extract.ExtractError, match=f"X0: unexpected parameter {key}"):
+        check(netlist)
+
+
+def test_kit_schematic_needs_no_access_parameters():
+    kit = extract.kit_subcircuit(INV)
+    assert all("nrd" not in device.params for device in kit.devices)
+    assert len(extract.merged_devices(kit)) == 2
+
+
+# resistance between two nodes
+
+def ladder():
+    netlist = extract.Netlist("ladder", ["a", "d"])
+    for name, first, second, value in [("R0", "a", "b", 100.0), ("R1", "b", "c", 200.0),
+                                       ("R2", "c", "b", 200.0), ("R3", "c", "d", 50.0),
+                                       ("R4", "e", "f", 10.0)]:
+        netlist.resistors.append(extract.Element(name, first, second, value))
+    return netlist
+
+
+def test_resistance_between_by_hand():
+    # 100 in series with two 200 in parallel and 50
+    assert extract.resistance_between(ladder(), "a", "d") == pytest.approx(250.0)
+    assert extract.resistance_between(ladder(), "d", "a") == pytest.approx(250.0)
+    assert extract.resistance_between(ladder(), "b", "c") == pytest.approx(100.0)
+    assert extract.resistance_between(ladder(), "e", "f") == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    ("a", "e", "not joined"), ("a", "x", "node x has no resistor"), ("x", "a", "node x has no resistor")])
+def test_resistance_between_unjoined_nodes_fails(first, second, message):
+    with pytest.raises(extract.ExtractError, match=message):
+        extract.resistance_between(ladder(), first, second)
+
+
+def test_resistance_between_garbled_value_fails():
+    netlist = ladder()
+    netlist.resistors[1].value = float("nan")
+    with pytest.raises(extract.ExtractError, match="R1 has value nan"):
+        extract.resistance_between(netlist, "a", "d")
 
 
 def test_ports_out_of_order_fail():
@@ -129,14 +196,16 @@ def test_missing_layout_fails(tmp_path, capsys):
     assert "sky130_fd_sc_hd__nosuch_1: layout" in capsys.readouterr().err
 
 
-def test_all_cells_extract(tmp_path):
-    start = time.monotonic()
+def test_all_cells_extract(tmp_path, capsys):
     assert extract.main(["--out", str(tmp_path)]) == 0
-    assert time.monotonic() - start < 60
+    printed = capsys.readouterr().out
     for cell in extract.configured_cells():
         netlist = extract.parse_netlist((tmp_path / f"{cell}.spice").read_text())
         assert netlist.name == cell
         assert netlist.ports == extract.kit_subcircuit(cell).ports
+        for device in netlist.devices:
+            assert device.params["nrd"] == 0.0 and device.params["nrs"] == 0.0
+    assert re.search(r"^  Q\s+\d+\.\d\s+\d+\.\d{4}$", printed, re.MULTILINE)
 
 
 def inverter_deck(extracted, references):

@@ -1,8 +1,8 @@
 * two nfet fingers of unequal length
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
-X0 Y.t0 A.t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.325 l=0.15
-X1 VGND A.t0 Y.t0 VNB sky130_fd_pr__nfet_01v8 w=0.325 l=0.18
-X2 Y.t1 A.t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X0 Y.t0 A.t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.325 l=0.15 nrd=0 nrs=0
+X1 VGND A.t0 Y.t0 VNB sky130_fd_pr__nfet_01v8 w=0.325 l=0.18 nrd=0 nrs=0
+X2 Y.t1 A.t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nrd=0 nrs=0
 R0 A A.t0 120
 R1 A A.t1 140
 R2 Y Y.t0 60
