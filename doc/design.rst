@@ -96,7 +96,7 @@ hold_fall and pins. Paths are under ``build/``.
      - rise and fall capacitance by both measures on stdout, exit 1 on a miss
      - ngspice
    * - ``signoff run signoff/sample.toml`` (run by .ci/run)
-     - ``lib/tt_0v80.lib``, ``extract/CELL.spice``
+     - ``lib/tt_1v80.lib``, ``lib/tt_0v80.lib``, ``extract/CELL.spice``
      - ``signoff/sample/report.json`` and each tool's log
      - signoff
 
@@ -128,12 +128,33 @@ subnodes in proportion to the capacitance extresist gave each subnode. Coupling 
 signals, or between two rails, is placed between the anchors of the two nets. The anchor is
 the subnode that keeps the net's name, or else the one with the most capacitance.
 
+Each transistor's access resistance is counted once, and it comes from the layout. Magic
+extracts the licon-to-diffusion contacts (185 Ω a cut on n+ diffusion and 585 Ω on p+ in the
+kit's tech file, divided by the cut count) and the diffusion sheet between each contact and
+its gate as resistors. The device models carry the same path a second time unless the
+netlist says otherwise. In libs.tech/combined (models_fet.spice), nfet_01v8 and pfet_01v8_hvt
+default to ``nrd = nrs = 0.14/w`` with ``rsh = swx_nrds``, and the model text defines nrd and
+nrs as the distance from the middle of the contact to the gate, for the netlist to supply. On
+the Q devices of dfxtp_1 that default is about 125 Ω per terminal on the NMOS and 259 Ω on the
+PMOS. sky130_fd_pr__special_nfet_01v8, which every NMOS narrower than 0.42 µm uses (four of
+them on the clocked transfer paths of dfxtp_1), defaults to ``nrd = nrs = 0`` and carries
+none. The extraction therefore writes ``nrd=0 nrs=0`` on every transistor, which switches the
+models' share off and leaves each device the resistance of its own contacts and diffusion.
+Zeroing Magic's share instead would leave the narrow special devices with no access
+resistance at all (finding R12b of doc/design_review.rst).
+
+The extraction prints each net's total resistance beside its total capacitance. At one point
+the resistance from the Q devices' drains to the Q pin is compared with a hand calculation from
+the layout, in tests/test_access_resistance.py.
+
 The netlist is checked before it is written, and any mismatch stops the flow for that cell.
 
 #. The subcircuit name and port list equal the kit's SPICE netlist, and every port is
    connected.
 #. After parallel devices are merged, every device equals the kit's in model, nets and L, and
    in total W within a relative 1e-6.
+#. Every device carries ``nrd=0`` and ``nrs=0``. No other parameter than w, l, ad, as, pd, ps,
+   nrd and nrs is allowed, and nrd or nrs at any value but zero fails.
 #. There is at least one resistor and one capacitor, no negative capacitor, and every
    resistor is positive and joins two subnodes of one net.
 #. Each net's total capacitance equals the C-only pass within 2%.
@@ -384,18 +405,17 @@ Sign-off
 --------
 
 ``signoff/sample.toml`` is kind ``models`` with kit ``sky130hd``. It names the corners
-tt_1v80 and tt_0v80, the library of tt_0v80, the cell dfxtp_1, and
+tt_1v80 and tt_0v80 with their libraries, the cell dfxtp_1, and
 ``netlist = "build/extract/{cell}.spice"``, so signoff simulates exactly our netlist with the
 same combined models. For kind models, signoff reads each library in OpenSTA and Yosys,
 checks that voltage, temperature, pins, area and senses fit, simulates each delay and slew
 table again on and between grid points, confirms at one grid point that the cell works at
 each setup and hold and is disturbed short of it, and compares pin capacitance. It also holds
 the median error of delays and slews against the kit's tables to the specification's 10% for
-extracted netlists. The kit ships tt at 1.80 V only, so that comparison covers tt_1v80. The
-tt_1v80 library misses it (doc/results.rst), so its ``lib`` is left out of the
-configuration, and the corner stands in signoff/pending as ``sample:liberty:tt_1v80/present``
-with its measured error. ``make sample`` still writes ``build/lib/tt_1v80.lib``, and the
-unseen-point gate still runs on it.
+extracted netlists. The kit ships tt at 1.80 V only, so that comparison covers tt_1v80 and
+runs in CI on every landing. A corner that misses it is left out of the configuration (its
+``lib`` dropped) and stands in signoff/pending as ``sample:liberty:CV/present`` with its
+measured error.
 
 We write no check that repeats these. What signoff leaves to us, and we check, is the
 extraction against the kit, the quarter-step checks, the exact constraint bound at unseen

@@ -124,14 +124,22 @@ Found while building
      - covered by
    * - R12b
      - With each net's capacitance held to the C-only extraction (R12), dfxtp_1 at tt_1v80
-       is still 14.7% from the kit's tables at the median. Shorting every extracted resistor
-       gives exactly the C-only delays, and the C-only netlist is 5.6% from the kit, so the
-       resistance itself (licon contacts and li1) sets the gap.
+       was still 14.7% from the kit's tables at the median, every table kind slower. At the
+       middle of the clock-to-Q table the RC netlist was 19 to 26 ps slower than C-only,
+       about two thirds of it from Magic's licon-to-diffusion contacts and most of the rest
+       from the diffusion between contact and gate. nfet_01v8 and pfet_01v8_hvt carry that
+       path a second time through their default ``nrd = nrs = 0.14/w`` (about 125 Ω and
+       259 Ω per terminal on the Q devices), so the access resistance was counted twice.
      - high
-     - None in the netlist, because the resistance is the kit's own extraction rule. The
-       tt_1v80 library is left out of sign-off and stands in signoff/pending with its error.
-     - signoff's reference check on tt_1v80 in the run of doc/results.rst, and the C-only
-       comparison described there.
+     - The extraction writes ``nrd=0 nrs=0`` on every transistor, so each device's access
+       resistance is counted once, from its own layout. special_nfet_01v8 already defaults to
+       zero, so zeroing Magic's share instead would leave those devices with none. The
+       netlist check accepts nrd and nrs only at zero and requires both on every device.
+       tt_1v80 is back in ``signoff/sample.toml``.
+     - tests/test_extract.py (a device without the parameters, a non-zero value just past
+       zero, an unknown parameter), tests/test_access_resistance.py (Q drain-to-pin
+       resistance against a hand calculation from the layout), and signoff's reference check
+       on tt_1v80 in CI on every landing (doc/results.rst).
    * - R13
      - At tt 0.80 V the hvt pull-up sets FO4 (11.2 ns) while Q falls in 2.4 ns, so a step of
        FO4/16 left three steps on that edge, and the quarter-step check missed by 1.8%
