@@ -23,6 +23,7 @@ CAP_TOLERANCE = 0.02
 RAILS = {"VGND", "VPWR", "VNB", "VPB"}
 DEVICE_PARAMETERS = {"w", "l", "ad", "as", "pd", "ps"}
 ACCESS_PARAMETERS = ("nrd", "nrs")
+TYPICAL_VARIANTS = "(),(orig),(si)"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -503,6 +504,102 @@ def extract_with_summary(cell, out_dir, kit="sky130A"):
     temporary.replace(target)
     summary.seconds = time.monotonic() - start
     return target, summary
+
+
+# Tech file copies
+
+def magic_tech(kit="sky130A"):
+    path = pdk.kit_dir(kit) / "libs.tech" / "magic" / f"{kit}.tech"
+    if not path.is_file():
+        raise pdk.KitError(f"Magic tech file not found: {path}")
+    return path
+
+
+def zeroed_extract_lines(text, zeroed):
+    """Set the named lines of the typical variant block of the extract section to 0.
+
+    A line is named by its keyword and layer types, as ("contact", "ndc,nsc").
+    Returns the new text and the numbers of the lines set.
+    """
+    wanted = set(zeroed)
+    lines = text.split("\n")
+    found = {}
+    section = block = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if section is None and line.rstrip() == words[0]:
+            section = words[0]
+            continue
+        if section is not None and line.rstrip() == "end":
+            section = block = None
+            continue
+        if section != "extract":
+            continue
+        if words[0] == "style":
+            block = None
+        elif words[0] == "variants":
+            block = " ".join(words[1:])
+            continue
+        key = tuple(words[:2])
+        if block == TYPICAL_VARIANTS and len(words) >= 3 and key in wanted:
+            found.setdefault(key, []).append(number)
+            head, tail = re.match(r"(\s*\S+\s+\S+\s+)\S+(.*)$", line).groups()
+            lines[number] = head + "0" + tail
+
+    missing = sorted(wanted - set(found))
+    repeated = sorted(key for key, numbers in found.items() if len(numbers) > 1)
+    if missing or repeated:
+        raise ExtractError(f"extract lines of the {TYPICAL_VARIANTS} variants: "
+                           f"not found {[' '.join(key) for key in missing]}, "
+                           f"found more than once {[' '.join(key) for key in repeated]}")
+    return "\n".join(lines), sorted(number + 1 for numbers in found.values() for number in numbers)
+
+
+def tech_changes(original, copy):
+    """Lines that differ between two tech files, as (line number, old, new)."""
+    old = Path(original).read_text().split("\n")
+    new = Path(copy).read_text().split("\n")
+    if len(old) != len(new):
+        raise ExtractError(f"{copy} has {len(new)} lines, {original} has {len(old)}")
+    return [(number, first, second) for number, (first, second) in enumerate(zip(old, new), 1)
+            if first != second]
+
+
+def tech_copy(target_dir, zeroed, kit="sky130A"):
+    """Write a Magic tech file and magicrc with the named extract lines set to 0.
+
+    Returns the magicrc of the copy, for run_magic.
+    """
+    source = magic_tech(kit)
+    rc_source = pdk.magicrc(kit)
+    target_dir = Path(target_dir).resolve()
+    kit_root = pdk.kit_dir(kit).resolve()
+    if target_dir == kit_root or kit_root in target_dir.parents:
+        raise ExtractError(f"{target_dir} is inside the kit {kit_root}")
+
+    tech, numbers = zeroed_extract_lines(source.read_text(), zeroed)
+    loading = f"tech load $PDK_ROOT/{kit}/libs.tech/magic/{kit}.tech"
+    setup = rc_source.read_text()
+    if setup.count(loading) != 1:
+        raise ExtractError(f"{loading!r} found {setup.count(loading)} times in {rc_source}")
+
+    target_dir.mkdir(parents=True, exist_ok=True)
+    tech_path = target_dir / source.name
+    tech_path.write_text(tech)
+    rcfile = target_dir / rc_source.name
+    rcfile.write_text(setup.replace(loading, f"tech load {tech_path}"))
+
+    # read back, so a value that was already 0 or a line that moved shows up
+    changed = tech_changes(source, tech_path)
+    if [number for number, _, _ in changed] != numbers:
+        raise ExtractError(f"{tech_path} differs from {source} on lines "
+                           f"{[number for number, _, _ in changed]}, expected {numbers}")
+    for number, old, new in changed:
+        if new.split()[:2] != old.split()[:2] or new.split()[2] != "0":
+            raise ExtractError(f"{tech_path} line {number} is {new.strip()!r}, from {old.strip()!r}")
+    return rcfile
 
 
 def configured_cells():

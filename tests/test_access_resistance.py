@@ -363,3 +363,103 @@ def test_missing_q_device_fails(name, netlist):
                            netlist.resistors, netlist.capacitors)
     with pytest.raises(AssertionError, match=f"expected one {model} on Q, found 0"):
         extracted_resistance(kept, DRAINS[name])
+
+
+# contact resistance alone
+
+SHEETS = {("resist", "(*ndiff,nsd)/active"), ("resist", "(*pdiff,*psd)/active"),
+          ("resist", "(allli)/locali")}
+
+# Only the licon cuts are left on the path, so the comparison resolves down to
+# the six digits Magic writes and about a milliohm that it adds. We allow 0.1%,
+# far below the 25% that one cut more on the PMOS makes.
+CONTACT_TOLERANCE = 0.001
+
+
+def contact_only_netlist(directory):
+    rcfile = extract.tech_copy(directory / "tech", SHEETS)
+    conly_path, rc_path, res_path = extract.run_magic(CELL, layout(CELL), rcfile, directory / "work")
+    conly = extract.parse_netlist(conly_path.read_text(), where=str(conly_path))
+    rc = extract.parse_netlist(rc_path.read_text(), where=str(rc_path))
+    rc.capacitors = extract.spread_capacitance(rc, conly, extract.read_weights(res_path))
+    for device in rc.devices:
+        device.params.update({key: 0.0 for key in extract.ACCESS_PARAMETERS})
+    extract.check_netlist(rc, CELL, extract.kit_subcircuit(CELL), conly)
+    return rc
+
+
+@pytest.fixture(scope="module")
+def contact_netlist(tmp_path_factory):
+    return contact_only_netlist(tmp_path_factory.mktemp("contact"))
+
+
+def counted_cuts(drain, tech):
+    shapes, magscale = read_layout(layout(CELL))
+    return sum(cuts_in(rectangle, tech, drain.contact, tech.lambda_nm * magscale)
+               for layer, rectangle in shapes
+               if layer == drain.contact and inside(rectangle, drain.box))
+
+
+def compare_contact(name, tech, netlist, cuts, factor=1.0):
+    drain = DRAINS[name]
+    hand = factor * hand_terms(drain, tech, cuts=cuts)["contact"]
+    extracted = extracted_resistance(netlist, drain)
+    if abs(extracted / hand - 1.0) > CONTACT_TOLERANCE:
+        raise Mismatch(f"{name}: Magic {extracted:.4f} ohm with contacts only, hand {hand:.4f} ohm "
+                       f"({cuts} cuts), ratio {extracted / hand:.5f}, tolerance {CONTACT_TOLERANCE:.1%}")
+    return extracted, hand
+
+
+def test_contact_only_copy_keeps_the_cuts(tech, tmp_path):
+    extract.tech_copy(tmp_path, SHEETS)
+    copy = read_tech(tmp_path / tech_path().name)
+    for name in ("ndiff", "pdiff", "locali"):
+        assert one(copy.sheet, name, "sheet values") == 0.0
+    for drain in DRAINS.values():
+        assert one(copy.cut, drain.contact, "contact values") == one(tech.cut, drain.contact, "contact values")
+
+
+@pytest.mark.parametrize("name", DRAINS)
+def test_contact_resistance_by_hand(name, tech, contact_netlist):
+    cuts = counted_cuts(DRAINS[name], tech)
+    assert cuts == DRAINS[name].cuts
+    compare_contact(name, tech, contact_netlist, cuts)
+
+
+CONTACT_CHANGES = {
+    "one cut fewer": (-1, 1.0),
+    "one cut more": (1, 1.0),
+    "per-cut value doubled": (0, 2.0),
+}
+
+
+@pytest.mark.parametrize("change", CONTACT_CHANGES)
+@pytest.mark.parametrize("name", DRAINS)
+def test_wrong_contact_count_is_caught(name, change, tech, contact_netlist):
+    extra, factor = CONTACT_CHANGES[change]
+    cuts = counted_cuts(DRAINS[name], tech)
+
+    # the right count must pass, so the wrong one fails on its own account
+    compare_contact(name, tech, contact_netlist, cuts)
+    with pytest.raises(Mismatch):
+        compare_contact(name, tech, contact_netlist, cuts + extra, factor)
+
+
+def test_contact_only_extraction_without_tech_file_fails(tmp_path, monkeypatch):
+    magic = tmp_path / "pdk" / "sky130A" / "libs.tech" / "magic"
+    magic.mkdir(parents=True)
+    setup = tech_path().with_suffix(".magicrc")
+    (magic / setup.name).write_bytes(setup.read_bytes())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(KitError, match="Magic tech file not found"):
+        contact_only_netlist(tmp_path / "out")
+
+
+@pytest.mark.parametrize("name", DRAINS)
+def test_contact_check_without_q_device_fails(name, tech, contact_netlist):
+    model = DRAINS[name].model
+    kept = extract.Netlist(contact_netlist.name, contact_netlist.ports,
+                           [device for device in contact_netlist.devices if device.model != model],
+                           contact_netlist.resistors, contact_netlist.capacitors)
+    with pytest.raises(AssertionError, match=f"expected one {model} on Q, found 0"):
+        compare_contact(name, tech, kept, DRAINS[name].cuts)

@@ -266,3 +266,85 @@ def test_magic_script_error_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(extract, "TEMPLATE", template)
     with pytest.raises(extract.ExtractError, match="magic"):
         extract.extract_cell(INV, tmp_path / "out")
+
+
+# tech file copies
+
+COMPARISON_LINES = {("resist", "(*ndiff,nsd)/active"), ("resist", "(*pdiff,*psd)/active"),
+                    ("contact", "ndc,nsc"), ("contact", "pdc,psc")}
+
+
+def diff_lines(first, second):
+    """Changed line numbers and lines of `diff first second`, old and new."""
+    result = subprocess.run(["diff", str(first), str(second)], capture_output=True, text=True)
+    assert result.returncode in (0, 1), result.stderr
+    numbers, old, new = [], [], []
+    for line in result.stdout.splitlines():
+        if line.startswith("< "):
+            old.append(line[2:])
+        elif line.startswith("> "):
+            new.append(line[2:])
+        elif line != "---":
+            match = re.fullmatch(r"(\d+)(?:,(\d+))?c\1(?:,\2)?", line)
+            assert match, f"diff reports more than changed lines: {line!r}"
+            numbers += range(int(match.group(1)), int(match.group(2) or match.group(1)) + 1)
+    return numbers, old, new
+
+
+def fake_kit(root, files):
+    magic = root / "sky130A" / "libs.tech" / "magic"
+    magic.mkdir(parents=True)
+    for path in files:
+        (magic / path.name).write_bytes(path.read_bytes())
+    return root
+
+
+def test_tech_copy_zeroes_exactly_the_named_lines(tmp_path):
+    rcfile = extract.tech_copy(tmp_path / "tech", COMPARISON_LINES)
+    kit_tech = extract.magic_tech()
+    copy = tmp_path / "tech" / kit_tech.name
+
+    numbers, old, new = diff_lines(kit_tech, copy)
+    assert len(numbers) == len(old) == len(new) == 4
+    assert {tuple(line.split()[:2]) for line in old} == COMPARISON_LINES
+    for before, after in zip(old, new):
+        assert after.split() == before.split()[:2] + ["0"]
+
+    # every changed line lies in the typical variant block
+    lines = kit_tech.read_text().split("\n")
+    blocks = [number for number, line in enumerate(lines, 1) if line.split()[:1] == ["variants"]]
+    typical = lines.index("variants (),(orig),(si)") + 1
+    following = min(number for number in blocks if number > typical)
+    assert all(typical < number < following for number in numbers)
+
+    numbers, old, new = diff_lines(extract.pdk.magicrc(), rcfile)
+    assert old == ["tech load $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"]
+    assert new == [f"tech load {copy}"]
+
+
+def test_tech_copy_of_unknown_line_fails(tmp_path):
+    with pytest.raises(extract.ExtractError, match=r"not found \['resist \(nosuch\)/active'\]"):
+        extract.tech_copy(tmp_path / "tech", COMPARISON_LINES | {("resist", "(nosuch)/active")})
+    assert not (tmp_path / "tech").exists()
+
+
+def test_tech_copy_without_tech_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path / "pdk", [extract.pdk.magicrc()])))
+    with pytest.raises(KitError, match="Magic tech file not found"):
+        extract.tech_copy(tmp_path / "tech", COMPARISON_LINES)
+    with pytest.raises(KitError, match="nokit"):
+        extract.tech_copy(tmp_path / "tech", COMPARISON_LINES, kit="nokit")
+    assert not (tmp_path / "tech").exists()
+
+
+def test_tech_copy_into_the_kit_fails(tmp_path, monkeypatch):
+    files = [extract.magic_tech(), extract.pdk.magicrc()]
+    root = fake_kit(tmp_path / "pdk", files)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    target = root / "sky130A" / "libs.tech" / "magic"
+    for place in (target, target.parent):
+        with pytest.raises(extract.ExtractError, match="inside the kit"):
+            extract.tech_copy(place, COMPARISON_LINES)
+    assert sorted(path.name for path in target.iterdir()) == sorted(path.name for path in files)
+    for path in files:
+        assert (target / path.name).read_bytes() == path.read_bytes()
