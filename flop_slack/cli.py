@@ -103,8 +103,19 @@ def command_check_list(args):
 
 
 def command_results(args):
-    from .results import report
-    print(report(args.cvs, args.cell, args.signoff, args.reference or ()))
+    from .kit import shipped_liberty
+    from .liberty.shipped import read_header
+    from .results import ResultsError, report
+    kit_constraints = []
+    for name in args.kit_constraints or ():
+        cv = _cv(name)
+        header = read_header(cv.corner.header)
+        if (abs(header["nom_voltage"] - cv.volts) > 0.005
+                or abs(header["nom_temperature"] - cv.corner.temp) > 0.5):
+            raise ResultsError(f"{cv.corner.header} is characterised at {header['nom_voltage']} V, "
+                               f"{header['nom_temperature']} C, not at {name}")
+        kit_constraints.append((cv.name, shipped_liberty(cv.corner.header)))
+    print(report(args.cvs, args.cell, args.signoff, args.reference or (), kit_constraints))
 
 
 def command_check_pincap(args):
@@ -166,6 +177,8 @@ def main(argv=None):
     sub.add_argument("--signoff", help="signoff's report.json")
     sub.add_argument("--reference", action="append",
                      help="signoff's models/reference.CORNER.csv, for the kit comparison")
+    sub.add_argument("--kit-constraints", action="append", metavar="CV",
+                     help="compare this cv's middle-point constraints with the kit's tables")
     sub.add_argument("cvs", nargs="+")
     sub.set_defaults(run=command_results)
 

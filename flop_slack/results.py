@@ -1,13 +1,38 @@
 """Result tables of a sample run, in reStructuredText, from the build records."""
 
+import csv
 import json
+import math
+import re
+import statistics
+from pathlib import Path
+
+from liberty.parser import LibertyParserError, parse_liberty
 
 from .characterise import BUILD
 from .library import CONSTRAINTS
+from .liberty.shipped import _cell_index, _closing_brace
+from .table import bilinear
+
+REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+
+# percent; the same edges for every cv so that histograms compare, open below the
+# first edge and above the last
+HISTOGRAM_EDGES = (-40, -20, -10, -5, -2, 0, 2, 5, 10, 20, 40, 60)
+
+CONSTRAINT_VARIABLES = {"related_pin_transition", "constrained_pin_transition"}
+
+# the kit median that signoff judges covers these; constraint entries near zero give
+# relative errors of hundreds of percent and would swamp the histogram
+DELAY_SLEW_TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
 
 
-def _records(cv_name, cell):
-    directory = BUILD / "char" / cv_name
+class ResultsError(ValueError):
+    pass
+
+
+def _records(cv_name, cell, build=None):
+    directory = (build or BUILD) / "char" / cv_name
     parts = {}
     for path in sorted(directory.glob(f"{cell}.*.json")):
         part = path.name[len(cell) + 1:-len(".json")]
@@ -23,25 +48,231 @@ def _table(title, header, rows):
     return lines + [rule, ""]
 
 
-def kit_errors(reference_csv) -> list:
-    """Median and spread of (ours - kit) / kit per table, from signoff's reference CSV."""
-    import csv
-    import statistics
+# Kit comparison of delays and slews
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ResultsError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ResultsError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def reference_errors(reference_csv) -> dict:
+    """{table: [(own - kit) / kit in %]} from signoff's reference CSV, in file order."""
+    path = Path(reference_csv)
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or tuple(rows[0]) != REFERENCE_COLUMNS:
+        raise ResultsError(f"{path}: header is {rows[0] if rows else 'missing'}, "
+                           f"not {','.join(REFERENCE_COLUMNS)}")
+    if len(rows) == 1:
+        raise ResultsError(f"{path}: no entries")
 
     tables = {}
-    with open(reference_csv) as handle:
-        for row in csv.DictReader(handle):
-            kit = float(row["kit_ps"])
-            tables.setdefault(row["table"], []).append(100 * (float(row["own_ps"]) - kit) / kit)
+    for number, row in enumerate(rows[1:], start=2):
+        where = f"{path}:{number}"
+        if len(row) != len(REFERENCE_COLUMNS):
+            raise ResultsError(f"{where}: {len(row)} fields, not {len(REFERENCE_COLUMNS)}")
+        entry = dict(zip(REFERENCE_COLUMNS, row))
+        if not entry["table"]:
+            raise ResultsError(f"{where}: no table name")
+        own = _number(entry["own_ps"], where)
+        kit = _number(entry["kit_ps"], where)
+        if kit == 0:
+            raise ResultsError(f"{where}: kit value is zero, so its relative error is undefined")
+        tables.setdefault(entry["table"], []).append(100 * (own - kit) / kit)
+    return tables
+
+
+def kit_errors(reference_csv) -> list:
+    """Median and spread of (ours - kit) / kit per table, from signoff's reference CSV."""
     rows = []
-    for table, errors in sorted(tables.items()):
+    for table, errors in sorted(reference_errors(reference_csv).items()):
         rows.append((table, len(errors), f"{statistics.median(errors):+.1f}",
                      f"{statistics.median(abs(e) for e in errors):.1f}",
                      f"{min(errors):+.1f}", f"{max(errors):+.1f}"))
     return rows
 
 
-def report(cvs, cell, signoff_report=None, reference_csvs=()) -> str:
+def histogram_bin(error, edges=HISTOGRAM_EDGES) -> int:
+    """Bin of an error in %: 0 below the first edge, len(edges) from the last edge up.
+    An error on an edge belongs to the bin above it."""
+    if not math.isfinite(error):
+        raise ResultsError(f"error {error!r} has no bin")
+    return sum(1 for edge in edges if error >= edge)
+
+
+def histogram_labels(edges=HISTOGRAM_EDGES) -> list:
+    labels = [f"below {edges[0]:+d}"]
+    labels += [f"{low:+d} to {high:+d}" for low, high in zip(edges, edges[1:])]
+    return labels + [f"{edges[-1]:+d} and above"]
+
+
+def kit_histogram(reference_csv, edges=HISTOGRAM_EDGES, kinds=DELAY_SLEW_TABLES):
+    """(kinds, rows): per bin, the count of each delay and slew table kind and of all of them."""
+    tables = reference_errors(reference_csv)
+    tables = {kind: tables[kind] for kind in kinds if kind in tables}
+    if not tables:
+        raise ResultsError(f"{reference_csv}: no delay or slew entries")
+    kinds = sorted(tables)
+    counts = {kind: [0] * (len(edges) + 1) for kind in kinds}
+    for kind, errors in tables.items():
+        for error in errors:
+            counts[kind][histogram_bin(error, edges)] += 1
+    rows = []
+    for position, label in enumerate(histogram_labels(edges)):
+        row = [counts[kind][position] for kind in kinds]
+        rows.append((label, *row, sum(row)))
+    rows.append(("entries", *(len(tables[kind]) for kind in kinds),
+                 sum(len(errors) for errors in tables.values())))
+    return kinds, rows
+
+
+# Kit constraint tables
+
+def _strip(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def _one(group, name, where):
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        raise ResultsError(f"{where}: {len(values)} {name} attributes, not one")
+    return _strip(values[0])
+
+
+def _floats(text, where) -> list:
+    text = text.replace("\\\n", "")
+    return [_number(item.strip(), where) for item in text.split(",")]
+
+
+def _array(group, name, where) -> list:
+    """Rows of a table attribute. liberty-parser's own get_array stops quietly at the
+    first field it cannot read, so we split and convert the strings ourselves."""
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        raise ResultsError(f"{where}: {len(values)} {name} attributes, not one")
+    strings = values[0] if isinstance(values[0], list) else [values[0]]
+    rows = [_floats(_strip(getattr(item, "value", item)), f"{where} {name}") for item in strings]
+    if not rows or len({len(row) for row in rows}) != 1:
+        raise ResultsError(f"{where}: {name} rows differ in length")
+    return rows
+
+
+def _parse(text, where):
+    try:
+        return parse_liberty(text)
+    except LibertyParserError as error:
+        raise ResultsError(f"{where}: cannot parse: {error}") from error
+
+
+def read_kit_constraints(path, cell, pin="D", related_pin="CLK") -> dict:
+    """{(timing_type, table): table} of one pin's constraint tables in a Liberty file, each with
+    its template's two variables, indices and values in ns."""
+    path = Path(path)
+    text = path.read_text(encoding="utf-8")
+    first_cell = re.search(r"\bcell\s*\(", text)
+    if first_cell is None:
+        raise ResultsError(f"{path}: no cell group")
+    header = _parse(text[:first_cell.start()] + "\n}\n", path)
+
+    time_unit = _one(header, "time_unit", path)
+    if time_unit != "1ns":
+        raise ResultsError(f"{path}: time_unit is {time_unit!r}, not 1ns")
+    templates = {}
+    for template in header.get_groups("lu_table_template"):
+        name = _strip(template.args[0])
+        templates[name] = (_strip(template.get_attributes("variable_1")[0])
+                           if template.get_attributes("variable_1") else None,
+                           _strip(template.get_attributes("variable_2")[0])
+                           if template.get_attributes("variable_2") else None)
+
+    found = _cell_index(str(path), text).get(cell, [])
+    if len(found) != 1:
+        raise ResultsError(f"{path}: cell {cell!r} appears {len(found)} times")
+    start, opening = found[0]
+    end = _closing_brace(text, opening, path, cell)
+    groups = _parse('library ("cut") {\n' + text[start:end + 1] + "\n}\n", path).get_groups("cell")
+    if len(groups) != 1:
+        raise ResultsError(f"{path}: cell {cell!r} did not parse to one group")
+
+    tables = {}
+    pins = [group for group in groups[0].get_groups("pin") if _strip(group.args[0]) == pin]
+    if len(pins) != 1:
+        raise ResultsError(f"{path}: cell {cell!r} has {len(pins)} pins {pin!r}")
+    for timing in pins[0].get_groups("timing"):
+        if _one(timing, "related_pin", path) != related_pin:
+            continue
+        timing_type = _one(timing, "timing_type", path)
+        for table in timing.groups:
+            if table.group_name not in ("rise_constraint", "fall_constraint"):
+                continue
+            where = f"{path}: {cell}/{pin} {timing_type} {table.group_name}"
+            template = _strip(table.args[0]) if table.args else ""
+            if template not in templates:
+                raise ResultsError(f"{where}: template {template!r} is not in the header")
+            variables = templates[template]
+            if set(variables) != CONSTRAINT_VARIABLES:
+                raise ResultsError(f"{where}: template {template!r} has variables {variables}")
+            key = (timing_type, table.group_name)
+            if key in tables:
+                raise ResultsError(f"{where}: given twice")
+            index_1 = _array(table, "index_1", where)
+            index_2 = _array(table, "index_2", where)
+            if len(index_1) != 1 or len(index_2) != 1:
+                raise ResultsError(f"{where}: an index has more than one row")
+            tables[key] = {"variables": variables, "index_1": index_1[0], "index_2": index_2[0],
+                           "values": _array(table, "values", where)}
+    return tables
+
+
+def kit_constraint(table, clock_slew, data_slew) -> float:
+    """The table at a clock (related pin) and data (constrained pin) slew, in ns."""
+    by_variable = {"related_pin_transition": clock_slew, "constrained_pin_transition": data_slew}
+    first, second = (by_variable[name] for name in table["variables"])
+    return bilinear(table["index_1"], table["index_2"], table["values"], first, second)
+
+
+def nearer(kit, pushout, passfail, tie=1e-4) -> str:
+    """Which of our two criteria lies nearer the kit's value, all in ns; within `tie`
+    of each other, neither."""
+    to_pushout, to_passfail = abs(kit - pushout), abs(kit - passfail)
+    if abs(to_pushout - to_passfail) < tie:
+        return "neither"
+    return "5% pushout" if to_pushout < to_passfail else "pass-fail"
+
+
+def constraint_rows(cv_name, cell, kit_liberty, build=None) -> list:
+    """Kit value at our middle point beside our pushout and pass-fail values, per
+    constraint part; a part without its pass-fail entry fails."""
+    kit = read_kit_constraints(kit_liberty, cell)
+    parts = _records(cv_name, cell, build)
+    rows = []
+    for part in CONSTRAINTS:
+        record = parts.get(part)
+        if record is None:
+            raise ResultsError(f"{cv_name} {cell}: no {part} record")
+        entries = record.get("passfail") or []
+        arcs = record.get("arcs") or []
+        if len(entries) != 1 or len(arcs) != 1:
+            raise ResultsError(f"{cv_name} {cell} {part}: {len(entries)} pass-fail entries and "
+                               f"{len(arcs)} arcs, not one each")
+        entry = entries[0]
+        key = (arcs[0]["timing_type"], entry["table"])
+        if key not in kit:
+            raise ResultsError(f"{kit_liberty}: {cell} has no {key[0]} {key[1]} table")
+        value = kit_constraint(kit[key], entry["clock_slew"], entry["data_slew"])
+        rows.append((cv_name, key[0], key[1], f"{entry['clock_slew'] * 1e3:.1f}",
+                     f"{entry['data_slew'] * 1e3:.1f}", f"{value * 1e3:.1f}",
+                     f"{entry['pushout'] * 1e3:.1f}", f"{entry['passfail'] * 1e3:.1f}",
+                     nearer(value, entry["pushout"], entry["passfail"])))
+    return rows
+
+
+def report(cvs, cell, signoff_report=None, reference_csvs=(), kit_constraints=()) -> str:
     lines = [".. Generated by `flop-slack results` from the records under build/.", ""]
 
     rows = []
@@ -111,6 +342,16 @@ def report(cvs, cell, signoff_report=None, reference_csvs=()) -> str:
         lines += _table(f"Against the kit's tables, from {path}",
                         ("table", "entries", "median error %", "median of |error| %",
                          "least %", "greatest %"), kit_errors(path))
+        kinds, rows = kit_histogram(path)
+        lines += _table(f"Entries per error bin, (own - kit) / kit in %, from {path}",
+                        ("error %", *kinds, "all"), rows)
+
+    for cv, kit_liberty in kit_constraints:
+        lines += _table(f"Constraints at the middle point against the kit's tables, "
+                        f"from {Path(kit_liberty).name}",
+                        ("cv", "arc", "table", "clock slew ps", "data slew ps", "kit ps",
+                         "5% pushout ps", "pass-fail ps", "kit is nearer"),
+                        constraint_rows(cv, cell, kit_liberty))
 
     if signoff_report:
         data = json.loads(open(signoff_report).read())

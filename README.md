@@ -35,8 +35,9 @@ Only a last line of `SIGNOFF PASS` means the models are signed off. `SIGNOFF OPE
 failing item stands in signoff/pending with its reason, and `SIGNOFF FAIL` means something
 failed that is not on that list. CI (`.ci/run`) runs the tests, the sample, every
 `signoff/sample*.toml`, prints signoff/pending and fails if an accuracy check stands in it.
-The sample ends in `SIGNOFF OPEN` today, because the tt_1v80 library is left out on the kit
-comparison (doc/results.rst).
+Both sample libraries are signed off today, and tt_1v80 is held to the kit's own tables at
+every landing (doc/results.rst). signoff/pending still lists every part of the flow that is
+not built yet, so the project as a whole is not ready for a release.
 
 ## Tools
 
@@ -63,6 +64,7 @@ Python packages (numpy, liberty-parser, pytest) come from PyPI into `.venv`.
 | signoff/ | signoff configurations and the list of open items |
 | samples/ | a small written library, committed with the run that made it |
 | doc/ | design, review table and results |
+| scripts/ | one-off comparison runs that doc/results.rst quotes, outside the flow and CI |
 | tests/ | tests; inputs we write are in tests/cases, files taken from elsewhere in tests/fixtures |
 
 ## Running on a cluster
