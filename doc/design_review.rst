@@ -98,7 +98,7 @@ First review of the plan
      - medium
      - Tables gain index points where an interval's middle misses bilinear interpolation by
        more than 2% or 1 ps.
-     - ``refine_nldm`` and ``refine_constraint`` in flop_slack/characterise.py, whose
+     - ``refine_nldm`` and ``constraint_table`` in flop_slack/characterise.py, whose
        findings stand in each record. The path gate is not built yet
        (``flop-slack:unbuilt:path-gate``).
    * - R12
@@ -209,13 +209,10 @@ ngspice. Case 4 was repeated here on our extracted dfxtp_1.
      - With tt_1v80 left out, the sample holds no kit-matched corner, so no kit median is
        judged in CI, and ``make sample`` still writes ``build/lib/tt_1v80.lib``.
      - high
-     - None in this issue. Leaving the corner out and listing it with its error is the
-       specification's rule for a model that misses, and keeping it in would fail CI on
-       every run. The library stays in build/ because the unseen-point gate and
-       ``signoff/kit_tt_1v80.toml`` still measure it, but it is in no signoff configuration
-       and is not committed. The kit median comes back with the sweep's other kit-matched
-       cvs.
-     - ``sample:liberty:tt_1v80/present`` in signoff/pending, ``signoff/kit_tt_1v80.toml``.
+     - At first none: leaving the corner out and listing it with its error is the
+       specification's rule for a model that misses. Closed with R12b, which puts tt_1v80
+       back in ``signoff/sample.toml``, so the kit median is judged in CI on every landing.
+     - signoff's reference check on tt_1v80 in every CI run (doc/results.rst).
    * - C2
      - Q's settling allowance (6 FO4 + 0.25 FO4/fF + the clock ramp) is 46.7 FO4 at 162 fF,
        while ss −40 °C at 1.0 V and 0.8 V needs 52.6 and 56.2 FO4, so those points would fail
@@ -262,3 +259,50 @@ ngspice. Case 4 was repeated here on our extracted dfxtp_1.
      - tests/test_pincap.py ``test_swapped_edge_is_caught`` (xfail),
        ``flop-slack:test:pincap-swapped-edge`` in signoff/pending.
 
+
+Review of counting access resistance once
+-----------------------------------------
+
+The change of R12b (``nrd=0 nrs=0`` on every extracted transistor, the netlist check of those
+parameters, the per-net resistance summary and the hand calculation) went to one fresh
+reviewer, who saw only the specification and doc/design.rst. The reviewer ran Magic and
+ngspice probes on this machine and found no high or medium fault. The cases that held are
+these. The ten cells use only nfet_01v8, pfet_01v8_hvt and special_nfet_01v8. In the bins
+the cells use, rdsmod is 0 and rdswmin, rdw and rsw are 0, so no other model resistance is
+counted twice. extresist tolerances from 0.1 to 1000 give the same 193 resistors on dfxtp_1,
+and every terminal of every device in the ten cells sits on a resistor. At 1.80 V the change
+moves dfxtp_1 clock-to-Q by −5% to −7% at all five corners, and by −0.4% at tt 0.80 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The hand calculation of the Q drain-to-pin resistance (cuts, diffusion from contact to
+       gate, li1 to the pin) cannot match Magic within a tight band. extresist joins each
+       drain at one point in the middle of the gate edge (``rnode`` at 1385 112 and 1383 397
+       in the .res.ext), so current to the outer contacts crosses diffusion along the width,
+       and Magic is 1.30 times the hand value on the NMOS and 1.14 times on the PMOS.
+     - low
+     - The whole-path comparison keeps its 10% band, which catches a factor of 2 or a contact
+       left out, and stays in as a listed miss. A second comparison extracts the Q drains
+       with diffusion and li1 sheets zeroed in a tech copy, where Magic matches the contact
+       term (92.50 Ω and 195.00 Ω) within 0.1%.
+     - tests/test_access_resistance.py (strict xfail for the whole path, listed as
+       ``flop-slack:test:access-resistance``; the contact-only comparison passes, and one cut
+       more or fewer or a doubled per-cut value fails it).
+   * - D2
+     - The analytic write-1 hold model takes V_a,eff from a DC sweep of the master pull-up
+       device found in the extracted netlist. That device now carries ``nrd=0 nrs=0``, so
+       swept alone, without its extracted terminal resistors, it has no access resistance.
+       At |V_gs| = |V_ds| = 1.8 V a w = 0.42 µm pfet_01v8_hvt draws 9.1% more current than
+       with the model default (0.4% at 0.8 V).
+     - low
+     - The sweep must include the device's extracted terminal resistors up to the anchors of
+       its nets.
+     - Not built yet, written into ``flop-slack:unbuilt:model``.

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -115,7 +116,16 @@ def command_results(args):
             raise ResultsError(f"{cv.corner.header} is characterised at {header['nom_voltage']} V, "
                                f"{header['nom_temperature']} C, not at {name}")
         kit_constraints.append((cv.name, shipped_liberty(cv.corner.header)))
-    print(report(args.cvs, args.cell, args.signoff, args.reference or (), kit_constraints))
+    words = sys.argv[1:]
+    if args.source:
+        at = words.index("--source")
+        words = words[:at] + words[at + 2:]
+    if "FLOP_SLACK_BUILD" in os.environ:
+        words = [f"FLOP_SLACK_BUILD={os.environ['FLOP_SLACK_BUILD']}", "flop-slack", *words]
+    else:
+        words = ["flop-slack", *words]
+    print(report(args.cvs, args.cell, args.signoff, args.reference or (), kit_constraints,
+                 " ".join(words), args.source))
 
 
 def command_check_pincap(args):
@@ -177,6 +187,7 @@ def main(argv=None):
     sub.add_argument("--signoff", help="signoff's report.json")
     sub.add_argument("--reference", action="append",
                      help="signoff's models/reference.CORNER.csv, for the kit comparison")
+    sub.add_argument("--source", help="the run whose build is read, for the generated header")
     sub.add_argument("--kit-constraints", action="append", metavar="CV",
                      help="compare this cv's middle-point constraints with the kit's tables")
     sub.add_argument("cvs", nargs="+")
