@@ -442,6 +442,10 @@ which nothing fails must be removed. Our own rows start with ``flop-slack:``:
      - an arc or a whole cell left out of a written library, with its measured error
    * - ``flop-slack:budget:NAME``
      - a figure of the plan not met yet, such as the CI time on 2 cores
+   * - ``flop-slack:test:NAME``
+     - a test case that fails and stays in as an expected failure, with its measured miss
+   * - ``flop-slack:defect:NAME``
+     - a known fault of what is built, not repaired yet
 
 An accuracy check never stands on this list. ``.ci/run`` prints the list and fails if any
 key's check part is ``reference``, ``arcs`` or ``gate``. ``make check-pending`` compares the

@@ -57,9 +57,9 @@ for extracted netlists. The kit ships no library at 0.80 V, so tt_0v80 has no ki
 The third row is a comparison only, run once by ``scripts/access_comparison.py`` on a tree at
 commit ea20a92 whose only other changes were to the ``results`` command. The script was later
 changed to take its tech copy from ``tech_copy`` in flop_slack/extract.py, which writes a
-byte-identical copy, and was not run again. It writes a
-copy of the kit's Magic tech file in which four lines of the typical block are zero (the n+
-and p+ diffusion sheets and the licon contacts on them), extracts inv_1 and dfxtp_1 with it,
+byte-identical copy, and was not run again. It writes a copy of the kit's Magic tech file in
+which four lines of the typical block are zero (the n+ and p+ diffusion sheets and the licon
+contacts on them), extracts inv_1 and dfxtp_1 with it,
 writes no nrd or nrs, characterises tt_1v80 in ``build/access`` and runs signoff on it. The
 resistance summed over the Q net falls from 454 Ω to 86 Ω, and signoff ends in
 ``SIGNOFF PASS`` with all 14 arc items passing. It is nearer the kit, but it would leave the
@@ -113,7 +113,7 @@ What is still different from the kit
 ------------------------------------
 
 The kit error by table kind and its histogram are in results_tables.rst. Every kind but
-rise_transition is within a few percent of the kit at the median. rise_transition is +18.3%
+rise_transition is within a few percent of the kit at the median. rise_transition is 18.3%
 slower, and all 49 of its entries lie between +14.4% and +19.4%.
 
 ``scripts/rise_transition_runs.py`` simulates Q rising directly at one kit grid point (clock
@@ -151,13 +151,12 @@ pull-up's drain equals the one at the pin within 0.1 ps, so the 325 Ω of the Q 
 only 1.9 ps. The extracted supply path of the pull-up (about 369 Ω from its source to VPWR)
 costs another 8.6 ps. With every extracted resistor shorted, and in the kit's own schematic
 with ``nrd=0 nrs=0``, the slope of transition against load is still 7.7% to 8.2% above the
-kit's, so the rest lies in the pfet_01v8_hvt model. The kit's tables were evidently made
-with a stronger pull-up than this model and our layout's resistance give, which we cannot
-check from here.
+kit's, so the rest lies in the pfet_01v8_hvt model itself. The kit's files do not say which
+netlist or model version its tables were made with, so we cannot take this further.
 
 Constraints are compared with the kit's at the middle point of each table (clock and data
-slew 122.5 ps, which is also a kit grid point). signoff puts the constraints 21%
-from the kit's at the median and does not judge them.
+slew 122.5 ps, which is also a kit grid point). signoff puts the constraints 21% from the
+kit's at the median and does not judge them.
 
 .. list-table::
    :header-rows: 1
