@@ -124,8 +124,9 @@ Found while building
      - covered by
    * - R12b
      - With each net's capacitance held to the C-only extraction (R12), dfxtp_1 at tt_1v80
-       was still 14.7% from the kit's tables at the median, every table kind slower. At the
-       middle of the clock-to-Q table the RC netlist was 19 to 26 ps slower than C-only,
+       was still 14.7% from the kit's tables at the median, every table kind slower. In probes
+       on a clean-clone build of commit c35f3cf, at the middle of the clock-to-Q table the RC
+       netlist was 19 to 26 ps slower than C-only,
        about two thirds of it from Magic's licon-to-diffusion contacts and most of the rest
        from the diffusion between contact and gate. nfet_01v8 and pfet_01v8_hvt carry that
        path a second time through their default ``nrd = nrs = 0.14/w`` (about 125 Ω and

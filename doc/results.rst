@@ -118,7 +118,9 @@ slower, and all 49 of its entries lie between +14.4% and +19.4%.
 
 ``scripts/rise_transition_runs.py`` simulates Q rising directly at one kit grid point (clock
 slew 122.5 ps) at three loads, with our netlist and variants of it. It was run once at commit
-11bd854, and its figures at 9.0 fF are these:
+11bd854. Its reading of the kit's table later moved into ``read_tables`` of
+flop_slack/liberty/shipped.py, which gives the same point and kit values, and the runs were
+not repeated. Its figures at 9.0 fF are these:
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +254,8 @@ The 2-core run is over the plan's 40-minute target for the sample, though under 
 specification's 60-minute limit for CI, so ``flop-slack:budget:ci-two-cores`` stays in
 signoff/pending with this figure. Other jobs ran on the other six cores during its first 20
 minutes. Counting access resistance once did not make a transient cheaper. In a paired run
-of the tt_1v80 setup_rise part, one process on each of two idle cores with the same time
+of the tt_1v80 setup_rise part with the code of commit 4e75db8, one process on each of two
+idle cores with the same time
 step and an empty cache, a transient took 0.89 s with ``nrd=0 nrs=0`` and 0.87 s with the
 models' default. The inv_1 also lost its double-counted resistance, so FO4 at tt_1v80 fell
 from 111.2 ps (clean-clone CI run of commit 3ee1b4f) to 104.3 ps and the step became 7%

@@ -116,10 +116,15 @@ def command_results(args):
             raise ResultsError(f"{cv.corner.header} is characterised at {header['nom_voltage']} V, "
                                f"{header['nom_temperature']} C, not at {name}")
         kit_constraints.append((cv.name, shipped_liberty(cv.corner.header)))
-    words = sys.argv[1:]
-    if args.source:
-        at = words.index("--source")
-        words = words[:at] + words[at + 2:]
+    # the command as run, without --source, for the generated header
+    words, skip = [], False
+    for word in sys.argv[1:]:
+        if skip or word.startswith("--source="):
+            skip = False
+        elif word == "--source":
+            skip = True
+        else:
+            words.append(word)
     if "FLOP_SLACK_BUILD" in os.environ:
         words = [f"FLOP_SLACK_BUILD={os.environ['FLOP_SLACK_BUILD']}", "flop-slack", *words]
     else:

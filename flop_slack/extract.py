@@ -13,6 +13,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from flop_slack import kit as pdk
 
 TEMPLATE = Path(__file__).with_name("templates") / "extract.tcl"
@@ -186,8 +188,6 @@ def resistance_by_net(netlist):
 
 def resistance_between(netlist, first, second):
     """Effective resistance between two nodes of the resistor network."""
-    import numpy
-
     neighbours = {}
     for resistor in netlist.resistors:
         if resistor.value <= 0.0 or not math.isfinite(resistor.value):

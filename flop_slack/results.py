@@ -3,15 +3,12 @@
 import csv
 import json
 import math
-import re
 import statistics
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-
 from .characterise import BUILD
 from .library import CONSTRAINTS
-from .liberty.shipped import _cell_index, _closing_brace
+from .liberty.shipped import LibertyError, read_tables
 from .table import bilinear
 
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
@@ -133,100 +130,22 @@ def kit_histogram(reference_csv, edges=HISTOGRAM_EDGES, kinds=DELAY_SLEW_TABLES)
 
 # Kit constraint tables
 
-def _strip(value) -> str:
-    return str(value).strip().strip('"')
-
-
-def _one(group, name, where):
-    values = group.get_attributes(name)
-    if len(values) != 1:
-        raise ResultsError(f"{where}: {len(values)} {name} attributes, not one")
-    return _strip(values[0])
-
-
-def _floats(text, where) -> list:
-    text = text.replace("\\\n", "")
-    return [_number(item.strip(), where) for item in text.split(",")]
-
-
-def _array(group, name, where) -> list:
-    """Rows of a table attribute. liberty-parser's own get_array stops quietly at the
-    first field it cannot read, so we split and convert the strings ourselves."""
-    values = group.get_attributes(name)
-    if len(values) != 1:
-        raise ResultsError(f"{where}: {len(values)} {name} attributes, not one")
-    strings = values[0] if isinstance(values[0], list) else [values[0]]
-    rows = [_floats(_strip(getattr(item, "value", item)), f"{where} {name}") for item in strings]
-    if not rows or len({len(row) for row in rows}) != 1:
-        raise ResultsError(f"{where}: {name} rows differ in length")
-    return rows
-
-
-def _parse(text, where):
-    try:
-        return parse_liberty(text)
-    except LibertyParserError as error:
-        raise ResultsError(f"{where}: cannot parse: {error}") from error
-
-
 def read_kit_constraints(path, cell, pin="D", related_pin="CLK") -> dict:
     """{(timing_type, table): table} of one pin's constraint tables in a Liberty file, each with
     its template's two variables, indices and values in ns."""
-    path = Path(path)
-    text = path.read_text(encoding="utf-8")
-    first_cell = re.search(r"\bcell\s*\(", text)
-    if first_cell is None:
-        raise ResultsError(f"{path}: no cell group")
-    header = _parse(text[:first_cell.start()] + "\n}\n", path)
-
-    time_unit = _one(header, "time_unit", path)
-    if time_unit != "1ns":
-        raise ResultsError(f"{path}: time_unit is {time_unit!r}, not 1ns")
-    templates = {}
-    for template in header.get_groups("lu_table_template"):
-        name = _strip(template.args[0])
-        templates[name] = (_strip(template.get_attributes("variable_1")[0])
-                           if template.get_attributes("variable_1") else None,
-                           _strip(template.get_attributes("variable_2")[0])
-                           if template.get_attributes("variable_2") else None)
-
-    found = _cell_index(str(path), text).get(cell, [])
-    if len(found) != 1:
-        raise ResultsError(f"{path}: cell {cell!r} appears {len(found)} times")
-    start, opening = found[0]
-    end = _closing_brace(text, opening, path, cell)
-    groups = _parse('library ("cut") {\n' + text[start:end + 1] + "\n}\n", path).get_groups("cell")
-    if len(groups) != 1:
-        raise ResultsError(f"{path}: cell {cell!r} did not parse to one group")
-
-    tables = {}
-    pins = [group for group in groups[0].get_groups("pin") if _strip(group.args[0]) == pin]
-    if len(pins) != 1:
-        raise ResultsError(f"{path}: cell {cell!r} has {len(pins)} pins {pin!r}")
-    for timing in pins[0].get_groups("timing"):
-        if _one(timing, "related_pin", path) != related_pin:
+    try:
+        tables = read_tables(path, cell, pin, related_pin)
+    except LibertyError as error:
+        raise ResultsError(str(error)) from error
+    constraints = {}
+    for (timing_type, name), table in tables.items():
+        if name not in ("rise_constraint", "fall_constraint"):
             continue
-        timing_type = _one(timing, "timing_type", path)
-        for table in timing.groups:
-            if table.group_name not in ("rise_constraint", "fall_constraint"):
-                continue
-            where = f"{path}: {cell}/{pin} {timing_type} {table.group_name}"
-            template = _strip(table.args[0]) if table.args else ""
-            if template not in templates:
-                raise ResultsError(f"{where}: template {template!r} is not in the header")
-            variables = templates[template]
-            if set(variables) != CONSTRAINT_VARIABLES:
-                raise ResultsError(f"{where}: template {template!r} has variables {variables}")
-            key = (timing_type, table.group_name)
-            if key in tables:
-                raise ResultsError(f"{where}: given twice")
-            index_1 = _array(table, "index_1", where)
-            index_2 = _array(table, "index_2", where)
-            if len(index_1) != 1 or len(index_2) != 1:
-                raise ResultsError(f"{where}: an index has more than one row")
-            tables[key] = {"variables": variables, "index_1": index_1[0], "index_2": index_2[0],
-                           "values": _array(table, "values", where)}
-    return tables
+        if set(table["variables"]) != CONSTRAINT_VARIABLES:
+            raise ResultsError(f"{path}: {cell}/{pin} {timing_type} {name} has template "
+                               f"variables {table['variables']}")
+        constraints[timing_type, name] = table
+    return constraints
 
 
 def kit_constraint(table, clock_slew, data_slew) -> float:

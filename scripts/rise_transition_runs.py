@@ -50,82 +50,24 @@ class RunError(RuntimeError):
 
 # kit table
 
-def _numbers(group, name, where):
-    # liberty-parser's get_array stops quietly at the first field it cannot read
-    values = group.get_attributes(name)
-    if len(values) != 1:
-        raise RunError(f"{where}: {len(values)} {name} attributes, not one")
-    strings = values[0] if isinstance(values[0], list) else [values[0]]
-    rows = []
-    for item in strings:
-        text = str(getattr(item, "value", item)).strip().strip('"').replace("\\\n", "")
-        try:
-            rows.append([float(field) for field in text.split(",")])
-        except ValueError:
-            raise RunError(f"{where}: cannot read {name} {text!r}") from None
-    if not rows or len({len(row) for row in rows}) != 1:
-        raise RunError(f"{where}: {name} rows differ in length")
-    return rows
-
-
-def _single(group, name, where):
-    values = group.get_attributes(name)
-    if len(values) != 1:
-        raise RunError(f"{where}: {len(values)} {name} attributes, not one")
-    return str(values[0]).strip().strip('"')
-
-
 def read_kit_tables(path, cell, pin="Q", related_pin="CLK"):
     """{table: (slews, loads, values[slew][load])} of the rising-edge arc, in ns and pF."""
-    text = path.read_text(encoding="utf-8")
-    first_cell = re.search(r"\bcell\s*\(", text)
-    if first_cell is None:
-        raise RunError(f"{path}: no cell group")
-    header = shipped._parse(text[:first_cell.start()] + "\n}\n", path, "header")
-    templates = {str(group.args[0]).strip('"'): group for group in header.get_groups("lu_table_template")}
-
-    found = shipped._cell_index(str(path), text).get(cell, [])
-    if len(found) != 1:
-        raise RunError(f"{path}: cell {cell!r} appears {len(found)} times")
-    start, opening = found[0]
-    end = shipped._closing_brace(text, opening, path, cell)
-    wrapper = shipped._parse('library ("cut") {\n' + text[start:end + 1] + "\n}\n", path, cell)
-    cells = wrapper.get_groups("cell")
-    pins = [group for group in cells[0].get_groups("pin") if str(group.args[0]).strip('"') == pin]
-    if len(pins) != 1:
-        raise RunError(f"{path}: cell {cell!r} has {len(pins)} pins {pin!r}")
-
-    arcs = [timing for timing in pins[0].get_groups("timing")
-            if _single(timing, "related_pin", path) == related_pin
-            and _single(timing, "timing_type", path) == "rising_edge"]
-    if len(arcs) != 1:
-        raise RunError(f"{path}: {cell}/{pin} has {len(arcs)} rising_edge arcs from {related_pin}")
-
+    found = shipped.read_tables(path, cell, pin, related_pin)
     tables = {}
     for name in TABLES:
-        where = f"{path}: {cell}/{pin} {name}"
-        groups = arcs[0].get_groups(name)
-        if len(groups) != 1:
-            raise RunError(f"{where}: given {len(groups)} times")
-        table = groups[0]
-        template = str(table.args[0]).strip('"') if table.args else ""
-        if template not in templates:
-            raise RunError(f"{where}: template {template!r} is not in the header")
-        variables = tuple(_single(templates[template], key, f"{path}: template {template}")
-                          for key in ("variable_1", "variable_2"))
-        first = _numbers(table, "index_1", where)[0]
-        second = _numbers(table, "index_2", where)[0]
-        values = _numbers(table, "values", where)
-        if len(values) != len(first) or len(values[0]) != len(second):
-            raise RunError(f"{where}: values are not {len(first)} by {len(second)}")
+        where = f"{path}: {cell}/{pin} rising_edge {name}"
+        if ("rising_edge", name) not in found:
+            raise RunError(f"{where}: not in the library")
+        table = found["rising_edge", name]
+        first, second, values = table["index_1"], table["index_2"], table["values"]
 
         # the template decides which index is the clock slew
-        if variables == (SLEW_VARIABLE, LOAD_VARIABLE):
+        if table["variables"] == (SLEW_VARIABLE, LOAD_VARIABLE):
             tables[name] = (first, second, values)
-        elif variables == (LOAD_VARIABLE, SLEW_VARIABLE):
+        elif table["variables"] == (LOAD_VARIABLE, SLEW_VARIABLE):
             tables[name] = (second, first, [list(column) for column in zip(*values)])
         else:
-            raise RunError(f"{where}: template {template!r} has variables {variables}")
+            raise RunError(f"{where}: template variables {table['variables']}")
 
     axes = {(tuple(slews), tuple(loads)) for slews, loads, _ in tables.values()}
     if len(axes) != 1:

@@ -334,3 +334,29 @@ def test_failed_rewrite_keeps_previous_library(case, tmp_path):
         write(path, cells, case)
     assert path.read_text() == before
     assert list(tmp_path.iterdir()) == [path]
+
+
+# timing tables of a Liberty file
+
+TABLE_CASE = Path(__file__).parent / "cases" / "results_constraints.lib"
+
+
+def test_read_tables_of_case():
+    tables = shipped.read_tables(TABLE_CASE, "flop_clock_first", "D", "CLK")
+    table = tables["setup_rising", "rise_constraint"]
+    assert table["variables"] == ("related_pin_transition", "constrained_pin_transition")
+    assert table["index_1"] == [0.01, 0.1, 0.5]
+    assert table["values"][2] == [0.4, 0.47, 0.62]
+    assert shipped.read_tables(TABLE_CASE, "flop_clock_first", "D", "nokit_pin") == {}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns"', 'time_unit : "1ps"', "not 1ns"),
+    ('"0.4000000000, 0.4700000000, 0.6200000000"', '"0.4000000000, 0.4700000000"', "rows differ"),
+    ('"0.4000000000, 0.4700000000, 0.6200000000"', '"0.4000000000, 0.4700000000, nan"', "not a finite"),
+])
+def test_read_tables_refuses_bad_input(tmp_path, old, new, message):
+    path = tmp_path / "bad.lib"
+    path.write_text(TABLE_CASE.read_text().replace(old, new, 1))
+    with pytest.raises(shipped.LibertyError, match=message):
+        shipped.read_tables(path, "flop_clock_first", "D", "CLK")

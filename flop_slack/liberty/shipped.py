@@ -306,3 +306,98 @@ def _pins(group, path: Path, cell: str) -> dict:
             entry["timing"].append(arc)
         pins[name] = entry
     return pins
+
+
+# Timing tables
+
+def _word(value) -> str:
+    return str(_plain(value)).strip().strip('"')
+
+
+def _single(group, name: str, where) -> str:
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        raise LibertyError(f"{where}: {len(values)} {name} attributes, not one")
+    return _word(values[0])
+
+
+def _rows(group, name: str, where) -> list:
+    """Rows of a table attribute. liberty-parser's own get_array stops quietly at the
+    first field it cannot read, so we split and convert the strings ourselves."""
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        raise LibertyError(f"{where}: {len(values)} {name} attributes, not one")
+    strings = values[0] if isinstance(values[0], list) else [values[0]]
+    rows = []
+    for item in strings:
+        text = str(getattr(item, "value", item)).strip().strip('"').replace("\\\n", "")
+        row = []
+        for field in text.split(","):
+            try:
+                number = float(field.strip())
+            except ValueError:
+                raise LibertyError(f"{where} {name}: {field.strip()!r} is not a number") from None
+            if number != number or number in (float("inf"), float("-inf")):
+                raise LibertyError(f"{where} {name}: {field.strip()!r} is not a finite number")
+            row.append(number)
+        rows.append(row)
+    if not rows or len({len(row) for row in rows}) != 1:
+        raise LibertyError(f"{where}: {name} rows differ in length")
+    return rows
+
+
+def read_tables(path, cell: str, pin: str, related_pin: str) -> dict:
+    """{(timing_type, table): table} of one pin's timing groups from related_pin. Each table
+    holds its template's two variables, index_1, index_2 and values, times in ns."""
+    path = Path(path)
+    text = _text(path)
+    first_cell = _CELL_START.search(text)
+    if first_cell is None:
+        raise LibertyError(f"{path}: no cell group")
+    header = _parse(text[:first_cell.start()] + "\n}\n", path, "header")
+    time_unit = _single(header, "time_unit", path)
+    if time_unit != "1ns":
+        raise LibertyError(f"{path}: time_unit is {time_unit!r}, not 1ns")
+    templates = {}
+    for template in header.get_groups("lu_table_template"):
+        templates[_word(template.args[0])] = tuple(
+            _word(template.get_attributes(name)[0]) if template.get_attributes(name) else None
+            for name in ("variable_1", "variable_2"))
+
+    found = _cell_index(str(path), text).get(cell, [])
+    if len(found) != 1:
+        raise LibertyError(f"{path}: cell {cell!r} appears {len(found)} times")
+    start, opening = found[0]
+    end = _closing_brace(text, opening, path, cell)
+    groups = _parse('library ("cut") {\n' + text[start:end + 1] + "\n}\n", path, cell).get_groups("cell")
+    if len(groups) != 1:
+        raise LibertyError(f"{path}: cell {cell!r} did not parse to one group")
+    pins = [group for group in groups[0].get_groups("pin") if _word(group.args[0]) == pin]
+    if len(pins) != 1:
+        raise LibertyError(f"{path}: cell {cell!r} has {len(pins)} pins {pin!r}")
+
+    tables = {}
+    for timing in pins[0].get_groups("timing"):
+        if _single(timing, "related_pin", path) != related_pin:
+            continue
+        timing_type = _single(timing, "timing_type", path)
+        for table in timing.groups:
+            if table.group_name not in TABLES:
+                continue
+            where = f"{path}: {cell}/{pin} {timing_type} {table.group_name}"
+            template = _word(table.args[0]) if table.args else ""
+            if template not in templates:
+                raise LibertyError(f"{where}: template {template!r} is not in the header")
+            key = (timing_type, table.group_name)
+            if key in tables:
+                raise LibertyError(f"{where}: given twice")
+            index_1 = _rows(table, "index_1", where)
+            index_2 = _rows(table, "index_2", where)
+            values = _rows(table, "values", where)
+            if len(index_1) != 1 or len(index_2) != 1:
+                raise LibertyError(f"{where}: an index has more than one row")
+            if len(values) != len(index_1[0]) or len(values[0]) != len(index_2[0]):
+                raise LibertyError(f"{where}: values are not {len(index_1[0])} by {len(index_2[0])}")
+            tables[key] = {"variables": templates[template], "index_1": index_1[0],
+                           "index_2": index_2[0], "values": values}
+    return tables
