@@ -22,11 +22,11 @@ EXTRACT_SOURCES := flop_slack/extract.py flop_slack/kit.py flop_slack/templates/
 
 corner_of = $(firstword $(subst _, ,$(1)))
 
-.PHONY: sample test libraries extract check-unseen check-pending check-pincap clean
+.PHONY: sample test libraries extract check-unseen check-limits check-pending check-pincap clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
-sample: libraries check-unseen check-pending check-pincap
+sample: libraries check-unseen check-limits check-pending check-pincap
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q
@@ -46,16 +46,20 @@ $(BUILD)/extract/%.spice: $(EXTRACT_SOURCES) | $(SETUP)
 $(BUILD)/char/%/fo4.json: $(BUILD)/extract/sky130_fd_sc_hd__inv_1.spice $(SOURCES) | $(SETUP)
 	$(RUN) $(FLOP) fo4 $*
 
-# one target per cv, cell and part; the slew index scales with FO4 at 1.80 V of the corner
+# one target per cv, cell and part; the slew index scales with FO4 at 1.80 V of the corner,
+# and every part's load index ends at the cell's own top load
 define cell_rules
 $(BUILD)/char/$(1)/$(2).%.unseen.json: $(BUILD)/char/$(1)/$(2).%.json
 	$$(RUN) $$(FLOP) unseen $(2) $(1) $$*
 
-$(BUILD)/char/$(1)/$(2).%.json: $(BUILD)/extract/$(2).spice $(BUILD)/char/$(1)/fo4.json \
+$(BUILD)/char/$(1)/$(2).load.json: $(BUILD)/extract/$(2).spice $(BUILD)/char/$(1)/fo4.json \
 		$(BUILD)/char/$(call corner_of,$(1))_1v80/fo4.json $(SOURCES)
+	$$(RUN) $$(FLOP) load $(2) $(1)
+
+$(BUILD)/char/$(1)/$(2).%.json: $(BUILD)/char/$(1)/$(2).load.json
 	$$(RUN) $$(FLOP) characterise $(2) $(1) $$*
 
-$(BUILD)/char/$(1)/$(2).json: $(foreach part,$(PARTS),$(BUILD)/char/$(1)/$(2).$(part).json)
+$(BUILD)/char/$(1)/$(2).json: $(foreach part,load $(PARTS),$(BUILD)/char/$(1)/$(2).$(part).json)
 	$$(FLOP) merge $(2) $(1)
 
 $(BUILD)/char/$(1)/$(2).unseen.json: $(foreach part,$(CONSTRAINT_PARTS),$(BUILD)/char/$(1)/$(2).$(part).unseen.json)
@@ -72,6 +76,9 @@ $(foreach cv,$(SAMPLE_CVS),$(eval $(call cv_rules,$(cv))))
 
 check-unseen: libraries | $(SETUP)
 	$(FLOP) check-unseen $(SAMPLE_CVS)
+
+check-limits: libraries | $(SETUP)
+	$(RUN) $(FLOP) check-limits $(SAMPLE_CVS)
 
 check-pending: libraries | $(SETUP)
 	$(FLOP) check-pending $(SAMPLE_CVS)

@@ -62,14 +62,18 @@ hold_fall and pins. Paths are under ``build/``.
      - ``extract/sky130_fd_sc_hd__inv_1.spice``, thresholds of the shipped header
      - FO4 delay and the rise and fall slews of the FO4 stage
      - ngspice
-   * - ``char/CV/CELL.PART.json``
+   * - ``char/CV/CELL.load.json``
      - ``extract/CELL.spice``, ``char/CV/fo4.json``, the fo4.json of the same corner at
-       1.80 V, shipped header and cell
+       1.80 V, shipped header
+     - Q's top load (max_capacitance) and max_transition, with the search's runs
+     - ngspice
+   * - ``char/CV/CELL.PART.json``
+     - the same, and ``char/CV/CELL.load.json``
      - one part's tables or pin capacitances, failed arcs, run counts, step checks
      - ngspice
    * - ``char/CV/CELL.json`` (merge)
-     - the six part records
-     - one record of arcs, pins, failures, pass-fail values and step checks
+     - the load record and the six part records
+     - one record of arcs, limits, pins, failures, pass-fail values and step checks
      - Python
    * - ``char/CV/CELL.PART.unseen.json``, for the four constraint parts
      - the part record
@@ -87,6 +91,11 @@ hold_fall and pins. Paths are under ``build/``.
      - ``lib/CV.lib``, ``char/CV/CELL.unseen.json``
      - a table of every unseen point on stdout, exit 1 on a miss
      - Python
+   * - ``check-limits``
+     - ``lib/CV.lib``, ``extract/CELL.spice``
+     - a row per output pin, with the transition of a direct run at the written
+       max_capacitance, exit 1 on a miss
+     - ngspice
    * - ``check-pending``
      - ``lib/CV.left_out.json``, signoff/pending
      - unlisted and stale miss rows on stdout, exit 1 on either
@@ -100,13 +109,13 @@ hold_fall and pins. Paths are under ``build/``.
      - ``signoff/sample/report.json`` and each tool's log
      - signoff
 
-``make sample`` builds both libraries and then runs the three checks. The fo4 and
+``make sample`` builds both libraries and then runs the four checks. The fo4 and
 characterisation targets depend on every file of flop_slack and config, and every later
 target depends on them, so a change of code remakes all that follows. The extraction depends
 only on its own script, template and kit paths. Every recipe that simulates is prefixed with
 ``$(RUN)``, so a cluster run sets ``RUN="srun -n1 -c1"``. For example, the nldm target of
 tt_0v80 needs ``tt_0v80/fo4.json`` and ``tt_1v80/fo4.json``, because its slew index scales
-with their ratio. Records and libraries are written to a temporary name and renamed, and make
+with their ratio, and its load index ends at ``tt_0v80/CELL.load.json``. Records and libraries are written to a temporary name and renamed, and make
 deletes a target whose recipe failed.
 
 Extraction
@@ -168,7 +177,10 @@ one temperature. A deck template is a plain ngspice deck whose first line is the
 whose varying values are all top-level ``.param`` cards. It carries no ``.lib``, ``.temp``,
 ``.include``, ``.control`` or ``.end`` card, because the session writes those itself. The
 circuit is the title, ``.lib`` of the kit's combined models with the section, ``.temp``,
-``.options noinit klu``, one ``.include`` per extracted netlist, the deck body and ``.end``.
+``.options noinit klu``, ``.options seed=1``, one ``.include`` per extracted netlist, the
+deck body and ``.end``. The combined models hold ``agauss`` terms, multiplied by zero in the
+sections we use, and the fixed seed makes every draw the same at every ``reset``, which
+``set rndseed`` alone does not.
 Each deck ``.save``\ s only the nodes it measures. The dfxtp_1 testbench, for example, drives
 CLK and D from 12-point PWL sources whose times and levels are parameters, loads Q with
 ``cload`` and saves v(clk), v(d), v(q), i(vclk) and i(vd).
@@ -199,7 +211,7 @@ Nothing is defaulted. Results are cached in ``build/cache/XX/KEY.npz``, where KE
 SHA-256 of the cache format, the whole circuit text (model path and section, ``.temp``,
 options, include paths), the SHA-256 of every included netlist, the parameter values, the
 analysis with its step and stop, the requested vectors, the section, the temperature, the
-options, the ngspice version, the SHA-256 of libngspice.so and the start-up settings. Python
+options, the seed, the ngspice version, the SHA-256 of libngspice.so and the start-up settings. Python
 code is not in the key, so a change of measurement code re-measures from the cache without
 simulating again.
 
@@ -285,7 +297,10 @@ other, doubling the bracket width, up to 12 times. The bracket is then halved un
 wider than the tolerance, within 30 halvings, and the passing end is the result. The
 tolerance is a tenth of the bound, where the bound at a point is the larger of 2 ps and 5% of
 the reference clock-to-Q there. A point that cannot be bracketed or does not converge fails
-with its history, and its arc is left out of the library.
+with its history, and its arc is left out of the library. A tolerance, bracket end, width or
+guess that is not a finite number, a tolerance or width that is not positive, and a reference
+clock-to-Q that is not a positive finite number are refused before any run, so a garbled
+number never gets the 2 ps floor.
 
 Without a seed the bracket runs from the long margin to minus half of it. A seeded bracket
 spans the seed plus and minus the larger of 0.5 FO4 and three bounds, with its failing end no
@@ -305,17 +320,33 @@ of the rise and fall delays.
 NLDM tables are 7×7, clock slew by Q load. The slew index runs geometrically from 10 ps to
 1.5 ns at 1.80 V and is scaled at every other voltage by FO4(V)/FO4(1.80 V) of the same
 corner, as "Clock tree design in sub-VT circuits: analysis on standard- and full-custom
-gates" does in section 3.4. The load index runs geometrically from 0.5 fF to the
-max_capacitance of Q in the shipped header, and is the same at every voltage. Constraint
-tables are 3×3, CLK slew by D slew, on the first, middle and last points of the slew index.
+gates" does in section 3.4. The load index runs geometrically from 0.5 fF to the cell's own
+top load at that cv, the load at which Q's slower edge reaches the top of the slew index at
+the middle clock slew. The load part finds it by secant steps from 0.5 fF and 10 fF, each a
+direct clock-to-Q run, until the transition is within 0.2 ps or 0.5% of the target, in at
+most 8 runs. Every other part of the cell depends on it, and a failed search fails them all.
+Constraint tables are 3×3, CLK slew by D slew, on the first, middle and last points of the
+slew index.
 
 A table gains index points where a point between grid points, simulated directly, misses
-bilinear interpolation by more than 2% or 1 ps, whichever is larger. In an NLDM table each
-interval's middle is tried along every grid line of the other axis, for all four tables,
-with 2% of the direct value, over at most two rounds. In a constraint table the centre of
-each grid cell is tried once, with 2% of the reference clock-to-Q, and both coordinates of a
-miss join the index. The record keeps every miss and added point, so a written table can be
-larger than 7×7 or 3×3.
+bilinear interpolation by more than 2% or 1 ps, whichever is larger. Both table kinds use one
+routine, ``refine`` in flop_slack/characterise.py. The middle of every interval of each axis
+is tried on every grid line of the other axis, where bilinear interpolation is the mean of
+the two neighbouring nodes. A miss adds that middle to its own axis only, the new nodes are
+filled, and the grid is tried again. A middle whose interval and line did not change is not
+run again. After the last round the grid is tried once more, so a point added in the last
+round is checked too, and the misses left then are kept in the record and listed in
+signoff/pending (``flop-slack:miss:CV/CELL/PIN/TIMING_TYPE/refinement``), while the table is
+still written if its own gates pass.
+
+In an NLDM table a trial is one clock-to-Q run, compared for all four tables with 2% of the
+direct value, over at most two rounds. In a constraint table a trial is a bracket test: the
+reference run at that point gives the limit, 2% of its clock-to-Q or 1 ps, and the point
+passes when a run at the interpolated value plus the limit passes and one at the value minus
+the limit fails, three transients in all. A miss is measured by a bisection seeded at the
+interpolated value, to half the limit. Constraint tables get one round, because each round
+costs about as much as the first fill. The record keeps every round and every miss, so a
+written table can be larger than 7×7 or 3×3.
 
 Time step
 ---------
@@ -354,6 +385,18 @@ written setup_rising and hold_rising table at the recorded points, works the bou
 and prints a row per point. It fails on any miss, on a missing unseen record, and when no
 table was checked at all.
 
+Output limits
+-------------
+
+signoff does not simulate max_capacitance, so ``make check-limits`` does. It reads each
+written library's units and every output pin's max_capacitance and max_transition (or
+default_max_transition), runs clock-to-Q once at the middle clock slew with that load, and
+requires Q's slower transition to equal max_transition within the arc bound, the larger of
+2 ps and 5%. A limit written in fF into a pF library, doubled, or taken at another slew fails.
+The run has the same deck and parameters as the last step of the load search, so the
+simulation cache may answer it, and the check then holds the written numbers, not a new
+simulation, to the search.
+
 Pin capacitance
 ---------------
 
@@ -377,8 +420,9 @@ Liberty writer
 
 ``flop_slack/liberty/writer.py`` writes one library per cv. The shipped header of the corner,
 read by ``flop_slack/liberty/shipped.py``, gives the units, the eight threshold attributes,
-``slew_derate_from_library``, the delay model, ``in_place_swap_mode``, the ``default_*``
-attributes and the names in ``voltage_map``. The writer stops unless the header uses 1 ns and
+``slew_derate_from_library``, the delay model, ``in_place_swap_mode`` and the names in
+``voltage_map``. The header's ``default_*`` attributes are the kit's numbers and are not
+copied. The writer stops unless the header uses 1 ns and
 1 pF. The shipped cell gives the area, footprint, ff group, pg_pins, test_cell, each pin's
 direction, clock flag, function and related power pins, and each timing group's related_pin,
 timing_type, timing_sense, when and sdf_cond.
@@ -388,16 +432,19 @@ operating_conditions group named by the suffix (``tt_025C_0v80``). ``voltage_map
 header's names, with ground at 0 V and every other rail at our supply. Every table, the table
 templates (named by kind and size, such as ``delay_7x7``), every rise and fall capacitance,
 and Q's max_transition and max_capacitance are ours as well. max_transition and
-default_max_transition are the largest slew of our index. Q's max_capacitance is the load at
-which its worst rise or fall transition reaches that slew, interpolated in the load index,
-so that Q never drives a slew that the library was not characterised for. ``capacitance``
+default_max_transition are the top of our slew index, and Q's max_capacitance is the top load
+of the load part, so that Q never drives a slew that the library was not characterised for.
+A limit that was not measured is not written, and the cell is listed. No number of the
+shipped cell's pins or of the header's defaults reaches the library. ``capacitance``
 is the larger of rise and fall, so that tools which read only that attribute never see less
 load than either edge. Each arc must match exactly one shipped arc and carry the same set of
 tables. The file is written to a temporary name, synced and renamed, so a failed target
 leaves no partial library.
 
-An arc that failed characterisation is left out, and so is a constraint arc whose unseen-point
-check missed. A constraint arc that passed is written with the tables its check ended on. A
+A timing group is written only with all its tables, so an arc whose rise or fall table failed
+is left out whole while the rest of the cell is written. So is a constraint arc whose
+unseen-point check missed. Constraint results and unseen-point checks are keyed by pin,
+timing type and table, so that one pin's check never approves another pin's arc. A constraint arc that passed is written with the tables its check ended on. A
 time-step miss leaves the whole cell out. Every omission is printed and kept with its reason,
 and with its worst error where the unseen-point check missed.
 
@@ -440,6 +487,10 @@ which nothing fails must be removed. Our own rows start with ``flop-slack:``:
      - a part of the specification that is not built yet, for example ``flop-slack:unbuilt:sdc``
    * - ``flop-slack:miss:CV/CELL/PIN/TIMING_TYPE``, ``flop-slack:miss:CV/CELL``
      - an arc or a whole cell left out of a written library, with its measured error
+       (``PIN/limits`` for an output whose limits were not measured)
+   * - ``flop-slack:miss:CV/CELL/PIN/TIMING_TYPE/refinement``
+     - a written table whose interval midpoints still miss the refinement limit when its
+       rounds ran out, with the count and the worst miss
    * - ``flop-slack:budget:NAME``
      - a figure of the plan not met yet, such as the CI time on 2 cores
    * - ``flop-slack:test:NAME``
@@ -449,8 +500,8 @@ which nothing fails must be removed. Our own rows start with ``flop-slack:``:
 
 An accuracy check never stands on this list. ``.ci/run`` prints the list and fails if any
 key's check part is ``reference``, ``arcs`` or ``gate``. ``make check-pending`` compares the
-miss rows with ``build/lib/CV.left_out.json`` and fails on a part that is left out but not
-listed, and on a miss row whose part is no longer left out.
+miss rows with ``build/lib/CV.left_out.json`` and fails on a part that is left out or unmet
+but not listed, and on a miss row whose part no longer is.
 
 The plan adds these parts later, and each stands in signoff/pending until it is built:
 

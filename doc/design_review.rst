@@ -35,8 +35,8 @@ First review of the plan
        the flops a library holds.
      - Not built yet: ``flop-slack:unbuilt:yosys``. inv_1 is extracted and used for FO4.
    * - R3
-     - The CI budget counted only characterisation. Recounted, the sample needed about 215
-       CPU-minutes.
+     - The CI budget counted only characterisation. The review's recount of the plan, by
+       the plan's own rules and without a run, gave about 215 CPU-minutes for the sample.
      - high
      - Pass-fail only at the middle point of each table, targets per cv, cell and part, and
        the sample sized by measured cost.
@@ -81,7 +81,8 @@ First review of the plan
        ``test_key_follows_included_contents``. The fault itself is not built yet
        (``flop-slack:unbuilt:fault-falling-edge``).
    * - R9
-     - At a 20 ps step, a write-1 hold moved by 2.2 ps against a 5 ps step.
+     - In the review's probe on the kit's plain dfxtp_1 netlist at tt 1.80 V, a write-1
+       hold moved by 2.2 ps between a 20 ps and a 5 ps step.
      - high
      - The step is FO4/16, and each cell re-runs one delay and one constraint point at a
        quarter step. A miss leaves the cell out.
@@ -103,7 +104,8 @@ First review of the plan
        (``flop-slack:unbuilt:path-gate``).
    * - R12
      - A resistance extraction counted the capacitance of every net with resistors nearly
-       twice, which put clock-to-Q 13% from the kit.
+       twice. In a probe of dfxtp_1 made while the review was checked, over the kit's 7×7
+       grid at tt 1.80 V, that put clock-to-Q 13% from the kit's tables at the median.
      - high
      - Each net's total capacitance must equal a C-only extraction within 2%. The written
        netlist keeps Magic's resistors and rebuilds its capacitors from the C-only pass.
@@ -231,9 +233,10 @@ ngspice. Case 4 was repeated here on our extracted dfxtp_1.
      - ``measure_fo4`` in flop_slack/characterise.py. Not exercised until the ss corner is
        built.
    * - C4
-     - The quarter-step check took only the middle grid point. At the sharpest slew and
-       lightest load, our dfxtp_1 fall transition at tt_1v80 moved 0.94% (0.20 ps) between
-       the step and a quarter of it, past 0.5%.
+     - The quarter-step check took only the middle grid point. In the reviewer's probe,
+       repeated in a one-off run on our extracted dfxtp_1 during the first issue (its commit
+       was not recorded), the fall transition at tt_1v80 at the sharpest slew and lightest
+       load moved 0.94% (0.20 ps) between the step and a quarter of it, past 0.5%.
      - medium
      - A delay point whose faster output edge spans fewer than 10 steps runs again at a
        tenth of that edge, and the check now also takes the sharpest-slew, lightest-load
@@ -244,8 +247,11 @@ ngspice. Case 4 was repeated here on our extracted dfxtp_1.
      - At tt 0.8 V Q's rise transition at 162 fF is about 235 ns, past the 151 ns written as
        max_transition, so downstream tables would be read outside their index.
      - low
-     - Q's max_capacitance is the load at which its worst transition reaches max_transition.
-     - ``largest_load`` in flop_slack/library.py and tests/test_library.py.
+     - Q's max_capacitance is the load at which its slower transition reaches
+       max_transition at the middle clock slew, found by its own runs (E1 below), and the load
+       index ends there.
+     - ``top_load`` in flop_slack/characterise.py, tests/test_limits.py, and
+       ``make check-limits`` on every landing.
    * - C6
      - The sweep meets shipped libraries at ss_1v40 as well as the nominal headers.
      - low
@@ -307,3 +313,140 @@ moves dfxtp_1 clock-to-Q by −5% to −7% at all five corners, and by −0.4% a
      - The sweep must include the device's extracted terminal resistors up to the anchors of
        its nets.
      - Not built yet, written into ``flop-slack:unbuilt:model``.
+
+
+Repairs of the first cells
+--------------------------
+
+A review of the first cells read every module and test, broke code in a copy, and ran a
+second, independent bisection of the 5% pushout hold and setup, which agreed with the written
+tables at 12 of 12 points. Its findings were repaired as follows. Each test named here,
+except the OpenSTA reading test of E2, was run against a copy of the code with the line it
+guards broken, and failed there. The OpenSTA test shows that a library without a constraint
+group is still read, and does not guard the repair itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - A cell with no measured limits took the shipped pin's 1.8 V max_capacitance and
+       max_transition, the header's default_max_transition stayed the kit's, and the load
+       index ended at the kit's max_capacitance, repeating its index digit for digit (R15,
+       R19).
+     - high
+     - Each flop's top load at each cv comes from its own runs (the load part), the index
+       ends there, and it is Q's max_capacitance. max_transition is the top of our slew
+       index. A limit not measured is not written and the cell is listed. The header's
+       ``default_*`` attributes are no longer copied. ``make check-limits`` runs clock-to-Q
+       once at each written max_capacitance.
+     - tests/test_liberty.py ``test_library_without_limits_holds_no_kit_number``,
+       ``test_sample_load_index_is_our_own``, ``test_bad_limit_fails``;
+       tests/test_limits.py (secant search just inside and past its tolerance, run limit,
+       garbled values); tests/test_gates.py ``test_limit_within_arc_bound``,
+       ``test_doubled_or_femtofarad_limit_fails``; ``make check-limits`` in every CI run.
+   * - E2
+     - With setup_fall failed, setup_rising kept one table and the writer refused the whole
+       library (R16).
+     - high
+     - A timing group is written only with all its tables; otherwise it is left out and
+       listed, and the rest of the cell is written.
+     - tests/test_library.py ``test_failed_constraint_table_leaves_out_its_group``,
+       tests/test_liberty.py ``test_cell_without_constraint_group_is_read_by_opensta``.
+   * - E3
+     - ``merge_unseen``, ``written_cell`` and the unseen-point gate keyed constraint results
+       by timing type, so one pin's check would approve another pin's arc (R16).
+     - high
+     - Every constraint result and unseen-point record is keyed by pin, timing type and
+       table.
+     - tests/test_library.py ``test_unseen_check_is_keyed_by_pin`` (either pin failing),
+       ``test_merge_unseen_keeps_pins_apart``; tests/test_gates.py
+       ``test_record_of_another_pin_fails``.
+   * - E4
+     - Points added in the last refinement round were never checked, a constraint table
+       added both coordinates of a missed cell centre, so a kink in one axis added points on
+       the other, and no test failed with refinement disabled.
+     - medium
+     - One routine refines both table kinds by interval middles on grid lines, adds a miss
+       to its own axis only, checks once more after the last round, and returns the misses
+       left, which are listed (doc/design.rst, Grids).
+     - tests/test_refine.py (a kink in either axis of either table kind gains its middle
+       and nothing else, a point added in the last round is checked, a miss that remains is
+       returned), tests/test_library.py
+       ``test_remaining_refinement_miss_is_listed_and_written``, tests/test_gates.py
+       ``test_unmet_refinement_needs_its_own_row``.
+   * - E5
+     - The quarter-step constraint comparison, the FO4 search's 25% acceptance and 12-run
+       limit, and the settle retry with twice the wait could each be disabled without a test
+       failing.
+     - medium
+     - Tests with stand-in benches, just inside and just past each limit.
+     - tests/test_characterise.py ``test_constraint_step_check_both_bisections_succeed``,
+       ``test_fo4_accepts_within_a_quarter_of_the_guess``,
+       ``test_fo4_gives_up_after_twelve_runs``; tests/test_flop.py
+       ``test_unsettled_run_is_run_again_with_twice_the_wait``,
+       ``test_second_unsettled_run_fails``.
+   * - E6
+     - The side-state pick of pin capacitance, the side level of the second measure and
+       ``settled()`` at its 10% limit had no test that could fail.
+     - medium
+     - Each pick is a small function, tested with the larger value in either position.
+     - tests/test_flop.py ``test_pin_capacitances_take_the_larger_of_each_edge``,
+       tests/test_pincap.py ``test_side_level_takes_larger_rise``, tests/test_measure.py
+       ``test_settled_just_inside_and_past_limit``.
+   * - E7
+     - The extraction checks (placement of rail capacitance by weight, a port on nothing, a
+       wrong subcircuit name, a device without four terminals, a net with capacitance where
+       C-only has none) had no failing test. Writing them found three faults: a port
+       touched only by a capacitor passed, a net in two unjoined pieces passed, and
+       ``read_weights`` kept only the last of several rnode lines of one name (the Y pin of
+       inv_1 has three), so Y's pin got 5% of its rail capacitance instead of about 31%.
+     - medium
+     - A port must touch a device or resistor, a net must be joined into one piece by its
+       resistors, and repeated rnode weights add.
+     - tests/test_extract.py ``test_rail_capacitance_lands_on_subnodes_by_weight``,
+       ``test_port_connected_to_nothing_fails``, ``test_port_on_a_capacitor_only_fails``,
+       ``test_net_in_two_pieces_fails``, ``test_wrong_subcircuit_name_fails``,
+       ``test_device_without_four_terminals_fails``,
+       ``test_capacitance_on_a_net_without_c_only_capacitance_fails``,
+       ``test_repeated_rnode_weights_add``.
+   * - E8
+     - ``bisect`` with a NaN tolerance returned an unhalved bracket and ``bound(nan)``
+       returned the 2 ps floor, so a garbled clock-to-Q got the smallest bound.
+     - high
+     - Every non-finite or non-positive tolerance, width, bound, bracket end, guess, slew
+       or reference clock-to-Q raises, and the unseen-point gate fails on one.
+     - tests/test_bisect.py ``test_unusable_tolerance_fails``,
+       ``test_non_finite_bracket_end_fails``; tests/test_unseen.py
+       ``test_bound_unusable_reference_fails``; tests/test_flop.py
+       ``test_garbled_reference_clock_to_q_raises``,
+       ``test_garbled_tolerance_or_width_raises_before_any_run``; tests/test_gates.py
+       ``test_garbled_reference_fails``; tests/test_measure.py, tests/test_table.py and
+       tests/test_pincap.py for slews, queries and ratios.
+   * - E9
+     - No seed was set in ngspice, whose models hold agauss terms, and a test failed on wall
+       time.
+     - low
+     - The session writes ``.options seed=1`` and the seed is in the cache key. ``set
+       rndseed`` was tried and rejected, because it does not hold the draw across
+       ``reset``. No test asserts on seconds.
+     - tests/test_session.py ``test_key_follows_seed``, ``test_seed_reaches_ngspice``.
+   * - E10
+     - Figures in code and in rows R3, R9, R12 and C4 named no run, the README named a
+       folder that did not exist, and test names invented kit parts.
+     - low
+     - Each figure names its run or was removed, and the invented names use nokit.
+     - Read, not tested.
+   * - E11
+     - A corner-voltage name was resolved into header, thresholds, FO4 and step in several
+       places per part, and most comments were sentences rather than labels.
+     - low
+     - ``conditions()`` in flop_slack/characterise.py resolves a cv once into one object that
+       the bench, the load search, the limit check and the second pin-capacitance measure
+       take. Comments were cut to labels where they only named a step.
+     - Style is not checked in CI.

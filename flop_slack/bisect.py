@@ -1,5 +1,6 @@
 """Bisection of a pass/fail boundary on one offset."""
 
+import math
 from dataclasses import dataclass, field
 from typing import Callable
 
@@ -32,8 +33,10 @@ def bisect(probe: Callable[[float], bool], passing: float, failing: float, toler
     Both ends are simulated before halving. An end that gives the wrong answer is pushed
     away from the other by doubling the bracket width, up to `max_doublings` times.
     """
-    if tolerance <= 0:
-        raise ValueError("tolerance must be positive")
+    if not math.isfinite(tolerance) or tolerance <= 0:
+        raise ValueError(f"tolerance must be finite and positive, not {tolerance!r}")
+    if not (math.isfinite(passing) and math.isfinite(failing)):
+        raise ValueError(f"bracket ends must be finite, not {passing!r} and {failing!r}")
     if passing == failing:
         raise ValueError("bracket ends must differ")
     history: list[tuple[float, bool]] = []

@@ -1,14 +1,16 @@
 """Characterisation of one cell at one corner-voltage."""
 
 import json
+import math
 import os
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import config
-from .flop import FlopBench, PointError
+from .flop import FlopBench, PointError, pin_capacitances
 from .liberty import shipped
 from .measure import Thresholds, edge
 from .spice.session import Session, SpiceError
@@ -17,11 +19,14 @@ from .table import bilinear
 DECKS = Path(__file__).resolve().parent / "decks"
 BUILD = Path(os.environ.get("FLOP_SLACK_BUILD", config.ROOT / "build"))
 
-# index at the nominal supply: input slew 10 ps to 1.5 ns, loads from 0.5 fF to max_capacitance
+# grids at the nominal supply
 SLEW_FIRST, SLEW_LAST, POINTS = 10e-12, 1.5e-9, 7
 LOAD_FIRST = 0.5e-15
+TOP_LOAD_GUESS = 10e-15
+TOP_LOAD_RUNS = 8
 STEPS_PER_FO4 = 16
 CONSTRAINT_PARTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+PARTS = ("nldm", *CONSTRAINT_PARTS, "pins")
 REFINE_PCT, REFINE_PS = 2.0, 1.0
 NOMINAL_VOLTS = 1.8
 
@@ -44,6 +49,29 @@ def thresholds(cv: config.CornerVoltage) -> Thresholds:
     return Thresholds.from_header(shipped.read_header(cv.corner.header))
 
 
+@dataclass(frozen=True)
+class Conditions:
+    """One corner-voltage with its thresholds, FO4 record, bench step and slew index."""
+
+    cv: config.CornerVoltage
+    thresholds: Thresholds
+    fo4: dict
+    step: float
+    slews: tuple
+
+    @property
+    def middle_slew(self) -> float:
+        return self.slews[len(self.slews) // 2]
+
+
+def conditions(cv: config.CornerVoltage) -> Conditions:
+    record = fo4_of(cv)
+    nominal = config.CornerVoltage(cv.corner, NOMINAL_VOLTS)
+    scale = record["fo4"] / fo4_of(nominal)["fo4"]
+    slews = tuple(float(x) * scale for x in np.geomspace(SLEW_FIRST, SLEW_LAST, POINTS))
+    return Conditions(cv, thresholds(cv), record, time_step(record), slews)
+
+
 def write_json(path: Path, data: dict) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + f".{os.getpid()}.tmp")
@@ -51,10 +79,12 @@ def write_json(path: Path, data: dict) -> None:
     os.replace(temporary, path)
 
 
-# FO4
-def measure_fo4(cv: config.CornerVoltage, session: Session | None = None) -> dict:
+# FO4 of the inv_1 chain
+def measure_fo4(cv: config.CornerVoltage, session: Session | None = None,
+                levels: Thresholds | None = None) -> dict:
+    """FO4 of the inv_1 chain at `cv`, from at most twelve runs whose window follows the guess."""
     session = session or open_session("fo4.sp", ["sky130_fd_sc_hd__inv_1"], cv)
-    levels = thresholds(cv)
+    levels = levels or thresholds(cv)
     # a missed window grows the guess eightfold, so twelve runs reach from 50 ps to
     # beyond the 0.5 ms that the slowest corner near threshold could need
     guess = 50e-12
@@ -69,7 +99,7 @@ def measure_fo4(cv: config.CornerVoltage, session: Session | None = None) -> dic
         waves = session.run(params, step, stop, ["v(n2)", "v(n3)"])
         delays, slews = [], []
         for input_rising, window in ((True, (start, fall)), (False, (fall, stop))):
-            # n2 follows the input, n3 is its inverse
+            # n3 inverts n2
             into = edge(waves["time"], waves["v(n2)"], cv.volts, input_rising, levels, *window)
             out = edge(waves["time"], waves["v(n3)"], cv.volts, not input_rising, levels, *window)
             if into.found and out.found and np.isfinite(out.slew):
@@ -77,7 +107,7 @@ def measure_fo4(cv: config.CornerVoltage, session: Session | None = None) -> dic
                 slews.append(out.slew)
         if len(delays) == 2 and all(d > 0 for d in delays):
             fo4 = float(np.mean(delays))
-            # accept once the window and step were sized from a guess near the answer
+            # window sized near the answer
             if abs(fo4 - guess) / fo4 < 0.25:
                 return {"cv": cv.name, "fo4": fo4, "rise": delays[1], "fall": delays[0],
                         "rise_slew": slews[1], "fall_slew": slews[0], "step": step}
@@ -94,18 +124,57 @@ def fo4_of(cv: config.CornerVoltage) -> dict:
     return json.loads(path.read_text())
 
 
-# grids
-def slew_index(cv: config.CornerVoltage) -> list[float]:
-    nominal = config.CornerVoltage(cv.corner, NOMINAL_VOLTS)
-    scale = fo4_of(cv)["fo4"] / fo4_of(nominal)["fo4"]
-    return [float(x) * scale for x in np.geomspace(SLEW_FIRST, SLEW_LAST, POINTS)]
-
-
+# slew and load grids
 def load_index(max_capacitance: float) -> list[float]:
+    if not (math.isfinite(max_capacitance) and max_capacitance > LOAD_FIRST):
+        raise ValueError(f"top load {max_capacitance!r} F is not above {LOAD_FIRST} F")
     return [float(x) for x in np.geomspace(LOAD_FIRST, max_capacitance, POINTS)]
 
 
+def top_load(transition, target: float, guess: float = TOP_LOAD_GUESS,
+             runs: int = TOP_LOAD_RUNS) -> dict:
+    """The load at which `transition(load)` reaches `target`, by secant steps from the
+    lightest load of the index and `guess`.
+
+    The search ends once the transition is within a tenth of the arc bound of the target,
+    max(0.2 ps, 0.5%), and fails after `runs` evaluations.
+    """
+    if not (math.isfinite(target) and target > 0):
+        raise PointError(f"target transition {target!r} s is not a positive number")
+    tolerance = max(0.2e-12, 0.005 * target)
+    history = []
+
+    def evaluate(load):
+        value = transition(load)
+        if not math.isfinite(value) or value <= 0:
+            raise PointError(f"transition {value!r} s at load {load:g} F")
+        history.append((load, value))
+        return value
+
+    points = [(LOAD_FIRST, evaluate(LOAD_FIRST)), (guess, evaluate(guess))]
+    if points[1][1] < points[0][1]:
+        raise PointError(f"transition falls with load: {history}")
+    while True:
+        (low, low_value), (high, high_value) = points[-2], points[-1]
+        if abs(high_value - target) <= tolerance:
+            return {"load": high, "transition": high_value, "target": target,
+                    "tolerance": tolerance, "history": history}
+        if len(history) >= runs:
+            raise PointError(f"transition did not reach {target:g} s within {runs} runs: {history}")
+        if high_value == low_value:
+            raise PointError(f"transition does not change with load: {history}")
+        load = high + (target - high_value) * (high - low) / (high_value - low_value)
+        if not load > 0:
+            raise PointError(f"transition falls with load or stays above {target:g} s: {history}")
+        points.append((load, evaluate(load)))
+
+
 def refine_limit(value: float, scale: float | None = None) -> float:
+    """Allowed gap between table and direct run: 1 ps or 2% of `scale`, else of `value`."""
+    if not math.isfinite(value):
+        raise ValueError(f"value must be finite, not {value!r}")
+    if scale is not None and not (math.isfinite(scale) and scale > 0):
+        raise ValueError(f"scale must be finite and positive, not {scale!r}")
     return max(REFINE_PS * 1e-12, REFINE_PCT / 100 * abs(scale if scale is not None else value))
 
 
@@ -113,98 +182,250 @@ def _midpoints(index):
     return [0.5 * (a + b) for a, b in zip(index[:-1], index[1:])]
 
 
-def refine_nldm(measure, index_1, index_2, keys, rounds=2):
-    """Fill a table and add index points where the arithmetic middle of an interval,
-    simulated directly, misses bilinear interpolation."""
-    points = {}
+def refine(node, check, index_1, index_2, keys, rounds):
+    """Fill tables of `keys` from `node(x, y, guess)` and add the middle of every interval
+    whose midpoint on a grid line fails `check(x, y, table)`, to that axis only.
+
+    After the last of `rounds` rounds the grid is checked once more; misses left then are
+    returned in "remaining", never dropped.
+    """
+    if rounds < 0:
+        raise ValueError(f"rounds must not be negative, not {rounds!r}")
+    grid = {1: sorted(index_1), 2: sorted(index_2)}
+    for axis, index in grid.items():
+        if len(index) < 2 or not all(math.isfinite(v) for v in index) \
+                or len(set(index)) != len(index):
+            raise ValueError(f"index_{axis} {index!r} needs two or more distinct finite values")
+    nodes, checked = {}, {}
+    runs = 0
+
+    def counted(result):
+        nonlocal runs
+        runs += result.get("runs", 1)
+        return result
+
+    def at(axis, along, line):
+        return (along, line) if axis == 1 else (line, along)
+
+    def fill(coarse):
+        tables = {key: np.zeros((len(grid[1]), len(grid[2]))) for key in keys}
+        for i, x in enumerate(grid[1]):
+            for j, y in enumerate(grid[2]):
+                if (x, y) not in nodes:
+                    # neighbour first, coarser table on refill
+                    if coarse is not None:
+                        guess = {key: bilinear(coarse[1], coarse[2], coarse[0][key], x, y)
+                                 for key in keys}
+                    elif j > 0:
+                        guess = nodes[(x, grid[2][j - 1])]
+                    elif i > 0:
+                        guess = nodes[(grid[1][i - 1], y)]
+                    else:
+                        guess = None
+                    point = counted(node(x, y, guess))
+                    for key in keys:
+                        if not math.isfinite(point[key]):
+                            raise PointError(f"{key} at ({x:g}, {y:g}) is {point[key]!r}")
+                    nodes[(x, y)] = point
+                for key in keys:
+                    tables[key][i, j] = nodes[(x, y)][key]
+        return tables
+
+    def sweep():
+        new, misses = 0, []
+        for axis in (1, 2):
+            for (a, b), middle in zip(zip(grid[axis][:-1], grid[axis][1:]),
+                                      _midpoints(grid[axis])):
+                for line in grid[3 - axis]:
+                    name = (axis, a, b, line)
+                    if name not in checked:
+                        # mean of the two nodes
+                        ends = nodes[at(axis, a, line)], nodes[at(axis, b, line)]
+                        table = {key: 0.5 * (ends[0][key] + ends[1][key]) for key in keys}
+                        x, y = at(axis, middle, line)
+                        checked[name] = {**counted(check(x, y, table)), "x": x, "y": y,
+                                         "axis": axis}
+                        new += 1
+                    if not checked[name]["passed"]:
+                        misses.append(checked[name])
+        return new, misses
+
+    tables = fill(None)
+    history = []
+    for done in range(rounds + 1):
+        new, misses = sweep()
+        last = done == rounds or not misses
+        added = {axis: [] if last else sorted({miss["x"] if axis == 1 else miss["y"]
+                                               for miss in misses if miss["axis"] == axis})
+                 for axis in (1, 2)}
+        history.append({"checked": new, "missed": len(misses),
+                        "axis_1": added[1], "axis_2": added[2]})
+        if last:
+            break
+        coarse = (tables, grid[1], grid[2])
+        grid = {axis: sorted(set(grid[axis]) | set(added[axis])) for axis in (1, 2)}
+        tables = fill(coarse)
+    remaining = [{k: v for k, v in miss.items() if k not in ("passed", "runs")}
+                 for miss in misses]
+    return {"index_1": grid[1], "index_2": grid[2], "tables": tables, "nodes": nodes,
+            "rounds": history, "remaining": remaining, "runs": runs}
+
+
+_TIME_FIELDS = ("table", "direct", "limit", "error", "reference_cq")
+
+
+def refinement_record(refined: dict, x_scale: float, y_scale: float) -> dict:
+    """The rounds and remaining misses of `refine`, in ns and index units."""
+    def times(value):
+        if isinstance(value, dict):
+            return {key: times(item) for key, item in value.items()}
+        return None if value is None else value * 1e9
+
+    rounds = [{**entry, "axis_1": [v * x_scale for v in entry["axis_1"]],
+               "axis_2": [v * y_scale for v in entry["axis_2"]]} for entry in refined["rounds"]]
+    remaining = []
+    for miss in refined["remaining"]:
+        entry = {key: times(value) if key in _TIME_FIELDS else value for key, value in miss.items()}
+        entry["x"], entry["y"] = miss["x"] * x_scale, miss["y"] * y_scale
+        remaining.append(entry)
+    return {"rounds": rounds, "remaining": remaining}
+
+
+NLDM_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def refine_nldm(measure, index_1, index_2, rounds=2) -> dict:
+    """NLDM tables from `measure(slew, load)`, refined by direct runs at interval middles.
+    A checked middle that becomes a node is not run again."""
+    known = {}
 
     def at(x, y):
-        if (x, y) not in points:
-            points[(x, y)] = measure(x, y)
-        return points[(x, y)]
+        fresh = (x, y) not in known
+        if fresh:
+            known[(x, y)] = measure(x, y)
+        return {**known[(x, y)], "runs": 1 if fresh else 0}
 
-    def fill():
-        return {key: np.array([[at(x, y)[key] for y in index_2] for x in index_1])
-                for key in keys}
+    def check(x, y, table):
+        direct = at(x, y)
+        limits = {key: refine_limit(direct[key]) for key in NLDM_KEYS}
+        missed = [key for key in NLDM_KEYS if abs(table[key] - direct[key]) > limits[key]]
+        return {"passed": not missed, "keys": missed, "table": table,
+                "direct": {key: direct[key] for key in NLDM_KEYS}, "limit": limits,
+                "runs": direct["runs"]}
 
-    def misses(middles, others, axis):
-        found = set()
-        for middle in middles:
-            for other in others:
-                x, y = (middle, other) if axis == 1 else (other, middle)
-                for key in keys:
-                    direct = at(x, y)[key]
-                    if abs(bilinear(index_1, index_2, tables[key], x, y) - direct) > refine_limit(direct):
-                        found.add(middle)
-        return found
-
-    checks = []
-    tables = fill()
-    for _ in range(rounds):
-        add_1 = misses(_midpoints(index_1), index_2, 1)
-        add_2 = misses(_midpoints(index_2), index_1, 2)
-        checks.append({"axis_1": sorted(add_1), "axis_2": sorted(add_2)})
-        if not add_1 and not add_2:
-            break
-        index_1 = sorted(set(index_1) | add_1)
-        index_2 = sorted(set(index_2) | add_2)
-        tables = fill()
-    return list(index_1), list(index_2), tables, checks, len(points)
+    refined = refine(lambda x, y, guess: at(x, y), check, index_1, index_2, NLDM_KEYS, rounds)
+    # one remaining entry per missed table
+    refined["remaining"] = [
+        {"x": miss["x"], "y": miss["y"], "axis": miss["axis"], "key": key,
+         "table": miss["table"][key], "direct": miss["direct"][key],
+         "error": miss["table"][key] - miss["direct"][key], "limit": miss["limit"][key]}
+        for miss in refined["remaining"] for key in miss["keys"]]
+    return refined
 
 
 # flop characterisation parts
-def _flop_bench(cv, session, load_index_values):
-    fo4 = fo4_of(cv)["fo4"]
+def time_step(record: dict) -> float:
+    """Maximum transient step: a sixteenth of FO4, or of the faster FO4 output edge.
+
+    Near threshold the hvt pull-up sets FO4 while the nfet pull-downs stay several times
+    faster, and FO4/16 alone resolves their edges too coarsely.
+    """
+    return min(record["fo4"], record["rise_slew"], record["fall_slew"]) / STEPS_PER_FO4
+
+
+def limits_of(cell: str, cv: config.CornerVoltage) -> dict:
+    path = BUILD / "char" / cv.name / f"{cell}.load.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run make {path}")
+    record = json.loads(path.read_text())
+    if record.get("failed"):
+        raise PointError(f"{cell} at {cv.name} has no top load: {record['failed'][0]['reason']}")
+    return record
+
+
+def flop_bench(cell: str, where: Conditions, constraint_load: float | None = None):
+    """The cell's bench and its session."""
+    session = open_session(f"{cell}.sp", [cell], where.cv)
 
     def simulate(params, step, stop):
         return session.run(params, step, stop, ["v(clk)", "v(d)", "v(q)", "i(vclk)", "i(vd)"])
 
-    return FlopBench(simulate, cv.volts, fo4, thresholds(cv), time_step(cv),
-                     constraint_load=load_index_values[2])
+    bench = FlopBench(simulate, where.cv.volts, where.fo4["fo4"], where.thresholds, where.step,
+                      constraint_load=constraint_load)
+    return bench, session
 
 
-def time_step(cv: config.CornerVoltage) -> float:
-    """Maximum transient step: a sixteenth of FO4, or of the faster FO4 output edge.
+def load_part(cell: str, cv: config.CornerVoltage) -> dict:
+    """Q's own limits at a cv: the load at which its slower edge reaches the top of the slew
+    index at the middle clock slew."""
+    where = conditions(cv)
+    bench, session = flop_bench(cell, where)
+    started = time.time()
+    target = where.slews[-1]
+    result = {"cell": cell, "cv": cv.name, "part": "load", "clock_slew": where.middle_slew,
+              "failed": []}
 
-    Near threshold the hvt pull-up sets FO4 while nfet pull-downs stay several times
-    faster, so FO4/16 alone left a 2.4 ns fall transition with three steps at tt 0.80 V
-    and missed the quarter-step check.
-    """
-    record = fo4_of(cv)
-    return min(record["fo4"], record["rise_slew"], record["fall_slew"]) / STEPS_PER_FO4
+    def transition(load):
+        point = bench.delay_point(where.middle_slew, load)
+        return max(point["rise_transition"], point["fall_transition"])
+
+    try:
+        found = top_load(transition, target)
+    except (PointError, SpiceError) as error:
+        result["failed"].append({"pin": "Q", "timing_type": "limits", "reason": str(error)})
+    else:
+        result.update({"max_capacitance": found["load"], "max_transition": target,
+                       "transition": found["transition"], "tolerance": found["tolerance"],
+                       "history": found["history"]})
+    result["seconds"] = time.time() - started
+    result["transients"] = session.stats()
+    return result
 
 
-def flop_bench(cell: str, cv: config.CornerVoltage):
-    """The cell's bench at a cv, with its session and its slew and load indices."""
-    shipped_cell = shipped.read_cell(cv.corner.header, cell)
-    max_capacitance = float(shipped_cell["pins"]["Q"]["max_capacitance"]) * 1e-12
-    loads = load_index(max_capacitance)
-    session = open_session(f"{cell}.sp", [cell], cv)
-    return _flop_bench(cv, session, loads), session, slew_index(cv), loads
+def part_failure(part: str, reason: str) -> dict:
+    """The failure record of a whole part; a cell without pin capacitance is not written."""
+    if part == "nldm":
+        return {"pin": "Q", "timing_type": "rising_edge", "reason": reason}
+    if part in CONSTRAINT_PARTS:
+        kind, edge_name = part.split("_")
+        return {"pin": "D", "timing_type": f"{kind}_rising", "table": f"{edge_name}_constraint",
+                "reason": reason}
+    return {"pin": "*", "timing_type": "*", "reason": f"pin capacitance: {reason}"}
 
 
 def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
-    bench, session, slews, loads = flop_bench(cell, cv)
+    if part not in PARTS:
+        raise ValueError(f"unknown part {part!r}")
+    where = conditions(cv)
+    slews = list(where.slews)
+    result = {"cell": cell, "cv": cv.name, "part": part, "fo4": where.fo4["fo4"],
+              "step": where.step, "failed": []}
+
+    # every part stands on the load index, so a failed top load fails them all
+    try:
+        loads = load_index(limits_of(cell, cv)["max_capacitance"])
+    except PointError as error:
+        result["failed"].append(part_failure(part, str(error)))
+        return result
+    bench, session = flop_bench(cell, where, constraint_load=loads[2])
     started = time.time()
-    result = {"cell": cell, "cv": cv.name, "part": part, "fo4": bench.fo4, "step": bench.step,
-              "constraint_load": bench.constraint_load, "failed": []}
+    result["constraint_load"] = bench.constraint_load
 
     if part == "nldm":
-        keys = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
         try:
-            index_1, index_2, tables, checks, runs = refine_nldm(
-                bench.delay_point, slews, loads, keys)
+            refined = refine_nldm(bench.delay_point, slews, loads)
         except (PointError, SpiceError) as error:
             result["failed"].append({"pin": "Q", "timing_type": "rising_edge", "reason": str(error)})
         else:
             result["arcs"] = [{
                 "pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
-                "tables": {key: {"index_1": _ns(index_1), "index_2": _pf(index_2),
-                                 "values": _ns(tables[key])} for key in keys}}]
-            result["refinement"] = checks
-            result["runs"] = runs
+                "tables": {key: {"index_1": _ns(refined["index_1"]),
+                                 "index_2": _pf(refined["index_2"]),
+                                 "values": _ns(refined["tables"][key])} for key in NLDM_KEYS},
+                "refinement": {"delay": refinement_record(refined, 1e9, 1e12)}}]
+            result["runs"] = refined["runs"]
 
-            # the middle point, and the lightest load at the sharpest slew, where Q is fastest
+            # middle and fastest points
             result["step_check"] = delay_step_check(bench, [(slews[3], loads[3]),
                                                             (slews[0], loads[0])])
 
@@ -213,7 +434,8 @@ def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
         key = f"{edge_name}_constraint"
         constraint_slews = [slews[0], slews[3], slews[6]]
         try:
-            table = constraint_table(bench, kind, edge_name == "rise", constraint_slews)
+            table = constraint_table(bench, kind, edge_name == "rise", constraint_slews,
+                                     constraint_slews)
         except (PointError, SpiceError) as error:
             result["failed"].append({"pin": "D", "timing_type": f"{kind}_rising",
                                      "table": key, "reason": str(error)})
@@ -225,91 +447,65 @@ def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
             result["passfail"] = [dict(table["passfail"], table=key)]
             result["runs"] = table["runs"]
 
-        # time-step check on one constraint point of the cell
+        # one constraint step check
         if part == "hold_fall":
             result["step_check"] = constraint_step_check(bench, constraint_slews[1])
 
-    elif part == "pins":
+    else:
         pins = {}
         for pin in ("CLK", "D"):
-            states = [bench.pin_charge(pin, level, slews[3]) for level in (0.0, 1.0)]
-            pins[pin] = {key: max(state[key] for state in states) * 1e12
-                         for key in ("rise_capacitance", "fall_capacitance")}
+            states = [bench.pin_charge(pin, level, where.middle_slew) for level in (0.0, 1.0)]
+            pins[pin] = {key: value * 1e12 for key, value in pin_capacitances(states).items()}
             pins[pin]["states"] = [{k: v * 1e12 for k, v in state.items()} for state in states]
         result["pins"] = pins
-    else:
-        raise ValueError(f"unknown part {part!r}")
 
     result["seconds"] = time.time() - started
     result["transients"] = session.stats()
     return result
 
 
-def constraint_table(bench, kind, data_rising, index) -> dict:
-    """A constraint table on `index` in both axes, refined once, with the pass-fail value
-    at its middle point. Seconds throughout, ns in the record."""
-    runs = 0
-    points = {}
+def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=1) -> dict:
+    """A constraint table on clock slews `index_1` and data slews `index_2`, refined by
+    bracket checks, with the pass-fail value at its middle point. Seconds here, ns in the record."""
 
-    def at(x, y, guess):
-        nonlocal runs
-        if (x, y) not in points:
-            point = bench.constraint_point(kind, data_rising, x, y, guess=guess)
-            runs += point["runs"]
-            points[(x, y)] = point
-        return points[(x, y)]
+    def node(x, y, guess):
+        return bench.constraint_point(kind, data_rising, x, y,
+                                      guess=guess["value"] if guess else None)
 
-    def fill(grid, seed):
-        values = np.zeros((len(grid), len(grid)))
-        references = np.zeros_like(values)
-        for i, x in enumerate(grid):
-            for j, y in enumerate(grid):
-                if seed is not None:
-                    guess = seed(x, y)
-                elif j > 0:
-                    guess = values[i, j - 1]
-                elif i > 0:
-                    guess = values[i - 1, j]
-                else:
-                    guess = None
-                point = at(x, y, guess)
-                values[i, j] = point["value"]
-                references[i, j] = point["reference_cq"]
-        return values, references
+    def check(x, y, table):
+        value = table["value"]
+        found = bench.constraint_check(kind, data_rising, x, y, value,
+                                       lambda reference_cq: refine_limit(value, reference_cq))
+        found = dict(found, table=value)
+        if found["passed"]:
+            return found
+        # error to half the limit
+        found.update(direct=None, error=None, reason=None)
+        try:
+            point = bench.constraint_point(kind, data_rising, x, y, guess=value,
+                                           width=found["limit"], tolerance=found["limit"] / 2)
+        except PointError as error:
+            found["reason"] = str(error)
+        else:
+            found.update(direct=point["value"], error=value - point["value"],
+                         runs=found["runs"] + point["runs"])
+        return found
 
-    values, references = fill(index, None)
+    refined = refine(node, check, index_1, index_2, ("value", "reference_cq"), rounds)
 
-    # centre of every interval cell against bilinear interpolation
-    misses, added = [], set()
-    for i in range(len(index) - 1):
-        for j in range(len(index) - 1):
-            x = 0.5 * (index[i] + index[i + 1])
-            y = 0.5 * (index[j] + index[j + 1])
-            table = bilinear(index, index, values, x, y)
-            point = at(x, y, table)
-            error = abs(table - point["value"])
-            if error > refine_limit(point["value"], point["reference_cq"]):
-                misses.append({"clock_slew": x * 1e9, "data_slew": y * 1e9, "error_ps": error * 1e12})
-                added.update((x, y))
-    grid = list(index)
-    if added:
-        coarse = (list(index), values)
-        grid = sorted(set(index) | added)
-        values, references = fill(grid, lambda x, y: bilinear(coarse[0], coarse[0], coarse[1], x, y))
-
-    # pass-fail criterion beside the pushout at the middle point
-    middle = index[len(index) // 2]
-    pushout = points[(middle, middle)]
-    passfail = bench.constraint_point(kind, data_rising, middle, middle, rule="passfail",
+    # pass-fail at the middle point
+    middle = (index_1[len(index_1) // 2], index_2[len(index_2) // 2])
+    pushout = refined["nodes"][middle]
+    passfail = bench.constraint_point(kind, data_rising, *middle, rule="passfail",
                                       guess=pushout["value"])
-    runs += passfail["runs"]
-    return {"index_1": _ns(grid), "index_2": _ns(grid), "values": _ns(values),
-            "reference_cq": _ns(references),
-            "refinement": {"misses": misses, "added": _ns(sorted(added))},
-            "passfail": {"clock_slew": middle * 1e9, "data_slew": middle * 1e9,
+    return {"index_1": _ns(refined["index_1"]), "index_2": _ns(refined["index_2"]),
+            "values": _ns(refined["tables"]["value"]),
+            "reference_cq": _ns(refined["tables"]["reference_cq"]),
+            "refinement": refinement_record(refined, 1e9, 1e9),
+            "passfail": {"clock_slew": middle[0] * 1e9, "data_slew": middle[1] * 1e9,
                          "pushout": pushout["value"] * 1e9, "passfail": passfail["value"] * 1e9,
                          "reference_cq": pushout["reference_cq"] * 1e9},
-            "runs": runs}
+            "runs": refined["runs"] + passfail["runs"]}
 
 
 def delay_step_check(bench, points):

@@ -36,17 +36,27 @@ def command_merge(args):
     write_json(directory / f"{args.cell}.json", merge_cell(directory, args.cell))
 
 
+def command_load(args):
+    from .characterise import BUILD, load_part, write_json
+    cv = _cv(args.cv)
+    record = load_part(args.cell, cv)
+    write_json(BUILD / "char" / cv.name / f"{args.cell}.load.json", record)
+    for failure in record["failed"]:
+        print(f"{args.cell} {cv.name} load: no limits: {failure['reason']}", file=sys.stderr)
+
+
 def command_unseen(args):
-    from .characterise import BUILD, flop_bench, write_json
+    from .characterise import BUILD, conditions, flop_bench, write_json
     from .unseen import check_arc
     cv = _cv(args.cv)
     directory = BUILD / "char" / cv.name
     record = json.loads((directory / f"{args.cell}.{args.part}.json").read_text())
     arcs = []
     if record.get("arcs"):
-        bench = flop_bench(args.cell, cv)[0]
+        bench = flop_bench(args.cell, conditions(cv), record["constraint_load"])[0]
         for arc in record["arcs"]:
-            arcs.append(check_arc(bench, arc["timing_type"].split("_")[0], arc["tables"]))
+            arcs.append(check_arc(bench, arc["pin"], arc["timing_type"].split("_")[0],
+                                  arc["tables"]))
     write_json(directory / f"{args.cell}.{args.part}.unseen.json",
                {"cell": args.cell, "cv": cv.name, "part": args.part, "arcs": arcs})
 
@@ -84,8 +94,14 @@ def command_liberty(args):
     write_json(BUILD / "lib" / f"{cv.name}.left_out.json", left_out)
     for cell, entry in left_out.items():
         for item in entry["left_out"]:
-            print(f"{cv.name} {cell} {item.get('timing_type')}: left out: {item['reason']}",
-                  file=sys.stderr)
+            outcome = "unmet" if item.get("check") else "left out"
+            print(f"{cv.name} {cell} {item['pin']} {item['timing_type']}: {outcome}: "
+                  f"{item['reason']}", file=sys.stderr)
+
+
+def command_check_limits(args):
+    from .gates import check_limits
+    sys.exit(check_limits([_cv(name) for name in args.cvs]))
 
 
 def command_check_unseen(args):
@@ -116,7 +132,7 @@ def command_results(args):
             raise ResultsError(f"{cv.corner.header} is characterised at {header['nom_voltage']} V, "
                                f"{header['nom_temperature']} C, not at {name}")
         kit_constraints.append((cv.name, shipped_liberty(cv.corner.header)))
-    # the command as run, without --source, for the generated header
+    # command line without --source
     words, skip = [], False
     for word in sys.argv[1:]:
         if skip or word.startswith("--source="):
@@ -145,6 +161,11 @@ def main(argv=None):
     sub = commands.add_parser("fo4", help="FO4 delay of inv_1 at a corner-voltage")
     sub.add_argument("cv")
     sub.set_defaults(run=command_fo4)
+
+    sub = commands.add_parser("load", help="a flop's top load and limits at a corner-voltage")
+    sub.add_argument("cell")
+    sub.add_argument("cv")
+    sub.set_defaults(run=command_load)
 
     sub = commands.add_parser("characterise", help="one part of a cell's tables")
     sub.add_argument("cell")
@@ -177,6 +198,11 @@ def main(argv=None):
     sub = commands.add_parser("check-unseen", help="gate: written constraints against direct runs")
     sub.add_argument("cvs", nargs="+")
     sub.set_defaults(run=command_check_unseen)
+
+    sub = commands.add_parser("check-limits",
+                              help="gate: a direct run at each written max_capacitance")
+    sub.add_argument("cvs", nargs="+")
+    sub.set_defaults(run=command_check_limits)
 
     sub = commands.add_parser("check-pending", help="every left-out part stands in the pending list")
     sub.add_argument("--pending", default="signoff/pending")

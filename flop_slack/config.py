@@ -30,18 +30,9 @@ class CornerVoltage:
     def name(self) -> str:
         return f"{self.corner.name}_{volts_tag(self.volts)}"
 
-    @property
-    def library_suffix(self) -> str:
-        return f"{self.corner.name}_{temp_tag(self.corner.temp)}_{volts_tag(self.volts)}"
-
 
 def volts_tag(volts: float) -> str:
     return f"{volts:.2f}".replace(".", "v")
-
-
-def temp_tag(temp: float) -> str:
-    sign = "n" if temp < 0 else ""
-    return f"{sign}{abs(round(temp)):03d}C"
 
 
 def load_corners(path: Path = CONFIG / "corners.toml") -> dict:

@@ -200,7 +200,7 @@ def resistance_between(netlist, first, second):
     if first == second:
         return 0.0
 
-    # nodes reached from the first one
+    # nodes reachable from first
     reached, waiting = {first}, [first]
     while waiting:
         node = waiting.pop()
@@ -212,7 +212,7 @@ def resistance_between(netlist, first, second):
     if second not in reached:
         raise ExtractError(f"{first} and {second} are not joined by resistors")
 
-    # ground the second node and drive 1 A into the first
+    # nodal solve, second grounded
     kept = sorted(reached - {second})
     index = {node: number for number, node in enumerate(kept)}
     conductance = numpy.zeros((len(kept), len(kept)))
@@ -228,6 +228,30 @@ def resistance_between(netlist, first, second):
     current = numpy.zeros(len(kept))
     current[index[first]] = 1.0
     return float(numpy.linalg.solve(conductance, current)[index[first]])
+
+
+def split_nets(netlist):
+    """Nets whose nodes the resistors do not join into one piece, with the pieces."""
+    parent = {}
+
+    def root(node):
+        while parent.setdefault(node, node) != node:
+            node = parent[node]
+        return node
+
+    for device in netlist.devices:
+        for node in device.nodes:
+            root(node)
+    for element in netlist.capacitors:
+        root(element.first)
+        root(element.second)
+    for resistor in netlist.resistors:
+        parent[root(resistor.first)] = root(resistor.second)
+    pieces = {}
+    for node in parent:
+        pieces.setdefault(net_of(node), {}).setdefault(root(node), []).append(node)
+    return {net: sorted(sorted(piece) for piece in found.values())
+            for net, found in sorted(pieces.items()) if len(found) > 1}
 
 
 def merged_devices(netlist):
@@ -259,7 +283,7 @@ def worst_net(ratios):
     return net, ratios[net]
 
 
-# Checks
+# Netlist checks
 
 def check_netlist(netlist, cell, kit_netlist, conly):
     problems = []
@@ -270,14 +294,16 @@ def check_netlist(netlist, cell, kit_netlist, conly):
     if netlist.ports != kit_netlist.ports:
         problems.append(f"ports {' '.join(netlist.ports)} differ from the kit's "
                         f"{' '.join(kit_netlist.ports)}")
-    used = {node for device in netlist.devices for node in device.nodes}
-    used |= {node for element in netlist.resistors + netlist.capacitors
-             for node in (element.first, element.second)}
+    wired = {node for device in netlist.devices for node in device.nodes}
+    wired |= {node for resistor in netlist.resistors for node in (resistor.first, resistor.second)}
     for port in netlist.ports:
-        if port not in used:
-            problems.append(f"port {port} is connected to nothing")
+        if port not in wired:
+            problems.append(f"port {port} is connected to no device or resistor")
+    for net, pieces in split_nets(netlist).items():
+        problems.append(f"net {net} falls into {len(pieces)} pieces not joined by resistors: "
+                        f"{' | '.join(' '.join(piece) for piece in pieces)}")
 
-    # access resistance from the layout only
+    # layout-only access resistance
     for device in netlist.devices:
         missing = [key for key in ACCESS_PARAMETERS if key not in device.params]
         if missing:
@@ -311,7 +337,7 @@ def check_netlist(netlist, cell, kit_netlist, conly):
             problems.append(f"{resistor.name} joins nets {net_of(resistor.first)} "
                             f"and {net_of(resistor.second)}")
 
-    # capacitance per net against the C-only pass
+    # net capacitance against C-only
     ours_cap = capacitance_by_net(netlist)
     theirs_cap = capacitance_by_net(conly)
     ratios = {}
@@ -338,30 +364,31 @@ def check_netlist(netlist, cell, kit_netlist, conly):
 # Magic run
 
 def read_weights(res_path):
-    """Capacitance that extresist gave each subnode, used only as a weight."""
+    """Capacitance that extresist gave each subnode, used only as a weight.
+
+    A name can stand on several rnode lines (a pin labelled twice), and ext2spice makes them
+    one node, so their weights add.
+    """
     weights = {}
-    for line in res_path.read_text().splitlines():
+    for number, line in enumerate(Path(res_path).read_text().splitlines(), 1):
         words = shlex.split(line)
-        if words and words[0] == "rnode":
-            weights[words[1]] = max(float(words[3]), 0.0)
-    return weights
+        if not words or words[0] != "rnode":
+            continue
+        try:
+            value = float(words[3])
+        except (IndexError, ValueError):
+            value = math.nan
+        if not math.isfinite(value):
+            raise ExtractError(f"{res_path} line {number}: cannot read {line!r}")
+        weights[words[1]] = weights.get(words[1], 0.0) + value
+    return {name: max(value, 0.0) for name, value in weights.items()}
 
 
 def spread_capacitance(rc, conly, weights):
-    """Place every C-only capacitor on the subnodes of the RC network.
+    """Rebuild the RC netlist's capacitors from the C-only pass, which counts each once.
 
-    Magic's extresist moves coupling capacitance to the substrate on its
-    subnodes, and ext2spice still writes the original coupling of every net
-    that keeps its name. On dfxtp_1 that gave D 0.79 fF against 0.63 fF C-only,
-    less on the renamed internal nets and four times on VNB. We therefore drop
-    every capacitor of the resistance pass and rebuild them from the C-only
-    pass. A capacitor from a signal net to a rail is split over the signal's
-    subnodes in proportion to the capacitance extresist gave them. Coupling
-    between two signals, or two rails, goes between the anchors of the nets,
-    which are the subnode that keeps the net's name (a pin) or else the one with
-    the most capacitance. Spreading coupling over both networks as well gave
-    five times the capacitors and ten times the ngspice run time on dfxtp_1 for
-    a 0.1% change in clock-to-Q.
+    A signal-to-rail capacitor is split over the signal's subnodes by their extresist
+    weight. Any other goes between the two nets' anchors (the pin, else the heaviest node).
     """
     subnodes = {}
     for device in rc.devices:
@@ -380,10 +407,15 @@ def spread_capacitance(rc, conly, weights):
 
     def shares(net):
         nodes = subnodes[net]
-        total = sum(weights.get(node, 0.0) for node in nodes)
+        if len(nodes) == 1:
+            return [(nodes[0], 1.0)]
+        missing = [node for node in nodes if node not in weights]
+        if missing:
+            raise ExtractError(f"net {net}: no extresist weight for {' '.join(missing)}")
+        total = sum(weights[node] for node in nodes)
         if total <= 0.0:
-            return [(node, 1.0 / len(nodes)) for node in nodes]
-        return [(node, weights.get(node, 0.0) / total) for node in nodes]
+            raise ExtractError(f"net {net}: extresist weights add up to {total:g}")
+        return [(node, weights[node] / total) for node in nodes]
 
     pieces = {}
 
@@ -433,16 +465,18 @@ def run_magic(cell, layout, rcfile, work):
     (work / "conly").mkdir(parents=True)
     (work / "rc").mkdir()
 
-    # Magic writes .ext files next to the layout unless told otherwise, and the
-    # kit directory may be writable, so we extract a private copy of the layout.
+    # Extract a private copy, because Magic writes .ext files beside the layout and the
+    # kit directory may be writable.
     shutil.copy(layout, work / layout.name)
 
+    # script from the template
     script = TEMPLATE.read_text()
     for key, value in {"@CELL@": cell, "@CONLY@": str(work / "conly"),
                        "@RC@": str(work / "rc")}.items():
         script = script.replace(key, value)
     (work / "extract.tcl").write_text(script)
 
+    # magic in batch mode
     environment = dict(os.environ, PDK_ROOT=str(pdk.pdk_root()))
     command = [MAGIC, "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"]
     log = work / "magic.log"
@@ -456,12 +490,13 @@ def run_magic(cell, layout, rcfile, work):
     if result.returncode != 0:
         raise ExtractError(f"magic exited with {result.returncode}, see {log}")
 
-    # a Tcl error stops the script, but magic still exits with 0
+    # Scan the log as well, because a Tcl error stops the script but magic still exits with 0.
     errors = [line for line in log.read_text(errors="replace").splitlines()
               if line.lstrip().lower().startswith("error")]
     if errors:
         raise ExtractError(f"magic reported {errors[0].strip()!r}, see {log}")
 
+    # expected outputs
     outputs = [work / "conly" / f"{cell}.spice", work / "rc" / f"{cell}.spice",
                work / "rc" / f"{cell}.res.ext"]
     for path in outputs:
@@ -480,24 +515,27 @@ def extract_with_summary(cell, out_dir, kit="sky130A"):
     target = out_dir / f"{cell}.spice"
     target.unlink(missing_ok=True)
 
+    # kit inputs
     layout = pdk.layout(cell, kit)
     rcfile = pdk.magicrc(kit)
     kit_netlist = kit_subcircuit(cell, kit)
 
+    # extraction passes
     work = out_dir / "work" / cell
     conly_path, rc_path, res_path = run_magic(cell, layout, rcfile, work)
     conly = parse_netlist(conly_path.read_text(), where=str(conly_path))
     rc = parse_netlist(rc_path.read_text(), where=str(rc_path))
 
+    # capacitors from the C-only pass
     rc.capacitors = spread_capacitance(rc, conly, read_weights(res_path))
 
-    # Magic already extracts each device's contacts and the diffusion up to its
-    # gate. nfet_01v8 and pfet_01v8_hvt add their own default nrd = nrs = 0.14/w
-    # on top, so we switch that share off to count the access resistance once.
+    # Set nrd and nrs to 0, because Magic already extracts the contacts and diffusion that the
+    # models' default nrd = nrs = 0.14/w would add a second time.
     for device in rc.devices:
         device.params.update({key: 0.0 for key in ACCESS_PARAMETERS})
     text = format_netlist(rc, f"{cell} from {kit} layout, Magic RC extraction with C-only capacitance")
 
+    # check, then replace the target
     summary = check_netlist(parse_netlist(text, where=str(target)), cell, kit_netlist, conly)
     temporary = target.with_suffix(".spice.tmp")
     temporary.write_text(text)
@@ -579,19 +617,21 @@ def tech_copy(target_dir, zeroed, kit="sky130A"):
     if target_dir == kit_root or kit_root in target_dir.parents:
         raise ExtractError(f"{target_dir} is inside the kit {kit_root}")
 
+    # zeroed tech and magicrc
     tech, numbers = zeroed_extract_lines(source.read_text(), zeroed)
     loading = f"tech load $PDK_ROOT/{kit}/libs.tech/magic/{kit}.tech"
     setup = rc_source.read_text()
     if setup.count(loading) != 1:
         raise ExtractError(f"{loading!r} found {setup.count(loading)} times in {rc_source}")
 
+    # write the copies
     target_dir.mkdir(parents=True, exist_ok=True)
     tech_path = target_dir / source.name
     tech_path.write_text(tech)
     rcfile = target_dir / rc_source.name
     rcfile.write_text(setup.replace(loading, f"tech load {tech_path}"))
 
-    # read back, so a value that was already 0 or a line that moved shows up
+    # Read the copy back, so that a value that was already 0 or a line that moved is caught.
     changed = tech_changes(source, tech_path)
     if [number for number, _, _ in changed] != numbers:
         raise ExtractError(f"{tech_path} differs from {source} on lines "

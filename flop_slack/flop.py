@@ -1,5 +1,6 @@
 """Clock-to-Q, constraint and pin-capacitance measurements on an edge-triggered flop."""
 
+import math
 from dataclasses import dataclass
 from typing import Callable
 
@@ -9,8 +10,8 @@ from .bisect import Boundary, bisect
 from .measure import Thresholds, edge, settled
 from .stimulus import Waveform
 
-# other margin held long, and the pushout allowed over the reference, as in
-# "A timing characteristic model of flip-flops operating over a wide voltage range", 3.1
+# held margin and allowed pushout, after "A timing characteristic model of flip-flops
+# operating over a wide voltage range", section 3.1
 LONG_MARGIN_FO4 = 20.0
 PUSHOUT = 1.05
 SHORTEST_LOW_FO4 = 10.0
@@ -18,7 +19,7 @@ STEPS_PER_TRANSITION = 10
 
 
 class PointError(RuntimeError):
-    """A measurement point that cannot be taken; the arc that needs it fails."""
+    """A measurement point that cannot be taken. The arc that needs it fails."""
 
 
 class UnsettledError(PointError):
@@ -57,7 +58,7 @@ class FlopBench:
     step: float
     constraint_load: float
 
-    # schedules
+    # stimulus schedules
     def _clock_train(self, clock_slew: float, half_periods: list[float], start: float):
         ramp = self.thresholds.ramp_time(clock_slew)
         clock = Waveform(0.0)
@@ -84,8 +85,7 @@ class FlopBench:
         return self.simulate(params, step or self.step, schedule.stop)
 
     def _q_settle(self, load: float) -> float:
-        # time for Q to cross and settle after the clock: an inv_1-sized output swings
-        # a femtofarad in well under 0.25 FO4, and the settled check catches a shortfall
+        """Wait for Q to cross and settle after the clock. settled() catches a wait that is too short."""
         return 6 * self.fo4 + 0.25 * self.fo4 * load / 1e-15
 
     # clock-to-Q tables
@@ -94,8 +94,8 @@ class FlopBench:
 
         Without a given step, a point whose faster output transition spans fewer than
         STEPS_PER_TRANSITION bench steps is run again at a step that resolves it, because
-        lightly loaded edges are several times faster than the FO4 stage that sets the
-        bench step. A point that has not settled is run once more with twice the wait.
+        lightly loaded edges are faster than the FO4 stage that sets the bench step. A point
+        that has not settled is run once more with twice the wait.
         """
         if step is not None:
             return self._delay_run(clock_slew, load, step)
@@ -116,7 +116,7 @@ class FlopBench:
         long = LONG_MARGIN_FO4 * self.fo4
         fast = 2 * self.fo4
         data_ramp = self.thresholds.ramp_time(fast)
-        # Q may only start once a slow clock ramp is near its end
+        # Add the clock ramp to the wait, because Q only starts once a slow clock ramp is near its end.
         settle = stretch * self._q_settle(load) + self.thresholds.ramp_time(clock_slew)
         halves = [settle, long + data_ramp, max(settle, long + data_ramp), long + data_ramp, settle]
         clock, rising, falling = self._clock_train(clock_slew, halves, 4 * self.fo4)
@@ -127,6 +127,7 @@ class FlopBench:
         schedule = Schedule(clock, data, stop, rising, falling)
         waves = self._run(schedule, load, step)
 
+        # both Q edges
         result = {"step": step}
         for number, rising_q, key in ((1, True, "rise"), (2, False, "fall")):
             reference = schedule.active_edges[number]
@@ -144,7 +145,7 @@ class FlopBench:
             result[f"{key}_transition"] = found.slew
         return result
 
-    # constraints
+    # setup and hold
     def constraint_schedule(self, kind: str, data_rising: bool, clock_slew: float,
                             data_slew: float, margin: float):
         """Stimulus for one setup or hold run.
@@ -156,9 +157,8 @@ class FlopBench:
         long = LONG_MARGIN_FO4 * self.fo4
         data_ramp = self.thresholds.ramp_time(data_slew)
 
-        # The window only reaches as far as the moved D edge needs: the low time before a
-        # setup edge and the wait after a hold edge shrink with the margin, and the low time
-        # never drops below 10 FO4, so that the clock pulse stays wide.
+        # The low time before a setup edge and the wait after a hold edge shrink with the
+        # margin. The low time stays at SHORTEST_LOW_FO4 or more to keep the clock pulse wide.
         if kind == "setup":
             captured = 1.0 if data_rising else 0.0
             before = max(SHORTEST_LOW_FO4 * self.fo4, margin) + data_ramp
@@ -175,11 +175,12 @@ class FlopBench:
         reference = constraint_reference(Schedule(clock, Waveform(0.0), 0.0, rising, falling))
         stop = reference + after + settle
 
+        # D waveform
         data = Waveform(1.0 - captured)
         if kind == "setup":
             self._data_ramp(data, reference - margin, data_slew, captured)
         else:
-            # the new value arrives a long margin before the clock, counted from the end of its ramp
+            # captured value, then hold edge
             self._data_ramp(data, reference - long - data_ramp, data_slew, captured)
             self._data_ramp(data, reference + margin, data_slew, 1.0 - captured)
         return Schedule(clock, data, stop, rising, falling), captured, reference
@@ -203,7 +204,24 @@ class FlopBench:
         if not found.found or not holds:
             raise PointError(f"{kind} reference run with {long:g} s margin does not capture "
                              f"({found.count} Q crossings, settled {holds})")
-        return found.time - reference
+        delay = found.time - reference
+        if not math.isfinite(delay) or delay <= 0:
+            raise PointError(f"{kind} reference clock-to-Q is {delay!r} s")
+        return delay
+
+    def _probe(self, kind, data_rising, clock_slew, data_slew, reference_cq, rule, step):
+        """Whether a run at a given margin passes `rule` against `reference_cq`."""
+        if rule not in ("pushout", "passfail"):
+            raise ValueError(f"unknown constraint rule {rule!r}")
+
+        def passes(margin):
+            found, holds, reference = self.constraint_run(kind, data_rising, clock_slew,
+                                                          data_slew, margin, step)
+            if rule == "passfail":
+                return holds
+            return found.found and holds and found.time - reference <= PUSHOUT * reference_cq
+
+        return passes
 
     def constraint_point(self, kind, data_rising, clock_slew, data_slew, rule="pushout",
                          tolerance=None, step=None, guess=None, width=None,
@@ -215,18 +233,18 @@ class FlopBench:
         bounds either side of it, or `width` when given, which the bisection widens by
         doubling when it misses.
         """
+        for name, number in (("tolerance", tolerance), ("width", width)):
+            if number is not None and not (math.isfinite(number) and number > 0):
+                raise ValueError(f"{name} must be finite and positive, not {number!r}")
+        if guess is not None and not math.isfinite(guess):
+            raise ValueError(f"guess must be finite, not {guess!r}")
         reference_cq = self.reference_delay(kind, data_rising, clock_slew, data_slew, step)
         bound = max(2e-12, 0.05 * reference_cq)
         if tolerance is None:
             tolerance = bound / 10
+        passes = self._probe(kind, data_rising, clock_slew, data_slew, reference_cq, rule, step)
 
-        def passes(margin):
-            found, holds, reference = self.constraint_run(kind, data_rising, clock_slew,
-                                                          data_slew, margin, step)
-            if rule == "passfail":
-                return holds
-            return found.found and holds and found.time - reference <= PUSHOUT * reference_cq
-
+        # bisection bracket
         long = LONG_MARGIN_FO4 * self.fo4
         if guess is None:
             passing, failing = long, -0.5 * long
@@ -243,6 +261,23 @@ class FlopBench:
                              f"{clock_slew:g} s, data slew {data_slew:g} s: {error}")
         return {"value": boundary.value, "reference_cq": reference_cq, "bound": bound,
                 "runs": boundary.runs + 1, "history": boundary.history}
+
+    def constraint_check(self, kind, data_rising, clock_slew, data_slew, table,
+                         limit: Callable[[float], float], step=None) -> dict:
+        """Whether the pushout boundary lies within `limit(reference_cq)` of `table`: a run
+        passes at table + limit and fails at table - limit (three transients)."""
+        if not math.isfinite(table):
+            raise ValueError(f"table value must be finite, not {table!r}")
+        reference_cq = self.reference_delay(kind, data_rising, clock_slew, data_slew, step)
+        width = limit(reference_cq)
+        if not (math.isfinite(width) and width > 0):
+            raise ValueError(f"check limit must be finite and positive, not {width!r}")
+        passes = self._probe(kind, data_rising, clock_slew, data_slew, reference_cq,
+                             "pushout", step)
+        above = bool(passes(table + width))
+        below = bool(passes(table - width))
+        return {"passed": above and not below, "reference_cq": reference_cq, "limit": width,
+                "passes_above": above, "passes_below": below, "runs": 3}
 
     # pin capacitance
     def pin_charge(self, pin: str, side_level: float, slew: float) -> dict:
@@ -265,7 +300,21 @@ class FlopBench:
         current = waves[f"i(v{pin.lower()})"]
         middle = start + ramp + 0.5 * settle
         rise = (time <= middle)
-        # the source's branch current flows into its plus node, so charge delivered is minus it
+        # The branch current flows into the source's plus node, so the delivered charge is its negative.
         charge_rise = -_integral(current[rise], time[rise])
         charge_fall = _integral(current[~rise], time[~rise])
         return {"rise_capacitance": charge_rise / self.vdd, "fall_capacitance": charge_fall / self.vdd}
+
+
+def pin_capacitances(states: list) -> dict:
+    """The larger rise and the larger fall capacitance over a pin's side states."""
+    if not states:
+        raise ValueError("no side states to pick from")
+    picked = {}
+    for key in ("rise_capacitance", "fall_capacitance"):
+        values = [state[key] for state in states]
+        for value in values:
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"{key} {value!r} is not a finite positive capacitance")
+        picked[key] = max(values)
+    return picked

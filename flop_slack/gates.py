@@ -1,6 +1,7 @@
 """Accuracy gates on what was written: constraints against direct runs off the grid."""
 
 import json
+import math
 
 from liberty.parser import parse_liberty
 
@@ -63,9 +64,9 @@ def check_unseen(cvs, build=None) -> int:
                     records[cell] = {}
                     continue
                 data = json.loads(path.read_text())
-                records[cell] = {arc["timing_type"]: arc for arc in data["arcs"]}
+                records[cell] = {(arc["pin"], arc["timing_type"]): arc for arc in data["arcs"]}
         for (cell, pin, timing_type, key), (index_1, index_2, values) in sorted(tables.items()):
-            arc = records.get(cell, {}).get(timing_type)
+            arc = records.get(cell, {}).get((pin, timing_type))
             entry = arc["tables"].get(key) if arc else None
             points = (entry.get("refined") or entry.get("first")) if entry else None
             if not points:
@@ -77,13 +78,19 @@ def check_unseen(cvs, build=None) -> int:
                                  point["data_slew"] * 1e9) * 1e-9
                 error = table - point["direct"]
                 # the bound is worked out again here, never taken from the record
-                limit = bound(point["reference_cq"])
+                try:
+                    limit = bound(point["reference_cq"])
+                except ValueError as problem:
+                    print(f"{cv.name} {cell} {pin} {timing_type} {key}: {problem}")
+                    failures += 1
+                    continue
                 passed = abs(error) <= limit
                 failures += not passed
-                rows.append((cv.name, cell, timing_type, key, point["clock_slew"] * 1e12,
+                rows.append((cv.name, cell, pin, timing_type, key, point["clock_slew"] * 1e12,
                              point["data_slew"] * 1e12, table * 1e12, point["direct"] * 1e12,
                              error * 1e12, limit * 1e12, "pass" if passed else "MISS"))
-    print("cv cell timing_type table clock_slew_ps data_slew_ps table_ps direct_ps error_ps bound_ps result")
+    print("cv cell pin timing_type table clock_slew_ps data_slew_ps table_ps direct_ps error_ps "
+          "bound_ps result")
     for row in rows:
         print(" ".join(f"{v:.2f}" if isinstance(v, float) else str(v) for v in row))
     if not rows:
@@ -112,7 +119,10 @@ def left_out_keys(cv_name: str, record: dict) -> set:
             keys.add(f"flop-slack:miss:{cv_name}/{cell}")
             continue
         for item in entry["left_out"]:
-            keys.add(f"flop-slack:miss:{cv_name}/{cell}/{item['pin']}/{item['timing_type']}")
+            key = f"flop-slack:miss:{cv_name}/{cell}/{item['pin']}/{item['timing_type']}"
+            if item.get("check"):
+                key += f"/{item['check']}"
+            keys.add(key)
     return keys
 
 
@@ -136,10 +146,10 @@ def check_pending(cvs, pending, build=None) -> int:
     stale = sorted(key for key in listed - missing
                    if any(key.startswith(f"flop-slack:miss:{cv.name}/") for cv in cvs))
     for key in unlisted:
-        print(f"left out of the library but not in {pending}: {key}")
+        print(f"left out of the library or unmet but not in {pending}: {key}")
     for key in stale:
-        print(f"listed in {pending} but no longer left out: {key}")
-    print(f"pending check: {len(missing) - len(unlisted)} left-out parts listed, "
+        print(f"listed in {pending} but no longer left out or unmet: {key}")
+    print(f"pending check: {len(missing) - len(unlisted)} left-out or unmet parts listed, "
           f"{len(unlisted)} unlisted, {len(stale)} stale rows")
     return 1 if unlisted or stale else 0
 
@@ -169,3 +179,95 @@ def check_list(pending) -> int:
     for key in rows:
         print(f"an accuracy check stands in {pending}: {key}")
     return 1 if rows else 0
+
+
+# Output limits
+
+ARC_BOUND_PS, ARC_BOUND_PCT = 2.0, 5.0
+TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
+CAPACITANCE_UNITS = {"pf": 1e-12, "ff": 1e-15}
+
+
+def written_limits(path) -> list:
+    """[(cell, pin, max_capacitance F, max_transition s)] of every output pin with a
+    max_capacitance, in the units the library declares."""
+    if not path.is_file():
+        raise GateError(f"library {path} is missing")
+    library = parse_liberty(path.read_text())
+    time_unit = _text(library["time_unit"])
+    load_unit = library.get_attributes("capacitive_load_unit")
+    if time_unit not in TIME_UNITS or len(load_unit) != 1:
+        raise GateError(f"{path}: units {time_unit!r}, {load_unit!r} not understood")
+    scale, name = load_unit[0]
+    if _text(name).lower() not in CAPACITANCE_UNITS:
+        raise GateError(f"{path}: capacitive_load_unit {load_unit!r} not understood")
+    # declared units
+    farads = float(scale) * CAPACITANCE_UNITS[_text(name).lower()]
+    seconds = TIME_UNITS[time_unit]
+    default = library.get_attributes("default_max_transition")
+
+    found = []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if _text(pin["direction"]) != "output" or not pin.get_attributes("max_capacitance"):
+                continue
+            transition = pin.get_attributes("max_transition") or default
+            label = f"{_text(cell.args[0])}/{_text(pin.args[0])}"
+            if not transition:
+                raise GateError(f"{path}: {label} has max_capacitance but no max_transition")
+            found.append((_text(cell.args[0]), _text(pin.args[0]),
+                          float(pin["max_capacitance"]) * farads, float(transition[0]) * seconds))
+    return found
+
+
+def judge_limit(transition: float, max_transition: float) -> dict:
+    """The direct transition at max_capacitance against max_transition, within the arc bound."""
+    for value in (transition, max_transition):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"transition {value!r} s is not a positive number")
+    limit = max(ARC_BOUND_PS * 1e-12, ARC_BOUND_PCT / 100 * max_transition)
+    error = transition - max_transition
+    return {"transition": transition, "max_transition": max_transition, "error": error,
+            "bound": limit, "passed": abs(error) <= limit}
+
+
+def flop_transition(cell: str, cv, load: float) -> float:
+    """Q's slower transition at the middle clock slew and `load`, one direct run."""
+    from .characterise import conditions, flop_bench
+    where = conditions(cv)
+    bench = flop_bench(cell, where)[0]
+    point = bench.delay_point(where.middle_slew, load)
+    return max(point["rise_transition"], point["fall_transition"])
+
+
+def check_limits(cvs, build=None, transition=flop_transition) -> int:
+    """A direct run at each written max_capacitance must give max_transition; 1 if any
+    misses, cannot run, or no limit was written."""
+    build = BUILD if build is None else build
+    failures, rows = 0, []
+    for cv in cvs:
+        try:
+            limits = written_limits(build / "lib" / f"{cv.name}.lib")
+        except Exception as error:
+            print(f"{cv.name}: cannot read limits: {error}")
+            failures += 1
+            continue
+        for cell, pin, max_capacitance, max_transition in limits:
+            try:
+                row = judge_limit(transition(cell, cv, max_capacitance), max_transition)
+            except Exception as error:
+                print(f"{cv.name} {cell} {pin}: direct run at max_capacitance failed: {error}")
+                failures += 1
+                continue
+            failures += not row["passed"]
+            rows.append((cv.name, cell, pin, max_capacitance * 1e12, row["transition"] * 1e12,
+                         max_transition * 1e12, row["error"] * 1e12, row["bound"] * 1e12,
+                         "pass" if row["passed"] else "MISS"))
+    print("cv cell pin max_capacitance_pF transition_ps max_transition_ps error_ps bound_ps result")
+    for row in rows:
+        print(" ".join(f"{v:.6g}" if isinstance(v, float) else str(v) for v in row))
+    if not rows:
+        print("no max_capacitance was checked")
+        failures += 1
+    print(f"limit gate: {sum(r[-1] == 'pass' for r in rows)} passed, {failures} failed")
+    return 1 if failures else 0

@@ -29,7 +29,7 @@ def library_dir(kit: str = "sky130A", library: str = LIBRARY) -> Path:
 
 
 def model_lib(kit: str = "sky130A") -> Path:
-    # the combined models load several times faster than libs.tech/ngspice
+    # Use the combined models, because they load much faster than libs.tech/ngspice.
     path = kit_dir(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise KitError(f"device models not found: {path}")

@@ -5,9 +5,18 @@ from pathlib import Path
 
 from . import unseen
 
+LOAD = "load"
 NLDM = "nldm"
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 PINS = "pins"
+PARTS = (LOAD, NLDM, *CONSTRAINTS, PINS)
+
+# tables of each timing group
+GROUP_TABLES = {
+    "rising_edge": {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
+    "setup_rising": {"rise_constraint", "fall_constraint"},
+    "hold_rising": {"rise_constraint", "fall_constraint"},
+}
 
 
 def _load(path: Path) -> dict:
@@ -18,10 +27,10 @@ def _load(path: Path) -> dict:
 
 
 def merge_cell(char_dir: Path, cell: str) -> dict:
-    """Combine a flop's part records into one record of arcs, pins and failures."""
+    """Combine a flop's part records into one record of arcs, limits, pins and failures."""
     merged = {"cell": cell, "arcs": [], "failed": [], "passfail": [], "step_check": [],
               "parts": {}}
-    for part in (NLDM, *CONSTRAINTS, PINS):
+    for part in PARTS:
         record = _load(char_dir / f"{cell}.{part}.json")
         merged["parts"][part] = {key: record.get(key) for key in ("seconds", "runs", "transients")}
         for arc in record.get("arcs", []):
@@ -29,10 +38,14 @@ def merge_cell(char_dir: Path, cell: str) -> dict:
         merged["failed"].extend(record.get("failed", []))
         merged["passfail"].extend(record.get("passfail", []))
         merged["step_check"].extend(record.get("step_check", []))
-        if part == PINS:
+        if part == LOAD and not record.get("failed"):
+            merged["limits"] = {"Q": {"max_capacitance": record["max_capacitance"],
+                                      "max_transition": record["max_transition"]}}
+        if part == PINS and "pins" in record:
             merged["pins"] = record["pins"]
-        merged["fo4"] = record["fo4"]
-        merged["step"] = record["step"]
+        if part != LOAD:
+            merged["fo4"] = record["fo4"]
+            merged["step"] = record["step"]
     for check in merged["step_check"]:
         if not check["passed"]:
             if check.get("reason"):
@@ -45,10 +58,14 @@ def merge_cell(char_dir: Path, cell: str) -> dict:
     return merged
 
 
+def _same_group(first: dict, second: dict) -> bool:
+    return all(first[k] == second[k] for k in ("pin", "related_pin", "timing_type"))
+
+
 def _add_arc(arcs: list, arc: dict) -> None:
     """Join the rise and fall tables of one arc, which come from separate parts."""
     for known in arcs:
-        if all(known[k] == arc[k] for k in ("pin", "related_pin", "timing_type")):
+        if _same_group(known, arc):
             overlap = set(known["tables"]) & set(arc["tables"])
             if overlap:
                 raise ValueError(f"{arc['pin']} {arc['timing_type']}: {sorted(overlap)} given twice")
@@ -61,77 +78,98 @@ def _add_arc(arcs: list, arc: dict) -> None:
 
 
 def merge_unseen(char_dir: Path, cell: str) -> dict:
-    """Join the unseen-point records of a cell's constraint parts into one."""
-    arcs = []
+    """Join the unseen-point records of a cell's constraint parts into one, by pin and
+    timing type."""
+    arcs = {}
     for part in CONSTRAINTS:
         record = _load(char_dir / f"{cell}.{part}.unseen.json")
         for arc in record["arcs"]:
-            for known in arcs:
-                if known["timing_type"] == arc["timing_type"]:
-                    known["tables"].update(arc["tables"])
-                    known["passed"] = known["passed"] and arc["passed"]
-                    break
-            else:
-                arcs.append({**arc, "tables": dict(arc["tables"])})
-    return {"cell": cell, "arcs": arcs}
+            key = (arc["pin"], arc["timing_type"])
+            if key not in arcs:
+                arcs[key] = {**arc, "tables": dict(arc["tables"])}
+                continue
+            known = arcs[key]
+            overlap = set(known["tables"]) & set(arc["tables"])
+            if overlap:
+                raise ValueError(f"{key[0]} {key[1]}: unseen {sorted(overlap)} given twice")
+            known["tables"].update(arc["tables"])
+            known["passed"] = known["passed"] and arc["passed"]
+    return {"cell": cell, "arcs": list(arcs.values())}
 
 
-def largest_load(tables: dict, max_transition: float) -> float:
-    """The largest load of the index at which no transition table exceeds `max_transition`,
-    interpolated linearly inside the interval where the worst row crosses it."""
-    index_2 = None
-    worst = None
-    for key in ("rise_transition", "fall_transition"):
-        table = tables[key]
-        index_2 = table["index_2"]
-        rows = table["values"]
-        column_worst = [max(row[j] for row in rows) for j in range(len(index_2))]
-        worst = column_worst if worst is None else [max(a, b) for a, b in zip(worst, column_worst)]
-    if worst[0] > max_transition:
-        raise ValueError(f"the transition exceeds {max_transition} even at the lightest load")
-    for j in range(1, len(index_2)):
-        if worst[j] > max_transition:
-            share = (max_transition - worst[j - 1]) / (worst[j] - worst[j - 1])
-            return index_2[j - 1] + share * (index_2[j] - index_2[j - 1])
-    return index_2[-1]
+def _remaining_misses(arc: dict) -> list:
+    """Refinement misses left when the rounds ran out, one entry a table."""
+    found = []
+    for name, entry in sorted((arc.get("refinement") or {}).items()):
+        remaining = entry.get("remaining") if isinstance(entry, dict) else None
+        if not remaining:
+            continue
+        # a miss whose error bisection failed is known only to lie beyond its limit
+        shares = [abs(miss["error"]) / miss["limit"] for miss in remaining
+                  if miss.get("error") is not None]
+        worst = max(shares) if shares else None
+        detail = (f"worst {worst:.2f} times the limit" if worst is not None
+                  else "each beyond its limit, error not resolved")
+        if shares and len(shares) < len(remaining):
+            detail += f", {len(remaining) - len(shares)} beyond it unresolved"
+        found.append({"pin": arc["pin"], "timing_type": arc["timing_type"],
+                      "check": "refinement", "table": name, "count": len(remaining),
+                      "worst_share": worst,
+                      "reason": f"{len(remaining)} interval midpoints of {name} still miss the "
+                                f"refinement limit when the rounds ran out, {detail}"})
+    return found
 
 
 def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None, list]:
-    """The cell as the writer takes it, and the arcs left out with their reasons.
+    """The cell as the writer takes it, and the parts left out or unmet with their reasons.
 
-    A time-step miss leaves the whole cell out. A constraint arc is written only when its
-    unseen-point check passed, with the tables that check ended on.
+    A time-step miss or a missing pin capacitance leaves the whole cell out. A timing group
+    is written only with all its tables, and a constraint group only when its unseen-point
+    check passed, with the tables that check ended on. An output pin without our own limits
+    is written without them.
     """
     left_out = list(merged["failed"])
-    if any(f["timing_type"] == "*" for f in left_out):
+    whole_cell = any(f["timing_type"] == "*" for f in left_out)
+    if "pins" not in merged and not whole_cell:
+        left_out.append({"pin": "*", "timing_type": "*", "reason": "no pin capacitance"})
+        whole_cell = True
+    if whole_cell:
         return None, left_out
+
+    # timing groups
     arcs = []
-    checked = {arc["timing_type"]: arc for arc in (unseen_record or {}).get("arcs", [])}
+    checked = {(arc["pin"], arc["timing_type"]): arc
+               for arc in (unseen_record or {}).get("arcs", [])}
     for arc in merged["arcs"]:
+        label = {"pin": arc["pin"], "timing_type": arc["timing_type"]}
+        needed = GROUP_TABLES.get(arc["timing_type"])
+        if needed is None:
+            raise ValueError(f"{merged['cell']}: unknown timing type {arc['timing_type']!r}")
+        if set(arc["tables"]) != needed:
+            missing = sorted(needed - set(arc["tables"]))
+            left_out.append({**label, "reason": f"timing group left out, {missing} failed"})
+            continue
         if arc["timing_type"] in ("setup_rising", "hold_rising"):
-            check = checked.get(arc["timing_type"])
+            check = checked.get((arc["pin"], arc["timing_type"]))
             if check is None:
-                left_out.append({"pin": arc["pin"], "timing_type": arc["timing_type"],
-                                 "reason": "no unseen-point check was run"})
+                left_out.append({**label, "reason": "no unseen-point check was run"})
                 continue
             if not check["passed"]:
                 worst = unseen.worst_error(check)
-                left_out.append({"pin": arc["pin"], "timing_type": arc["timing_type"],
-                                 "reason": "unseen-point check missed", "worst": worst})
+                left_out.append({**label, "reason": "unseen-point check missed", "worst": worst})
                 continue
             arc = dict(arc)
             arc["tables"] = {key: entry["table"] for key, entry in check["tables"].items()}
+        left_out.extend(_remaining_misses(arc))
         arcs.append({k: arc[k] for k in ("pin", "related_pin", "timing_type", "tables")})
 
-    # the outputs are characterised up to the largest input slew of the index, not beyond,
-    # and may drive only the load at which their own transition stays within it
+    # limits in pF and ns
     limits = {}
-    for arc in arcs:
-        if "cell_rise" in arc["tables"]:
-            max_transition = max(arc["tables"]["cell_rise"]["index_1"])
-            limits[arc["pin"]] = {"max_transition": max_transition,
-                                  "max_capacitance": largest_load(arc["tables"], max_transition)}
-    return {"cell": merged["cell"], "limits": limits, "pins": {pin: {k: v for k, v in values.items()
-                                                   if k in ("rise_capacitance", "fall_capacitance")}
-                                             for pin, values in merged["pins"].items()},
+    for pin, values in (merged.get("limits") or {}).items():
+        limits[pin] = {"max_capacitance": values["max_capacitance"] * 1e12,
+                       "max_transition": values["max_transition"] * 1e9}
+    return {"cell": merged["cell"], "limits": limits,
+            "pins": {pin: {k: v for k, v in values.items()
+                           if k in ("rise_capacitance", "fall_capacitance")}
+                     for pin, values in merged["pins"].items()},
             "arcs": arcs}, left_out

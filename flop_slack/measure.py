@@ -1,5 +1,6 @@
 """Threshold crossings on sampled waveforms."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -50,11 +51,16 @@ class Thresholds:
 
     def ramp_time(self, slew: float, rising: bool = True) -> float:
         """Full 0-100% time of a straight ramp whose table slew is `slew`."""
+        if not math.isfinite(slew) or slew <= 0:
+            raise MeasureError(f"slew must be finite and positive, not {slew!r}")
         if rising:
             span = self.slew_upper_rise - self.slew_lower_rise
         else:
             span = self.slew_upper_fall - self.slew_lower_fall
-        return slew / self.slew_derate / span
+        ramp = slew / self.slew_derate / span
+        if not math.isfinite(ramp) or ramp <= 0:
+            raise MeasureError(f"slew {slew!r} gives ramp time {ramp!r}")
+        return ramp
 
 
 @dataclass(frozen=True)
@@ -104,6 +110,7 @@ def edge(time, wave, vdd: float, rising: bool, thresholds: Thresholds,
     if len(times) != 1:
         return Edge(len(times))
 
+    # slew from the outer thresholds
     if rising:
         lower, upper = thresholds.slew_lower_rise * vdd, thresholds.slew_upper_rise * vdd
     else:
@@ -118,5 +125,12 @@ def edge(time, wave, vdd: float, rising: bool, thresholds: Thresholds,
 
 def settled(time, wave, at: float, target: float, vdd: float, fraction: float = 0.1) -> bool:
     """True when the wave sits within `fraction` of the swing of `target` at time `at`."""
+    for name, number in (("time", at), ("target", target), ("vdd", vdd), ("fraction", fraction)):
+        if not math.isfinite(number):
+            raise MeasureError(f"settled() {name} is {number!r}")
+    if vdd <= 0 or not 0 < fraction < 1:
+        raise MeasureError(f"settled() needs vdd > 0 and 0 < fraction < 1, not {vdd!r}, {fraction!r}")
     value = float(np.interp(at, time, wave))
+    if not math.isfinite(value):
+        raise MeasureError(f"waveform is {value!r} at {at!r}")
     return abs(value - target) <= fraction * vdd

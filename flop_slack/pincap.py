@@ -1,15 +1,15 @@
 """Second measure of a pin's capacitance: the capacitor that gives an inv_1 driver the same delay."""
 
 import json
+import math
 
 from .bisect import bisect
-from .characterise import BUILD, fo4_of, open_session, thresholds
+from .characterise import BUILD, conditions, open_session
 from .measure import edge
 
-# The equal-delay load counts only the charge drawn before the pin crosses 50%, while the
-# charge measure also counts the Miller charge of the gate behind the pin. On dfxtp_1 at
-# tt_1v80 the first came out at 0.74 to 0.82 of the second on all four edges, so we pass
-# ratios from 0.6 to 1.2. A charge measure off by a factor of 2 gives about 0.4 or 1.6.
+# The equal-delay load leaves out the Miller charge drawn after the pin crosses 50%, so it
+# sits below the charge measure (doc/results.rst gives the measured ratios and their run).
+# The band still fails a charge measure that is off by a factor of 2.
 LOWEST_RATIO, HIGHEST_RATIO = 0.6, 1.2
 
 
@@ -25,7 +25,7 @@ def equivalent_load(session, cv, pin, level_other, levels, fo4):
     def delays(cx):
         waves = session.run({**base, "cx": cx}, fo4 / 32, stop, [node, "v(load)"])
         out = {}
-        # the inverters invert: input rise gives a falling pin, input fall a rising one
+        # falling pin, then rising pin
         for name, window, rising in (("fall", (start, fall), False), ("rise", (fall, stop), True)):
             pin_edge = edge(waves["time"], waves[node], cv.volts, rising, levels, *window)
             cap_edge = edge(waves["time"], waves["v(load)"], cv.volts, rising, levels, *window)
@@ -34,9 +34,10 @@ def equivalent_load(session, cv, pin, level_other, levels, fo4):
             out[name] = (pin_edge.time, cap_edge.time)
         return out
 
+    # equal-delay bisection per edge
     result = {}
     for name in ("rise", "fall"):
-        # a load passes while it is lighter than the pin, so the boundary is the equal load
+        # lighter than the pin passes
         def lighter(cx):
             pin_time, cap_time = delays(cx)[name]
             return cap_time <= pin_time
@@ -49,12 +50,10 @@ def equivalent_load(session, cv, pin, level_other, levels, fo4):
 def check_pin(cell, pin, cv) -> int:
     record = json.loads((BUILD / "char" / cv.name / f"{cell}.json").read_text())
     charge = record["pins"][pin]
+    where = conditions(cv)
     session = open_session(f"pincap_{cell.split('__')[1]}.sp", ["sky130_fd_sc_hd__inv_1", cell], cv)
-    fo4 = fo4_of(cv)["fo4"]
-    # the side input level that gave the larger charge
-    states = charge["states"]
-    level = 0.0 if states[0]["rise_capacitance"] >= states[1]["rise_capacitance"] else 1.0
-    equal_delay = equivalent_load(session, cv, pin, level, thresholds(cv), fo4)
+    level = side_level(charge.get("states"))
+    equal_delay = equivalent_load(session, cv, pin, level, where.thresholds, where.fo4["fo4"])
     print(f"{cell} {pin} at {cv.name}: edge charge_pF equal_delay_pF ratio result")
     failures = 0
     for name, row in judge(charge, equal_delay).items():
@@ -64,6 +63,20 @@ def check_pin(cell, pin, cv) -> int:
     return 1 if failures else 0
 
 
+def side_level(states) -> float:
+    """Side input level (0.0 or 1.0) whose state drew the larger rise charge, 0.0 on a tie."""
+    if not isinstance(states, (list, tuple)) or len(states) != 2:
+        raise ValueError(f"pin needs two side states, not {states!r}")
+    rise = []
+    for level, state in enumerate(states):
+        value = state.get("rise_capacitance") if isinstance(state, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"side state {level} has no usable rise_capacitance: {state!r}")
+        rise.append(value)
+    return 0.0 if rise[0] >= rise[1] else 1.0
+
+
 def judge(charge: dict, equal_delay: dict) -> dict:
     """Ratio of the two measures for each edge, and whether it lies in the allowed band."""
     rows = {}
@@ -71,6 +84,9 @@ def judge(charge: dict, equal_delay: dict) -> dict:
         key = f"{name}_capacitance"
         if not charge.get(key) or not equal_delay.get(key):
             raise ValueError(f"no {key} to compare")
+        for value in (charge[key], equal_delay[key]):
+            if not math.isfinite(value) or value <= 0:
+                raise ValueError(f"{key} {value!r} is not a finite positive capacitance")
         ratio = equal_delay[key] / charge[key]
         rows[name] = {"charge": charge[key], "equal_delay": equal_delay[key], "ratio": ratio,
                       "passed": LOWEST_RATIO <= ratio <= HIGHEST_RATIO}

@@ -10,7 +10,7 @@ class TableError(ValueError):
 
 
 def _interval(index: np.ndarray, x: float) -> int:
-    # the last interval serves points beyond it too, as OpenSTA extrapolates
+    # OpenSTA-style end extrapolation
     position = bisect_right(list(index), x) - 1
     return min(max(position, 0), len(index) - 2)
 
@@ -28,7 +28,10 @@ def bilinear(index_1, index_2, values, x: float, y: float) -> float:
         raise TableError("table indices must rise strictly")
     if not np.all(np.isfinite(values)):
         raise TableError("table holds a missing value")
+    if not (np.isfinite(x) and np.isfinite(y)):
+        raise TableError(f"query point ({x!r}, {y!r}) is not finite")
 
+    # bilinear weights
     i = _interval(index_1, x)
     j = _interval(index_2, y)
     u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])

@@ -14,6 +14,8 @@ BOUND_PCT = 5.0
 
 def bound(reference_cq: float) -> float:
     """Allowed error at a point: 2 ps or 5% of clock-to-Q there, whichever is larger (seconds)."""
+    if not np.isfinite(reference_cq) or reference_cq <= 0:
+        raise ValueError(f"reference clock-to-Q must be finite and positive, not {reference_cq!r}")
     return max(BOUND_PS * 1e-12, BOUND_PCT / 100 * reference_cq)
 
 
@@ -54,13 +56,13 @@ def refined_grid(index, records, axis):
     return sorted(set(index) | added)
 
 
-def check_arc(bench, kind, tables_ns):
+def check_arc(bench, pin, kind, tables_ns):
     """Unseen-point check of one constraint arc, refined once on a miss.
 
     `tables_ns` maps rise_constraint and fall_constraint to tables in ns, as in the
     characterisation record. Returns the record, with refined tables where refinement ran.
     """
-    result = {"timing_type": f"{kind}_rising", "tables": {}, "passed": True}
+    result = {"pin": pin, "timing_type": f"{kind}_rising", "tables": {}, "passed": True}
     for key, table in tables_ns.items():
         data_rising = key == "rise_constraint"
         index_1 = [v * 1e-9 for v in table["index_1"]]

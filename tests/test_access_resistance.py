@@ -9,11 +9,11 @@ from flop_slack.kit import KitError, kit_dir, layout
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
-# .mag coordinates are in 5 nm units (magscale 1 2)
+# Q label box, .mag units
 LABEL = (1390, 85, 1424, 119)
 
-# The diffusion term is known only to about its own size, because the drain
-# contacts face about half of the gate width, and it is 9% of the NMOS total.
+# The diffusion term is known only to about its own size, because the drain contacts
+# face about half of the gate width. It is 9% of the NMOS total in hand_terms.
 TOLERANCE = 0.10
 
 
@@ -33,7 +33,7 @@ class Drain:
 # The contact resistance splits the drain current about evenly over the cuts, so
 # li1 is measured from the centre of the contact row.
 
-# Q pull-down: gate x 1355..1385, drain ndiff 1385 47 1437 177
+# Q pull-down, gate x 1355..1385
 NMOS = Drain(
     model="sky130_fd_pr__nfet_01v8", diffusion="ndiff", contact="ndiffc",
     box=(1385, 47, 1437, 177),
@@ -41,11 +41,10 @@ NMOS = Drain(
     cuts=2,      # one 0.17 um licon in each
     gap=0.05,    # x 1385 to 1395
     width=0.65,  # y 47 to 177
-    # li1 x 1379..1445, contact row centre y 113 to label centre y 102
-    wiring=((0.055, 0.33),),
+    wiring=((0.055, 0.33),),  # li1 x 1379..1445, contact row centre y 113 to label centre y 102
 )
 
-# Q pull-up: gate x 1353..1383, drain pdiff 1383 297 1435 497
+# Q pull-up, gate x 1353..1383
 PMOS = Drain(
     model="sky130_fd_pr__pfet_01v8_hvt", diffusion="pdiff", contact="pdiffc",
     box=(1383, 297, 1435, 497),
@@ -113,7 +112,7 @@ def read_tech(path):
             found |= expand(aliases[name]) if name in aliases else names.get(name, {name})
         return found
 
-    # sheet and per-cut values of the default variant of the first style, in ohms
+    # sheet and cut values, ohms
     lines = sections["extract"]
     assert lines[0][0] == "style", f"extract section starts with {' '.join(lines[0])}"
     default = lines[0][3].split(",")[0] if lines[0][2:3] == ["variants"] else None
@@ -128,7 +127,7 @@ def read_tech(path):
             for name in expand(words[1]):
                 table.setdefault(name, []).append(float(words[2]) / 1000.0)
 
-    # cut rule of the GDS style
+    # GDS-style cut rule
     lines = sections["cifoutput"]
     scale = next(words for words in lines if words[0] == "scalefactor")
     lambda_nm = float(scale[1]) * (1.0 if scale[2:3] == ["nanometers"] else 10.0)
@@ -179,7 +178,7 @@ def within(hand, extracted):
     return abs(extracted / hand - 1.0) <= TOLERANCE
 
 
-# Layout
+# Layout shapes
 
 def read_layout(path):
     text = Path(path).read_text()
@@ -237,7 +236,7 @@ def extracted_resistance(netlist, drain):
     return extract.resistance_between(netlist, node, "Q")
 
 
-# layout and tech file as counted
+# counted layout and tech
 
 def test_tech_values(tech):
     assert one(tech.cut, "ndiffc", "contact values") == pytest.approx(185.0)
@@ -255,7 +254,7 @@ def test_layout_holds_the_counted_shapes(name, tech):
     scale = tech.lambda_nm * magscale
     assert ("label Q", LABEL) in shapes
 
-    # the drain box is filled by diffusion and contacts, and holds exactly these contacts
+    # drain box fill and contacts
     filled = [rectangle for layer, rectangle in shapes
               if layer in (drain.diffusion, drain.contact) and inside(rectangle, drain.box)]
     assert sum(area(rectangle) for rectangle in filled) == area(drain.box)
@@ -301,7 +300,7 @@ def test_access_resistance_by_hand(name, tech, netlist):
                        f"ratio {extracted / hand:.3f}, tolerance {TOLERANCE:.0%}")
 
 
-# a wrong hand count must be caught
+# wrong hand counts caught
 
 CHANGES = {
     "one cut fewer": (-1, None),
@@ -338,8 +337,8 @@ def test_wrong_hand_count_is_caught(name, change, tech, netlist):
     wrong = sum(terms.values())
     right = sum(hand_terms(drain, tech).values())
 
-    # the change alone must leave the band, so a miss of the
-    # unchanged count cannot stand in for it
+    # The change alone must leave the band, so that a miss of the unchanged count cannot
+    # stand in for it.
     extracted = extracted_resistance(netlist, drain)
     assert not within(wrong, extracted), f"{name} {change}: {wrong:.2f} ohm against Magic {extracted:.2f} ohm"
     if within(wrong, right):
@@ -370,9 +369,8 @@ def test_missing_q_device_fails(name, netlist):
 SHEETS = {("resist", "(*ndiff,nsd)/active"), ("resist", "(*pdiff,*psd)/active"),
           ("resist", "(allli)/locali")}
 
-# Only the licon cuts are left on the path, so the comparison resolves down to
-# the six digits Magic writes and about a milliohm that it adds. We allow 0.1%,
-# far below the 25% that one cut more on the PMOS makes.
+# Only the licon cuts are left on the path, so the comparison resolves down to the six
+# digits Magic writes. We allow 0.1%, far below the 25% that one cut more on the PMOS makes.
 CONTACT_TOLERANCE = 0.001
 
 
@@ -439,7 +437,7 @@ def test_wrong_contact_count_is_caught(name, change, tech, contact_netlist):
     extra, factor = CONTACT_CHANGES[change]
     cuts = counted_cuts(DRAINS[name], tech)
 
-    # the right count must pass, so the wrong one fails on its own account
+    # The right count must pass, so that the wrong one fails on its own account.
     compare_contact(name, tech, contact_netlist, cuts)
     with pytest.raises(Mismatch):
         compare_contact(name, tech, contact_netlist, cuts + extra, factor)

@@ -29,14 +29,14 @@ def test_boundary_above_both_ends_widens_the_passing_end():
 
 
 def test_doubling_limit_just_reached_and_just_past():
-    # width 1 doubles to 2, 4, 8: three doublings bring the failing end to -7
+    # three doublings reach -7
     assert bisect(threshold_probe(-6.5), 1.0, 0.0, 1e-2, max_doublings=3).passing >= -6.5
     with pytest.raises(BisectError, match="no bracket after 3 doublings"):
         bisect(threshold_probe(-7.5), 1.0, 0.0, 1e-2, max_doublings=3)
 
 
 def test_iteration_limit_just_reached_and_just_past():
-    # 1 / 2**10 < 1e-3 needs exactly ten halvings
+    # ten halvings reach 1e-3
     assert bisect(threshold_probe(0.3), 1.0, 0.0, 1e-3, max_iterations=10)
     with pytest.raises(BisectError, match="not converged"):
         bisect(threshold_probe(0.3), 1.0, 0.0, 1e-3, max_iterations=9)
@@ -61,7 +61,24 @@ def test_bad_arguments():
         bisect(threshold_probe(0), 1.0, 0.0, 0.0)
 
 
+@pytest.mark.parametrize("tolerance", [float("nan"), float("inf"), -float("inf"), 0.0, -1e-3])
+def test_unusable_tolerance_fails(tolerance):
+    calls = []
+    with pytest.raises(ValueError, match="tolerance"):
+        bisect(threshold_probe(0.3, calls), 1.0, 0.0, tolerance)
+    assert calls == []
+
+
+@pytest.mark.parametrize("passing, failing", [
+    (float("nan"), 0.0), (1.0, float("nan")), (float("inf"), 0.0), (1.0, -float("inf"))])
+def test_non_finite_bracket_end_fails(passing, failing):
+    calls = []
+    with pytest.raises(ValueError, match="finite"):
+        bisect(threshold_probe(0.3, calls), passing, failing, 1e-3)
+    assert calls == []
+
+
 def test_negative_direction():
-    # setup-like sense: the passing end may lie below the failing one
+    # passing end below failing
     result = bisect(lambda offset: offset <= -0.2, passing=-1.0, failing=1.0, tolerance=1e-3)
     assert result.passing <= -0.2 < result.failing

@@ -1,7 +1,13 @@
+import math
+
+import numpy as np
 import pytest
 
-from flop_slack.characterise import constraint_step_check, delay_step_check, refine_limit
+from flop_slack import config
+from flop_slack.characterise import (constraint_step_check, delay_step_check, measure_fo4,
+                                     refine_limit)
 from flop_slack.flop import PointError
+from flop_slack.measure import Thresholds
 
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -18,7 +24,7 @@ class DelayBench:
 
 def test_delay_step_check_just_inside_and_just_past():
     coarse = {key: 400e-12 for key in KEYS}
-    # 0.5% of 400 ps is 2 ps
+    # limit 2 ps (0.5%)
     inside = delay_step_check(DelayBench(coarse, {key: 401.99e-12 for key in KEYS}), [(1e-10, 1e-15)])
     past = delay_step_check(DelayBench(coarse, {key: 402.01e-12 for key in KEYS}), [(1e-10, 1e-15)])
     assert all(entry["passed"] for entry in inside)
@@ -51,7 +57,7 @@ class HoldBench:
 
 
 def test_constraint_step_check_limit_is_a_tenth_of_the_bound():
-    # the bound is 20 ps, so the quarter step may move the hold by 2 ps
+    # limit 2 ps, bound/10
     assert constraint_step_check(HoldBench(101.9e-12), 1e-10)[0]["passed"]
     assert constraint_step_check(HoldBench(98.1e-12), 1e-10)[0]["passed"]
     entry = constraint_step_check(HoldBench(102.1e-12), 1e-10)[0]
@@ -70,3 +76,90 @@ def test_delay_step_check_takes_every_point():
                                [(1e-10, 1e-15), (1e-11, 5e-16)])
     assert len(entries) == 8
     assert {(entry["slew"], entry["load"]) for entry in entries} == {(1e-10, 1e-15), (1e-11, 5e-16)}
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_refine_limit_rejects_a_garbled_value(value):
+    with pytest.raises(ValueError):
+        refine_limit(value)
+
+
+@pytest.mark.parametrize("scale", [math.nan, math.inf, 0.0, -400e-12])
+def test_refine_limit_rejects_a_garbled_scale(scale):
+    with pytest.raises(ValueError):
+        refine_limit(10e-12, scale=scale)
+
+
+class BracketBench:
+    """Hold of 100 ps at the first bisection and chosen values at the step and a quarter
+    of it. A seeded bracket without doublings fails when the value lies outside it."""
+
+    step = 4e-12
+
+    def __init__(self, at_step, at_quarter):
+        self.values = {self.step: at_step, self.step / 4: at_quarter}
+
+    def constraint_point(self, kind, data_rising, clock_slew, data_slew, tolerance=None,
+                         step=None, guess=None, width=None, doublings=12):
+        value = self.values.get(step, 100e-12)
+        if width is not None and doublings == 0 and not guess - width <= value <= guess + width:
+            raise PointError("no bracket after 0 doublings")
+        return {"value": value, "bound": 20e-12, "reference_cq": 400e-12, "runs": 10}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraint_step_check_both_bisections_succeed(order):
+    # limit and bracket 2 ps
+    inside = constraint_step_check(BracketBench(*[99.05e-12, 101.04e-12][::order]), 1e-10)[0]
+    past = constraint_step_check(BracketBench(*[99.0e-12, 101.01e-12][::order]), 1e-10)[0]
+    assert inside["passed"] and inside["reason"] is None
+    assert not past["passed"] and past["reason"] is None
+    assert past["step"] is not None and past["quarter_step"] is not None
+
+
+class ChainSession:
+    """Stand-in FO4 session: n2 follows the input ramps, n3 follows n2 inverted after the
+    fall and rise delays that `delays(guess)` gives. The guess is a quarter of the ramp."""
+
+    def __init__(self, delays):
+        self.delays = delays
+        self.runs = 0
+
+    def run(self, params, step, stop, vectors):
+        self.runs += 1
+        t1, t2, t3, t4 = (params[f"in_t{k}"] for k in range(1, 5))
+        fall, rise = self.delays((t2 - t1) / 4)
+        vdd = params["vdd"]
+        n2_times = [0.0, t1, t2, t3, t4, stop]
+        n3_times = [0.0, t1 + fall, t2 + fall, t3 + rise, t4 + rise, stop]
+        time = np.array(sorted(set(n2_times + n3_times)))
+        return {"time": time,
+                "v(n2)": np.interp(time, n2_times, [0, 0, vdd, vdd, 0, 0]),
+                "v(n3)": np.interp(time, n3_times, [vdd, vdd, 0, 0, vdd, vdd])}
+
+
+@pytest.mark.parametrize("fo4, runs", [
+    # error against 50 ps guess
+    (66.6e-12, 1),    # 24.92%, accepted
+    (66.7e-12, 2),    # 25.04%, run again
+    (40.01e-12, 1),   # 24.97%
+    (39.99e-12, 2),   # 25.03%
+])
+def test_fo4_accepts_within_a_quarter_of_the_guess(fo4, runs):
+    session = ChainSession(lambda guess: (fo4 + 4e-12, fo4 - 4e-12))
+    record = measure_fo4(config.corner_voltage("tt_1v80"), session, Thresholds())
+    assert session.runs == runs
+    assert record["fo4"] == pytest.approx(fo4, rel=1e-9)
+    assert record["fall"] == pytest.approx(fo4 + 4e-12, rel=1e-9)
+    assert record["rise"] == pytest.approx(fo4 - 4e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("delays", [
+    lambda guess: (2 * guess, 2 * guess),   # always twice the guess
+    lambda guess: (-guess, -guess),         # never a positive delay
+])
+def test_fo4_gives_up_after_twelve_runs(delays):
+    session = ChainSession(delays)
+    with pytest.raises(PointError, match="did not settle"):
+        measure_fo4(config.corner_voltage("tt_1v80"), session, Thresholds())
+    assert session.runs == 12

@@ -86,7 +86,7 @@ def ladder():
 
 
 def test_resistance_between_by_hand():
-    # 100 in series with two 200 in parallel and 50
+    # 100 + 200||200 + 50
     assert extract.resistance_between(ladder(), "a", "d") == pytest.approx(250.0)
     assert extract.resistance_between(ladder(), "d", "a") == pytest.approx(250.0)
     assert extract.resistance_between(ladder(), "b", "c") == pytest.approx(100.0)
@@ -105,6 +105,52 @@ def test_resistance_between_garbled_value_fails():
     netlist.resistors[1].value = float("nan")
     with pytest.raises(extract.ExtractError, match="R1 has value nan"):
         extract.resistance_between(netlist, "a", "d")
+
+
+def test_wrong_subcircuit_name_fails():
+    with pytest.raises(extract.ExtractError) as caught:
+        check(case("name"))
+    assert str(caught.value) == "subcircuit is nokit__inv_1, expected sky130_fd_sc_hd__inv_1"
+
+
+def test_port_connected_to_nothing_fails():
+    with pytest.raises(extract.ExtractError) as caught:
+        check(case("noport"))
+    assert str(caught.value) == "port VNB is connected to no device or resistor"
+
+
+def test_port_on_a_capacitor_only_fails():
+    with pytest.raises(extract.ExtractError) as caught:
+        check(case("capport"))
+    assert str(caught.value) == ("port VNB is connected to no device or resistor; "
+                                 "net VNB falls into 2 pieces not joined by resistors: VNB | VNB.t0")
+
+
+def test_net_in_two_pieces_fails():
+    with pytest.raises(extract.ExtractError) as caught:
+        check(case("split"))
+    assert str(caught.value) == "net A falls into 2 pieces not joined by resistors: A A.t0 | A.t1"
+
+
+@pytest.mark.parametrize("name, count", [("three", 3), ("five", 5)])
+def test_device_without_four_terminals_fails(name, count):
+    with pytest.raises(extract.ExtractError, match=f"^X0: expected 4 terminals, found {count}$"):
+        check(case(name))
+
+
+def test_capacitance_on_a_net_without_c_only_capacitance_fails():
+    with pytest.raises(extract.ExtractError) as caught:
+        check(case("extranet"))
+    assert str(caught.value) == ("net a_91_199 has 0.01 fF, C-only has none; "
+                                 "net a_91_47 has 0.01 fF, C-only has none")
+
+    # C-only nets the RC lacks
+    path = CASES / "extract_inv_1_conly_extranet.spice"
+    conly = extract.parse_netlist(path.read_text(), where=str(path))
+    with pytest.raises(extract.ExtractError) as caught:
+        extract.check_netlist(case("good"), INV, extract.kit_subcircuit(INV), conly)
+    assert str(caught.value) == ("net a_91_199 has 0 fF, C-only 0.01 fF (ratio 0.000); "
+                                 "net a_91_47 has 0 fF, C-only 0.01 fF (ratio 0.000)")
 
 
 def test_ports_out_of_order_fail():
@@ -145,7 +191,7 @@ def test_double_counted_capacitance_fails():
 
 @pytest.mark.parametrize("ratio", [1.021, 0.979])
 def test_capacitance_just_past_limit_fails(ratio):
-    # A holds 0.7 fF and Y 0.8 fF, so A moves further than Y
+    # A moves further than Y
     netlist = shifted(case("good"), (ratio - 1) * 0.7e-15)
     with pytest.raises(extract.ExtractError, match=f"net A has .* \\(ratio {ratio:.3f}\\)$"):
         check(netlist)
@@ -173,6 +219,91 @@ def test_garbled_files_fail(name, message):
         case(name)
 
 
+# capacitors rebuilt from C-only
+
+WEIGHTS = CASES / "extract_inv_1_spread.res.ext"
+
+
+def spread(weights_text=None, tmp_path=None):
+    rc = case("spread")
+    path = WEIGHTS
+    if weights_text is not None:
+        path = tmp_path / WEIGHTS.name
+        path.write_text(weights_text)
+    rc.capacitors = extract.spread_capacitance(rc, case("conly"), extract.read_weights(path))
+    return rc
+
+
+def test_rail_capacitance_lands_on_subnodes_by_weight():
+    rc = spread()
+    placed = {(cap.first, cap.second): cap.value for cap in rc.capacitors}
+
+    # weights: A 0 (written as -2.5), A.t0 10, A.t1 30, Y 10, Y.n0 20, Y.t0 40, Y.t1 30
+    expected = {
+        ("A.t0", "VGND"): 0.2e-15 * 10 / 40, ("A.t1", "VGND"): 0.2e-15 * 30 / 40,
+        ("A.t0", "VNB"): 0.1e-15 * 10 / 40, ("A.t1", "VNB"): 0.1e-15 * 30 / 40,
+        ("A.t0", "VPB"): 0.1e-15 * 10 / 40, ("A.t1", "VPB"): 0.1e-15 * 30 / 40,
+        ("A", "Y"): 0.3e-15,
+        ("VGND", "VPWR"): 0.05e-15,
+    }
+    for rail in ("VGND", "VPWR"):
+        for node, weight in [("Y", 10), ("Y.n0", 20), ("Y.t0", 40), ("Y.t1", 30)]:
+            expected[tuple(sorted((node, rail)))] = 0.25e-15 * weight / 100
+    assert sorted(placed) == sorted(expected)
+    for pair, value in expected.items():
+        assert placed[pair] == pytest.approx(value, rel=1e-12, abs=0.0), pair
+
+    # rebuilt netlist passes checks
+    for device in rc.devices:
+        device.params.update(nrd=0.0, nrs=0.0)
+    summary = check(rc)
+    assert summary.worst_ratio == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('rnode "Y.t1" 0 30 150 397 0\n', "", "net Y: no extresist weight for Y.t1"),
+    ('rnode "A.t1" 0 30 ', 'rnode "A.t1" 0 thirty ', "line 2: cannot read"),
+    ('rnode "A.t1" 0 30 ', 'rnode "A.t1" 0 nan ', "line 2: cannot read"),
+    ('rnode "A.t1" 0 30 135 397 0', 'rnode "A.t1" 0', "line 2: cannot read"),
+])
+def test_missing_or_garbled_weight_fails(old, new, message, tmp_path):
+    text = WEIGHTS.read_text()
+    assert text.count(old) == 1
+    with pytest.raises(extract.ExtractError, match=message):
+        spread(text.replace(old, new), tmp_path)
+
+
+def zeroed(nodes):
+    text = WEIGHTS.read_text()
+    for node, weight in nodes:
+        old = f'rnode "{node}" 0 {weight} '
+        assert text.count(old) == 1
+        text = text.replace(old, f'rnode "{node}" 0 -{weight} ')
+    return text
+
+
+def test_net_without_weight_fails(tmp_path):
+    text = zeroed([("Y", 10), ("Y.n0", 20), ("Y.t0", 40), ("Y.t1", 30)])
+    with pytest.raises(extract.ExtractError, match="net Y: extresist weights add up to 0"):
+        spread(text, tmp_path)
+
+
+def test_net_with_one_weighted_subnode_passes(tmp_path):
+    rc = spread(zeroed([("Y", 10), ("Y.n0", 20), ("Y.t1", 30)]), tmp_path)
+    placed = {(cap.first, cap.second): cap.value for cap in rc.capacitors}
+    assert placed[("VGND", "Y.t0")] == pytest.approx(0.25e-15, rel=1e-12)
+    assert not [pair for pair in placed if "VGND" in pair and {"Y", "Y.n0", "Y.t1"} & set(pair)]
+
+
+@pytest.mark.parametrize("first, second, total", [(4, 6, 10), (6, 4, 10), (-1.5, 6, 4.5),
+                                                  (-7, 6, 0)])
+def test_repeated_rnode_weights_add(tmp_path, first, second, total):
+    path = tmp_path / "repeated.res.ext"
+    path.write_text(f'rnode "Y" 0 {first} 164 289 0\nrnode "Y" 0 {second} 164 221 0\n'
+                    'rnode "Y.n0" 0 3 187 297 0\nresist "Y" "Y.n0" 18.9\n')
+    assert extract.read_weights(path) == {"Y": pytest.approx(total), "Y.n0": pytest.approx(3)}
+
+
 def test_spice_numbers():
     assert extract.parse_value("420000u") == pytest.approx(0.42)
     assert extract.parse_value("1e+06u") == pytest.approx(1.0)
@@ -190,10 +321,10 @@ def test_wrong_kit_fails(tmp_path):
 
 
 def test_missing_layout_fails(tmp_path, capsys):
-    with pytest.raises(KitError, match="layout of sky130_fd_sc_hd__nosuch_1 not found"):
-        extract.extract_cell("sky130_fd_sc_hd__nosuch_1", tmp_path)
-    assert extract.main(["sky130_fd_sc_hd__nosuch_1", "--out", str(tmp_path)]) == 1
-    assert "sky130_fd_sc_hd__nosuch_1: layout" in capsys.readouterr().err
+    with pytest.raises(KitError, match="layout of nokit__inv_1 not found"):
+        extract.extract_cell("nokit__inv_1", tmp_path)
+    assert extract.main(["nokit__inv_1", "--out", str(tmp_path)]) == 1
+    assert "nokit__inv_1: layout" in capsys.readouterr().err
 
 
 def test_all_cells_extract(tmp_path, capsys):
@@ -244,8 +375,7 @@ def test_inverter_simulates_in_ngspice(tmp_path):
     values = {name: float(found[name]) for name in names + ["rc_low", "rc_high"]}
     assert values["rc_low"] < 0.05 and values["rc_high"] > 1.75
 
-    # Resistance adds a few percent to the C-only delay. The kit schematic has
-    # no wiring or junction capacitance, so it is faster by about a fifth.
+    # RC slower than both references
     for edge in ("fall", "rise"):
         assert 1.0 < values[f"rc_{edge}"] / values[f"conly_{edge}"] < 1.1, values
         assert 1.0 < values[f"rc_{edge}"] / values[f"kit_{edge}"] < 1.5, values
@@ -310,7 +440,7 @@ def test_tech_copy_zeroes_exactly_the_named_lines(tmp_path):
     for before, after in zip(old, new):
         assert after.split() == before.split()[:2] + ["0"]
 
-    # every changed line lies in the typical variant block
+    # changes in the typical block
     lines = kit_tech.read_text().split("\n")
     blocks = [number for number, line in enumerate(lines, 1) if line.split()[:1] == ["variants"]]
     typical = lines.index("variants (),(orig),(si)") + 1
@@ -323,8 +453,8 @@ def test_tech_copy_zeroes_exactly_the_named_lines(tmp_path):
 
 
 def test_tech_copy_of_unknown_line_fails(tmp_path):
-    with pytest.raises(extract.ExtractError, match=r"not found \['resist \(nosuch\)/active'\]"):
-        extract.tech_copy(tmp_path / "tech", COMPARISON_LINES | {("resist", "(nosuch)/active")})
+    with pytest.raises(extract.ExtractError, match=r"not found \['resist \(nokit\)/active'\]"):
+        extract.tech_copy(tmp_path / "tech", COMPARISON_LINES | {("resist", "(nokit)/active")})
     assert not (tmp_path / "tech").exists()
 
 

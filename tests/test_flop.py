@@ -1,19 +1,22 @@
+import math
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from flop_slack import config
 from flop_slack.characterise import DECKS, measure_fo4
 from flop_slack.extract import extract_cell
-from flop_slack.flop import LONG_MARGIN_FO4, PUSHOUT, FlopBench
+from flop_slack.flop import (LONG_MARGIN_FO4, PUSHOUT, FlopBench, PointError, UnsettledError,
+                             pin_capacitances)
 from flop_slack.kit import model_lib
-from flop_slack.measure import Thresholds
+from flop_slack.measure import Edge, Thresholds
 from flop_slack.spice.session import Session
+from flop_slack.stimulus import BREAKPOINTS
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
-# FO4 of the extracted inv_1 at tt 1.80 V is near 110 ps; the bench only scales its
-# windows and step by it, so a round figure serves these tests
+# A round FO4 serves these tests, because the bench only scales its windows and step by it.
 FO4 = 110e-12
 SLEW = 100e-12
 LOAD = 3.4e-15
@@ -51,7 +54,7 @@ def test_pushout_constraint_sits_at_five_percent(bench):
     reference = point["reference_cq"]
     tolerance = max(2e-12, 0.05 * reference) / 10
 
-    # just inside: clock-to-Q at most 5% over the reference; just outside: more, or no capture
+    # just inside, then just outside
     found, holds, clock = bench.constraint_run("hold", False, SLEW, SLEW, point["value"])
     assert found.found and holds and found.time - clock <= PUSHOUT * reference
     found, holds, clock = bench.constraint_run("hold", False, SLEW, SLEW, point["value"] - 2 * tolerance)
@@ -65,13 +68,13 @@ def test_passfail_offset_against_direct_runs_either_side(bench):
     _, holds_before, _ = bench.constraint_run("hold", False, SLEW, SLEW, point["value"] - step)
     assert holds_after and not holds_before
 
-    # the pushout point needs more margin than the wrong-value point
+    # pushout needs more margin
     pushout = bench.constraint_point("hold", False, SLEW, SLEW)
     assert pushout["value"] > point["value"]
 
 
 def test_write_one_and_write_zero_hold_differ(bench):
-    # a swapped data edge would give the same value twice
+    # catches a swapped data edge
     falling = bench.constraint_point("hold", False, SLEW, SLEW)["value"]
     rising = bench.constraint_point("hold", True, SLEW, SLEW)["value"]
     assert abs(falling - rising) > 1e-12
@@ -107,12 +110,128 @@ def test_fo4_against_ngspice_measure(netlists, tmp_path, monkeypatch):
 
 
 def test_fast_edge_is_run_again_at_a_finer_step(bench):
-    # with 0.5 fF the output edges are a few bench steps long
+    # light load, fast edges
     light = bench.delay_point(10e-12, 0.5e-15)
     coarse = bench.delay_point(10e-12, 0.5e-15, step=bench.step)
-    # the finer step is a tenth of the faster edge as the first run measured it
+    # tenth of the faster edge
     assert light["step"] == pytest.approx(
         min(coarse["rise_transition"], coarse["fall_transition"]) / 10)
     assert light["step"] < bench.step
     heavy = bench.delay_point(SLEW, 20e-15)
     assert heavy["step"] == bench.step
+
+
+# stand-in benches, no ngspice
+def clock_rises(params):
+    """50% times of the rising clock ramps in a run's parameters."""
+    times = [0.0] + [params[f"clk_t{k}"] for k in range(1, BREAKPOINTS)]
+    levels = [params[f"clk_v{k}"] for k in range(BREAKPOINTS)]
+    return [0.5 * (times[k - 1] + times[k]) for k in range(1, len(times))
+            if levels[k - 1] == 0.0 and levels[k] == 1.0]
+
+
+class QRuns:
+    """Stand-in transient: Q rises 300 ps after the second rising clock edge and falls 300 ps
+    after the third. A run listed as unsettled leaves Q at 60% of the supply after rising."""
+
+    def __init__(self, unsettled):
+        self.unsettled = list(unsettled)
+        self.stops = []
+
+    def __call__(self, params, step, stop):
+        self.stops.append(stop)
+        high = 0.6 if self.unsettled[len(self.stops) - 1] else 1.0
+        rises = clock_rises(params)
+        vdd = params["vdd"]
+        times = [0.0]
+        values = [0.0]
+        for clock, level_from, level_to in ((rises[1], 0.0, high), (rises[2], high, 0.0)):
+            times += [clock + 250e-12, clock + 350e-12]
+            values += [level_from * vdd, level_to * vdd]
+        times.append(stop)
+        values.append(0.0)
+        return {"time": np.array(times), "v(q)": np.array(values)}
+
+
+def stand_in_bench(simulate):
+    return FlopBench(simulate, 1.8, FO4, Thresholds(), FO4 / 16, LOAD)
+
+
+def test_unsettled_run_is_run_again_with_twice_the_wait():
+    runs = QRuns([True, False])
+    bench = stand_in_bench(runs)
+    load = 2e-15
+    point = bench.delay_point(SLEW, load, step=bench.step)
+    assert len(runs.stops) == 2
+    # both waits double
+    assert runs.stops[1] - runs.stops[0] == pytest.approx(2 * bench._q_settle(load))
+    assert point["cell_rise"] == pytest.approx(300e-12)
+    assert point["cell_fall"] == pytest.approx(300e-12)
+
+
+def test_second_unsettled_run_fails():
+    runs = QRuns([True, True, False])
+    with pytest.raises(UnsettledError):
+        stand_in_bench(runs).delay_point(SLEW, 2e-15, step=FO4 / 16)
+    assert len(runs.stops) == 2
+
+
+def test_settled_first_run_is_not_repeated():
+    runs = QRuns([False, False])
+    stand_in_bench(runs).delay_point(SLEW, 2e-15, step=FO4 / 16)
+    assert len(runs.stops) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitances_take_the_larger_of_each_edge(order):
+    low_side = {"rise_capacitance": 2.0e-15, "fall_capacitance": 1.0e-15}
+    high_side = {"rise_capacitance": 1.5e-15, "fall_capacitance": 3.0e-15}
+    picked = pin_capacitances([low_side, high_side][::order])
+    assert picked == {"rise_capacitance": 2.0e-15, "fall_capacitance": 3.0e-15}
+
+
+@pytest.mark.parametrize("states", [
+    [],
+    [{"rise_capacitance": 1e-15, "fall_capacitance": math.nan}],
+    [{"rise_capacitance": 1e-15, "fall_capacitance": 1e-15},
+     {"rise_capacitance": -1e-15, "fall_capacitance": 1e-15}],
+    [{"rise_capacitance": 1e-15}],
+])
+def test_pin_capacitances_reject_missing_or_garbled_states(states):
+    with pytest.raises((ValueError, KeyError)):
+        pin_capacitances(states)
+
+
+class CaptureFlop(FlopBench):
+    """Captures at a margin of 50 ps or more with the given clock-to-Q, and counts its runs."""
+
+    def __init__(self, reference_cq=400e-12):
+        super().__init__(None, 1.8, FO4, Thresholds(), FO4 / 16, LOAD)
+        self.reference_cq = reference_cq
+        self.calls = 0
+
+    def constraint_run(self, kind, data_rising, clock_slew, data_slew, margin, step=None):
+        self.calls += 1
+        if margin >= 50e-12:
+            return Edge(1, time=self.reference_cq, slew=50e-12), True, 0.0
+        return Edge(0), False, 0.0
+
+
+def test_capture_flop_bisects_to_its_boundary():
+    point = CaptureFlop().constraint_point("hold", False, SLEW, SLEW)
+    assert 0 <= point["value"] - 50e-12 <= point["bound"] / 10
+
+
+@pytest.mark.parametrize("reference_cq", [math.nan, math.inf, 0.0, -100e-12])
+def test_garbled_reference_clock_to_q_raises(reference_cq):
+    with pytest.raises(PointError, match="reference clock-to-Q"):
+        CaptureFlop(reference_cq).constraint_point("hold", False, SLEW, SLEW)
+
+
+@pytest.mark.parametrize("name", ["tolerance", "width"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, 0.0, -1e-12])
+def test_garbled_tolerance_or_width_raises_before_any_run(name, value):
+    bench = CaptureFlop()
+    with pytest.raises(ValueError, match=name):
+        bench.constraint_point("hold", False, SLEW, SLEW, guess=60e-12, **{name: value})
+    assert bench.calls == 0

@@ -57,7 +57,8 @@ def write_record(build, case, shares=None):
                                "reference_cq": BOUND / 0.05, "bound": 10 * BOUND,
                                "passed": abs(share) <= 1})
             tables[key] = {"first": points, "refined": None, "passed": True}
-        arcs.append({"timing_type": arc["timing_type"], "tables": tables, "passed": True})
+        arcs.append({"pin": arc["pin"], "timing_type": arc["timing_type"], "tables": tables,
+                     "passed": True})
     path = build / "char" / CV.name / f"{cell['cell']}.unseen.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"cell": cell["cell"], "cv": CV.name, "arcs": arcs}))
@@ -84,8 +85,30 @@ def test_point_just_past_bound_fails(build, case, capsys, share):
     rows = result_rows(capsys.readouterr().out)
     missed = [row for row in rows if row[-1] == "MISS"]
     assert len(rows) == 12 and len(missed) == 1
-    assert missed[0][2:4] == ["hold_rising", "fall_constraint"]
-    assert float(missed[0][8]) == pytest.approx(share * 2.0, abs=0.006)
+    assert missed[0][2:5] == ["D", "hold_rising", "fall_constraint"]
+    assert float(missed[0][9]) == pytest.approx(share * 2.0, abs=0.006)
+
+
+def test_record_of_another_pin_fails(build, case, capsys):
+    write_record(build, case)
+    path = build / "char" / CV.name / f"{case['cells'][0]['cell']}.unseen.json"
+    record = json.loads(path.read_text())
+    record["arcs"][0]["pin"] = "SCD"
+    path.write_text(json.dumps(record))
+    assert gates.check_unseen([CV], build) == 1
+    output = capsys.readouterr().out
+    assert "D setup_rising rise_constraint: no unseen points recorded" in output
+
+
+@pytest.mark.parametrize("reference_cq", [float("nan"), 0.0, -4e-11])
+def test_garbled_reference_fails(build, case, capsys, reference_cq):
+    write_record(build, case)
+    path = build / "char" / CV.name / f"{case['cells'][0]['cell']}.unseen.json"
+    record = json.loads(path.read_text())
+    record["arcs"][0]["tables"]["rise_constraint"]["first"][0]["reference_cq"] = reference_cq
+    path.write_text(json.dumps(record))
+    assert gates.check_unseen([CV], build) == 1
+    assert "setup_rising rise_constraint" in capsys.readouterr().out
 
 
 def test_missing_unseen_record_fails(build, capsys):
@@ -128,9 +151,9 @@ def test_table_value_against_hand_calculation(build, case, capsys):
     expected = ((1 - u) * (1 - v) * 0.1021 + u * (1 - v) * 0.0847
                 + (1 - u) * v * 0.1402 + u * v * 0.1236) * 1e3
 
-    row = next(row for row in rows if row[2:6] == ["setup_rising", "rise_constraint",
+    row = next(row for row in rows if row[3:7] == ["setup_rising", "rise_constraint",
                                                    f"{x * 1e3:.2f}", f"{y * 1e3:.2f}"])
-    assert float(row[6]) == pytest.approx(expected, abs=0.006)
+    assert float(row[7]) == pytest.approx(expected, abs=0.006)
 
     # a gate that read clock slew as data slew would land this far off
     table = case["cells"][0]["arcs"][0]["tables"]["rise_constraint"]
@@ -184,6 +207,94 @@ def test_missing_inputs_fail(tmp_path):
     assert gates.check_pending([CV], pending, tmp_path) == 1
     pending.write_text("flop-slack:unbuilt:sweep  not built\n")
     assert gates.check_pending([CV], pending, tmp_path) == 1
+
+
+def test_unmet_refinement_needs_its_own_row(tmp_path):
+    item = {"pin": "Q", "timing_type": "rising_edge", "check": "refinement", "table": "delay",
+            "reason": "2 interval midpoints still miss"}
+    write_left_out(tmp_path, {"sky130_fd_sc_hd__dfxtp_1": {"written": True, "left_out": [item]}})
+    pending = tmp_path / "pending"
+    pending.write_text(f"flop-slack:miss:{CV.name}/sky130_fd_sc_hd__dfxtp_1/Q/rising_edge  left out\n")
+    assert gates.check_pending([CV], pending, tmp_path) == 1
+    pending.write_text(f"flop-slack:miss:{CV.name}/sky130_fd_sc_hd__dfxtp_1/Q/rising_edge/refinement"
+                       "  2 midpoints over the refinement limit\n")
+    assert gates.check_pending([CV], pending, tmp_path) == 0
+
+
+# Output limits against a direct run
+
+LIMITS = {"max_capacitance": 0.0471, "max_transition": 0.612}
+
+
+def write_limits(build, case, limits=LIMITS, max_transition=0.612):
+    cells = copy.deepcopy(case["cells"])
+    cells[0]["limits"] = {"Q": limits}
+    return writer.write_library(build / "lib" / f"{CV.name}.lib", corner=case["corner"],
+                                volts=case["volts"], temp=case["temp"], header_name=case["header"],
+                                cells=cells, max_transition=max_transition)
+
+
+def linear_transition(share=1.0):
+    """A stand-in Q whose slower transition is 0.612 ns times `share` at 47.1 fF and
+    proportional to the load."""
+    def transition(cell, cv, load):
+        return share * 0.612e-9 * load / 47.1e-15
+    return transition
+
+
+@pytest.mark.parametrize("share, passed", [(1.0, True), (1.0499, True), (0.9501, True),
+                                           (1.0501, False), (0.9499, False)])
+def test_limit_within_arc_bound(tmp_path, case, capsys, share, passed):
+    write_limits(tmp_path, case)
+    assert gates.check_limits([CV], tmp_path, linear_transition(share)) == (0 if passed else 1)
+    row = [line for line in capsys.readouterr().out.splitlines() if "dfxtp_1 Q" in line][0].split()
+    assert float(row[3]) == pytest.approx(0.0471)
+    assert float(row[4]) == pytest.approx(612 * share, rel=1e-5)
+
+
+def test_limit_floor_of_two_ps(tmp_path, case):
+    # 5% of 30 ps is 1.5 ps, so the 2 ps floor decides
+    write_limits(tmp_path, case, {"max_capacitance": 0.0471, "max_transition": 0.030}, 0.030)
+    assert gates.check_limits([CV], tmp_path, lambda cell, cv, load: 31.9e-12) == 0
+    assert gates.check_limits([CV], tmp_path, lambda cell, cv, load: 32.1e-12) == 1
+
+
+@pytest.mark.parametrize("max_capacitance", [2 * 0.0471, 47.1])
+def test_doubled_or_femtofarad_limit_fails(tmp_path, case, capsys, max_capacitance):
+    write_limits(tmp_path, case, {"max_capacitance": max_capacitance, "max_transition": 0.612})
+    assert gates.check_limits([CV], tmp_path, linear_transition()) == 1
+    assert "MISS" in capsys.readouterr().out
+
+
+def test_pin_default_max_transition_is_used(tmp_path, case):
+    write_limits(tmp_path, case, {"max_capacitance": 0.0471}, max_transition=0.612)
+    assert gates.check_limits([CV], tmp_path, linear_transition()) == 0
+
+
+def test_limit_without_transition_fails(tmp_path, case, capsys):
+    write_limits(tmp_path, case, {"max_capacitance": 0.0471}, max_transition=None)
+    assert gates.check_limits([CV], tmp_path, linear_transition()) == 1
+    assert "no max_transition" in capsys.readouterr().out
+
+
+def test_no_limit_or_no_library_fails(tmp_path, case, capsys):
+    assert gates.check_limits([CV], tmp_path, linear_transition()) == 1
+    assert "cannot read limits" in capsys.readouterr().out
+    write(tmp_path / "lib" / f"{CV.name}.lib", case["cells"], case)
+    assert gates.check_limits([CV], tmp_path, linear_transition()) == 1
+    assert "no max_capacitance was checked" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0])
+def test_failed_or_garbled_run_fails(tmp_path, case, capsys, value):
+    write_limits(tmp_path, case)
+
+    def broken(cell, cv, load):
+        raise RuntimeError("ngspice stopped")
+
+    assert gates.check_limits([CV], tmp_path, broken) == 1
+    assert "ngspice stopped" in capsys.readouterr().out
+    assert gates.check_limits([CV], tmp_path, lambda cell, cv, load: value) == 1
 
 
 # Accuracy checks on the pending list

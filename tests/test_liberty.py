@@ -113,11 +113,11 @@ def test_cell_conventions():
 
 def test_missing_header_or_cell_fails():
     with pytest.raises(KitError, match="not found"):
-        shipped.read_header("sky130_fd_sc_hd__tt_025C_9v99")
+        shipped.read_header("nokit")
     with pytest.raises(KitError, match="nokit"):
         shipped.read_header(TYPICAL, kit="nokit")
     with pytest.raises(LibertyError, match="not found"):
-        shipped.read_cell(TYPICAL, "sky130_fd_sc_hd__dfxtp_9")
+        shipped.read_cell(TYPICAL, "nokit")
 
 
 def test_garbled_header_fails(tmp_path, monkeypatch):
@@ -312,7 +312,7 @@ def test_bad_input_leaves_no_file(case, tmp_path, spoil, message):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("changes", [{"kit": "nokit"}, {"header_name": "sky130_fd_sc_hd__tt_025C_9v99"}])
+@pytest.mark.parametrize("changes", [{"kit": "nokit"}, {"header_name": "nokit"}])
 def test_missing_header_leaves_no_file(case, tmp_path, changes):
     with pytest.raises(KitError):
         write(tmp_path / "out.lib", case["cells"], case, **changes)
@@ -334,6 +334,93 @@ def test_failed_rewrite_keeps_previous_library(case, tmp_path):
         write(path, cells, case)
     assert path.read_text() == before
     assert list(tmp_path.iterdir()) == [path]
+
+
+# kit numbers and limits
+
+def _numbers(group) -> set:
+    """Every number of the group's simple attributes, outside tables, in its pins too."""
+    found = set()
+    for attribute in group.attributes:
+        if isinstance(attribute.value, (int, float)) and not isinstance(attribute.value, bool):
+            found.add(float(attribute.value))
+    for pin in group.get_groups("pin"):
+        found |= _numbers(pin)
+    return found
+
+
+def _pin_numbers(cell) -> set:
+    return set().union(*(_numbers(pin) for pin in cell.get_groups("pin")))
+
+
+def test_library_without_limits_holds_no_kit_number(case, tmp_path):
+    path = write(tmp_path / "out.lib", case["cells"], case)
+    library = parse_liberty(path.read_text())
+    ours = library.get_group("cell", DFXTP)
+    theirs = shipped.cell_group(TYPICAL, DFXTP)
+    assert _pin_numbers(ours) & _pin_numbers(theirs) == set()
+    q = ours.get_group("pin", "Q")
+    assert q.get_attributes("max_capacitance") == [] and q.get_attributes("max_transition") == []
+    for name in ("default_max_transition", "default_fanout_load", "default_input_pin_cap",
+                 "default_output_pin_cap", "default_inout_pin_cap"):
+        assert library.get_attributes(name) == [], name
+
+
+def test_own_limits_are_written(case, tmp_path):
+    cells = copy.deepcopy(case["cells"])
+    cells[0]["limits"] = {"Q": {"max_capacitance": 0.0471, "max_transition": 0.612}}
+    path = write(tmp_path / "out.lib", cells, case, max_transition=0.612)
+    library = parse_liberty(path.read_text())
+    q = library.get_group("cell", DFXTP).get_group("pin", "Q")
+    assert q["max_capacitance"] == 0.0471 and q["max_transition"] == 0.612
+    assert library["default_max_transition"] == 0.612
+
+
+@pytest.mark.parametrize("value", [0.0, -0.01, float("nan")])
+def test_bad_limit_fails(case, tmp_path, value):
+    cells = copy.deepcopy(case["cells"])
+    cells[0]["limits"] = {"Q": {"max_capacitance": value, "max_transition": 0.612}}
+    with pytest.raises(LibertyError, match="max_capacitance"):
+        write(tmp_path / "out.lib", cells, case)
+    with pytest.raises(LibertyError, match="default_max_transition"):
+        write(tmp_path / "out.lib", case["cells"], case, max_transition=value)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_cell_without_constraint_group_is_read_by_opensta(case, tmp_path):
+    cells = copy.deepcopy(case["cells"])
+    cells[0]["arcs"] = [arc for arc in cells[0]["arcs"] if arc["timing_type"] != "setup_rising"]
+    path = write(tmp_path / "out.lib", cells, case)
+    script = tmp_path / "read.tcl"
+    # the arc sets OpenSTA built: clock-to-Q and hold, without setup
+    script.write_text(f"read_liberty {path}\n"
+                      f"set sets [get_timing_edges -of_objects [get_lib_cells */{DFXTP}]]\n"
+                      f"puts \"arc sets [regexp -all TimingArcSet $sets]\"\n")
+    output = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+    timing_types = [group["timing_type"] for pin in parse_liberty(path.read_text())
+                    .get_group("cell", DFXTP).get_groups("pin") for group in pin.get_groups("timing")]
+    assert "setup_rising" not in timing_types and "hold_rising" in timing_types
+    assert "arc sets 2" in output
+
+
+SAMPLES = Path(__file__).parent.parent / "samples"
+
+
+def test_sample_load_index_is_our_own():
+    """The committed 0.80 V sample's Q load index and limits differ from every number of the
+    kit's dfxtp_1 at 1.80 V."""
+    ours = parse_liberty((SAMPLES / "flop_slack__tt_025C_0v80.lib").read_text())
+    kit_q = shipped.cell_group(TYPICAL, DFXTP).get_group("pin", "Q")
+    kit_loads = set()
+    for timing in kit_q.get_groups("timing"):
+        for name in ("cell_rise", "rise_transition"):
+            kit_loads |= {round(v, 9) for v in timing.get_group(name).get_array("index_2")[0]}
+    q = ours.get_group("cell", DFXTP).get_group("pin", "Q")
+    loads = [round(v, 9) for v in q.get_groups("timing")[0].get_group("cell_rise").get_array("index_2")[0]]
+    # only the lightest load, 0.5 fF, is a round number both choose
+    assert set(loads[1:]) & kit_loads == set()
+    assert q["max_capacitance"] != kit_q["max_capacitance"]
+    assert q["max_capacitance"] == pytest.approx(loads[-1], rel=1e-6)
 
 
 # timing tables of a Liberty file

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from flop_slack.library import merge_cell, written_cell
+from flop_slack.library import _add_arc, merge_cell, merge_unseen, written_cell
 
 CASES = Path(__file__).parent / "cases"
-PARTS = ["nldm", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pins"]
+PARTS = ["load", "nldm", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pins"]
 
 
 @pytest.fixture(scope="module")
@@ -67,10 +67,8 @@ def test_passing_arc_uses_final_tables(case, merged):
     assert len(setup["tables"]["rise_constraint"]["index_1"]) == 4
     assert cell["arcs"][0]["tables"] == merged["arcs"][0]["tables"]
 
-    # largest input slew of the delay table, not of a load or constraint index
-    from flop_slack.library import largest_load
-    assert cell["limits"]["Q"]["max_transition"] == 0.75
-    assert cell["limits"]["Q"]["max_capacitance"] == largest_load(cell["arcs"][0]["tables"], 0.75)
+    # our own limits from the load part, in pF and ns
+    assert cell["limits"]["Q"] == pytest.approx({"max_capacitance": 0.047, "max_transition": 0.75})
     assert cell["pins"]["CLK"] == {"rise_capacitance": 0.00181, "fall_capacitance": 0.00169}
 
 
@@ -107,18 +105,120 @@ def test_step_miss_leaves_cell_out(case, merged):
     assert failure in left_out
 
 
-def test_largest_load_by_hand():
-    from flop_slack.library import largest_load
-    tables = {
-        "rise_transition": {"index_2": [0.001, 0.01, 0.1],
-                            "values": [[0.05, 0.3, 2.0], [0.06, 0.4, 2.2]]},
-        "fall_transition": {"index_2": [0.001, 0.01, 0.1],
-                            "values": [[0.04, 0.5, 1.0], [0.05, 0.2, 1.1]]},
-    }
-    # the worst column values are 0.06, 0.5 and 2.2; 1.5 is crossed at 0.01 + (1.0 / 1.7) * 0.09
-    assert largest_load(tables, 1.5) == pytest.approx(0.01 + 1.0 / 1.7 * 0.09)
-    # the fall table sets the limit where it is the worse one
-    assert largest_load(tables, 0.45) == pytest.approx(0.001 + (0.39 / 0.44) * 0.009)
-    assert largest_load(tables, 3.0) == 0.1
-    with pytest.raises(ValueError):
-        largest_load(tables, 0.01)
+def test_failed_top_load_writes_no_limits(case, tmp_path):
+    spoilt = copy.deepcopy(case)
+    load = spoilt["parts"]["load"]
+    for key in ("max_capacitance", "max_transition", "transition"):
+        del load[key]
+    load["failed"] = [{"pin": "Q", "timing_type": "limits", "reason": "did not reach 0.75 ns"}]
+    write_parts(tmp_path, spoilt)
+    cell, left_out = written_cell(merge_cell(tmp_path, case["cell"]), case["unseen"])
+    assert cell["limits"] == {}
+    assert {"pin": "Q", "timing_type": "limits", "reason": "did not reach 0.75 ns"} in left_out
+
+
+def test_failed_constraint_table_leaves_out_its_group(case, tmp_path):
+    spoilt = copy.deepcopy(case)
+    part = spoilt["parts"]["setup_fall"]
+    del part["arcs"]
+    part["passfail"] = []
+    part["failed"] = [{"pin": "D", "timing_type": "setup_rising", "table": "fall_constraint",
+                       "reason": "no bracket after 12 doublings"}]
+    write_parts(tmp_path, spoilt)
+    cell, left_out = written_cell(merge_cell(tmp_path, case["cell"]), case["unseen"])
+    assert [arc["timing_type"] for arc in cell["arcs"]] == ["rising_edge"]
+    setup = [item for item in left_out if item["timing_type"] == "setup_rising"]
+    assert [item["reason"] for item in setup] == [
+        "no bracket after 12 doublings", "timing group left out, ['fall_constraint'] failed"]
+
+
+def two_pin_case(case, failing_pin):
+    """dfxtp_1's records with a second constrained pin, SCD, whose tables differ from D's;
+    the unseen-point check of `failing_pin`'s setup_rising misses."""
+    merged_arcs, unseen_arcs = [], []
+    for arc in case["parts"]["setup_rise"]["arcs"] + case["parts"]["setup_fall"]["arcs"]:
+        merged_arcs.append(copy.deepcopy(arc))
+    second = []
+    for arc in merged_arcs:
+        other = copy.deepcopy(arc)
+        other["pin"] = "SCD"
+        for table in other["tables"].values():
+            table["values"] = [[value + 0.05 for value in row] for row in table["values"]]
+        second.append(other)
+    for pin in ("D", "SCD"):
+        record = copy.deepcopy(case["unseen"]["arcs"][0])
+        record["pin"] = pin
+        if pin == "SCD":
+            for entry in record["tables"].values():
+                entry["table"]["values"] = [[v + 0.05 for v in row] for row in entry["table"]["values"]]
+        if pin == failing_pin:
+            record["passed"] = False
+            entry = record["tables"]["rise_constraint"]
+            entry["passed"] = False
+            entry["refined"][1].update(error=3.0e-12, passed=False)
+        unseen_arcs.append(record)
+    return merged_arcs + second, {"cell": case["cell"], "arcs": unseen_arcs}
+
+
+@pytest.mark.parametrize("failing_pin", ["D", "SCD"])
+def test_unseen_check_is_keyed_by_pin(case, merged, failing_pin):
+    arcs, unseen_record = two_pin_case(case, failing_pin)
+    merged["arcs"] = [arc for arc in merged["arcs"] if arc["timing_type"] == "rising_edge"]
+    for arc in arcs:
+        _add_arc(merged["arcs"], arc)
+    cell, left_out = written_cell(merged, unseen_record)
+    written = {(arc["pin"], arc["timing_type"]) for arc in cell["arcs"]}
+    passing_pin = "SCD" if failing_pin == "D" else "D"
+    assert written == {("Q", "rising_edge"), (passing_pin, "setup_rising")}
+    assert [(item["pin"], item["timing_type"]) for item in left_out] == [(failing_pin, "setup_rising")]
+
+    # each pin keeps the tables of its own check
+    setup = [arc for arc in cell["arcs"] if arc["timing_type"] == "setup_rising"][0]
+    own = [arc for arc in unseen_record["arcs"] if arc["pin"] == passing_pin][0]
+    assert setup["tables"]["rise_constraint"] == own["tables"]["rise_constraint"]["table"]
+
+
+def test_merge_unseen_keeps_pins_apart(case, tmp_path):
+    _, unseen_record = two_pin_case(case, "SCD")
+    for part, key in (("setup_rise", "rise_constraint"), ("setup_fall", "fall_constraint"),
+                      ("hold_rise", "rise_constraint"), ("hold_fall", "fall_constraint")):
+        arcs = []
+        for arc in unseen_record["arcs"]:
+            arc = copy.deepcopy(arc)
+            arc["timing_type"] = f"{part.split('_')[0]}_rising"
+            arc["tables"] = {key: arc["tables"]["rise_constraint"]}
+            arc["passed"] = arc["tables"][key]["passed"]
+            arcs.append(arc)
+        (tmp_path / f"{case['cell']}.{part}.unseen.json").write_text(
+            json.dumps({"cell": case["cell"], "arcs": arcs}))
+    joined = merge_unseen(tmp_path, case["cell"])
+    found = {(arc["pin"], arc["timing_type"]): arc for arc in joined["arcs"]}
+    assert sorted(found) == [("D", "hold_rising"), ("D", "setup_rising"),
+                             ("SCD", "hold_rising"), ("SCD", "setup_rising")]
+    assert found[("D", "setup_rising")]["passed"]
+    assert not found[("SCD", "setup_rising")]["passed"]
+    assert set(found[("D", "setup_rising")]["tables"]) == {"rise_constraint", "fall_constraint"}
+
+
+def test_remaining_refinement_miss_is_listed_and_written(case, merged):
+    delay = merged["arcs"][0]
+    delay["refinement"] = {"delay": {"rounds": [], "remaining": [
+        {"x": 1e-10, "y": 2e-14, "axis": 1, "error": 3e-12, "limit": 2e-12},
+        {"x": 1e-10, "y": 4e-14, "axis": 2, "error": -5e-12, "limit": 2e-12}]}}
+    cell, left_out = written_cell(merged, case["unseen"])
+    assert "rising_edge" in [arc["timing_type"] for arc in cell["arcs"]]
+    listed = [item for item in left_out if item.get("check") == "refinement"]
+    assert len(listed) == 1
+    assert listed[0]["worst_share"] == pytest.approx(2.5)
+    assert (listed[0]["pin"], listed[0]["timing_type"], listed[0]["count"]) == ("Q", "rising_edge", 2)
+
+
+def test_unresolved_refinement_miss_is_listed(case, merged):
+    setup = [arc for arc in merged["arcs"] if arc["timing_type"] == "setup_rising"][0]
+    setup["refinement"] = {"rise_constraint": {"rounds": [], "remaining": [
+        {"x": 0.1, "y": 0.2, "axis": 2, "limit": 0.004, "error": None, "direct": None,
+         "passes_above": False, "passes_below": False, "reason": "no bracket"}]}}
+    cell, left_out = written_cell(merged, case["unseen"])
+    listed = [item for item in left_out if item.get("check") == "refinement"]
+    assert len(listed) == 1 and listed[0]["worst_share"] is None
+    assert "error not resolved" in listed[0]["reason"]

@@ -18,7 +18,7 @@ def test_rising_edge_time_and_slew_by_hand():
     found = edge(time, wave, 1.8, True, LEVELS)
     assert found.found
     assert found.time == pytest.approx(2.5, abs=1e-9)
-    # 20% to 80% of a 1.0 ramp
+    # 20-80% of a 1.0 ramp
     assert found.slew == pytest.approx(0.6, abs=1e-9)
 
 
@@ -61,7 +61,7 @@ def test_thresholds_from_header_and_missing_key():
         "slew_derate_from_library": 1.0}
     levels = Thresholds.from_header(header)
     assert levels.ramp_time(0.6e-9) == pytest.approx(1.0e-9)
-    # a rising ramp crosses 40% at 0.4 of its time, a falling one crosses 60% at 0.4 too
+    # 40% rising, 60% falling
     assert levels.input_crossing(True) == pytest.approx(0.4)
     assert levels.input_crossing(False) == pytest.approx(0.4)
     del header["thresholds"]["slew_upper_threshold_pct_fall"]
@@ -73,6 +73,55 @@ def test_settled():
     time, wave = ramp_wave(2.0, 1.0)
     assert settled(time, wave, 5.0, 1.0, 1.0)
     assert not settled(time, wave, 2.5, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("slew", [float("nan"), float("inf"), 0.0, -0.6e-9])
+def test_unusable_slew_fails(slew):
+    with pytest.raises(MeasureError, match="slew"):
+        LEVELS.ramp_time(slew)
+    with pytest.raises(MeasureError, match="slew"):
+        LEVELS.ramp_time(slew, rising=False)
+
+
+@pytest.mark.parametrize("levels", [
+    Thresholds(slew_derate=float("nan")),
+    Thresholds(slew_lower_rise=0.8, slew_upper_rise=0.2)])
+def test_garbled_thresholds_give_no_ramp(levels):
+    with pytest.raises(MeasureError):
+        levels.ramp_time(0.6e-9)
+
+
+# settled() limit, both rails
+SETTLE_VDD = 1.8
+
+
+@pytest.mark.parametrize("high", [True, False])
+@pytest.mark.parametrize("away, passed", [(0.099, True), (0.101, False)])
+def test_settled_just_inside_and_past_limit(high, away, passed):
+    time = np.linspace(0.0, 10.0, 11)
+    target = SETTLE_VDD if high else 0.0
+    level = SETTLE_VDD * (1.0 - away) if high else SETTLE_VDD * away
+    wave = np.where(np.abs(time - 5.0) <= 1.0, level, SETTLE_VDD - target)
+    assert settled(time, wave, 5.5, target, SETTLE_VDD) is passed
+
+
+@pytest.mark.parametrize("at, target, vdd, fraction", [
+    (float("nan"), 1.8, 1.8, 0.1), (5.0, float("nan"), 1.8, 0.1),
+    (5.0, float("inf"), 1.8, 0.1), (5.0, 1.8, float("nan"), 0.1),
+    (5.0, 1.8, float("inf"), 0.1), (5.0, 1.8, 1.8, float("nan")),
+    (5.0, 1.8, 1.8, float("inf")), (5.0, 1.8, 0.0, 0.1), (5.0, 1.8, 1.8, 0.0)])
+def test_settled_garbled_number_fails(at, target, vdd, fraction):
+    time = np.linspace(0.0, 10.0, 11)
+    with pytest.raises(MeasureError):
+        settled(time, np.full_like(time, 1.8), at, target, vdd, fraction)
+
+
+def test_settled_garbled_wave_fails():
+    time = np.linspace(0.0, 10.0, 11)
+    wave = np.full_like(time, 1.8)
+    wave[5] = np.nan
+    with pytest.raises(MeasureError):
+        settled(time, wave, 5.0, 1.8, 1.8)
 
 
 def test_waveform_breakpoints_and_padding():
@@ -96,3 +145,14 @@ def test_waveform_overlap_and_overflow_fail():
         wave.ramp((2 * k + 1) * 1e-9, 0.5e-9, float(k % 2 == 0))
     with pytest.raises(ValueError):
         wave.params("d", stop=20e-9)
+
+
+@pytest.mark.parametrize("build", [
+    lambda: Waveform(float("nan")),
+    lambda: Waveform(0.0).ramp(float("nan"), 1e-9, 1.0),
+    lambda: Waveform(0.0).ramp(1e-9, float("inf"), 1.0),
+    lambda: Waveform(0.0).ramp(1e-9, 1e-9, float("nan")),
+    lambda: Waveform(0.0).ramp(1e-9, 1e-9, 1.0).params("d", stop=float("nan"))])
+def test_waveform_non_finite_fails(build):
+    with pytest.raises(ValueError, match="not finite"):
+        build()

@@ -1,5 +1,3 @@
-"""Tests of the kit comparison in the result tables."""
-
 import json
 from pathlib import Path
 
@@ -36,7 +34,7 @@ def test_histogram_of_case():
     assert counts(rows, "-2 to +0") == (0, 1, 1)
     assert counts(rows, "+0 to +2") == (1, 1, 2)
     assert counts(rows, "+2 to +5") == (1, 0, 1)
-    # a negative kit value: (-250.5 + 200) / -200 is +25.25%
+    # negative kit value, +25.25%
     assert counts(rows, "+20 to +40") == (0, 1, 1)
     assert counts(rows, "+60 and above") == (1, 0, 1)
     assert counts(rows, "entries") == (4, 3, 7)
@@ -51,7 +49,7 @@ def test_histogram_leaves_constraints_out():
 
 def test_medians_of_case():
     rows = {row[0]: row for row in kit_errors(REFERENCE)}
-    # cell_rise errors -40.001, +1.999, +2.001, +60.5
+    # cell_rise: -40.001, +1.999, +2.001, +60.5
     assert rows["cell_rise"][1:3] == (4, "+2.0")
     assert rows["rise_transition"][1:3] == (3, "+0.0")
     assert reference_errors(REFERENCE)["rise_transition"][2] == pytest.approx(25.25)
@@ -153,7 +151,7 @@ def write_records(directory, cell):
 
 
 def test_rows_from_records(tmp_path):
-    # every constraint table of the cell as the case's setup_rising rise_constraint
+    # four copies of one table
     text = CONSTRAINTS.read_text()
     start = text.index("            timing () {", text.index('cell ("flop_clock_first")'))
     end = text.index("            }\n", text.index("}\n            }", start)) + len("            }\n")
@@ -177,6 +175,6 @@ def test_rows_from_records(tmp_path):
 
 def test_missing_kit_table_fails(tmp_path):
     write_records(tmp_path / "char" / "tt_1v80", "flop_clock_first")
-    # the case library holds setup_rising rise_constraint only
+    # case holds setup_rising rise_constraint only
     with pytest.raises(ResultsError, match="no setup_rising fall_constraint"):
         constraint_rows("tt_1v80", "flop_clock_first", CONSTRAINTS, build=tmp_path)

@@ -16,11 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 DECK = CASES / "session_inverter.sp"
 CELL = CASES / "session_inverter_cell.sp"
+SEED_DECK = CASES / "session_seed.sp"
 STEP, STOP = 5e-12, 1.6e-9
 WAVES = ["v(in)", "v(a)"]
 
-# A fresh process per job, because the process holds one circuit and the canary needs a
-# freshly loaded one. The jobs start first and run beside the in-process tests.
+# worker for a fresh circuit
 WORKER = """
 import json, sys
 from pathlib import Path
@@ -95,7 +95,7 @@ def warm(workers, tmp_path_factory):
                    cache_dir=tmp_path_factory.mktemp("warm_cache"))
 
 
-# runs
+# analysis runs
 def test_transient_reaches_stop(warm):
     waves = warm.run({"vdd": 0.8}, STEP, STOP, WAVES + ["i(vs)"])
     assert sorted(waves) == ["i(vs)", "time", "v(a)", "v(in)"]
@@ -130,7 +130,7 @@ def test_dc_sweep(warm):
         warm.dc({"vdd": 0.8}, "rtrap", 0.0, 0.8, 0.1, ["v(a)"])
 
 
-# failures
+# run failures
 def test_unknown_parameter_fails(warm):
     with pytest.raises(SpiceError) as caught:
         warm.run({"vdd": 0.8, "nosuch": 1.0}, STEP, STOP, WAVES)
@@ -141,7 +141,7 @@ def test_unknown_parameter_fails(warm):
 
 
 def test_non_finite_parameter_refused(warm):
-    # sent to ngspice this would unload the circuit
+    # refused before ngspice
     with pytest.raises(SpiceError, match="not a finite number"):
         warm.run({"vdd": float("nan")}, STEP, STOP, WAVES)
     assert len(warm.run({"vdd": 1.2}, STEP, STOP, WAVES)["time"]) > 100
@@ -156,7 +156,7 @@ def test_transient_stopped_short_fails(warm):
 
 
 def test_missing_vector_fails(warm):
-    # b is a node of the circuit, but the deck does not save it
+    # b exists but is unsaved
     with pytest.raises(SpiceError, match=r"v\(b\)"):
         warm.run({"vdd": 0.8}, STEP, STOP, ["v(a)", "v(b)"])
     with pytest.raises(SpiceError, match="differ in length"):
@@ -192,7 +192,7 @@ def test_garbled_deck_fails(workers):
     assert "garbled" in result["error"] and "unknown subckt" in result["error"]
 
 
-# cache
+# result cache
 def test_key_follows_included_contents(tmp_path):
     cell = tmp_path / "cell.sp"
     shutil.copy(CELL, cell)
@@ -215,6 +215,29 @@ def test_key_follows_included_contents(tmp_path):
     assert again.key(params, STEP, STOP, WAVES[::-1]) != before
     cold = Session(DECK.read_text(), includes=[cell], cache_dir=tmp_path, temp=-40.0)
     assert cold.key(params, STEP, STOP, WAVES) != before
+
+
+def test_key_follows_seed(tmp_path):
+    params = {"vdd": 0.8}
+    default = Session(DECK.read_text(), includes=[CELL], cache_dir=tmp_path)
+    first = Session(DECK.read_text(), includes=[CELL], cache_dir=tmp_path, seed=1)
+    second = Session(DECK.read_text(), includes=[CELL], cache_dir=tmp_path, seed=2)
+    assert ".options seed=1" in default.circuit and ".options seed=2" in second.circuit
+    assert first.key(params, STEP, STOP, WAVES) == default.key(params, STEP, STOP, WAVES)
+    assert second.key(params, STEP, STOP, WAVES) != first.key(params, STEP, STOP, WAVES)
+
+
+@pytest.mark.parametrize("seed", [0, 2**31, -1, 1.0, True, "1"])
+def test_unusable_seed_refused(seed):
+    with pytest.raises(SpiceError, match="seed"):
+        Session(DECK.read_text(), includes=[CELL], seed=seed)
+
+
+def test_seed_limits_accepted_and_options_seed_refused():
+    for seed in (1, 2**31 - 1):
+        assert f".options seed={seed}" in Session(DECK.read_text(), includes=[CELL], seed=seed).circuit
+    with pytest.raises(SpiceError, match="seed must come from `seed`"):
+        Session(DECK.read_text(), includes=[CELL], options="seed=3")
 
 
 def test_cache_hit_needs_no_models(warm, tmp_path):
@@ -244,7 +267,7 @@ def test_garbled_cache_entry_fails(tmp_path):
 def test_cold_session_keeps_its_temperature(warm, workers, tmp_path):
     warm_delay = fall_delay(warm.run({"vdd": 0.8}, STEP, STOP, WAVES), 0.8)
 
-    # a second circuit in this process, altered and reset several times first
+    # second circuit, cycled first
     cold = Session(DECK.read_text(), name="inverter_m40C", includes=[CELL], temp=-40.0, cache_dir=tmp_path)
     for params in ({"vdd": 1.8, "tr": 20e-12}, {"vdd": 1.2}, {"vdd": 0.8, "tr": 200e-12}, {"vdd": 1.0}):
         cold.run(params, STEP, STOP, WAVES)
@@ -260,3 +283,22 @@ def test_cold_session_keeps_its_temperature(warm, workers, tmp_path):
     assert cycled == pytest.approx(fresh, rel=1e-3)
     assert cycled > 1.3 * warm_delay
     assert fresh > 1.3 * warm_delay
+
+
+# random seed
+def test_seed_reaches_ngspice(tmp_path):
+    deck = SEED_DECK.read_text()
+
+    def draw(session, scale):
+        return float(session.op({"scale": scale}, ["v(x)"])["v(x)"])
+
+    first = Session(deck, name="seed_1", seed=1, cache_dir=tmp_path / "first")
+    one, two = draw(first, 1.0), draw(first, 2.0)
+    assert first.stats()["loads"] == 1 and first.stats()["simulated"] == 2
+    assert one != 0.0
+    assert two == pytest.approx(2.0 * one, rel=1e-9)
+
+    other = draw(Session(deck, name="seed_2", seed=2, cache_dir=tmp_path / "other"), 1.0)
+    again = draw(Session(deck, name="seed_1", seed=1, cache_dir=tmp_path / "again"), 1.0)
+    assert other != one
+    assert again == one

@@ -5,7 +5,7 @@ from flop_slack.table import TableError, bilinear, geometric_middle
 
 INDEX_1 = [0.01, 0.1, 0.5]
 INDEX_2 = [0.001, 0.01, 0.05]
-# every value differs, so a swapped axis or interval shows
+# distinct values expose swapped axes
 VALUES = [[0.10, 0.13, 0.31],
           [0.15, 0.19, 0.40],
           [0.32, 0.37, 0.61]]
@@ -31,7 +31,7 @@ def test_off_grid_first_interval_both_axes():
 def test_off_grid_last_interval_both_axes():
     value = bilinear(INDEX_1, INDEX_2, VALUES, 0.3, 0.03)
     assert value == pytest.approx(by_hand(0.3, 0.03, 1, 1))
-    # the hand value at u = 0.5, v = 0.5 of the last cell
+    # last cell centre
     assert value == pytest.approx(0.25 * (0.19 + 0.40 + 0.37 + 0.61))
 
 
@@ -56,6 +56,13 @@ def test_extrapolates_from_the_end_intervals():
 def test_garbled_tables_fail(values, index_1):
     with pytest.raises(TableError):
         bilinear(index_1, INDEX_2, values, 0.05, 0.005)
+
+
+@pytest.mark.parametrize("x, y", [
+    (float("nan"), 0.005), (0.05, float("nan")), (float("inf"), 0.005), (0.05, -float("inf"))])
+def test_non_finite_query_fails(x, y):
+    with pytest.raises(TableError, match="not finite"):
+        bilinear(INDEX_1, INDEX_2, VALUES, x, y)
 
 
 def test_geometric_middle():

@@ -1,5 +1,3 @@
-"""Tests of the unseen-point check of constraint tables, with a stand-in for the flop bench."""
-
 import math
 
 import numpy as np
@@ -8,7 +6,7 @@ import pytest
 from flop_slack import unseen
 from flop_slack.flop import PointError
 
-# clock slew and data slew in seconds, with unequal ratios so the axes cannot stand in for each other
+# slew axes, unequal ratios
 INDEX_1 = [10e-12, 100e-12, 500e-12]
 INDEX_2 = [20e-12, 150e-12, 600e-12]
 REFERENCE_CQ = 100e-12
@@ -16,7 +14,7 @@ BOUND = 5e-12
 
 
 def plane(x, y, data_rising=True):
-    # bilinear in x and y, so a table built on any grid reproduces it exactly
+    """Bilinear in x and y, so a table built on any grid reproduces it exactly."""
     return 80e-12 - 0.15 * x + 0.25 * y + 4e8 * x * y
 
 
@@ -37,11 +35,26 @@ def grid_values(index_1, index_2):
     return [[plane(x, y) for y in index_2] for x in index_1]
 
 
-# Bound
+# Error bound
 
 @pytest.mark.parametrize("reference_cq, expected", [(38e-12, 2e-12), (42e-12, 2.1e-12)])
 def test_bound_floor_and_share(reference_cq, expected):
     assert unseen.bound(reference_cq) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("reference_cq", [float("nan"), float("inf"), -float("inf"), 0.0, -42e-12])
+def test_bound_unusable_reference_fails(reference_cq):
+    with pytest.raises(ValueError, match="clock-to-Q"):
+        unseen.bound(reference_cq)
+
+
+def test_garbled_reference_in_a_point_fails():
+    class Garbled(Bench):
+        def constraint_point(self, *args, **kwargs):
+            return {**super().constraint_point(*args, **kwargs), "reference_cq": float("nan")}
+
+    with pytest.raises(ValueError, match="clock-to-Q"):
+        unseen.check_table(Garbled(), "setup", True, INDEX_1, INDEX_2, grid_values(INDEX_1, INDEX_2))
 
 
 # Points off the grid
@@ -67,7 +80,7 @@ def test_bilinear_table_passes():
 
 @pytest.mark.parametrize("factor, passed", [(0.99, True), (1.01, False)])
 def test_pushed_corner_against_bound(factor, passed):
-    # only the first point uses the corner (0, 0), with weight (1 - u)(1 - v)
+    # first point's corner weight
     x = math.sqrt(INDEX_1[0] * INDEX_1[1])
     y = math.sqrt(INDEX_2[0] * INDEX_2[1])
     u = (x - INDEX_1[0]) / (INDEX_1[1] - INDEX_1[0])
@@ -80,7 +93,7 @@ def test_pushed_corner_against_bound(factor, passed):
     assert [r["passed"] for r in records] == [passed, True, True]
 
 
-# Refinement
+# Grid refinement
 
 def test_refined_grid_adds_middle_of_missed_interval():
     records = [
@@ -113,7 +126,7 @@ def test_miss_refines_once_and_rechecks(factor, passed):
         return plane(x, y) + (factor * BOUND if hit else 0.0)
 
     bench = Bench(direct)
-    result = unseen.check_arc(bench, "setup", tables_ns())
+    result = unseen.check_arc(bench, "D", "setup", tables_ns())
     rise, fall = result["tables"]["rise_constraint"], result["tables"]["fall_constraint"]
 
     assert [r["passed"] for r in rise["first"]] == [True, False, True]
@@ -131,7 +144,7 @@ def test_miss_refines_once_and_rechecks(factor, passed):
 
 def test_point_error_fails_table_with_reason():
     bench = Bench(error=PointError("bracket cannot be formed at 0.1 ns"))
-    result = unseen.check_arc(bench, "hold", tables_ns())
+    result = unseen.check_arc(bench, "D", "hold", tables_ns())
     assert result["passed"] is False
     assert result["timing_type"] == "hold_rising"
     for entry in result["tables"].values():

@@ -34,14 +34,6 @@ THRESHOLDS = (
     "slew_upper_threshold_pct_fall",
 )
 
-DEFAULTS = (
-    "default_fanout_load",
-    "default_inout_pin_cap",
-    "default_input_pin_cap",
-    "default_output_pin_cap",
-    "default_max_transition",
-)
-
 TABLES = (
     "cell_rise",
     "cell_fall",
@@ -80,6 +72,7 @@ def read_header(header_name: str, kit: str = "sky130A") -> dict:
         raise LibertyError(f"{path}: no cell group found, file is not a cell library")
     library = _parse(text[: first_cell.start()] + "\n}\n", path, "header")
 
+    # name and attributes
     if _argument(library, path) != header_name:
         raise LibertyError(f"{path}: library is named {_argument(library, path)!r}, not {header_name!r}")
 
@@ -94,16 +87,12 @@ def read_header(header_name: str, kit: str = "sky130A") -> dict:
         "nom_voltage": _required(library, "nom_voltage", path),
         "nom_temperature": _required(library, "nom_temperature", path),
         "nom_process": _required(library, "nom_process", path),
-        "defaults": {
-            name: _plain(library.get_attribute(name))
-            for name in DEFAULTS
-            if library.get_attributes(name)
-        },
         "default_operating_conditions": _optional(library, "default_operating_conditions"),
         "operating_conditions": {},
         "voltage_map": {},
     }
 
+    # voltage map
     for value in library.get_attributes("voltage_map"):
         value = _plain(value)
         if not (isinstance(value, list) and len(value) == 2 and isinstance(value[1], float)):
@@ -112,9 +101,11 @@ def read_header(header_name: str, kit: str = "sky130A") -> dict:
     if not header["voltage_map"]:
         raise LibertyError(f"{path}: header has no voltage_map")
 
+    # operating conditions
     for group in library.get_groups("operating_conditions"):
         header["operating_conditions"][_argument(group, path)] = _attributes(group)
 
+    # numeric attributes
     for name in ("nom_voltage", "nom_temperature", "nom_process", "slew_derate_from_library"):
         if not isinstance(header[name], float):
             raise LibertyError(f"{path}: {name} is {header[name]!r}, not a number")
@@ -125,7 +116,8 @@ def read_header(header_name: str, kit: str = "sky130A") -> dict:
     return header
 
 
-def read_cell(header_name: str, cell: str, kit: str = "sky130A") -> dict:
+def cell_group(header_name: str, cell: str, kit: str = "sky130A"):
+    """The shipped cell's parsed group, cut out of the library on its own."""
     path = pdk.shipped_liberty(header_name, kit)
     text = _text(path)
     found = _cell_index(str(path), text).get(cell, [])
@@ -140,7 +132,12 @@ def read_cell(header_name: str, cell: str, kit: str = "sky130A") -> dict:
     groups = wrapper.get_groups("cell")
     if len(groups) != 1:
         raise LibertyError(f"{path}: cell {cell!r} did not parse to exactly one group")
-    group = groups[0]
+    return groups[0]
+
+
+def read_cell(header_name: str, cell: str, kit: str = "sky130A") -> dict:
+    path = pdk.shipped_liberty(header_name, kit)
+    group = cell_group(header_name, cell, kit)
 
     for unsupported in ("bus", "bundle"):
         if group.get_groups(unsupported):
@@ -164,6 +161,7 @@ def read_cell(header_name: str, cell: str, kit: str = "sky130A") -> dict:
         entry.update({name: _optional(pg_pin, name) for name in PG_PIN_ATTRIBUTES})
         result["pg_pins"].append(entry)
 
+    # test cell
     test_cells = group.get_groups("test_cell")
     if len(test_cells) > 1:
         raise LibertyError(f"{path}: cell {cell!r} has more than one test_cell")

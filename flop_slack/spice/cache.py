@@ -19,7 +19,7 @@ def file_digest(path: Path) -> str:
 
 
 def digest(parts: Mapping) -> str:
-    # floats must go in as repr strings already, so the key never depends on json's formatting
+    # floats arrive as repr strings
     text = json.dumps(parts, sort_keys=True, separators=(",", ":"))
     return hashlib.sha256(text.encode()).hexdigest()
 
@@ -29,7 +29,7 @@ class Cache:
         self.directory = Path(directory)
 
     def path(self, key: str) -> Path:
-        # two-level fan-out keeps a full sweep's entries out of one directory
+        # two-level fan-out
         return self.directory / key[:2] / f"{key}.npz"
 
     def load(self, key: str) -> dict[str, np.ndarray] | None:
@@ -52,7 +52,7 @@ class Cache:
         names = list(vectors)
         data = np.vstack([np.asarray(vectors[name], dtype=float) for name in names])
 
-        # write beside the target and rename, so a parallel reader sees all or nothing
+        # write, then rename into place
         handle, temporary = tempfile.mkstemp(prefix=f".{key[:16]}.", suffix=".tmp", dir=path.parent)
         try:
             with os.fdopen(handle, "wb") as stream:

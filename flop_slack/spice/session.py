@@ -18,11 +18,14 @@ BUILD = Path(os.environ.get("FLOP_SLACK_BUILD", Path(__file__).resolve().parents
 DEFAULT_CACHE = BUILD / "cache"
 CACHE_FORMAT = 1
 
-# the kit's spinit settings, one thread, no progress lines
+# kit spinit settings, one thread
 SETUP = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue")
 
-# cards the session writes itself, so the deck must not carry them
+# cards the session writes
 RESERVED = {".lib", ".temp", ".include", ".inc", ".end", ".control", ".endc"}
+
+# ngspice skips seed=0 and seed=2**31 with only a warning, so both are refused.
+MAX_SEED = 2**31 - 1
 
 NAME = re.compile(r"[A-Za-z_]\w*$")
 PARAM = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
@@ -52,8 +55,8 @@ def parameter_text(params: Mapping[str, float]) -> str:
 
 
 def failures(lines: Sequence[str]) -> list[str]:
-    # Every stderr line counts, warnings included, because ngspice reports floating nodes
-    # and gmin or source stepping there and a result reached that way is not trusted.
+    # Every stderr line fails the run, because ngspice reports floating nodes and gmin or
+    # source stepping there.
     return [line for line in lines
             if line.startswith("stderr") or (not line.startswith("stat") and ERROR_WORDS.search(line))]
 
@@ -77,14 +80,14 @@ class Engine:
         if not library.is_file():
             raise SpiceError(f"libngspice not found at {library}")
 
-        # A user's .spiceinit would change every result behind the cache key. This build
-        # crashes in ngSpice_nospiceinit, so we refuse to start instead of skipping the file.
+        # Refuse to start beside a .spiceinit, because it would change results behind the cache
+        # key and ngSpice_nospiceinit crashes in this build.
         startup = [folder / ".spiceinit" for folder in (Path.cwd(), Path.home())]
         found = [str(path) for path in startup if path.exists()]
         if found:
             raise SpiceError(f"ngspice would read {', '.join(found)}; move it away to run")
 
-        # libgomp reads this once, when the library is mapped
+        # Set this before loading, because libgomp reads it only when the library is mapped.
         os.environ["OMP_NUM_THREADS"] = "1"
         self.library_digest = file_digest(library)
         self.lib = ctypes.CDLL(str(library))
@@ -93,7 +96,7 @@ class Engine:
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
 
-        # ngspice keeps the bare pointers, so the callback objects must live as long as we do
+        # callbacks ngspice points to
         self.lines: list[str] = []
         self.callbacks = (SendChar(self._print), SendStat(self._status), ControlledExit(self._exit))
         self.circuit: tuple[str, ...] | None = None
@@ -103,6 +106,7 @@ class Engine:
         self.altered: set[str] = set()
         self._start()
 
+        # version banner
         banner = self.command("version -s")
         found = [match[1] for line in banner if (match := re.search(r"ngspice-(\S+)", line))]
         if not found:
@@ -120,7 +124,6 @@ class Engine:
         return 0
 
     def _exit(self, status, immediate, quit, ident, user):
-        # ngspice has dropped its circuit and waits for a reset
         self.lines.append(f"exit status {status}: ngspice unloaded the circuit")
         self.circuit = None
         return 0
@@ -138,8 +141,8 @@ class Engine:
         return self.lines
 
     def load(self, circuit: tuple[str, ...], defaults: Mapping[str, str]) -> list[str]:
-        # A second `source` in one process loads ever more slowly (10, 28, 52 s for the same
-        # deck, even after remcirc), so the whole library is reset and started again instead.
+        # Reset the whole library before a second load, because a second `source` in one
+        # process loads more slowly, even after remcirc.
         if self.used:
             self.lib.ngSpice_Reset()
             self._start()
@@ -200,39 +203,32 @@ def deck_defaults(body: Sequence[str]) -> dict[str, str]:
 
 
 class Session:
-    """One circuit built from one deck, run many times with altered parameters.
+    """One deck's circuit, run many times with its top-level `.param` values altered.
 
-    `deck` is the testbench text without models, temperature or includes. Its first line is
-    the title, and every value that changes between runs is a top-level `.param`. The
-    session writes the circuit as the title, `.lib <models> <section>`, `.temp <temp>`,
-    `.options noinit klu`, an `.options` card holding `options` when given, one `.include` per
-    entry of `includes`, then the rest of the deck and `.end`. The deck must not carry
-    `.lib`, `.temp`, `.include`, `.control` or `.end` cards of its own (a single final `.end`
-    is dropped), so every input of a run is in the cache key.
-
-    A run alters the given parameters, resets, simulates and reads the requested vectors.
-    A parameter left out of a run takes its deck value, even if an earlier run altered it.
-    Temperature is never altered, because ngspice drops `option temp` at every reset.
-
-    The models load on the first run that misses the cache. The process holds one loaded
-    circuit, so a session whose circuit differs from the loaded one reloads the library
-    (about 9 s) when it next simulates. Keep one session per worker process.
+    The session writes the models, temperature, seed, options and includes around the deck,
+    which must not carry them, so every input of a run is in the cache key.
     """
 
     def __init__(self, deck: str, name: str = "deck", includes: Sequence[Path] = (), section: str = "tt",
                  temp: float = 25.0, options: str = "", cache_dir: Path | None = None,
-                 kit_name: str = "sky130A"):
+                 kit_name: str = "sky130A", seed: int = 1):
         self.name = name
         self.section = section
         self.temp = float(temp)
         self.options = options.strip()
         if not math.isfinite(self.temp):
             raise SpiceError(f"temperature {temp!r} is not a number", name)
+        # Temperature goes in `.temp` only, because ngspice drops `option temp` at every reset.
         if re.search(r"\btemp\b", self.options, re.IGNORECASE):
             raise SpiceError("temperature must come from `temp`, never from the options", name)
+        if isinstance(seed, bool) or not isinstance(seed, int) or not 1 <= seed <= MAX_SEED:
+            raise SpiceError(f"seed {seed!r} is not an integer from 1 to {MAX_SEED}", name)
+        if re.search(r"\bseed\b", self.options, re.IGNORECASE):
+            raise SpiceError("the seed must come from `seed`, never from the options", name)
+        self.seed = seed
         self.models = kit.model_lib(kit_name)
 
-        # includes
+        # included netlists
         self.includes = [Path(path).resolve() for path in includes]
         missing = [str(path) for path in self.includes if not path.is_file()]
         if missing:
@@ -252,15 +248,17 @@ class Session:
             words = line.split()
             if words and words[0].lower() in RESERVED:
                 raise SpiceError(f"line {number} holds {words[0]}, which the session writes itself", name)
-        # noinit keeps the initial transient solution, one line a node, out of the messages.
-        # KLU runs an extracted dfxtp_1 a third faster than Sparse 1.3, within 1e-11 V.
-        header = [f".lib {self.models} {section}", f".temp {self.temp!r}", ".options noinit klu"]
+        # noinit keeps the initial solution out of the messages, and the seed gives the same
+        # draws at every reset.
+        header = [f".lib {self.models} {section}", f".temp {self.temp!r}", ".options noinit klu",
+                  f".options seed={self.seed}"]
         if self.options:
             header.append(f".options {self.options}")
         header += [f".include {path}" for path in self.includes]
         self.circuit = tuple([title, *header, *body, ".end"])
         self.defaults = deck_defaults(body)
 
+        # cache and counters
         self.cache = Cache(cache_dir if cache_dir is not None else DEFAULT_CACHE)
         self.counts = {"runs": 0, "hits": 0, "simulated": 0, "loads": 0, "load_seconds": 0.0,
                        "simulate_seconds": 0.0}
@@ -272,7 +270,7 @@ class Session:
     def stats(self) -> dict:
         return dict(self.counts)
 
-    # keys
+    # cache keys
     def _key(self, analysis: dict, params: Mapping[str, float], vectors: Sequence[str]) -> str:
         library = engine()
         return digest({
@@ -284,6 +282,7 @@ class Session:
             "vectors": list(vectors),
             "section": self.section,
             "temp": repr(self.temp),
+            "seed": self.seed,
             "options": self.options,
             "ngspice": library.version,
             "library": library.library_digest,
@@ -294,7 +293,7 @@ class Session:
         values = self._values(params)
         return self._key({"tran": [repr(float(step)), repr(float(stop))]}, values, vectors)
 
-    # runs
+    # analysis runs
     def run(self, params: Mapping[str, float], step: float, stop: float,
             vectors: Sequence[str]) -> dict[str, np.ndarray]:
         """A transient from 0 to `stop` with `step` as print and maximum step."""
@@ -348,7 +347,8 @@ class Session:
                 raise SpiceError(f"parameter name {name!r} is not usable", self.name, params)
             number = float(value)
             if not math.isfinite(number):
-                # ngspice unloads the whole circuit on a parameter it cannot evaluate
+                # Refuse it here, because ngspice unloads the whole circuit on a parameter it
+                # cannot evaluate.
                 raise SpiceError(f"parameter {name} = {value!r} is not a finite number", self.name, params)
             values[name.lower()] = number
         return values
@@ -358,17 +358,19 @@ class Session:
         vectors = list(vectors)
         if not vectors:
             raise SpiceError("no vectors requested", self.name, values)
+        # cache first
         key = self._key(analysis, values, vectors)
         stored = self.cache.load(key)
         if stored is not None:
             self.counts["hits"] += 1
             return stored
 
+        # alter, reset and simulate
         library = engine()
         self._ensure_loaded(library, values)
         started = time.perf_counter()
         try:
-            # put back what earlier runs altered and this one leaves out
+            # restore omitted parameters
             for name in sorted(library.altered - values.keys()):
                 if name not in library.defaults:
                     raise SpiceError(f"parameter {name} was altered earlier and has no deck value",
@@ -381,7 +383,7 @@ class Session:
             self._command(library, "reset", values)
             messages = self._command(library, command, values)
 
-            # vectors
+            # read the vectors
             result = {}
             names = ([scale] if scale else []) + vectors
             for name in names:
@@ -392,7 +394,7 @@ class Session:
                 result[rename if name == scale and rename else name] = data
             lengths = {len(data) for data in result.values()}
             if len(lengths) != 1:
-                # a name ngspice found only among its constants has length 1
+                # A name that ngspice finds only among its constants comes back with length 1.
                 shapes = ", ".join(f"{name} {len(data)}" for name, data in result.items())
                 raise SpiceError(f"vectors differ in length ({shapes})", self.name, values, messages)
             bad = [name for name, data in result.items() if not np.all(np.isfinite(data))]

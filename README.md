@@ -18,9 +18,10 @@ make test
 ```
 
 `make sample` creates a virtual environment in `.venv`, extracts the cells, measures FO4,
-characterises sky130_fd_sc_hd__dfxtp_1 at tt_1v80 and tt_0v80, runs the direct unseen-point
-checks, and writes `build/lib/tt_1v80.lib` and `build/lib/tt_0v80.lib`. It ends with three
-checks: the unseen-point gate on every written constraint, a comparison of every part left
+finds each flop's own top load, characterises sky130_fd_sc_hd__dfxtp_1 at tt_1v80 and
+tt_0v80, runs the direct unseen-point checks, and writes `build/lib/tt_1v80.lib` and
+`build/lib/tt_0v80.lib`. It ends with four checks: the unseen-point gate on every written
+constraint, a direct run at every written max_capacitance, a comparison of every part left
 out of a library with signoff/pending, and the second measure of pin capacitance. A run that
 fails any of them fails `make`. The results of the first sample, and the run that made them,
 are in doc/results.rst.
@@ -65,7 +66,7 @@ Python packages (numpy, liberty-parser, pytest) come from PyPI into `.venv`.
 | samples/ | a small written library, committed with the run that made it |
 | doc/ | design, review table and results |
 | scripts/ | one-off comparison runs that doc/results.rst quotes, outside the flow and CI |
-| tests/ | tests; inputs we write are in tests/cases, files taken from elsewhere in tests/fixtures |
+| tests/ | tests; inputs we write are in tests/cases; files taken from elsewhere will go in tests/fixtures, which does not exist yet |
 
 ## Running on a cluster
 
