@@ -88,11 +88,11 @@ hold_fall and pins. Paths are under ``build/``.
      - the library, and ``lib/CV.left_out.json`` with every arc or cell left out
      - Python
    * - ``check-unseen``
-     - ``lib/CV.lib``, ``char/CV/CELL.unseen.json``
+     - ``lib/CV.lib``, ``char/CV/CELL.unseen.json``, the constraint part records
      - a table of every unseen point on stdout, exit 1 on a miss
      - Python
    * - ``check-limits``
-     - ``lib/CV.lib``, ``extract/CELL.spice``
+     - ``lib/CV.lib``, ``extract/CELL.spice``, ``char/CV/fo4.json``
      - a row per output pin, with the transition of a direct run at the written
        max_capacitance, exit 1 on a miss
      - ngspice
@@ -335,18 +335,23 @@ is tried on every grid line of the other axis, where bilinear interpolation is t
 the two neighbouring nodes. A miss adds that middle to its own axis only, the new nodes are
 filled, and the grid is tried again. A middle whose interval and line did not change is not
 run again. After the last round the grid is tried once more, so a point added in the last
-round is checked too, and the misses left then are kept in the record and listed in
-signoff/pending (``flop-slack:miss:CV/CELL/PIN/TIMING_TYPE/refinement``), while the table is
-still written if its own gates pass.
+round is checked too. Each table gets at most two rounds.
 
 In an NLDM table a trial is one clock-to-Q run, compared for all four tables with 2% of the
-direct value, over at most two rounds. In a constraint table a trial is a bracket test: the
-reference run at that point gives the limit, 2% of its clock-to-Q or 1 ps, and the point
-passes when a run at the interpolated value plus the limit passes and one at the value minus
-the limit fails, three transients in all. A miss is measured by a bisection seeded at the
-interpolated value, to half the limit. Constraint tables get one round, because each round
-costs about as much as the first fill. The record keeps every round and every miss, so a
-written table can be larger than 7×7 or 3×3.
+direct value. In a constraint table a trial is a bracket test: the reference run at that
+point gives the limit, 2% of its clock-to-Q or 1 ps, and the point passes when a run at the
+interpolated value plus the limit passes and one at the value minus the limit fails, three
+transients in all. A miss is bisected as a node would be, seeded at the interpolated value,
+to a tenth of the bound, and that value becomes the node when its middle joins the grid, so
+no point is bisected twice.
+
+The misses left after the last round were never nodes, so they are points the fit never saw.
+One whose error, against the table as written, exceeds the accuracy bound (2 ps or 5% of
+clock-to-Q for a constraint, 2 ps or 5% of the value for a delay or slew), or whose error
+could not be measured, leaves its arc out of the library, listed with its error. One within
+the bound leaves the table written and stands in signoff/pending as unmet
+(``flop-slack:miss:CV/CELL/PIN/TIMING_TYPE/refinement``). The record keeps every round and
+every miss, so a written table can be larger than 7×7 or 3×3.
 
 Time step
 ---------
@@ -381,21 +386,24 @@ three points of the new grid are run once more. An arc that still misses is left
 library and listed with its worst error.
 
 ``make check-unseen`` then reads each written library with liberty-parser, interpolates every
-written setup_rising and hold_rising table at the recorded points, works the bound out again
-and prints a row per point. It fails on any miss, on a missing unseen record, and when no
-table was checked at all.
+written setup_rising and hold_rising table at the recorded unseen points and at the
+refinement midpoints that still missed after the last round, works the bound out again and
+prints a row per point. It fails on any miss, on a missing unseen or characterisation record,
+on a refinement miss without a measured value, and when no table was checked at all.
 
 Output limits
 -------------
 
 signoff does not simulate max_capacitance, so ``make check-limits`` does. It reads each
 written library's units and every output pin's max_capacitance and max_transition (or
-default_max_transition), runs clock-to-Q once at the middle clock slew with that load, and
-requires Q's slower transition to equal max_transition within the arc bound, the larger of
-2 ps and 5%. A limit written in fF into a pF library, doubled, or taken at another slew fails.
-The run has the same deck and parameters as the last step of the load search, so the
-simulation cache may answer it, and the check then holds the written numbers, not a new
-simulation, to the search.
+default_max_transition), and with ``char/CV/fo4.json`` for the bench runs clock-to-Q once at
+the middle clock slew with that load. Q's slower transition must equal max_transition within
+the arc bound, the larger of 2 ps and 5%. A limit written in fF into a pF library, doubled, or
+taken from another cv's slew index fails. A limit taken at another clock slew cannot be
+caught, because Q's transition at the top load moves by less than 0.003% over the slew index
+(a probe of the review below). When the written load equals the search's last load to the
+digit, the simulation cache may answer the run, and the check then tests what was written,
+not the search.
 
 Pin capacitance
 ---------------
@@ -434,7 +442,7 @@ templates (named by kind and size, such as ``delay_7x7``), every rise and fall c
 and Q's max_transition and max_capacitance are ours as well. max_transition and
 default_max_transition are the top of our slew index, and Q's max_capacitance is the top load
 of the load part, so that Q never drives a slew that the library was not characterised for.
-A limit that was not measured is not written, and the cell is listed. No number of the
+A limit that was not measured is not written. No number of the
 shipped cell's pins or of the header's defaults reaches the library. ``capacitance``
 is the larger of rise and fall, so that tools which read only that attribute never see less
 load than either edge. Each arc must match exactly one shipped arc and carry the same set of
@@ -486,8 +494,8 @@ which nothing fails must be removed. Our own rows start with ``flop-slack:``:
    * - ``flop-slack:unbuilt:NAME``
      - a part of the specification that is not built yet, for example ``flop-slack:unbuilt:sdc``
    * - ``flop-slack:miss:CV/CELL/PIN/TIMING_TYPE``, ``flop-slack:miss:CV/CELL``
-     - an arc or a whole cell left out of a written library, with its measured error
-       (``PIN/limits`` for an output whose limits were not measured)
+     - an arc or a whole cell left out of a written library, with its measured error. A
+       failed top-load search fails every part of the cell, so the whole cell is left out
    * - ``flop-slack:miss:CV/CELL/PIN/TIMING_TYPE/refinement``
      - a written table whose interval midpoints still miss the refinement limit when its
        rounds ran out, with the count and the worst miss

@@ -374,7 +374,8 @@ group is still read, and does not guard the repair itself.
      - medium
      - One routine refines both table kinds by interval middles on grid lines, adds a miss
        to its own axis only, checks once more after the last round, and returns the misses
-       left, which are listed (doc/design.rst, Grids).
+       left, which leave the arc out when over the accuracy bound and are listed otherwise
+       (doc/design.rst, Grids, and F1 below).
      - tests/test_refine.py (a kink in either axis of either table kind gains its middle
        and nothing else, a point added in the last round is checked, a miss that remains is
        returned), tests/test_library.py
@@ -450,3 +451,78 @@ group is still read, and does not guard the repair itself.
        the bench, the load search, the limit check and the second pin-capacitance measure
        take. Comments were cut to labels where they only named a step.
      - Style is not checked in CI.
+
+
+Review of the repairs
+---------------------
+
+The repairs above went to one fresh reviewer, who saw only the specification and
+doc/design.rst as it stood after E1 to E11, with constraint tables refined for one round.
+The reviewer ran its own ngspice bench in a scratch folder, built to the plan's rules on our
+extracted netlists, so its figures approximate ours and are not results of the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - A midpoint that still missed after the last round was only listed, and its table
+       written. On the write-1 hold of dfxtp_1 at tt_1v80, one round split the D slew
+       interval from 122.5 ps to 1.5 ns, and the final check at 466.9 ps missed by 16.97 ps
+       against the 16.63 ps unseen-point bound, where none of the three unseen points lies.
+       The sample's first run of the change listed misses of up to 3.25 times the 2% limit,
+       which is past the 5% bound.
+     - high
+     - A miss left after the last round is judged against the accuracy bound on the table as
+       written, and leaves its arc out when over it or unmeasured. ``make check-unseen``
+       reads those points from the part records and holds the written table to them.
+       Constraint tables get a second round.
+     - tests/test_library.py ``test_refinement_miss_just_inside_and_past_the_bound``,
+       ``test_refinement_miss_is_judged_on_the_written_table``,
+       ``test_unmeasured_refinement_miss_leaves_the_arc_out``; tests/test_gates.py
+       ``test_refinement_midpoint_is_held_to_the_bound``,
+       ``test_refinement_record_missing_or_unmeasured_fails``.
+   * - F2
+     - One round of constraint refinement cost more than the plan said, because every miss
+       was bisected once to measure it and once more as a node.
+     - medium
+     - A miss is bisected as a node would be and becomes the node, so no point is bisected
+       twice. The cost of the sample is measured in doc/results.rst.
+     - tests/test_refine.py ``test_constraint_second_round_reuses_measured_misses_as_nodes``.
+   * - F3
+     - check-pending reads only the parts left out, so refinement rows would look stale.
+     - medium
+     - None needed: ``build/lib/CV.left_out.json`` holds the unmet refinement items as well,
+       each marked with its check, and check-pending compares both kinds.
+     - tests/test_gates.py ``test_unmet_refinement_needs_its_own_row``.
+   * - F4
+     - edfxtp_1 DE setup and dfrtp_2 removal are checks at which Q must hold its value, so
+       a pass rule that needs one Q crossing, and a reference run that must toggle Q, can
+       never pass. Keying by pin does not help.
+     - medium
+     - Each arc kind gets its own pass rule when its cell is built, as R5 and the second
+       review's case 2 already require.
+     - Not built yet: ``flop-slack:unbuilt:sky130_fd_sc_hd__edfxtp_1``,
+       ``flop-slack:unbuilt:sky130_fd_sc_hd__dfrtp_2``.
+   * - F5
+     - The plan did not say what follows a failed top-load search, and named a row for a
+       cell written without limits, which cannot happen.
+     - low
+     - The load part always writes its record, a failed search fails every part of the
+       cell, and the whole cell is left out and listed. The design says so, and the row
+       name is gone.
+     - tests/test_limits.py ``test_failed_top_load_fails_every_part``.
+   * - F6
+     - ``make check-limits`` was said to catch a limit taken at another clock slew, but Q's
+       transition at the top load moves by less than 0.003% over the slew index, and its
+       inputs left out fo4.json.
+     - low
+     - The claim is dropped, fo4.json is named as an input, and the design says that a
+       cached run tests what was written rather than the search.
+     - Read, not tested.
+

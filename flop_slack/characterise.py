@@ -245,6 +245,9 @@ def refine(node, check, index_1, index_2, keys, rounds):
                         x, y = at(axis, middle, line)
                         checked[name] = {**counted(check(x, y, table)), "x": x, "y": y,
                                          "axis": axis}
+                        # a measured miss is a node as soon as its middle joins the grid
+                        if "node" in checked[name]:
+                            nodes.setdefault((x, y), checked[name].pop("node"))
                         new += 1
                     if not checked[name]["passed"]:
                         misses.append(checked[name])
@@ -271,7 +274,7 @@ def refine(node, check, index_1, index_2, keys, rounds):
             "rounds": history, "remaining": remaining, "runs": runs}
 
 
-_TIME_FIELDS = ("table", "direct", "limit", "error", "reference_cq")
+_TIME_FIELDS = ("table", "direct", "limit", "error", "reference_cq", "bound")
 
 
 def refinement_record(refined: dict, x_scale: float, y_scale: float) -> dict:
@@ -464,7 +467,7 @@ def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
     return result
 
 
-def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=1) -> dict:
+def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2) -> dict:
     """A constraint table on clock slews `index_1` and data slews `index_2`, refined by
     bracket checks, with the pass-fail value at its middle point. Seconds here, ns in the record."""
 
@@ -479,16 +482,16 @@ def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=1) -> di
         found = dict(found, table=value)
         if found["passed"]:
             return found
-        # error to half the limit
-        found.update(direct=None, error=None, reason=None)
+        # A miss is bisected as a node would be, so its value can serve as one and its error
+        # is resolved as finely as an unseen point's.
+        found.update(direct=None, error=None, bound=None, reason=None)
         try:
-            point = bench.constraint_point(kind, data_rising, x, y, guess=value,
-                                           width=found["limit"], tolerance=found["limit"] / 2)
+            point = bench.constraint_point(kind, data_rising, x, y, guess=value)
         except PointError as error:
             found["reason"] = str(error)
         else:
             found.update(direct=point["value"], error=value - point["value"],
-                         runs=found["runs"] + point["runs"])
+                         bound=point["bound"], runs=found["runs"] + point["runs"], node=point)
         return found
 
     refined = refine(node, check, index_1, index_2, ("value", "reference_cq"), rounds)

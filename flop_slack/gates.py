@@ -42,8 +42,31 @@ def written_constraints(path):
     return found
 
 
+def refinement_points(char_dir, cell, pin, timing_type, key) -> list:
+    """Direct values at the refinement midpoints that still missed after the last round,
+    as unseen points in seconds. Those points were never nodes of the table."""
+    part = f"{timing_type.split('_')[0]}_{key.split('_')[0]}"
+    path = char_dir / f"{cell}.{part}.json"
+    if not path.is_file():
+        raise GateError(f"characterisation record {path} is missing")
+    record = json.loads(path.read_text())
+    points = []
+    for arc in record.get("arcs", []):
+        if (arc["pin"], arc["timing_type"]) != (pin, timing_type):
+            continue
+        for miss in arc.get("refinement", {}).get(key, {}).get("remaining", []):
+            if miss.get("direct") is None:
+                raise GateError(f"refinement miss at {miss['x']:g}, {miss['y']:g} ns has no "
+                                f"measured value")
+            points.append(("refinement", {
+                "clock_slew": miss["x"] * 1e-9, "data_slew": miss["y"] * 1e-9,
+                "direct": miss["direct"] * 1e-9, "reference_cq": miss["reference_cq"] * 1e-9}))
+    return points
+
+
 def check_unseen(cvs, build=None) -> int:
-    """Print every unseen point of every written constraint table; 1 if any misses or is missing."""
+    """Print every unseen point, and every refinement midpoint that missed, of every written
+    constraint table; 1 if any misses the bound or is missing."""
     build = BUILD if build is None else build
     failures = 0
     rows = []
@@ -73,7 +96,13 @@ def check_unseen(cvs, build=None) -> int:
                 print(f"{cv.name} {cell} {pin} {timing_type} {key}: no unseen points recorded")
                 failures += 1
                 continue
-            for point in points:
+            try:
+                extra = refinement_points(build / "char" / cv.name, cell, pin, timing_type, key)
+            except GateError as problem:
+                print(f"{cv.name} {cell} {pin} {timing_type} {key}: {problem}")
+                failures += 1
+                continue
+            for kind, point in [("unseen", point) for point in points] + extra:
                 table = bilinear(index_1, index_2, values, point["clock_slew"] * 1e9,
                                  point["data_slew"] * 1e9) * 1e-9
                 error = table - point["direct"]
@@ -86,11 +115,11 @@ def check_unseen(cvs, build=None) -> int:
                     continue
                 passed = abs(error) <= limit
                 failures += not passed
-                rows.append((cv.name, cell, pin, timing_type, key, point["clock_slew"] * 1e12,
+                rows.append((cv.name, cell, pin, timing_type, key, kind, point["clock_slew"] * 1e12,
                              point["data_slew"] * 1e12, table * 1e12, point["direct"] * 1e12,
                              error * 1e12, limit * 1e12, "pass" if passed else "MISS"))
-    print("cv cell pin timing_type table clock_slew_ps data_slew_ps table_ps direct_ps error_ps "
-          "bound_ps result")
+    print("cv cell pin timing_type table point clock_slew_ps data_slew_ps table_ps direct_ps "
+          "error_ps bound_ps result")
     for row in rows:
         print(" ".join(f"{v:.2f}" if isinstance(v, float) else str(v) for v in row))
     if not rows:

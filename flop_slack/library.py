@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 from . import unseen
+from .table import bilinear
 
 LOAD = "load"
 NLDM = "nldm"
@@ -97,27 +98,64 @@ def merge_unseen(char_dir: Path, cell: str) -> dict:
     return {"cell": cell, "arcs": list(arcs.values())}
 
 
-def _remaining_misses(arc: dict) -> list:
-    """Refinement misses left when the rounds ran out, one entry a table."""
-    found = []
+BOUND_NS, BOUND_SHARE = 2e-3, 0.05
+
+
+def _miss_bound(miss: dict) -> float:
+    """The accuracy bound at a refinement miss, in ns: 2 ps or 5% of clock-to-Q for a
+    constraint, of the delay or slew itself for a clock-to-Q table."""
+    scale = miss.get("reference_cq")
+    if scale is None:
+        scale = abs(miss["direct"])
+    return max(BOUND_NS, BOUND_SHARE * scale)
+
+
+def _refinement_outcome(arc: dict, tables: dict) -> tuple[list, list]:
+    """Refinement misses left when the rounds ran out, as (over the accuracy bound, under it),
+    each judged against the table that will be written.
+
+    A final-check point was never a node, so a miss over the bound there is an unseen point
+    that missed, and one whose error could not be measured is undecided. Either leaves the
+    arc out. Misses under the bound leave the arc written and are listed as unmet.
+    """
+    over, unmet = [], []
+    label = {"pin": arc["pin"], "timing_type": arc["timing_type"]}
     for name, entry in sorted((arc.get("refinement") or {}).items()):
         remaining = entry.get("remaining") if isinstance(entry, dict) else None
         if not remaining:
             continue
-        # a miss whose error bisection failed is known only to lie beyond its limit
-        shares = [abs(miss["error"]) / miss["limit"] for miss in remaining
-                  if miss.get("error") is not None]
-        worst = max(shares) if shares else None
-        detail = (f"worst {worst:.2f} times the limit" if worst is not None
-                  else "each beyond its limit, error not resolved")
-        if shares and len(shares) < len(remaining):
-            detail += f", {len(remaining) - len(shares)} beyond it unresolved"
-        found.append({"pin": arc["pin"], "timing_type": arc["timing_type"],
-                      "check": "refinement", "table": name, "count": len(remaining),
+        unmeasured = [miss for miss in remaining if miss.get("direct") is None]
+        if unmeasured:
+            over.append({**label, "table": name,
+                         "reason": f"{len(unmeasured)} refinement misses of {name} could not be "
+                                   f"measured: {unmeasured[0].get('reason')}"})
+            continue
+        worst_over, errors = None, []
+        for miss in remaining:
+            table = tables[miss.get("key", name)]
+            error = bilinear(table["index_1"], table["index_2"], table["values"],
+                             miss["x"], miss["y"]) - miss["direct"]
+            errors.append(abs(error) / miss["limit"])
+            bound = _miss_bound(miss)
+            share = abs(error) / bound
+            if share > 1 and (worst_over is None or share > worst_over["share"]):
+                worst_over = {"error_ps": error * 1e3, "bound_ps": bound * 1e3,
+                              "share": share}
+        if worst_over is not None:
+            over.append({**label, "table": name, "worst": worst_over,
+                         "reason": f"a refinement midpoint of {name} misses the accuracy bound, "
+                                   f"{worst_over['error_ps']:.2f} ps against "
+                                   f"{worst_over['bound_ps']:.2f} ps"})
+            continue
+        worst = max(errors)
+        if worst <= 1:
+            continue
+        unmet.append({**label, "check": "refinement", "table": name, "count": len(remaining),
                       "worst_share": worst,
-                      "reason": f"{len(remaining)} interval midpoints of {name} still miss the "
-                                f"refinement limit when the rounds ran out, {detail}"})
-    return found
+                      "reason": f"{len(remaining)} of the interval midpoints of {name} still "
+                                f"over the refinement limit after the last round, worst "
+                                f"{worst:.2f} times the limit and within the accuracy bound"})
+    return over, unmet
 
 
 def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None, list]:
@@ -160,7 +198,11 @@ def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None,
                 continue
             arc = dict(arc)
             arc["tables"] = {key: entry["table"] for key, entry in check["tables"].items()}
-        left_out.extend(_remaining_misses(arc))
+        over, unmet = _refinement_outcome(arc, arc["tables"])
+        if over:
+            left_out.extend(over)
+            continue
+        left_out.extend(unmet)
         arcs.append({k: arc[k] for k in ("pin", "related_pin", "timing_type", "tables")})
 
     # limits in pF and ns

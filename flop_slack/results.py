@@ -225,6 +225,25 @@ def report(cvs, cell, signoff_report=None, reference_csvs=(), kit_constraints=()
     # pushout against pass-fail
     rows = []
     for cv in cvs:
+        parts = _records(cv, cell)
+        for part in ("nldm", *CONSTRAINTS):
+            for arc in (parts.get(part) or {}).get("arcs", []):
+                for name, entry in sorted(arc.get("refinement", {}).items()):
+                    table = arc["tables"].get(name) or next(iter(arc["tables"].values()))
+                    shares = [abs(miss["error"]) / miss["limit"] for miss in entry["remaining"]
+                              if miss.get("error") is not None]
+                    rows.append((cv, part, name,
+                                 f"{len(table['index_1'])} x {len(table['index_2'])}",
+                                 " + ".join(str(step["checked"]) for step in entry["rounds"]),
+                                 len(entry["remaining"]),
+                                 f"{max(shares):.2f}" if shares else "-"))
+    lines += _table("Refinement of each table: midpoints tried in each pass, and those still "
+                    "over the limit after the last round",
+                    ("cv", "part", "table", "grid", "midpoints tried", "misses left",
+                     "worst miss / limit"), rows)
+
+    rows = []
+    for cv in cvs:
         for part, record in _records(cv, cell).items():
             for entry in record.get("passfail", []):
                 rows.append((cv, part, f"{entry['clock_slew'] * 1e3:.1f}",
@@ -257,7 +276,7 @@ def report(cvs, cell, signoff_report=None, reference_csvs=(), kit_constraints=()
                            for point in (entry.get("first") or []) + (entry.get("refined") or []))
                 rows.append((cv, f"{part} unseen", runs, "-", "-", "-", "-"))
     lines += _table("Cost per characterisation part", ("cv", "part", "transients simulated",
-                                                       "cache hits", "transients per point",
+                                                       "cache hits", "runs per grid node",
                                                        "s per transient", "s in all"), rows)
 
     # unseen points
@@ -311,8 +330,9 @@ def report(cvs, cell, signoff_report=None, reference_csvs=(), kit_constraints=()
 
 
 def _points(record):
+    """Grid nodes of a part; the tables of one arc share their nodes."""
     count = 0
     for arc in record.get("arcs", []):
-        for table in arc["tables"].values():
-            count += len(table["index_1"]) * len(table["index_2"])
+        table = next(iter(arc["tables"].values()))
+        count += len(table["index_1"]) * len(table["index_2"])
     return count

@@ -62,6 +62,19 @@ def write_record(build, case, shares=None):
     path = build / "char" / CV.name / f"{cell['cell']}.unseen.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"cell": cell["cell"], "cv": CV.name, "arcs": arcs}))
+    write_parts(build, case, {})
+
+
+def write_parts(build, case, misses):
+    """Part records whose only content is the refinement misses left, keyed by part."""
+    cell = case["cells"][0]
+    for arc in cell["arcs"]:
+        for key in arc["tables"]:
+            part = f"{arc['timing_type'].split('_')[0]}_{key.split('_')[0]}"
+            remaining = misses.get(part, [])
+            record = {"arcs": [{"pin": arc["pin"], "timing_type": arc["timing_type"],
+                                "refinement": {key: {"rounds": [], "remaining": remaining}}}]}
+            (build / "char" / CV.name / f"{cell['cell']}.{part}.json").write_text(json.dumps(record))
 
 
 def result_rows(output):
@@ -85,8 +98,8 @@ def test_point_just_past_bound_fails(build, case, capsys, share):
     rows = result_rows(capsys.readouterr().out)
     missed = [row for row in rows if row[-1] == "MISS"]
     assert len(rows) == 12 and len(missed) == 1
-    assert missed[0][2:5] == ["D", "hold_rising", "fall_constraint"]
-    assert float(missed[0][9]) == pytest.approx(share * 2.0, abs=0.006)
+    assert missed[0][2:6] == ["D", "hold_rising", "fall_constraint", "unseen"]
+    assert float(missed[0][10]) == pytest.approx(share * 2.0, abs=0.006)
 
 
 def test_record_of_another_pin_fails(build, case, capsys):
@@ -109,6 +122,38 @@ def test_garbled_reference_fails(build, case, capsys, reference_cq):
     path.write_text(json.dumps(record))
     assert gates.check_unseen([CV], build) == 1
     assert "setup_rising rise_constraint" in capsys.readouterr().out
+
+
+def refinement_miss(case, share):
+    """A refinement midpoint of the setup rise table whose direct value lies `share` of the
+    2 ps bound from the written table."""
+    table = case["cells"][0]["arcs"][0]["tables"]["rise_constraint"]
+    x, y = 0.055, 0.1
+    value = bilinear(table["index_1"], table["index_2"], table["values"], x, y)
+    return {"x": x, "y": y, "axis": 1, "direct": value - share * 0.002, "reference_cq": 0.04,
+            "limit": 0.001, "table": value}
+
+
+@pytest.mark.parametrize("share, result", [(0.99, 0), (1.01, 1), (-1.01, 1)])
+def test_refinement_midpoint_is_held_to_the_bound(build, case, capsys, share, result):
+    write_record(build, case)
+    write_parts(build, case, {"setup_rise": [refinement_miss(case, share)]})
+    assert gates.check_unseen([CV], build) == result
+    rows = [row for row in result_rows(capsys.readouterr().out) if row[5] == "refinement"]
+    assert len(rows) == 1 and rows[0][2:5] == ["D", "setup_rising", "rise_constraint"]
+    assert float(rows[0][10]) == pytest.approx(share * 2.0, abs=0.006)
+
+
+def test_refinement_record_missing_or_unmeasured_fails(build, case, capsys):
+    write_record(build, case)
+    miss = dict(refinement_miss(case, 0.5), direct=None)
+    write_parts(build, case, {"hold_fall": [miss]})
+    assert gates.check_unseen([CV], build) == 1
+    assert "has no measured value" in capsys.readouterr().out
+    write_parts(build, case, {})
+    (build / "char" / CV.name / f"{case['cells'][0]['cell']}.setup_fall.json").unlink()
+    assert gates.check_unseen([CV], build) == 1
+    assert "setup_fall.json is missing" in capsys.readouterr().out
 
 
 def test_missing_unseen_record_fails(build, capsys):
@@ -151,9 +196,9 @@ def test_table_value_against_hand_calculation(build, case, capsys):
     expected = ((1 - u) * (1 - v) * 0.1021 + u * (1 - v) * 0.0847
                 + (1 - u) * v * 0.1402 + u * v * 0.1236) * 1e3
 
-    row = next(row for row in rows if row[3:7] == ["setup_rising", "rise_constraint",
+    row = next(row for row in rows if row[3:8] == ["setup_rising", "rise_constraint", "unseen",
                                                    f"{x * 1e3:.2f}", f"{y * 1e3:.2f}"])
-    assert float(row[7]) == pytest.approx(expected, abs=0.006)
+    assert float(row[8]) == pytest.approx(expected, abs=0.006)
 
     # a gate that read clock slew as data slew would land this far off
     table = case["cells"][0]["arcs"][0]["tables"]["rise_constraint"]

@@ -200,25 +200,59 @@ def test_merge_unseen_keeps_pins_apart(case, tmp_path):
     assert set(found[("D", "setup_rising")]["tables"]) == {"rise_constraint", "fall_constraint"}
 
 
-def test_remaining_refinement_miss_is_listed_and_written(case, merged):
-    delay = merged["arcs"][0]
-    delay["refinement"] = {"delay": {"rounds": [], "remaining": [
-        {"x": 1e-10, "y": 2e-14, "axis": 1, "error": 3e-12, "limit": 2e-12},
-        {"x": 1e-10, "y": 4e-14, "axis": 2, "error": -5e-12, "limit": 2e-12}]}}
+def delay_miss(direct):
+    """A final-check miss of cell_rise at 65 ps and 1 fF, where the written table gives
+    0.625 ns."""
+    return {"x": 0.065, "y": 0.001, "axis": 1, "key": "cell_rise", "direct": direct,
+            "table": 0.625, "error": 0.625 - direct, "limit": max(1e-3, 0.02 * direct)}
+
+
+def test_refinement_miss_within_the_bound_is_written_and_listed(case, merged):
+    # 20 ps over 2% of 605 ps (12.1 ps) and under 5% of it (30.25 ps)
+    merged["arcs"][0]["refinement"] = {"delay": {"rounds": [], "remaining": [
+        delay_miss(0.605), delay_miss(0.62)]}}
     cell, left_out = written_cell(merged, case["unseen"])
     assert "rising_edge" in [arc["timing_type"] for arc in cell["arcs"]]
     listed = [item for item in left_out if item.get("check") == "refinement"]
     assert len(listed) == 1
-    assert listed[0]["worst_share"] == pytest.approx(2.5)
+    assert listed[0]["worst_share"] == pytest.approx(0.020 / 0.0121)
     assert (listed[0]["pin"], listed[0]["timing_type"], listed[0]["count"]) == ("Q", "rising_edge", 2)
 
 
-def test_unresolved_refinement_miss_is_listed(case, merged):
+@pytest.mark.parametrize("share, written", [(0.99, True), (1.01, False)])
+def test_refinement_miss_just_inside_and_past_the_bound(case, merged, share, written):
+    # error = share * 5% of direct
+    direct = 0.625 / (1 + 0.05 * share)
+    merged["arcs"][0]["refinement"] = {"delay": {"rounds": [], "remaining": [
+        delay_miss(0.62), delay_miss(direct)]}}
+    cell, left_out = written_cell(merged, case["unseen"])
+    assert ("rising_edge" in [arc["timing_type"] for arc in cell["arcs"]]) is written
+    if not written:
+        item = [item for item in left_out if item["timing_type"] == "rising_edge"][0]
+        assert item["worst"]["share"] == pytest.approx(share, rel=1e-6)
+        assert "accuracy bound" in item["reason"]
+
+
+def test_refinement_miss_is_judged_on_the_written_table(case, merged):
+    """Against the characterised 3 x 3 table the miss is 17 ps over a 15 ps bound; the unseen
+    check wrote a 4 x 4 table, against which it is 13.1 ps."""
+    setup = [arc for arc in merged["arcs"] if arc["timing_type"] == "setup_rising"][0]
+    miss = {"x": 0.36, "y": 0.12, "axis": 1, "direct": 0.183, "table": 0.2, "error": 0.017,
+            "limit": 0.006, "reference_cq": 0.3, "bound": 0.015}
+    setup["refinement"] = {"rise_constraint": {"rounds": [], "remaining": [miss]}}
+    cell, left_out = written_cell(merged, case["unseen"])
+    assert "setup_rising" in [arc["timing_type"] for arc in cell["arcs"]]
+    listed = [item for item in left_out if item.get("check") == "refinement"]
+    table = 0.21 - (0.36 - 0.268) / (0.6 - 0.268) * 0.05
+    assert listed[0]["worst_share"] == pytest.approx((table - 0.183) / 0.006)
+
+
+def test_unmeasured_refinement_miss_leaves_the_arc_out(case, merged):
     setup = [arc for arc in merged["arcs"] if arc["timing_type"] == "setup_rising"][0]
     setup["refinement"] = {"rise_constraint": {"rounds": [], "remaining": [
         {"x": 0.1, "y": 0.2, "axis": 2, "limit": 0.004, "error": None, "direct": None,
          "passes_above": False, "passes_below": False, "reason": "no bracket"}]}}
     cell, left_out = written_cell(merged, case["unseen"])
-    listed = [item for item in left_out if item.get("check") == "refinement"]
-    assert len(listed) == 1 and listed[0]["worst_share"] is None
-    assert "error not resolved" in listed[0]["reason"]
+    assert "setup_rising" not in [arc["timing_type"] for arc in cell["arcs"]]
+    item = [item for item in left_out if item["timing_type"] == "setup_rising"][0]
+    assert "could not be measured: no bracket" in item["reason"]

@@ -97,3 +97,27 @@ def test_load_index_ends_at_the_top_load():
 def test_load_index_needs_a_top_above_the_first_load(top):
     with pytest.raises(ValueError):
         load_index(top)
+
+
+@pytest.mark.parametrize("part, pin, timing_type", [
+    ("nldm", "Q", "rising_edge"), ("hold_fall", "D", "hold_rising"), ("pins", "*", "*")])
+def test_failed_top_load_fails_every_part(tmp_path, monkeypatch, part, pin, timing_type):
+    import json
+
+    from flop_slack import characterise, config
+
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    cv = config.corner_voltage("tt_0v80")
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    for name, fo4 in (("tt_1v80", 104e-12), ("tt_0v80", 11.2e-9)):
+        directory = tmp_path / "char" / name
+        directory.mkdir(parents=True)
+        (directory / "fo4.json").write_text(json.dumps(
+            {"fo4": fo4, "rise_slew": 1.2 * fo4, "fall_slew": 0.6 * fo4}))
+    (tmp_path / "char" / "tt_0v80" / f"{cell}.load.json").write_text(json.dumps(
+        {"failed": [{"pin": "Q", "timing_type": "limits", "reason": "no bracket"}]}))
+
+    record = characterise.flop_part(cell, cv, part)
+    assert "arcs" not in record and "pins" not in record
+    assert [(f["pin"], f["timing_type"]) for f in record["failed"]] == [(pin, timing_type)]
+    assert "no top load" in record["failed"][0]["reason"]

@@ -240,7 +240,8 @@ def test_constraint_point_added_in_the_last_round_is_checked():
     low, high = CLOCK_SLEWS[1], CLOCK_SLEWS[2]
     # 60 ps bump, one round
     surface = hold_surface(lambda t: bump(t, low, high, 60e-12), 1)
-    table = constraint_table(SurfaceFlop(surface), "hold", False, CLOCK_SLEWS, DATA_SLEWS)
+    table = constraint_table(SurfaceFlop(surface), "hold", False, CLOCK_SLEWS, DATA_SLEWS,
+                             rounds=1)
     middle = 0.5 * (low + high)
     remaining = table["refinement"]["remaining"]
     assert {round(miss["x"], 9) for miss in remaining} == {round(0.5 * (low + middle) * 1e9, 9),
@@ -253,20 +254,46 @@ def test_constraint_point_added_in_the_last_round_is_checked():
         assert 0 <= miss["direct"] - direct <= miss["limit"] / 2
         assert miss["error"] == pytest.approx(miss["table"] - miss["direct"])
         assert miss["error"] < -miss["limit"]
+        # 5% of the 400 ps clock-to-Q, the unseen-point bound there
+        assert miss["bound"] == pytest.approx(20e-3)
+
+
+def test_constraint_second_round_reuses_measured_misses_as_nodes():
+    low, high = CLOCK_SLEWS[1], CLOCK_SLEWS[2]
+    surface = hold_surface(lambda t: bump(t, low, high, 60e-12), 1)
+    bench = SurfaceFlop(surface)
+    calls = []
+    measure = bench.constraint_point
+
+    def counted(*args, **kwargs):
+        calls.append(args[2:4])
+        return measure(*args, **kwargs)
+
+    bench.constraint_point = counted
+    table = constraint_table(bench, "hold", False, CLOCK_SLEWS, DATA_SLEWS)
+    assert table["refinement"]["remaining"] == []
+    assert len(table["refinement"]["rounds"]) == 3
+    # every point is bisected once, whether first as a miss or as a node, plus the pass-fail
+    points = [point for point in calls]
+    assert len(points) - 1 == len(set(points))
+    grid = {(x * 1e-9, y * 1e-9) for x in table["index_1"] for y in table["index_2"]}
+    assert {(round(x, 18), round(y, 18)) for x, y in grid} <= {
+        (round(x, 18), round(y, 18)) for x, y in points}
 
 
 def test_constraint_miss_whose_error_cannot_be_measured_is_still_returned():
     class Reversed(SurfaceFlop):
-        """Captures only far from the check's bracket, so the error bisection fails."""
+        """Cannot bisect off the grid, so the error of a miss cannot be measured."""
 
-        def constraint_point(self, *args, **kwargs):
-            if kwargs.get("width") is not None:
+        def constraint_point(self, kind, data_rising, clock_slew, data_slew, **kwargs):
+            if clock_slew not in CLOCK_SLEWS or data_slew not in DATA_SLEWS:
                 raise PointError("no bracket")
-            return super().constraint_point(*args, **kwargs)
+            return super().constraint_point(kind, data_rising, clock_slew, data_slew, **kwargs)
 
     low, high = CLOCK_SLEWS[1], CLOCK_SLEWS[2]
     bench = Reversed(hold_surface(lambda t: bump(t, low, high, 60e-12), 1))
-    table = constraint_table(bench, "hold", False, CLOCK_SLEWS, DATA_SLEWS)
+    # no round, so the missed middles never become nodes
+    table = constraint_table(bench, "hold", False, CLOCK_SLEWS, DATA_SLEWS, rounds=0)
     remaining = table["refinement"]["remaining"]
     assert remaining and all(miss["direct"] is None and miss["reason"] == "no bracket"
                              for miss in remaining)
