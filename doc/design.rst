@@ -105,8 +105,12 @@ hold_fall and pins. Paths are under ``build/``.
      - rise and fall capacitance by both measures on stdout, exit 1 on a miss
      - ngspice
    * - ``signoff run signoff/sample.toml`` (run by .ci/run)
-     - ``lib/tt_1v80.lib``, ``lib/tt_0v80.lib``, ``extract/CELL.spice``
+     - ``lib/tt_1v80.lib``, ``extract/CELL.spice``
      - ``signoff/sample/report.json`` and each tool's log
+     - signoff
+   * - ``signoff run signoff/sample_committed.toml`` (run by .ci/run)
+     - ``samples/flop_slack__tt_025C_0v80.lib``, ``extract/CELL.spice``
+     - ``signoff/sample_committed/report.json`` and each tool's log
      - signoff
 
 ``make sample`` builds both libraries and then runs the four checks. The fo4 and
@@ -115,8 +119,9 @@ target depends on them, so a change of code remakes all that follows. The extrac
 only on its own script, template and kit paths. Every recipe that simulates is prefixed with
 ``$(RUN)``, so a cluster run sets ``RUN="srun -n1 -c1"``. For example, the nldm target of
 tt_0v80 needs ``tt_0v80/fo4.json`` and ``tt_1v80/fo4.json``, because its slew index scales
-with their ratio, and its load index ends at ``tt_0v80/CELL.load.json``. Records and libraries are written to a temporary name and renamed, and make
-deletes a target whose recipe failed.
+with their ratio, and its load index ends at ``tt_0v80/CELL.load.json``. Records and
+libraries are written to a temporary name and renamed, and make deletes a target whose recipe
+failed.
 
 Extraction
 ----------
@@ -459,9 +464,8 @@ and with its worst error where the unseen-point check missed.
 Sign-off
 --------
 
-``signoff/sample.toml`` is kind ``models`` with kit ``sky130hd``. It names the corners
-tt_1v80 and tt_0v80 with their libraries, the cell dfxtp_1, and
-``netlist = "build/extract/{cell}.spice"``, so signoff simulates exactly our netlist with the
+``signoff/sample.toml`` is kind ``models`` with kit ``sky130hd``. It names the corner
+tt_1v80 with its library, the cell dfxtp_1, and ``netlist = "build/extract/{cell}.spice"``, so signoff simulates exactly our netlist with the
 same combined models. For kind models, signoff reads each library in OpenSTA and Yosys,
 checks that voltage, temperature, pins, area and senses fit, simulates each delay and slew
 table again on and between grid points, confirms at one grid point that the cell works at
@@ -472,11 +476,20 @@ runs in CI on every landing. A corner that misses it is left out of the configur
 ``lib`` dropped) and stands in signoff/pending as ``sample:liberty:CV/present`` with its
 measured error.
 
+``signoff/sample_committed.toml`` names tt_0v80 with the committed library in samples/,
+from the last full ``make sample`` (samples/README.md names its run). ``-D
+low=build/lib/tt_0v80.lib`` points it at a fresh build instead.
+
 We write no check that repeats these. What signoff leaves to us, and we check, is the
 extraction against the kit, the quarter-step checks, the exact constraint bound at unseen
-points, and the second measure of pin capacitance. CI (``.ci/run``) stops if any tool of the
-flow is missing, then runs the tests, ``make sample`` and ``signoff run`` on every
-``signoff/sample*.toml``, and fails if any of them fails. Only a last line of
+points, the written max_capacitance, and the second measure of pin capacitance. CI
+(``.ci/run``) stops if any tool of the flow is missing, then runs the tests,
+``make sample SAMPLE_CVS=tt_1v80`` and ``signoff run`` on every ``signoff/sample*.toml``,
+and fails if any of them fails. Both cvs of the sample took more than 60 minutes on 2 cores
+once constraint tables got their second round of refinement, so CI rebuilds tt_1v80 only,
+and tt_0v80 is judged from its committed library. Our own gates run on tt_0v80 only in a full
+``make sample``, and nothing yet fails CI when the committed library's inputs change (design
+review R17 and R18, listed as ``flop-slack:defect:committed-sample``). Only a last line of
 ``SIGNOFF PASS`` means the models are signed off.
 
 Pending list

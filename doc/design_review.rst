@@ -492,8 +492,13 @@ extracted netlists, so its figures approximate ours and are not results of the f
        was bisected once to measure it and once more as a node.
      - medium
      - A miss is bisected as a node would be and becomes the node, so no point is bisected
-       twice. The cost of the sample is measured in doc/results.rst.
-     - tests/test_refine.py ``test_constraint_second_round_reuses_measured_misses_as_nodes``.
+       twice. With the second round of F1 the constraint tables still cost about half again
+       as much as before, and both cvs no longer fit 60 minutes of CI on 2 cores, so CI
+       rebuilds tt_1v80 only and signoff judges the committed tt_0v80 library, as R17
+       allows. Until R18's input digests exist, nothing fails CI when that library goes
+       stale, which is listed.
+     - tests/test_refine.py ``test_constraint_second_round_reuses_measured_misses_as_nodes``;
+       doc/results.rst (Cost); ``flop-slack:defect:committed-sample``.
    * - F3
      - check-pending reads only the parts left out, so refinement rows would look stale.
      - medium

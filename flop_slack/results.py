@@ -226,6 +226,40 @@ def report(cvs, cell, signoff_report=None, reference_csvs=(), kit_constraints=()
     rows = []
     for cv in cvs:
         parts = _records(cv, cell)
+        for part in ("nldm", "hold_fall"):
+            for entry in (parts.get(part) or {}).get("step_check", []):
+                scale = 1e12
+                where = (f"{entry['slew'] * 1e12:.1f} ps, {entry['load'] * 1e15:.2f} fF"
+                         if "slew" in entry else "middle slews")
+                if entry.get("step") is None or entry.get("quarter_step") is None:
+                    rows.append((cv, entry["quantity"], where, "-", "-", "-",
+                                 f"{entry['limit'] * scale:.3f}", "miss"))
+                    continue
+                rows.append((cv, entry["quantity"], where, f"{entry['step'] * scale:.2f}",
+                             f"{entry['quarter_step'] * scale:.2f}",
+                             f"{abs(entry['step'] - entry['quarter_step']) * scale:.3f}",
+                             f"{entry['limit'] * scale:.3f}",
+                             "pass" if entry["passed"] else "miss"))
+    lines += _table("Quarter-step checks: each value at the bench step and at a quarter of it",
+                    ("cv", "quantity", "point", "step ps", "quarter step ps", "moved ps",
+                     "limit ps", "result"), rows)
+
+    rows = []
+    for cv in cvs:
+        pins = (_records(cv, cell).get("pins") or {}).get("pins", {})
+        for pin, values in sorted(pins.items()):
+            states = values.get("states", [])
+            rows.append((cv, pin, f"{values['rise_capacitance'] * 1e3:.3f}",
+                         f"{values['fall_capacitance'] * 1e3:.3f}",
+                         " / ".join(f"{state['rise_capacitance'] * 1e3:.3f}" for state in states),
+                         " / ".join(f"{state['fall_capacitance'] * 1e3:.3f}" for state in states)))
+    lines += _table("Pin capacitance by charge over swing, the larger of the two side states",
+                    ("cv", "pin", "rise fF", "fall fF", "rise fF, side 0 / 1",
+                     "fall fF, side 0 / 1"), rows)
+
+    rows = []
+    for cv in cvs:
+        parts = _records(cv, cell)
         for part in ("nldm", *CONSTRAINTS):
             for arc in (parts.get(part) or {}).get("arcs", []):
                 for name, entry in sorted(arc.get("refinement", {}).items()):
