@@ -485,8 +485,8 @@ extraction against the kit, the quarter-step checks, the exact constraint bound 
 points, the written max_capacitance, and the second measure of pin capacitance. CI
 (``.ci/run``) stops if any tool of the flow is missing, then runs the tests,
 ``make sample SAMPLE_CVS=tt_1v80`` and ``signoff run`` on every ``signoff/sample*.toml``,
-and fails if any of them fails. Both cvs of the sample took more than 60 minutes on 2 cores
-once constraint tables got their second round of refinement, so CI rebuilds tt_1v80 only,
+and fails if any of them fails. Both cvs of the sample took 59 of CI's 60 minutes on 2 cores once
+constraint tables got their second round of refinement, so CI rebuilds tt_1v80 only,
 and tt_0v80 is judged from its committed library. Our own gates run on tt_0v80 only in a full
 ``make sample``, and nothing yet fails CI when the committed library's inputs change (design
 review R17 and R18, listed as ``flop-slack:defect:committed-sample``). Only a last line of

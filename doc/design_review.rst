@@ -493,7 +493,7 @@ extracted netlists, so its figures approximate ours and are not results of the f
      - medium
      - A miss is bisected as a node would be and becomes the node, so no point is bisected
        twice. With the second round of F1 the constraint tables still cost about half again
-       as much as before, and both cvs no longer fit 60 minutes of CI on 2 cores, so CI
+       as much as before, and both cvs took 59 of CI's 60 minutes on 2 cores, so CI
        rebuilds tt_1v80 only and signoff judges the committed tt_0v80 library, as R17
        allows. Until R18's input digests exist, nothing fails CI when that library goes
        stale, which is listed.

@@ -306,12 +306,15 @@ Cost
    * - ``.ci/run`` wall time, both cvs, 6 cores
      - 1892 s
    * - ``.ci/run`` with both cvs, 2 cores (``taskset -c 0,1``, clean clone of commit 7333b2f)
-     - after 35 minutes, all of tt_1v80 and the clock-to-Q part of tt_0v80 were built
+     - 3533 s, with other CI runs on the other six cores throughout
+   * - ``.ci/run`` with tt_1v80 rebuilt, 2 cores (``taskset -c 2,3``, clean clone of commit
+       672c37c)
+     - 1685 s, with other CI runs on the other six cores
 
 The second round of refinement and the final check raised the constraint transients by
-about half, and with both cvs ``.ci/run`` no longer fits 60 minutes on 2 cores. CI therefore
+about half, and with both cvs ``.ci/run`` took 3533 s of its 3600 s on 2 cores. CI therefore
 rebuilds tt_1v80 only, and signoff judges the committed tt_0v80 library
-(``flop-slack:budget:ci-two-cores`` and ``flop-slack:defect:committed-sample`` in
-signoff/pending).
+(``flop-slack:defect:committed-sample`` in signoff/pending). That brings CI on 2 cores to
+1685 s, under the plan's 40 minutes.
 
 .. include:: results_tables.rst

@@ -38,7 +38,7 @@ Without `-D`, the second command judges the committed tt_0v80 library in samples
 Only a last line of `SIGNOFF PASS` means the models are signed off. `SIGNOFF OPEN` means every
 failing item stands in signoff/pending with its reason, and `SIGNOFF FAIL` means something
 failed that is not on that list. CI (`.ci/run`) runs the tests, rebuilds the sample at
-tt_1v80 only (both cvs no longer fit its 60 minutes on 2 cores), runs every
+tt_1v80 only (both cvs took 59 of its 60 minutes on 2 cores), runs every
 `signoff/sample*.toml`, the second on the committed tt_0v80 library, prints signoff/pending
 and fails if an accuracy check stands in it.
 Both sample libraries are signed off today, and tt_1v80 is held to the kit's own tables at
