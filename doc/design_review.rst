@@ -475,8 +475,9 @@ extracted netlists, so its figures approximate ours and are not results of the f
        written. On the write-1 hold of dfxtp_1 at tt_1v80, one round split the D slew
        interval from 122.5 ps to 1.5 ns, and the final check at 466.9 ps missed by 16.97 ps
        against the 16.63 ps unseen-point bound, where none of the three unseen points lies.
-       The sample's first run of the change listed misses of up to 3.25 times the 2% limit,
-       which is past the 5% bound.
+       In our own first run of the change (``make sample`` in the work tree, on the
+       characterisation code later committed as e9dd6cd), the sample listed misses of up to
+       3.25 times the 2% limit, which is past the 5% bound.
      - high
      - A miss left after the last round is judged against the accuracy bound on the table as
        written, and leaves its arc out when over it or unmeasured. ``make check-unseen``

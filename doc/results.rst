@@ -248,8 +248,9 @@ against the written tables with the 24 unseen points, 39 points in all. An error
 zero in the unseen table means that the direct bisection ended on the table value, because its
 bracket is centred there and the error is resolved only to a tenth of the bound.
 
-In the first run of this refinement, with one round and on the same code otherwise (``make
-sample`` in the work tree), the final check left midpoints up to 3.25 times the 2% limit,
+In the first run of this refinement, with one round (``make sample`` in the work tree, on the
+characterisation code later committed as e9dd6cd), the final check left midpoints up to 3.25
+times the 2% limit,
 which is past the 5% bound. That led to the second round and to holding the final misses to
 the accuracy bound (design review F1).
 

@@ -212,7 +212,6 @@ def check_list(pending) -> int:
 
 # Output limits
 
-ARC_BOUND_PS, ARC_BOUND_PCT = 2.0, 5.0
 TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
 CAPACITANCE_UNITS = {"pf": 1e-12, "ff": 1e-15}
 
@@ -254,7 +253,8 @@ def judge_limit(transition: float, max_transition: float) -> dict:
     for value in (transition, max_transition):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"transition {value!r} s is not a positive number")
-    limit = max(ARC_BOUND_PS * 1e-12, ARC_BOUND_PCT / 100 * max_transition)
+    # the arc bound, 2 ps or 5%, as at an unseen point
+    limit = bound(max_transition)
     error = transition - max_transition
     return {"transition": transition, "max_transition": max_transition, "error": error,
             "bound": limit, "passed": abs(error) <= limit}

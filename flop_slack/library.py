@@ -98,16 +98,13 @@ def merge_unseen(char_dir: Path, cell: str) -> dict:
     return {"cell": cell, "arcs": list(arcs.values())}
 
 
-BOUND_NS, BOUND_SHARE = 2e-3, 0.05
-
-
 def _miss_bound(miss: dict) -> float:
-    """The accuracy bound at a refinement miss, in ns: 2 ps or 5% of clock-to-Q for a
-    constraint, of the delay or slew itself for a clock-to-Q table."""
+    """The accuracy bound at a refinement miss, in ns: the unseen-point bound of clock-to-Q
+    for a constraint, the same share of the delay or slew itself for a clock-to-Q table."""
     scale = miss.get("reference_cq")
     if scale is None:
         scale = abs(miss["direct"])
-    return max(BOUND_NS, BOUND_SHARE * scale)
+    return unseen.bound(scale * 1e-9) * 1e9
 
 
 def _refinement_outcome(arc: dict, tables: dict) -> tuple[list, list]:
