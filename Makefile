@@ -3,30 +3,78 @@
 
 RUN ?=
 BUILD := build
+# the Python side reads the same build folder
+export FLOP_SLACK_BUILD = $(BUILD)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 FLOP := $(PYTHON) -m flop_slack.cli
 
 SAMPLE_CVS := tt_1v80 tt_0v80
-SAMPLE_FLOPS := sky130_fd_sc_hd__dfxtp_1
-EXTRACTED := sky130_fd_sc_hd__inv_1 $(SAMPLE_FLOPS)
-CONSTRAINT_PARTS := setup_rise setup_fall hold_rise hold_fall
-PARTS := nldm $(CONSTRAINT_PARTS) pins
+CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtp_1
+SAMPLE_CELLS := $(CELLS)
+EXTRACTED := sky130_fd_sc_hd__inv_1 $(CELLS)
 PINCAP_CV := tt_1v80
 
-SOURCES := $(wildcard flop_slack/*.py flop_slack/*/*.py flop_slack/decks/*.sp flop_slack/templates/*) \
+# Each cell's parts, and those whose tables the unseen-point check runs on, as
+# flop_slack/cells.py lists them (tests/test_cells.py holds the two equal).
+PARTS_sky130_fd_sc_hd__dfxtp_1 := nldm setup_rise setup_fall hold_rise hold_fall pulse_clk pins
+UNSEEN_sky130_fd_sc_hd__dfxtp_1 := setup_rise setup_fall hold_rise hold_fall pulse_clk
+PARTS_sky130_fd_sc_hd__dfrtp_2 := nldm clear setup_rise setup_fall hold_rise hold_fall \
+	recovery_rise removal_rise pulse_clk pulse_reset pins
+UNSEEN_sky130_fd_sc_hd__dfrtp_2 := setup_rise setup_fall hold_rise hold_fall recovery_rise \
+	removal_rise pulse_clk pulse_reset
+PARTS_sky130_fd_sc_hd__dlxtp_1 := nldm data setup_rise setup_fall hold_rise hold_fall pulse_gate pins
+UNSEEN_sky130_fd_sc_hd__dlxtp_1 := setup_rise setup_fall hold_rise hold_fall pulse_gate
+
+# What the characterisation parts are made from, and what the library step adds. Both
+# lists are the inputs whose SHA-256 each per-cell library records (flop_slack/provenance.py);
+# the command line, gates, merge and result tables are not among them.
+SOURCES := $(addprefix flop_slack/,__init__.py bisect.py cells.py characterise.py config.py flop.py \
+	kit.py measure.py stimulus.py table.py unseen.py) $(wildcard flop_slack/spice/*.py \
+	flop_slack/decks/*.sp) flop_slack/liberty/__init__.py flop_slack/liberty/shipped.py \
 	config/cells.toml config/corners.toml
+LIBRARY_SOURCES := flop_slack/library.py flop_slack/liberty/writer.py flop_slack/provenance.py
 
 EXTRACT_SOURCES := flop_slack/extract.py flop_slack/kit.py flop_slack/templates/extract.tcl
 
 corner_of = $(firstword $(subst _, ,$(1)))
 
-.PHONY: sample test libraries extract check-unseen check-limits check-pending check-pincap clean
+.PHONY: sample cells ci-sample subset-libraries samples test libraries extract check-unseen check-limits check-pending check-pincap \
+	check-inputs clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
-sample: libraries check-unseen check-limits check-pending check-pincap
+sample: libraries check-unseen check-limits check-pending $(if $(filter $(PINCAP_CV),$(SAMPLE_CVS)),check-pincap)
+
+# every cell at every sample cv, outside CI
+cells:
+	$(MAKE) sample SAMPLE_CELLS="$(CELLS)"
+
+# The CI subset: the parts that .ci/run rebuilds at CI_CV, chosen by measured cost so that
+# CI ends within 45 minutes on 2 cores (doc/results.rst). It holds the clear, recovery,
+# removal, latch setup, latch hold and pulse-width groups, and the clear arc's tables give
+# the kit comparison at tt_1v80. A constraint group needs both of its parts.
+CI_CV := tt_1v80
+CI_CELLS := sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtp_1
+CI_PARTS_sky130_fd_sc_hd__dfrtp_2 := clear recovery_rise removal_rise pulse_reset pins
+CI_PARTS_sky130_fd_sc_hd__dlxtp_1 := setup_rise setup_fall hold_rise hold_fall pulse_gate pins
+ci_overrides = $(foreach cell,$(CI_CELLS),PARTS_$(cell)="$(CI_PARTS_$(cell))" \
+	UNSEEN_$(cell)="$(filter $(UNSEEN_$(cell)),$(CI_PARTS_$(cell)))")
+
+# Its own build folder keeps its records and libraries apart from a full run's, whose part
+# lists differ.
+ci-sample:
+	$(MAKE) sample BUILD=$(BUILD)/ci SAMPLE_CVS=$(CI_CV) SAMPLE_CELLS="$(CI_CELLS)" $(ci_overrides)
+
+# the subset's libraries from the records of a full run, committed under samples/subset/
+subset-libraries: $(foreach cell,$(CI_CELLS),$(BUILD)/char/$(CI_CV)/$(cell).json \
+		$(BUILD)/char/$(CI_CV)/$(cell).unseen.json) | $(SETUP)
+	$(foreach cell,$(CI_CELLS),\
+		$(FLOP) merge $(cell) $(CI_CV) --name subset --parts $(CI_PARTS_$(cell)) && \
+		$(FLOP) merge-unseen $(cell) $(CI_CV) --name subset \
+			--parts $(filter $(UNSEEN_$(cell)),$(CI_PARTS_$(cell))) && \
+		$(FLOP) liberty $(cell) $(CI_CV) --name subset &&) true
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q
@@ -59,17 +107,23 @@ $(BUILD)/char/$(1)/$(2).load.json: $(BUILD)/extract/$(2).spice $(BUILD)/char/$(1
 $(BUILD)/char/$(1)/$(2).%.json: $(BUILD)/char/$(1)/$(2).load.json
 	$$(RUN) $$(FLOP) characterise $(2) $(1) $$*
 
-$(BUILD)/char/$(1)/$(2).json: $(foreach part,load $(PARTS),$(BUILD)/char/$(1)/$(2).$(part).json)
-	$$(FLOP) merge $(2) $(1)
+$(BUILD)/char/$(1)/$(2).json: $(foreach part,load $(PARTS_$(2)),$(BUILD)/char/$(1)/$(2).$(part).json)
+	$$(FLOP) merge $(2) $(1) --parts $(PARTS_$(2))
 
-$(BUILD)/char/$(1)/$(2).unseen.json: $(foreach part,$(CONSTRAINT_PARTS),$(BUILD)/char/$(1)/$(2).$(part).unseen.json)
-	$$(FLOP) merge-unseen $(2) $(1)
+$(BUILD)/char/$(1)/$(2).unseen.json: $(foreach part,$(UNSEEN_$(2)),$(BUILD)/char/$(1)/$(2).$(part).unseen.json)
+	$$(FLOP) merge-unseen $(2) $(1) --parts $(UNSEEN_$(2))
+
+# the cell's own library and its outcome; the outcome is the target, as a cell left out
+# has no library
+$(BUILD)/lib/$(1)/$(2).json: $(BUILD)/char/$(1)/$(2).json $(BUILD)/char/$(1)/$(2).unseen.json \
+		$(LIBRARY_SOURCES)
+	$$(FLOP) liberty $(2) $(1)
 endef
 
 define cv_rules
-$(foreach cell,$(SAMPLE_FLOPS),$(eval $(call cell_rules,$(1),$(cell))))
-$(BUILD)/lib/$(1).lib: $(foreach cell,$(SAMPLE_FLOPS),$(BUILD)/char/$(1)/$(cell).json $(BUILD)/char/$(1)/$(cell).unseen.json)
-	$$(FLOP) liberty $(1) $(SAMPLE_FLOPS)
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(1),$(cell))))
+$(BUILD)/lib/$(1).lib: $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/lib/$(1)/$(cell).json) FORCE
+	$$(FLOP) merge-liberty $(1) $(SAMPLE_CELLS)
 endef
 
 $(foreach cv,$(SAMPLE_CVS),$(eval $(call cv_rules,$(cv))))
@@ -83,9 +137,31 @@ check-limits: libraries | $(SETUP)
 check-pending: libraries | $(SETUP)
 	$(FLOP) check-pending $(SAMPLE_CVS)
 
-check-pincap: $(BUILD)/char/$(PINCAP_CV)/sky130_fd_sc_hd__dfxtp_1.json $(BUILD)/extract/sky130_fd_sc_hd__inv_1.spice | $(SETUP)
-	$(RUN) $(FLOP) check-pincap sky130_fd_sc_hd__dfxtp_1 D $(PINCAP_CV)
-	$(RUN) $(FLOP) check-pincap sky130_fd_sc_hd__dfxtp_1 CLK $(PINCAP_CV)
+# After `make cells` and `make subset-libraries`: the files to commit under samples/, with
+# the netlists they were made from
+samples:
+	mkdir -p $(foreach cv,$(SAMPLE_CVS),samples/$(cv)) samples/subset/$(CI_CV) samples/netlists
+	$(foreach cv,$(SAMPLE_CVS),cp $(BUILD)/lib/$(cv)/*.lib samples/$(cv)/ &&) true
+	cp $(BUILD)/lib/subset/$(CI_CV)/*.lib samples/subset/$(CI_CV)/
+	cp $(foreach cell,$(EXTRACTED),$(BUILD)/extract/$(cell).spice) samples/netlists/
+
+# committed per-cell libraries against the tree they were made from, and the committed
+# CI subset against the full libraries
+check-inputs: extract | $(SETUP)
+	$(FLOP) check-inputs $(wildcard samples/tt_*/*.lib samples/subset/*/*.lib)
+	$(FLOP) check-subset --full samples $(wildcard samples/subset/*/*.lib)
+
+FORCE:
+
+# the pins of each sample cell whose capacitance gets the equal-delay check at PINCAP_CV
+PINCAP_PINS_sky130_fd_sc_hd__dfxtp_1 := D CLK
+PINCAP_PINS_sky130_fd_sc_hd__dfrtp_2 := RESET_B
+PINCAP_PINS_sky130_fd_sc_hd__dlxtp_1 := GATE
+
+check-pincap: $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/char/$(PINCAP_CV)/$(cell).json) \
+		$(BUILD)/extract/sky130_fd_sc_hd__inv_1.spice | $(SETUP)
+	$(foreach cell,$(SAMPLE_CELLS),$(foreach pin,$(or $(PINCAP_PINS_$(cell)),$(error no pin of $(cell) \
+		to check at $(PINCAP_CV))),$(RUN) $(FLOP) check-pincap $(cell) $(pin) $(PINCAP_CV) &&)) true
 
 clean:
 	rm -rf $(BUILD) $(VENV)

@@ -3,17 +3,21 @@ Design
 
 flop-slack re-characterises sky130_fd_sc_hd flip-flops at a falling supply. We extract each
 cell from the kit's layout with Magic, simulate the extracted netlist in ngspice through
-libngspice, and write one Liberty library per corner-voltage. A corner-voltage (cv) is a
-process corner at one supply, named ``<corner>_<volts>``, so ``tt_0v80`` is the tt corner at
-0.80 V. Its library is ``build/lib/tt_0v80.lib`` and its Liberty name is
-``flop_slack__tt_025C_0v80``, in the kit's naming style. Every table and pin capacitance in
-that file comes from our own runs. The kit's shipped Liberty is read only for its
-conventions and cell groups, and signoff compares against it where the kit ships the corner.
+libngspice, write one Liberty library per cell and corner-voltage, and merge those into one
+library per corner-voltage. A corner-voltage (cv) is a process corner at one supply, named
+``<corner>_<volts>``, so ``tt_0v80`` is the tt corner at 0.80 V. Its library is
+``build/lib/tt_0v80.lib`` and its Liberty name is ``flop_slack__tt_025C_0v80``, in the kit's
+naming style. Every table and pin capacitance in that file comes from our own runs. The kit's
+shipped Liberty is read only for its conventions and cell groups, and signoff compares
+against it where the kit ships the corner.
 
-The sample that ``make sample`` builds today is sky130_fd_sc_hd__dfxtp_1 at tt_1v80 and
-tt_0v80. sky130_fd_sc_hd__inv_1 is extracted as well, because it is the FO4 reference and
-drives the pins in the second capacitance measure. The other cells of ``config/cells.toml``
-and the other corners are listed as not built yet in signoff/pending.
+The sample holds three cells at tt_1v80 and tt_0v80: the flop sky130_fd_sc_hd__dfxtp_1, the
+flop with asynchronous clear sky130_fd_sc_hd__dfrtp_2 and the latch sky130_fd_sc_hd__dlxtp_1.
+``make cells`` builds all of them. ``make sample`` builds the cells of ``SAMPLE_CELLS`` at the
+cvs of ``SAMPLE_CVS``, which default to the same three cells and two cvs, and CI narrows both
+(see Sign-off). sky130_fd_sc_hd__inv_1 is extracted as well, because it is the FO4 reference
+and drives the pins in the second capacitance measure. The other cells of
+``config/cells.toml`` and the other corners are listed as not built yet in signoff/pending.
 
 Each process corner takes its model section, temperature and Liberty conventions from
 ``config/corners.toml``. sf and fs have no shipped library, so they borrow the typical header.
@@ -42,9 +46,37 @@ Data flow
 ---------
 
 Every step is a make target run as one process with one ngspice thread, and steps share
-nothing but the simulation cache in ``build/cache``. In the table, ``CV`` is a cv,
-``CELL`` a full cell name and ``PART`` one of nldm, setup_rise, setup_fall, hold_rise,
-hold_fall and pins. Paths are under ``build/``.
+nothing but the simulation cache in ``build/cache``. A cell is characterised in parts, each
+one make target and one record. ``flop_slack/cells.py`` lists the parts of every cell, and
+the Makefile holds the same lists as ``PARTS_<cell>``, with the parts whose tables get the
+unseen-point check as ``UNSEEN_<cell>`` (tests/test_cells.py holds the two equal). Every
+cell also has a load part, on which all the others stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - cell
+     - parts
+     - unseen-point check on
+   * - dfxtp_1
+     - nldm, setup_rise, setup_fall, hold_rise, hold_fall, pulse_clk, pins
+     - the four constraint parts and pulse_clk
+   * - dfrtp_2
+     - nldm, clear, setup_rise, setup_fall, hold_rise, hold_fall, recovery_rise,
+       removal_rise, pulse_clk, pulse_reset, pins
+     - the six constraint parts, pulse_clk and pulse_reset
+   * - dlxtp_1
+     - nldm, data, setup_rise, setup_fall, hold_rise, hold_fall, pulse_gate, pins
+     - the four constraint parts and pulse_gate
+
+nldm is clock-to-Q (GATE-to-Q on the latch), data is D-to-Q through the open latch and
+clear is RESET_B-to-Q. Each constraint part makes one table of one timing group, and its
+suffix names the edge of the constrained pin. A pulse part makes the min_pulse_width group
+of one pin, and pins makes the pin capacitances.
+
+In the table below, ``CV`` is a cv, ``CELL`` a full cell name and ``PART`` one of that cell's
+parts. Paths are under ``build/``.
 
 .. list-table::
    :header-rows: 1
@@ -72,20 +104,26 @@ hold_fall and pins. Paths are under ``build/``.
      - one part's tables or pin capacitances, failed arcs, run counts, step checks
      - ngspice
    * - ``char/CV/CELL.json`` (merge)
-     - the load record and the six part records
+     - the load record and the records of ``PARTS_<cell>``
      - one record of arcs, limits, pins, failures, pass-fail values and step checks
      - Python
-   * - ``char/CV/CELL.PART.unseen.json``, for the four constraint parts
+   * - ``char/CV/CELL.PART.unseen.json``, for the parts of ``UNSEEN_<cell>``
      - the part record
      - direct runs at unseen points and the table the check ended on
      - ngspice
    * - ``char/CV/CELL.unseen.json`` (merge-unseen)
-     - the four unseen records
+     - the unseen records of ``UNSEEN_<cell>``
      - one unseen record per cell
      - Python
-   * - ``lib/CV.lib`` (liberty)
-     - merged and unseen records, shipped header and cell
-     - the library, and ``lib/CV.left_out.json`` with every arc or cell left out
+   * - ``lib/CV/CELL.json`` (liberty)
+     - merged and unseen records, shipped header and cell, the inputs the library records
+     - the cell's library ``lib/CV/CELL.lib`` and its outcome ``lib/CV/CELL.json``, which
+       says whether the cell was written and lists every arc left out or unmet
+     - Python
+   * - ``lib/CV.lib`` (merge-liberty, run at every make)
+     - ``lib/CV/CELL.lib`` and ``lib/CV/CELL.json`` of every cell of ``SAMPLE_CELLS``
+     - the library of the cv, and ``lib/CV.left_out.json`` with every cell left out whole or
+       in part
      - Python
    * - ``check-unseen``
      - ``lib/CV.lib``, ``char/CV/CELL.unseen.json``, the constraint part records
@@ -101,27 +139,55 @@ hold_fall and pins. Paths are under ``build/``.
      - unlisted and stale miss rows on stdout, exit 1 on either
      - Python
    * - ``check-pincap``
-     - ``char/tt_1v80/sky130_fd_sc_hd__dfxtp_1.json``, the inv_1 and dfxtp_1 netlists
-     - rise and fall capacitance by both measures on stdout, exit 1 on a miss
+     - ``char/tt_1v80/CELL.json`` of every sample cell, the inv_1 and cell netlists
+     - rise and fall capacitance by both measures for each pin of ``PINCAP_PINS_<cell>`` on
+       stdout, exit 1 on a miss
      - ngspice
+   * - ``check-inputs`` (run by .ci/run)
+     - the committed libraries under ``samples/tt_*/`` and ``samples/subset/*/``, the files
+       whose digests they record, ``extract/*.spice``
+     - a row per difference on stdout, exit 1 on any
+     - Python
+   * - ``subset-libraries``
+     - ``char/tt_1v80/CELL.json`` and ``char/tt_1v80/CELL.unseen.json`` of the CI cells
+     - ``char/tt_1v80/CELL.subset.json``, ``char/tt_1v80/CELL.subset.unseen.json`` and
+       ``lib/subset/tt_1v80/CELL.lib``, to be committed under ``samples/subset/tt_1v80/``
+     - Python
    * - ``signoff run signoff/sample.toml`` (run by .ci/run)
-     - ``lib/tt_1v80.lib``, ``extract/CELL.spice``
+     - ``ci/lib/tt_1v80.lib``, ``ci/lib/tt_1v80/CELL.lib``, ``samples/subset/tt_1v80/CELL.lib``,
+       ``ci/extract/CELL.spice``
      - ``signoff/sample/report.json`` and each tool's log
      - signoff
    * - ``signoff run signoff/sample_committed.toml`` (run by .ci/run)
-     - ``samples/flop_slack__tt_025C_0v80.lib``, ``extract/CELL.spice``
+     - ``samples/tt_1v80/CELL.lib``, ``samples/tt_0v80/CELL.lib``, ``extract/CELL.spice``
      - ``signoff/sample_committed/report.json`` and each tool's log
      - signoff
 
-``make sample`` builds both libraries and then runs the four checks. The fo4 and
-characterisation targets depend on every file of flop_slack and config, and every later
-target depends on them, so a change of code remakes all that follows. The extraction depends
+``make sample`` builds the library of every cv of ``SAMPLE_CVS`` and then runs check-unseen,
+check-limits and check-pending, and check-pincap as well when ``PINCAP_CV`` (tt_1v80) is one
+of those cvs. The fo4 and load targets depend on the Makefile's ``SOURCES``, which names only
+the files that decide the numbers: the cell and part lists, the benches, stimuli and decks,
+the ngspice session, measurement, bisection, refinement, the unseen-point check, the kit and
+shipped-Liberty readers and the two configuration files. Every later part depends on its
+cell's load record, so a change to any of those files remakes all that follows. The library
+step depends on ``LIBRARY_SOURCES`` as well, which names its own files (flop_slack/library.py,
+the Liberty writer and flop_slack/provenance.py). The command line, the gates, the merge and
+the result tables are in neither list, so editing them remakes nothing. The extraction depends
 only on its own script, template and kit paths. Every recipe that simulates is prefixed with
-``$(RUN)``, so a cluster run sets ``RUN="srun -n1 -c1"``. For example, the nldm target of
-tt_0v80 needs ``tt_0v80/fo4.json`` and ``tt_1v80/fo4.json``, because its slew index scales
-with their ratio, and its load index ends at ``tt_0v80/CELL.load.json``. Records and
-libraries are written to a temporary name and renamed, and make deletes a target whose recipe
-failed.
+``$(RUN)``, so a cluster run sets ``RUN="srun -n1 -c1"``. For example, the load target of
+tt_0v80 needs ``tt_0v80/fo4.json`` and ``tt_1v80/fo4.json``, because the slew index scales
+with their ratio, and every other part of the cell needs the load record, because its top load
+ends the load index. Records and libraries are written to a temporary name and renamed, and
+make deletes a target whose recipe failed.
+
+The liberty step deletes the cell's library and outcome before it writes them, so a cell
+that misses after it once passed leaves no library behind. merge-liberty
+(``flop_slack/merge.py``) then takes the cells whose outcomes say they were written, and joins
+their files under one header, with the union of their templates and the largest
+default_max_transition. It fails when a cell has no outcome, when a written cell has no file,
+when a cell left out still has one, when two headers or two templates of one name differ, and
+when no cell was written at all. It runs at every make, because the cell list on its command
+line changes between ``make ci-sample`` and ``make cells`` while no file it reads need change.
 
 Extraction
 ----------
@@ -247,10 +313,12 @@ edge Q gets a settling time of 6 FO4, plus 0.25 FO4 for each femtofarad on Q, pl
 ramp. The margin that is not being measured is held at the long margin of 20 FO4.
 
 A clock-to-Q point uses the table's clock slew and load. D rises the long margin before the
-second edge and falls the long margin after it, with a slew of 2 FO4. Q rises at the second
-edge and falls at the third. Each Q edge must have exactly one crossing and settle within the
-settling time. A point that has not settled runs once more with twice the settling time, and
-fails if it still has not.
+second edge and falls the long margin before the third, with a slew of 2 FO4, so both D edges
+lie in low phases of the clock. Q rises at the second edge and falls at the third. Each Q edge
+must have exactly one crossing and settle within the settling time. A point that has not
+settled runs once more with twice the settling time, and fails if it still has not. The
+latch runs the same schedule with GATE as its clock, and there a D edge in the low phase
+reaches Q at the opening edge, just as a flop captures it.
 
 In a constraint run D starts at the opposite of the value to be stored, so the first edge
 stores the old value. For hold, D takes the new value the long margin plus one ramp before
@@ -291,7 +359,197 @@ the point fails. This is the pushout criterion of "A timing characteristic model
 operating over a wide voltage range", section 3.1. Beside it, at the middle point of each
 constraint table, a second bisection applies the pass-fail rule, which asks only that Q has
 settled to the value it must store at the end. The pass-fail margin is kept in the record and
-never written to Liberty.
+never written to Liberty. For removal and latch hold, whose own rule already asks only that Q
+keeps its value, the two bisections apply the same test.
+
+Clear flop testbench
+--------------------
+
+dfrtp_2 runs on the flop bench with a third source on RESET_B. Its clock-to-Q, its D setup
+and hold and its CLK pulse widths run with RESET_B held high, exactly as on dfxtp_1.
+Recovery and removal move RESET_B instead of D and hold D at 1, so that the measured clock
+edge has a 1 to store once the clear is released.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - moved RESET_B edge
+     - placed
+     - rule
+   * - recovery_rise
+     - rising, from a RESET_B held low since the start
+     - margin before the second edge
+     - pushout, Q must store 1
+   * - removal_rise
+     - rising, after RESET_B fell the long margin plus one ramp before the second edge
+     - margin after the second edge
+     - stays, Q must keep 0
+
+Recovery is a setup of RESET_B against CLK and uses the pushout rule as above, with the
+recovery run at the long margin as its reference. Removal is a hold of RESET_B. It passes when
+Q stays within 10% of the swing of 0 from the clock edge to the end of the run
+(``measure.stays``), so a release too close to the edge lets the clock store the 1. A
+passing run never switches Q, so the bound of a removal point is scaled by the clock-to-Q of
+the recovery reference run at the same slews, which must itself switch Q or the point fails.
+
+The clear arc is a table of RESET_B slew by Q load with cell_fall and fall_transition, on the
+NLDM grid and refined in the same way. In each run the clock first stores D = 1 with an edge
+of 2 FO4 slew and then stays high or returns low. RESET_B falls the long margin later, and the
+delay runs from its input-threshold crossing to Q's. The clock's side level is picked by
+``characterise.worst_state``: both levels run at the middle grid point, the slower one is
+picked, and the corner point (the last slew at the top load) must pick the same. If the two
+disagree, every point of the table runs both levels and takes the slower one's record, its
+delay with its own transition. The record keeps the pick and the values it was made from.
+
+Latch testbench
+---------------
+
+dlxtp_1 runs on ``LatchBench``, the flop bench with GATE as the deck's clock pin. The latch is
+open while GATE is high. GATE-to-Q (the nldm part) uses the flop schedule above. D-to-Q (the
+data part) holds GATE high. D crosses its threshold rising 4 FO4 plus one ramp into the run
+and falling the larger of the settling time and the long margin later, and each delay is
+taken from the D edge. It is a table of D slew by Q load on the NLDM grid, written as the
+combinational arc from D.
+
+Setup and hold are taken against the closing edge of GATE (setup_falling and
+hold_falling), as 3×3 tables of GATE slew by D slew. GATE opens 4 FO4 into the run and stays
+open long enough for Q to settle at the old value before D moves, at either sign of margin.
+D then moves from the old to the new value, and the margin runs from its input-threshold
+crossing to that of the closing edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - moved D edge
+     - placed
+     - Q must
+   * - setup_rise
+     - rising
+     - margin before GATE falls
+     - end at 1
+   * - setup_fall
+     - falling
+     - margin before GATE falls
+     - end at 0
+   * - hold_rise
+     - rising
+     - margin after GATE falls
+     - keep 0
+   * - hold_fall
+     - falling
+     - margin after GATE falls
+     - keep 1
+
+Setup passes when Q reaches the new value with a D-to-Q, counted from the D edge, of at most
+1.05 times the D-to-Q at the long margin, and has kept it at the end of the run, after the
+latch closed. Hold passes when Q stays within 10% of the swing of the stored value from the
+start of the D ramp (or from the closing edge, if that comes first) to the end of the run.
+The bound of both scales with the D-to-Q of the setup run at the long margin.
+
+Minimum pulse width
+-------------------
+
+A min_pulse_width group is a pair of 1-D tables in related_pin_transition, on the seven slews
+of the NLDM index. The least width bends with slew once pulses are clipped. On the
+constraints' three slews, a full run in the work tree before this change missed the
+unseen-point check by up to 2.6 times its bound (dfxtp_1's CLK high pulse at tt_1v80 at a
+428.6 ps slew, 53.6 ps against 20.4 ps). rise_constraint is the least high pulse
+and fall_constraint the least low pulse. The pulse's two edges are straight ramps of the table
+slew, and its width runs between their input-threshold crossings. Q is loaded as for a
+constraint.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 34 20
+
+   * - pin
+     - cells
+     - table
+     - run
+     - side levels
+   * - CLK
+     - dfxtp_1, dfrtp_2
+     - rise_constraint
+     - the clock stores the old value and falls, D moves to the new one, and the high pulse
+       must store it at its rising edge
+     - D moving to 0 and to 1
+   * - CLK
+     - dfxtp_1, dfrtp_2
+     - fall_constraint
+     - the clock stores the old value and stays high while D moves, and the rising edge that
+       ends the low pulse must store the new one
+     - D moving to 0 and to 1
+   * - RESET_B
+     - dfrtp_2
+     - fall_constraint
+     - the clock stores D = 1, and the low pulse must clear Q
+     - CLK at 0 and at 1
+   * - GATE
+     - dlxtp_1
+     - rise_constraint
+     - D moves while GATE is low, and the high pulse must pass it to Q
+     - D moving to 0 and to 1
+
+A pulse passes when Q switches with a delay, counted from the edge that should switch it, of
+at most 1.05 times that of a long pulse (the long margin plus the full pulse below), and has
+settled at the new value at the end of the run. The long pulse must pass itself or the point
+fails. The width is taken between the input-threshold crossings of the pulse's two edges,
+which keep the table's slope. A full pulse reaches the rail, which at 50% thresholds takes a
+width of at least one ramp time. A narrower pulse is a clipped triangle, whose edges turn
+back before the rail, and its peak is kept in the record. The width is bisected between the
+long pulse and the narrowest pulse whose peak lies 1% of the swing past both thresholds, to a
+tenth of the bound, and a cell that still works at that narrowest pulse fails the point. The
+table takes the largest width over the side levels at each slew.
+
+At slow slews the least width lies well below the ramp time. The first form of this bench
+wrote the full pulse there instead, which is the floor the kit's own tables show. The review
+of these cells (doc/design_review.rst, G1 and G2) found a cell that still worked 30% short of
+such a value, and an unseen-point check that could not fail between two such points, because
+the floor is linear in slew.
+
+Pulse tables get no refinement rounds. Their unseen-point check runs at the geometric middles
+of the first and the last interval, takes the largest width over the side levels there, and
+holds linear interpolation of the table to the same bound as a constraint, 2 ps or 5% of the
+long pulse's delay. On a miss, the geometric middle of every interval holding a miss joins
+the index, the new points are run, and the check is made once more on the new table
+(``unseen.check_pulse_arc``).
+
+Pass rules
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - arc kind
+     - a run passes when
+     - bound scaled by
+   * - flop setup and hold
+     - Q has one crossing after the clock edge, has settled at the stored value at the end
+       of the run, and its clock-to-Q is at most 1.05 times the reference
+     - clock-to-Q of the same run at the long margin
+   * - recovery
+     - as flop setup, with D held at 1
+     - clock-to-Q of the recovery run at the long margin
+   * - removal
+     - Q stays within 10% of the swing of 0 from the clock edge to the end of the run
+     - clock-to-Q of the recovery run at the long margin
+   * - latch setup
+     - Q reaches the new value with a D-to-Q at most 1.05 times the reference and keeps it
+       after GATE falls
+     - D-to-Q of the setup run at the long margin
+   * - latch hold
+     - Q stays within 10% of the swing of the stored value from the D ramp, or from the
+       closing edge if that comes first, to the end of the run
+     - D-to-Q of the setup run at the long margin
+   * - pulse width
+     - Q switches with a delay at most 1.05 times the reference and settles at the new value
+     - delay of the long pulse
+
+Where the sections below speak of the reference clock-to-Q, these kinds take the scale in
+the last column.
 
 Bisection
 ---------
@@ -330,8 +588,9 @@ top load at that cv, the load at which Q's slower edge reaches the top of the sl
 the middle clock slew. The load part finds it by secant steps from 0.5 fF and 10 fF, each a
 direct clock-to-Q run, until the transition is within 0.2 ps or 0.5% of the target, in at
 most 8 runs. Every other part of the cell depends on it, and a failed search fails them all.
-Constraint tables are 3×3, CLK slew by D slew, on the first, middle and last points of the
-slew index.
+The clear and D-to-Q tables take the same grid, with the RESET_B or D slew in place of the
+clock slew. Constraint tables are 3×3, the related pin's slew by the constrained pin's (CLK
+by D, CLK by RESET_B, GATE by D), on the first, middle and last points of the slew index.
 
 A table gains index points where a point between grid points, simulated directly, misses
 bilinear interpolation by more than 2% or 1 ps, whichever is larger. Both table kinds use one
@@ -342,13 +601,13 @@ filled, and the grid is tried again. A middle whose interval and line did not ch
 run again. After the last round the grid is tried once more, so a point added in the last
 round is checked too. Each table gets at most two rounds.
 
-In an NLDM table a trial is one clock-to-Q run, compared for all four tables with 2% of the
-direct value. In a constraint table a trial is a bracket test: the reference run at that
-point gives the limit, 2% of its clock-to-Q or 1 ps, and the point passes when a run at the
-interpolated value plus the limit passes and one at the value minus the limit fails, three
-transients in all. A miss is bisected as a node would be, seeded at the interpolated value,
-to a tenth of the bound, and that value becomes the node when its middle joins the grid, so
-no point is bisected twice.
+In an NLDM table a trial is one clock-to-Q run (a clear or D-to-Q run in those tables),
+compared for every table of the group with 2% of the direct value. In a constraint table a
+trial is a bracket test: the reference run at that point gives the limit, 2% of its clock-to-Q
+or 1 ps, and the point passes when a run at the interpolated value plus the limit passes and
+one at the value minus the limit fails, three transients in all. A miss is bisected as a node
+would be, seeded at the interpolated value, to a tenth of the bound, and that value becomes
+the node when its middle joins the grid, so no point is bisected twice.
 
 The misses left after the last round were never nodes, so they are points the fit never saw.
 One whose error, against the table as written, exceeds the accuracy bound (2 ps or 5% of
@@ -370,31 +629,34 @@ Lightly loaded output edges are several times faster than the FO4 stage. A clock
 whose faster output transition spans fewer than 10 steps is therefore run again at a tenth
 of that transition.
 
-Each cell is checked at a quarter of the step. The nldm part re-runs two clock-to-Q points,
-the middle slew and middle load and the sharpest slew at the lightest load, at a quarter of
-the step each was taken with. Each of the four values must agree within 0.2 ps or 0.5%,
-whichever is larger. The hold_fall part bisects the write-1 hold at the middle slews
-once, then again at the step and at a quarter of it, to a hundredth of the bound inside a
-bracket of a tenth of the bound either side of the first value. The two must agree within
-that tenth, and a value outside the bracket is a miss. A miss leaves the whole cell out of
-the library.
+Each cell is checked at a quarter of the step. The nldm part, and the clear and data parts
+where a cell has them, re-run two points of their table, the middle slew and middle load and
+the sharpest slew at the lightest load, at a quarter of the step each was taken with. Each
+value must agree within 0.2 ps or 0.5%, whichever is larger. The hold_fall part of every cell
+bisects its D fall hold at the middle slews once, then again at the step and at a quarter of
+it, to a hundredth of the bound inside a bracket of a tenth of the bound either side of the
+first value. The two must agree within that tenth, and a value outside the bracket is a miss.
+A miss leaves the whole cell out of the library.
 
 Unseen-point gate
 -----------------
 
 Each constraint table is run directly at three points the fit never saw: the geometric middle
 of the first interval in both axes, the same in the last interval, and the middle of the last
-CLK slew interval on the middle D slew of the grid. Each direct run must agree with bilinear
-interpolation of the table within the bound at that point. If any point misses, the geometric
-middle of every interval holding a miss is added, the whole table is simulated again, and the
-three points of the new grid are run once more. An arc that still misses is left out of the
-library and listed with its worst error.
+interval of the related pin's slew on the middle slew of the constrained pin. Each direct run
+must agree with bilinear interpolation of the table within the bound at that point. If any
+point misses, the geometric middle of every interval holding a miss is added, the whole table
+is simulated again, and the three points of the new grid are run once more. Pulse-width tables
+get their own two points (see Minimum pulse width). An arc that still misses is left out of
+the library and listed with its worst error.
 
 ``make check-unseen`` then reads each written library with liberty-parser, interpolates every
-written setup_rising and hold_rising table at the recorded unseen points and at the
-refinement midpoints that still missed after the last round, works the bound out again and
-prints a row per point. It fails on any miss, on a missing unseen or characterisation record,
-on a refinement miss without a measured value, and when no table was checked at all.
+written constraint table (setup and hold on either edge, recovery, removal, and
+min_pulse_width, the last linearly) at the recorded unseen points and, for the two-index
+tables, at the refinement midpoints that still missed after the last round, works the bound
+out again and prints a row per point. It fails on any miss, on a missing unseen or
+characterisation record, on a refinement miss without a measured value, and when no table was
+checked at all.
 
 Output limits
 -------------
@@ -413,59 +675,79 @@ not the search.
 Pin capacitance
 ---------------
 
-The pins part drives CLK and D in turn with a rising ramp at the middle slew, waits 20 FO4,
-and drives the falling ramp, while the other pin is held at 0 and then at 1. The charge that
-the source delivers over each half, divided by the supply, gives the rise and fall
-capacitance, and the larger of the two side states is kept.
+The pins part drives every input of the cell in turn with a rising ramp at the middle slew,
+waits 20 FO4, and drives the falling ramp, while the other inputs sit at every combination of
+0 and 1, which is 2^(n-1) states for a cell of n inputs. The charge that the source delivers
+over each half, divided by the supply, gives the rise and fall capacitance. The largest rise
+and the largest fall over the states are written, and the record keeps every state.
 
-``make check-pincap`` takes a second measure at tt_1v80 for D and CLK of dfxtp_1 with
-``pincap_dfxtp_1.sp``. One inv_1 drives the pin, and a second inv_1 on the same input drives a
-capacitor. The capacitor is bisected between 0.1 fF and 20 fF, to 0.005 fF, until its edge
-arrives with the pin's, with the side input at the level that gave the larger charge and a
-step of FO4/32. The equal-delay load counts only the charge drawn before the pin crosses 50%,
-while the charge measure also counts the Miller charge of the gate behind the pin, so the
-ratio of the two must lie between 0.6 and 1.2 for rise and for fall. A charge measure off by
-a factor of 2 gives about 0.4 or 1.6. The band was set from the first measurement, whose
-ratios are in doc/results.rst.
+``make check-pincap`` takes a second measure at tt_1v80 (``PINCAP_CV``) for the pins that
+``PINCAP_PINS_<cell>`` names for each sample cell: D and CLK of dfxtp_1, RESET_B of dfrtp_2
+and GATE of dlxtp_1. A sample cell with no pin named there stops make.
+``flop_slack/pincap.py`` writes the deck itself, in the port order of the cell's extracted
+subcircuit. One inv_1 drives the pin, a second inv_1 on the same input drives a capacitor, and
+every other input sits on a DC source at the levels of the side state that drew the largest
+rise charge in the pins record. That record must hold every combination of those levels
+exactly once, or the check fails. The shared input ramps over 2 FO4, and the step is FO4/32.
+For each edge the capacitor is bisected between 0.1 fF and 20 fF, to 0.005 fF, until its edge
+arrives with the pin's. The equal-delay load counts only the charge drawn before the pin
+crosses 50%, while the charge measure also counts the Miller charge of the gate behind the
+pin, so the ratio of the two must lie between 0.6 and 1.2 for rise and for fall. A charge
+measure off by a factor of 2 gives about 0.4 or 1.6. The band was set from the first
+measurement, whose ratios are in doc/results.rst.
 
 Liberty writer
 --------------
 
-``flop_slack/liberty/writer.py`` writes one library per cv. The shipped header of the corner,
-read by ``flop_slack/liberty/shipped.py``, gives the units, the eight threshold attributes,
+``flop_slack/liberty/writer.py`` writes one library per cell and cv, and merge-liberty joins
+them into the library of the cv (see Data flow). The shipped header of the corner, read by
+``flop_slack/liberty/shipped.py``, gives the units, the eight threshold attributes,
 ``slew_derate_from_library``, the delay model, ``in_place_swap_mode`` and the names in
 ``voltage_map``. The header's ``default_*`` attributes are the kit's numbers and are not
-copied. The writer stops unless the header uses 1 ns and
-1 pF. The shipped cell gives the area, footprint, ff group, pg_pins, test_cell, each pin's
-direction, clock flag, function and related power pins, and each timing group's related_pin,
-timing_type, timing_sense, when and sdf_cond.
+copied. The writer stops unless the header uses 1 ns and 1 pF. The shipped cell gives the
+area, footprint, ff group, pg_pins, test_cell, each pin's direction, clock flag, function and
+related power pins, and each timing group's related_pin, timing_type, timing_sense, when and
+sdf_cond.
 
 Ours are the library name, nom_process (1), nom_temperature, nom_voltage and an
-operating_conditions group named by the suffix (``tt_025C_0v80``). ``voltage_map`` keeps the
-header's names, with ground at 0 V and every other rail at our supply. Every table, the table
-templates (named by kind and size, such as ``delay_7x7``), every rise and fall capacitance,
-and Q's max_transition and max_capacitance are ours as well. max_transition and
-default_max_transition are the top of our slew index, and Q's max_capacitance is the top load
-of the load part, so that Q never drives a slew that the library was not characterised for.
-A limit that was not measured is not written. No number of the
-shipped cell's pins or of the header's defaults reaches the library. ``capacitance``
-is the larger of rise and fall, so that tools which read only that attribute never see less
-load than either edge. Each arc must match exactly one shipped arc and carry the same set of
-tables. The file is written to a temporary name, synced and renamed, so a failed target
-leaves no partial library.
+operating_conditions group named by the suffix (``tt_025C_0v80``). A per-cell library is named
+``flop_slack__<suffix>__<short cell name>`` (``flop_slack__tt_025C_0v80__dfxtp_1``) and the
+merged one ``flop_slack__<suffix>``. ``voltage_map`` keeps the header's names, with ground at
+0 V and every other rail at our supply. Every table, the table templates (named by kind and
+size, such as ``delay_7x7``), every rise and fall capacitance, and Q's max_transition and
+max_capacitance are ours as well. max_transition and default_max_transition are the top of our
+slew index, and Q's max_capacitance is the top load of the load part, so that Q never drives a
+slew that the library was not characterised for. A limit that was not measured is not written.
+No number of the shipped cell's pins or of the header's defaults reaches the library.
+``capacitance`` is the larger of rise and fall, so that tools which read only that attribute
+never see less load than either edge. Each arc must match exactly one shipped arc and carry
+the same set of tables. The file is written to a temporary name, synced and renamed, so a
+failed target leaves no partial library.
+
+A min_pulse_width table has index_1 only, and its template (such as ``constraint_3``) has
+variable_1 (related_pin_transition) and no variable_2. The opening comment of each per-cell
+file records the SHA-256 of every input, one line each: the files of ``provenance.SOURCES``,
+which are those of the Makefile's ``SOURCES`` and ``LIBRARY_SOURCES``, and the extracted
+netlists of the cell and of inv_1, whose FO4 sets the slew index. A last line records the
+grid settings (slew and load index, steps per FO4 and refinement limit). The merged file's
+comment names its cells, whose own files hold these lines.
 
 A timing group is written only with all its tables, so an arc whose rise or fall table failed
-is left out whole while the rest of the cell is written. So is a constraint arc whose
-unseen-point check missed. Constraint results and unseen-point checks are keyed by pin,
-timing type and table, so that one pin's check never approves another pin's arc. A constraint arc that passed is written with the tables its check ended on. A
-time-step miss leaves the whole cell out. Every omission is printed and kept with its reason,
-and with its worst error where the unseen-point check missed.
+is left out whole while the rest of the cell is written. So is a constraint or pulse-width arc
+whose unseen-point check missed. A latch's D-to-Q group is written only with its GATE-to-Q
+group, because OpenSTA finds no latch enable without it, so a failed GATE-to-Q leaves both
+out. Constraint results and unseen-point checks are keyed by pin, timing type and table, so
+that one pin's check never approves another pin's arc. A constraint arc that passed is written
+with the tables its check ended on. A time-step miss leaves the whole cell out. Every omission
+is printed and kept with its reason, and with its worst error where the unseen-point check
+missed.
 
 Sign-off
 --------
 
 ``signoff/sample.toml`` is kind ``models`` with kit ``sky130hd``. It names the corner
-tt_1v80 with its library, the cell dfxtp_1, and ``netlist = "build/extract/{cell}.spice"``, so signoff simulates exactly our netlist with the
+tt_1v80 with ``build/ci/lib/tt_1v80.lib``, the cells dfrtp_2 and dlxtp_1, and
+``netlist = "build/ci/extract/{cell}.spice"``, so signoff simulates exactly our netlist with the
 same combined models. For kind models, signoff reads each library in OpenSTA and Yosys,
 checks that voltage, temperature, pins, area and senses fit, simulates each delay and slew
 table again on and between grid points, confirms at one grid point that the cell works at
@@ -476,21 +758,55 @@ runs in CI on every landing. A corner that misses it is left out of the configur
 ``lib`` dropped) and stands in signoff/pending as ``sample:liberty:CV/present`` with its
 measured error.
 
-``signoff/sample_committed.toml`` names tt_0v80 with the committed library in samples/,
-from the last full ``make sample`` (samples/README.md names its run). ``-D
-low=build/lib/tt_0v80.lib`` points it at a fresh build instead.
+This configuration judges the CI subset, which ``make ci-sample`` rebuilds at tt_1v80
+(``CI_CV``) in its own build folder, ``build/ci``, so that its records and libraries never mix
+with those of a full run, whose part lists differ. It holds the cells of ``CI_CELLS``, each with only the parts of
+``CI_PARTS_<cell>`` and the unseen-point checks among them, so each rebuilt library holds only
+those timing groups. A constraint group is written only with both of its tables, so the
+subset takes whole groups: latch setup and latch hold each need two parts, while recovery and
+removal have one table each. The clear arc's tables give the kit comparison at tt_1v80.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - parts rebuilt in CI
+   * - dfrtp_2
+     - clear, recovery_rise, removal_rise, pulse_reset, pins
+   * - dlxtp_1
+     - setup_rise, setup_fall, hold_rise, hold_fall, pulse_gate, pins
+
+The subset was chosen by measured cost, so that ``.ci/run`` ends within 45 minutes on 2
+cores. The costs are in doc/results.rst. Two ``[[rebuilt]]`` entries hold the committed
+``samples/subset/tt_1v80/CELL.lib`` to the per-cell files just rebuilt in
+``build/ci/lib/tt_1v80/``, with signoff's tolerance on Liberty figures. ``make subset-libraries``
+writes those subset files from the records of a full run. It merges only the CI parts of each
+cell under the name subset and writes the libraries to ``build/lib/subset/tt_1v80/``, from
+where they are committed.
+
+``signoff/sample_committed.toml`` judges every committed per-cell library, the three cells of
+a full ``make cells`` under ``samples/tt_1v80`` and ``samples/tt_0v80``. Its variables
+``high`` and ``low`` name the two folders, and
+``-D high=build/lib/tt_1v80 -D low=build/lib/tt_0v80`` points it at a fresh build instead.
 
 We write no check that repeats these. What signoff leaves to us, and we check, is the
 extraction against the kit, the quarter-step checks, the exact constraint bound at unseen
-points, the written max_capacitance, and the second measure of pin capacitance. CI
-(``.ci/run``) stops if any tool of the flow is missing, then runs the tests,
-``make sample SAMPLE_CVS=tt_1v80`` and ``signoff run`` on every ``signoff/sample*.toml``,
-and fails if any of them fails. Both cvs of the sample took 59 of CI's 60 minutes on 2 cores once
-constraint tables got their second round of refinement, so CI rebuilds tt_1v80 only,
-and tt_0v80 is judged from its committed library. Our own gates run on tt_0v80 only in a full
-``make sample``, and nothing yet fails CI when the committed library's inputs change (design
-review R17 and R18, listed as ``flop-slack:defect:committed-sample``). Only a last line of
-``SIGNOFF PASS`` means the models are signed off.
+points, the written max_capacitance, the second measure of pin capacitance, and whether a
+committed library still matches the tree. CI (``.ci/run``) stops if any tool of the flow is
+missing, then runs the tests, ``make check-inputs``, ``make ci-sample`` and ``signoff run`` on
+every ``signoff/sample*.toml``, checks the pending list, and fails if any of them fails.
+
+signoff finds a constraint of a committed file wrong only when the cell fails at its value or
+still works 30% short of it, so a table a few picoseconds stale would pass.
+``make check-inputs`` therefore recomputes the input digests of every committed per-cell and
+subset library (``provenance.check``) and fails when an input has changed, is missing, is
+recorded but no longer an input, or is an input but not recorded, and when the grid line
+differs. It also checks that each committed subset file is the committed full file of its
+cv and cell less some timing groups (``merge.check_subset``). The header, the pins and every
+cell and pin attribute must be equal, each template of the subset must stand in the full
+file, and each timing group of the subset must stand once in the same pin of the full file.
+Our own gates run in CI on the subset at tt_1v80, and on every cell at both cvs only in
+``make cells``. Only a last line of ``SIGNOFF PASS`` means the models are signed off.
 
 Pending list
 ------------
@@ -526,9 +842,8 @@ but not listed, and on a miss row whose part no longer is.
 
 The plan adds these parts later, and each stands in signoff/pending until it is built:
 
-* the other flops (dfrtp_2, sdfxtp_1, edfxtp_1, the latch dlxtp_1) and the path cells
-  (clkbuf_4, mux2_2, a21oi_1, and inv_1 and nand2_1 in the library), with min_pulse_width
-  arcs on CLK
+* the other flops (sdfxtp_1, edfxtp_1) and the path cells (clkbuf_4, mux2_2, a21oi_1, and
+  inv_1 and nand2_1 in the library)
 * the supply sweep over every voltage of all five corners, with the lowest capture voltage
 * the path set, its SPEF and SDC writers, OpenSTA timing, the transistor-level path runner and
   the gate between their slacks, with a failed verdict for a missing arc

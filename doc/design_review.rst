@@ -46,17 +46,22 @@ First review of the plan
        cvs with different cells.
      - medium
      - One configuration per set of cvs with the same cells.
-     - signoff/sample.toml covers tt_1v80 and tt_0v80, which hold the same cell. The sweep's
-       generated configurations are not built yet (``flop-slack:unbuilt:sweep``).
+     - signoff/sample_committed.toml covers tt_1v80 and tt_0v80, which hold the same three
+       cells, and signoff/sample.toml the CI subset at tt_1v80 alone. The sweep's generated
+       configurations are not built yet (``flop-slack:unbuilt:sweep``).
    * - R5
      - The failing end of a bracket stores the wrong value, so Q never switches, and a
        measurement that raised on a missing edge could not form a bracket.
      - high
      - Measurement returns an outcome (one crossing, none, several) and only ngspice failures
        raise. Every arc kind has its own pass rule.
-     - tests/test_measure.py (no crossing and several crossings), tests/test_flop.py (a
-       point deep in violation reads as a fail for setup and hold, both data edges). The
-       recovery, removal and latch rules come with their cells.
+     - tests/test_measure.py (no crossing and several crossings, ``stays`` either side of
+       10%), tests/test_flop.py (a point deep in violation reads as a fail for setup and hold,
+       both data edges), tests/test_arcs.py (deep violation and ample margin for recovery,
+       removal, latch setup and latch hold at both data levels, and for every pulse, with
+       removal and latch hold also against direct runs either side of a bisected value),
+       tests/test_samples.py (the committed removal and latch hold values against direct runs
+       either side of them).
    * - R6
      - ``option temp`` is dropped at every ``reset`` without a message, so a −40 °C session
        ran at 25 °C.
@@ -513,8 +518,9 @@ extracted netlists, so its figures approximate ours and are not results of the f
      - medium
      - Each arc kind gets its own pass rule when its cell is built, as R5 and the second
        review's case 2 already require.
-     - Not built yet: ``flop-slack:unbuilt:sky130_fd_sc_hd__edfxtp_1``,
-       ``flop-slack:unbuilt:sky130_fd_sc_hd__dfrtp_2``.
+     - dfrtp_2's removal and dlxtp_1's latch hold use the stays rule, with the bound scaled
+       by the switching reference (tests/test_arcs.py, see R5). edfxtp_1 is not built yet:
+       ``flop-slack:unbuilt:sky130_fd_sc_hd__edfxtp_1``.
    * - F5
      - The plan did not say what follows a failed top-load search, and named a row for a
        cell written without limits, which cannot happen.
@@ -532,3 +538,113 @@ extracted netlists, so its figures approximate ours and are not results of the f
        cached run tests what was written rather than the search.
      - Read, not tested.
 
+
+Review of the reset and latch cells
+-----------------------------------
+
+The plan for dfrtp_2 and dlxtp_1 (doc/design.rst as it stood after the first full run of
+these cells) went to one fresh reviewer, who saw only the specification, the task and that
+document. The reviewer ran its own ngspice benches in a scratch folder on the kit's plain
+SPICE netlists at tt, 1.80 V, so its figures approximate ours and are not results of the
+flow. G1, G3 and G10 come from those runs, the rest from reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The bench wrote the full pulse (one ramp time at 50% thresholds) wherever the cell
+       still worked at it. The reviewer's dlxtp_1 GATE pulse at 122.5 ps slew still passed at
+       0.7 times that width (142.9 ps against 204.2 ps), and at 1.5 ns slew the least width
+       was 206.6 ps against a written 2500 ps. signoff checks "disturbed 30% short" at one
+       grid point, and in our first run it chose the 10 ps point, which was not at the floor.
+     - high
+     - Below the full width a pulse is a clipped triangle with the table's slope, and the
+       width is bisected down to the narrowest pulse whose peak passes both thresholds by 1%
+       of the swing. A cell that still works there fails the point. The record keeps the
+       peak. Every part was run again with this bench.
+     - tests/test_arcs.py ``test_flop_pulses`` and ``test_latch_gate_pulse`` (a clipped pulse
+       of half the full width has its peak at 75% of the swing and does not pass at 10 ps),
+       ``test_pulse_of_unknown_kind_or_below_the_narrowest_width_is_refused``.
+   * - G2
+     - The unseen-point check of a pulse table could not fail between two points at the
+       floor, because the floor is linear in slew.
+     - medium
+     - Gone with G1. In the first run the floor's kink did fail the check once, on dfrtp_2's
+       RESET_B pulse at tt_0v80.
+     - doc/results.rst (unseen points of the pulse tables).
+   * - G3
+     - A removal run whose clock falls before the release takes effect measures the clock's
+       fall instead of the removal.
+     - high
+     - None needed. The reviewer read a plan that did not say so, but in our hold and removal
+       runs the clock stays high from the measured edge to the end of the run, which
+       stretches with the margin. The design now says so.
+     - tests/test_arcs.py ``test_removal_against_direct_runs_either_side`` (the clock stays
+       high to the end of the run).
+   * - G4
+     - The CI parts of dlxtp_1 (setup_rise, hold_fall) made no whole group, so the CI library
+       had no latch setup or hold arc.
+     - high
+     - The subset takes whole groups: setup_rise, setup_fall, hold_rise and hold_fall.
+     - tests/test_subset.py; signoff/sample.toml (its arcs check names the latch groups).
+   * - G5
+     - ``make ci-sample`` and ``make cells`` wrote records and libraries under the same names
+       with different part lists, so one could leave a subset library where a full one
+       belongs.
+     - high
+     - ``make ci-sample`` builds in ``build/ci``.
+     - Read, not tested.
+   * - G6
+     - The input digests left out the device models, the shipped Liberty header and
+       libngspice, so a kit or simulator update would leave a committed file stale and pass.
+     - medium
+     - Each per-cell library also records the model library, every file its section
+       includes, the shipped header of its corner and libngspice, with its cv.
+     - tests/test_provenance.py (a changed input fails, for any recorded name).
+   * - G7
+     - The list of inputs is kept by hand, and nothing held it to the imports.
+     - medium
+     - A test walks the imports of the modules that make the numbers and fails on one that
+       is not an input, and another holds the Makefile's lists to provenance.SOURCES.
+     - tests/test_provenance.py ``test_sources_hold_the_import_closure_of_the_numbers``,
+       tests/test_cells.py ``test_library_inputs_match_provenance``.
+   * - G8
+     - The committed configuration names every cell at both cvs, so a cell left out at one
+       cv would make signoff fail on a missing file.
+     - medium
+     - None needed while every cell is written at both cvs. A cell left out at one cv needs
+       a configuration of its own (R4).
+     - Read, not tested.
+   * - G9
+     - Nothing showed that OpenSTA reports the pulse-width checks of the written library.
+     - medium
+     - A test reads every committed library of each cv into OpenSTA with a netlist of the
+       three cells and a clock on every pulsed pin, and compares each reported width with
+       the written one.
+     - tests/test_samples.py ``test_opensta_reports_pulse_widths_of_the_committed_libraries``.
+   * - G10
+     - Pin capacitance is taken with Q in whatever state the ramps leave it, so RESET_B's fall
+       never clears a stored 1. The reviewer's plain netlist drew 6% more charge with Q = 1.
+     - low
+     - Not repaired; listed as ``flop-slack:defect:pincap-stored-state``. signoff holds pin
+       capacitance to a factor of 1.35, and its check passed.
+     - Listed.
+   * - G11
+     - check-inputs might run before the netlists it hashes exist on a clean clone.
+     - low
+     - None needed: ``make check-inputs`` depends on ``make extract`` of every cell and of
+       inv_1.
+     - .ci/run on a clean clone.
+
+Two hazards found while testing the benches are listed, not repaired. A kind that never passes
+doubles its passing end up to 12 times, and each run grows with its margin, so such a point
+takes hours to fail (``flop-slack:defect:long-failing-bracket``). OpenSTA 3.1 reads a pulse
+width of 0 from a cell with no setup, hold, recovery or removal group, so the writer leaves a
+pulse-width group out of such a cell and lists it (tests/test_library.py
+``test_pulse_width_is_written_with_a_constraint_group_only``).

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from . import config
-from .flop import FlopBench, PointError, pin_capacitances
+from .cells import Cell, Part, bench_pins, cell as cell_spec
+from .flop import FlopBench, LatchBench, PointError, pin_capacitances
 from .liberty import shipped
 from .measure import Thresholds, edge
 from .spice.session import Session, SpiceError
@@ -25,8 +26,6 @@ LOAD_FIRST = 0.5e-15
 TOP_LOAD_GUESS = 10e-15
 TOP_LOAD_RUNS = 8
 STEPS_PER_FO4 = 16
-CONSTRAINT_PARTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
-PARTS = ("nldm", *CONSTRAINT_PARTS, "pins")
 REFINE_PCT, REFINE_PS = 2.0, 1.0
 NOMINAL_VOLTS = 1.8
 
@@ -297,9 +296,9 @@ def refinement_record(refined: dict, x_scale: float, y_scale: float) -> dict:
 NLDM_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def refine_nldm(measure, index_1, index_2, rounds=2) -> dict:
-    """NLDM tables from `measure(slew, load)`, refined by direct runs at interval middles.
-    A checked middle that becomes a node is not run again."""
+def refine_nldm(measure, index_1, index_2, rounds=2, keys=NLDM_KEYS) -> dict:
+    """NLDM tables of `keys` from `measure(slew, load)`, refined by direct runs at interval
+    middles. A checked middle that becomes a node is not run again."""
     known = {}
 
     def at(x, y):
@@ -310,13 +309,13 @@ def refine_nldm(measure, index_1, index_2, rounds=2) -> dict:
 
     def check(x, y, table):
         direct = at(x, y)
-        limits = {key: refine_limit(direct[key]) for key in NLDM_KEYS}
-        missed = [key for key in NLDM_KEYS if abs(table[key] - direct[key]) > limits[key]]
+        limits = {key: refine_limit(direct[key]) for key in keys}
+        missed = [key for key in keys if abs(table[key] - direct[key]) > limits[key]]
         return {"passed": not missed, "keys": missed, "table": table,
-                "direct": {key: direct[key] for key in NLDM_KEYS}, "limit": limits,
+                "direct": {key: direct[key] for key in keys}, "limit": limits,
                 "runs": direct["runs"]}
 
-    refined = refine(lambda x, y, guess: at(x, y), check, index_1, index_2, NLDM_KEYS, rounds)
+    refined = refine(lambda x, y, guess: at(x, y), check, index_1, index_2, keys, rounds)
     # one remaining entry per missed table
     refined["remaining"] = [
         {"x": miss["x"], "y": miss["y"], "axis": miss["axis"], "key": key,
@@ -346,15 +345,22 @@ def limits_of(cell: str, cv: config.CornerVoltage) -> dict:
     return record
 
 
-def flop_bench(cell: str, where: Conditions, constraint_load: float | None = None):
-    """The cell's bench and its session."""
+def flop_bench(cell: str, where: Conditions, constraint_load: float | None = None,
+               part: Part | None = None):
+    """The cell's bench for one part, and its session. The part sets which deck pin moves
+    as data and which are held."""
+    spec: Cell = cell_spec(cell)
     session = open_session(f"{cell}.sp", [cell], where.cv)
+    deck_pins = list(spec.pins.values())
+    saved = [f"v({pin})" for pin in deck_pins] + ["v(q)"] + [f"i(v{pin})" for pin in deck_pins]
 
     def simulate(params, step, stop):
-        return session.run(params, step, stop, ["v(clk)", "v(d)", "v(q)", "i(vclk)", "i(vd)"])
+        return session.run(params, step, stop, saved)
 
-    bench = FlopBench(simulate, where.cv.volts, where.fo4["fo4"], where.thresholds, where.step,
-                      constraint_load=constraint_load)
+    data, held = bench_pins(spec, part or spec.part("nldm"))
+    kind = LatchBench if spec.latch else FlopBench
+    bench = kind(simulate, where.cv.volts, where.fo4["fo4"], where.thresholds, where.step,
+                 constraint_load=constraint_load, clock_pin=spec.clock, data_pin=data, held=held)
     return bench, session
 
 
@@ -385,86 +391,171 @@ def load_part(cell: str, cv: config.CornerVoltage) -> dict:
     return result
 
 
-def part_failure(part: str, reason: str) -> dict:
+def part_failure(spec: Cell, part: Part, reason: str) -> dict:
     """The failure record of a whole part; a cell without pin capacitance is not written."""
-    if part == "nldm":
-        return {"pin": "Q", "timing_type": "rising_edge", "reason": reason}
-    if part in CONSTRAINT_PARTS:
-        kind, edge_name = part.split("_")
-        return {"pin": "D", "timing_type": f"{kind}_rising", "table": f"{edge_name}_constraint",
-                "reason": reason}
-    return {"pin": "*", "timing_type": "*", "reason": f"pin capacitance: {reason}"}
+    if part.kind == "pins":
+        return {"pin": "*", "timing_type": "*", "reason": f"pin capacitance: {reason}"}
+    failure = {"pin": part.pin, "timing_type": part.timing_type, "reason": reason}
+    if part.kind == "constraint":
+        failure["table"] = part.table
+    return failure
 
 
-def flop_part(cell: str, cv: config.CornerVoltage, part: str) -> dict:
-    if part not in PARTS:
-        raise ValueError(f"unknown part {part!r}")
+def worst_state(measure, states, points, key) -> dict:
+    """The side state with the largest `key` at the first point, confirmed at the second.
+
+    `measure(state, point)` returns a record. Returns the picked state, or None when the
+    two points pick different states (then every state must be run at every point), with
+    the values seen."""
+    if len(states) < 2 or len(points) != 2:
+        raise ValueError("a pick needs two or more states and two points")
+    seen, picks = [], []
+    for point in points:
+        values = []
+        for state in states:
+            value = measure(state, point)[key]
+            if not math.isfinite(value):
+                raise PointError(f"{key} {value!r} in state {state!r} at {point!r}")
+            values.append(value)
+        seen.append(values)
+        picks.append(states[int(np.argmax(values))])
+    return {"state": picks[0] if picks[0] == picks[1] else None, "picks": picks,
+            "values": seen, "states": list(states)}
+
+
+def slowest(measure, states, key):
+    """At each point, the record of the state with the largest `key`, with its state."""
+    def at(x, y):
+        records = [dict(measure(state, (x, y)), state=state) for state in states]
+        return max(records, key=lambda record: record[key])
+    return at
+
+
+def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
+    spec = cell_spec(cell)
+    part = spec.part(name)
+    if part.kind == "load":
+        raise ValueError("the load part is made by load_part")
     where = conditions(cv)
     slews = list(where.slews)
-    result = {"cell": cell, "cv": cv.name, "part": part, "fo4": where.fo4["fo4"],
+    result = {"cell": cell, "cv": cv.name, "part": name, "fo4": where.fo4["fo4"],
               "step": where.step, "failed": []}
 
     # every part stands on the load index, so a failed top load fails them all
     try:
         loads = load_index(limits_of(cell, cv)["max_capacitance"])
     except PointError as error:
-        result["failed"].append(part_failure(part, str(error)))
+        result["failed"].append(part_failure(spec, part, str(error)))
         return result
-    bench, session = flop_bench(cell, where, constraint_load=loads[2])
+    bench, session = flop_bench(cell, where, constraint_load=loads[2], part=part)
     started = time.time()
     result["constraint_load"] = bench.constraint_load
+    constraint_slews = [slews[0], slews[3], slews[6]]
+    label = {"pin": part.pin, "related_pin": part.related, "timing_type": part.timing_type}
 
-    if part == "nldm":
-        try:
-            refined = refine_nldm(bench.delay_point, slews, loads)
-        except (PointError, SpiceError) as error:
-            result["failed"].append({"pin": "Q", "timing_type": "rising_edge", "reason": str(error)})
-        else:
+    try:
+        if part.kind in ("nldm", "data", "clear"):
+            keys = part.tables
+            if part.kind == "nldm":
+                measure = bench.delay_point
+            elif part.kind == "data":
+                measure = bench.data_delay_point
+            else:
+                # slowest clock level, picked at the middle point and confirmed at the corner
+                states = (0.0, 1.0)
+
+                def clear_at(state, point, step=None):
+                    return bench.clear_point(*point, step=step, clock_level=state)
+
+                pick = worst_state(clear_at, states, [(slews[3], loads[3]), (slews[6], loads[6])],
+                                   "cell_fall")
+                result["side_state"] = {"pin": "CLK", **pick}
+                chosen = [pick["state"]] if pick["state"] is not None else list(states)
+
+                def measure(x, y, step=None):
+                    records = [dict(clear_at(state, (x, y), step), state=state) for state in chosen]
+                    return max(records, key=lambda record: record["cell_fall"])
+
+            refined = refine_nldm(measure, slews, loads, keys=keys)
             result["arcs"] = [{
-                "pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                **label,
                 "tables": {key: {"index_1": _ns(refined["index_1"]),
                                  "index_2": _pf(refined["index_2"]),
-                                 "values": _ns(refined["tables"][key])} for key in NLDM_KEYS},
+                                 "values": _ns(refined["tables"][key])} for key in keys},
                 "refinement": {"delay": refinement_record(refined, 1e9, 1e12)}}]
             result["runs"] = refined["runs"]
-
             # middle and fastest points
-            result["step_check"] = delay_step_check(bench, [(slews[3], loads[3]),
-                                                            (slews[0], loads[0])])
+            result["step_check"] = delay_step_check(measure, [(slews[3], loads[3]),
+                                                              (slews[0], loads[0])], keys)
 
-    elif part in CONSTRAINT_PARTS:
-        kind, edge_name = part.split("_")
-        key = f"{edge_name}_constraint"
-        constraint_slews = [slews[0], slews[3], slews[6]]
-        try:
-            table = constraint_table(bench, kind, edge_name == "rise", constraint_slews,
+        elif part.kind == "constraint":
+            table = constraint_table(bench, part.constraint, part.data_rising, constraint_slews,
                                      constraint_slews)
-        except (PointError, SpiceError) as error:
-            result["failed"].append({"pin": "D", "timing_type": f"{kind}_rising",
-                                     "table": key, "reason": str(error)})
-        else:
-            result["arcs"] = [{"pin": "D", "related_pin": "CLK", "timing_type": f"{kind}_rising",
-                               "tables": {key: {k: table[k] for k in ("index_1", "index_2", "values")}},
-                               "reference_cq": {key: table["reference_cq"]},
-                               "refinement": {key: table["refinement"]}}]
-            result["passfail"] = [dict(table["passfail"], table=key)]
+            result["arcs"] = [{**label,
+                               "tables": {part.table: {k: table[k] for k in
+                                                       ("index_1", "index_2", "values")}},
+                               "reference_cq": {part.table: table["reference_cq"]},
+                               "refinement": {part.table: table["refinement"]}}]
+            result["passfail"] = [dict(table["passfail"], table=part.table)]
             result["runs"] = table["runs"]
+            # one constraint step check a cell, on its D fall hold
+            if name == "hold_fall":
+                result["step_check"] = constraint_step_check(bench, constraint_slews[1],
+                                                             part.constraint, part.data_rising)
 
-        # one constraint step check
-        if part == "hold_fall":
-            result["step_check"] = constraint_step_check(bench, constraint_slews[1])
+        elif part.kind == "pulse":
+            # The least width bends with slew once pulses are clipped, so pulse tables take
+            # the whole slew index rather than the constraints' three points.
+            tables, runs = {}, 0
+            for table_name, pulse, levels in part.pulses:
+                table = pulse_table(bench, pulse, levels, slews)
+                tables[table_name] = table
+                runs += table["runs"]
+            result["arcs"] = [{**label,
+                               "tables": {key: {"index_1": t["index_1"], "values": t["values"]}
+                                          for key, t in tables.items()},
+                               "reference_cq": {key: t["reference_cq"] for key, t in tables.items()},
+                               "pulses": {key: t["points"] for key, t in tables.items()}}]
+            result["runs"] = runs
 
-    else:
-        pins = {}
-        for pin in ("CLK", "D"):
-            states = [bench.pin_charge(pin, level, where.middle_slew) for level in (0.0, 1.0)]
-            pins[pin] = {key: value * 1e12 for key, value in pin_capacitances(states).items()}
-            pins[pin]["states"] = [{k: v * 1e12 for k, v in state.items()} for state in states]
-        result["pins"] = pins
+        else:
+            pins = {}
+            for pin, deck_pin in spec.pins.items():
+                others = [other for other in spec.pins.values() if other != deck_pin]
+                states = []
+                for number in range(2 ** len(others)):
+                    side = {other: float((number >> k) & 1) for k, other in enumerate(others)}
+                    charge = bench.pin_charge(deck_pin, side, where.middle_slew)
+                    states.append({**charge, "side": side})
+                pins[pin] = {key: value * 1e12 for key, value in pin_capacitances(
+                    [{k: v for k, v in state.items() if k != "side"} for state in states]).items()}
+                pins[pin]["states"] = [{k: (v * 1e12 if k != "side" else v) for k, v in state.items()}
+                                       for state in states]
+            result["pins"] = pins
+    except (PointError, SpiceError) as error:
+        result["failed"].append(part_failure(spec, part, str(error)))
+        result.pop("arcs", None)
 
     result["seconds"] = time.time() - started
     result["transients"] = session.stats()
     return result
+
+
+def pulse_table(bench, pulse, levels, slews) -> dict:
+    """Least pulse width at each slew, the largest over the side levels, in ns."""
+    values, references, points, runs = [], [], [], 0
+    for slew in slews:
+        found = [dict(bench.pulse_point(pulse, level, slew), level=level) for level in levels]
+        runs += sum(entry["runs"] for entry in found)
+        worst = max(found, key=lambda entry: entry["value"])
+        values.append(worst["value"] * 1e9)
+        references.append(worst["reference_cq"] * 1e9)
+        points.append({"slew": slew * 1e9, "pulse": pulse,
+                       "levels": [{"level": e["level"], "value": e["value"] * 1e9,
+                                   "clipped": e["clipped"], "peak": e["peak"]}
+                                  for e in found]})
+    return {"index_1": _ns(slews), "values": values, "reference_cq": references,
+            "points": points, "runs": runs}
 
 
 def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2) -> dict:
@@ -511,14 +602,14 @@ def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2) -> di
             "runs": refined["runs"] + passfail["runs"]}
 
 
-def delay_step_check(bench, points):
-    """Clock-to-Q at each point, at the step it was taken with and at a quarter of that.
-    The four values must agree within a tenth of the arc bound, 0.2 ps or 0.5%."""
+def delay_step_check(measure, points, keys=NLDM_KEYS):
+    """Each table of `keys` at each point, at the step it was taken with and at a quarter of
+    that. The values must agree within a tenth of the arc bound, 0.2 ps or 0.5%."""
     entries = []
     for slew, load in points:
-        coarse = bench.delay_point(slew, load)
-        fine = bench.delay_point(slew, load, step=coarse["step"] / 4)
-        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        coarse = measure(slew, load)
+        fine = measure(slew, load, step=coarse["step"] / 4)
+        for key in keys:
             limit = max(0.2e-12, 0.005 * abs(coarse[key]))
             entries.append({"quantity": key, "slew": slew, "load": load, "step": coarse[key],
                             "quarter_step": fine[key], "limit": limit,
@@ -526,14 +617,14 @@ def delay_step_check(bench, points):
     return entries
 
 
-def constraint_step_check(bench, slew):
-    """Write-1 hold at the middle point, at the step and at a quarter of it.
+def constraint_step_check(bench, slew, kind="hold", data_rising=False):
+    """The D fall hold at the middle point, at the step and at a quarter of it.
 
     Both bisections run to a hundredth of the bound inside a bracket of a tenth of the
     bound either side of the first value, which is all the check allows. A value outside
     that bracket is a miss and widens nothing.
     """
-    first = bench.constraint_point("hold", False, slew, slew)
+    first = bench.constraint_point(kind, data_rising, slew, slew)
     bound = first["bound"]
     limit = bound / 10
     tight = bound / 100
@@ -541,14 +632,14 @@ def constraint_step_check(bench, slew):
     try:
         for name, step in (("step", bench.step), ("quarter_step", bench.step / 4)):
             values[name] = bench.constraint_point(
-                "hold", False, slew, slew, tolerance=tight, step=step, guess=first["value"],
+                kind, data_rising, slew, slew, tolerance=tight, step=step, guess=first["value"],
                 width=limit, doublings=0)["value"]
         passed = abs(values["step"] - values["quarter_step"]) <= limit
         reason = None
     except PointError as error:
         passed = False
         reason = str(error)
-    return [{"quantity": "hold fall_constraint", "step": values.get("step"),
+    return [{"quantity": f"{kind} fall_constraint", "step": values.get("step"),
              "quarter_step": values.get("quarter_step"), "limit": limit, "resolution": tight,
              "passed": passed, "reason": reason}]
 

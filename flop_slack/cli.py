@@ -33,7 +33,8 @@ def command_merge(args):
     from .library import merge_cell
     cv = _cv(args.cv)
     directory = BUILD / "char" / cv.name
-    write_json(directory / f"{args.cell}.json", merge_cell(directory, args.cell))
+    stem = f"{args.cell}.{args.name}" if args.name else args.cell
+    write_json(directory / f"{stem}.json", merge_cell(directory, args.cell, args.parts))
 
 
 def command_load(args):
@@ -46,19 +47,12 @@ def command_load(args):
 
 
 def command_unseen(args):
-    from .characterise import BUILD, conditions, flop_bench, write_json
-    from .unseen import check_arc
+    from .characterise import BUILD, write_json
+    from .unseen import unseen_part
     cv = _cv(args.cv)
     directory = BUILD / "char" / cv.name
-    record = json.loads((directory / f"{args.cell}.{args.part}.json").read_text())
-    arcs = []
-    if record.get("arcs"):
-        bench = flop_bench(args.cell, conditions(cv), record["constraint_load"])[0]
-        for arc in record["arcs"]:
-            arcs.append(check_arc(bench, arc["pin"], arc["timing_type"].split("_")[0],
-                                  arc["tables"]))
     write_json(directory / f"{args.cell}.{args.part}.unseen.json",
-               {"cell": args.cell, "cv": cv.name, "part": args.part, "arcs": arcs})
+               unseen_part(args.cell, cv, args.part, directory))
 
 
 def command_merge_unseen(args):
@@ -66,37 +60,54 @@ def command_merge_unseen(args):
     from .library import merge_unseen
     cv = _cv(args.cv)
     directory = BUILD / "char" / cv.name
-    write_json(directory / f"{args.cell}.unseen.json", merge_unseen(directory, args.cell))
+    stem = f"{args.cell}.{args.name}" if args.name else args.cell
+    write_json(directory / f"{stem}.unseen.json", merge_unseen(directory, args.cell, args.parts))
 
 
 def command_liberty(args):
-    from .characterise import BUILD, write_json
-    from .library import written_cell
-    from .liberty.writer import write_library
+    from .characterise import BUILD
+    from .library import write_cell_library
     cv = _cv(args.cv)
-    directory = BUILD / "char" / cv.name
-    cells, left_out = [], {}
-    for cell in args.cells:
-        merged = json.loads((directory / f"{cell}.json").read_text())
-        unseen_path = directory / f"{cell}.unseen.json"
-        unseen_record = json.loads(unseen_path.read_text()) if unseen_path.is_file() else None
-        written, missing = written_cell(merged, unseen_record)
-        if written:
-            cells.append(written)
-        if missing or not written:
-            left_out[cell] = {"written": bool(written), "left_out": missing}
-    output = BUILD / "lib" / f"{cv.name}.lib"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    slews = [limit["max_transition"] for cell in cells for limit in cell["limits"].values()]
-    write_library(output, corner=cv.corner.name, volts=cv.volts, temp=cv.corner.temp,
-                  header_name=cv.corner.header, cells=cells,
-                  max_transition=max(slews) if slews else None)
+    record = write_cell_library(args.cell, cv, BUILD / "char" / cv.name,
+                                BUILD / "lib" / args.name if args.name else BUILD / "lib",
+                                args.name)
+    for item in record["left_out"]:
+        outcome = "unmet" if item.get("check") else "left out"
+        print(f"{cv.name} {args.cell} {item['pin']} {item['timing_type']}: {outcome}: "
+              f"{item['reason']}", file=sys.stderr)
+
+
+def command_merge_liberty(args):
+    from .characterise import BUILD, write_json
+    from .merge import MergeError, merge
+    cv = _cv(args.cv)
+    try:
+        left_out = merge(cv.name, args.cells, BUILD / "lib" / cv.name,
+                         BUILD / "lib" / f"{cv.name}.lib")
+    except MergeError as error:
+        sys.exit(f"merge of {cv.name}: {error}")
     write_json(BUILD / "lib" / f"{cv.name}.left_out.json", left_out)
-    for cell, entry in left_out.items():
-        for item in entry["left_out"]:
-            outcome = "unmet" if item.get("check") else "left out"
-            print(f"{cv.name} {cell} {item['pin']} {item['timing_type']}: {outcome}: "
-                  f"{item['reason']}", file=sys.stderr)
+
+
+def command_check_subset(args):
+    from .merge import check_subset
+    problems = []
+    for subset in args.subsets:
+        subset = Path(subset)
+        problems += check_subset(subset, Path(args.full) / subset.parent.name / subset.name)
+    for problem in problems:
+        print(problem)
+    print(f"{len(args.subsets)} subset libraries, {len(problems)} differences from the full ones")
+    sys.exit(1 if problems or not args.subsets else 0)
+
+
+def command_check_inputs(args):
+    from .provenance import check
+    problems = check([Path(path) for path in args.libraries])
+    for problem in problems:
+        print(problem)
+    print(f"{len(args.libraries)} libraries, {len(problems)} differences from the tree")
+    sys.exit(1 if problems else 0)
 
 
 def command_check_limits(args):
@@ -145,8 +156,8 @@ def command_results(args):
         words = [f"FLOP_SLACK_BUILD={os.environ['FLOP_SLACK_BUILD']}", "flop-slack", *words]
     else:
         words = ["flop-slack", *words]
-    print(report(args.cvs, args.cell, args.signoff, args.reference or (), kit_constraints,
-                 " ".join(words), args.source))
+    print(report(args.cvs, args.cell or ["sky130_fd_sc_hd__dfxtp_1"], args.signoff or (),
+                 args.reference or (), kit_constraints, " ".join(words), args.source))
 
 
 def command_check_pincap(args):
@@ -170,30 +181,50 @@ def main(argv=None):
     sub = commands.add_parser("characterise", help="one part of a cell's tables")
     sub.add_argument("cell")
     sub.add_argument("cv")
-    sub.add_argument("part", choices=["nldm", "setup_rise", "setup_fall", "hold_rise",
-                                      "hold_fall", "pins"])
+    sub.add_argument("part")
     sub.set_defaults(run=command_characterise)
 
     sub = commands.add_parser("merge", help="combine a cell's parts")
     sub.add_argument("cell")
     sub.add_argument("cv")
+    sub.add_argument("--name", default="", help="a subset's name: CELL.NAME records, build/lib/NAME/")
+    sub.add_argument("--parts", nargs="+", help="merge only these parts (load always)")
     sub.set_defaults(run=command_merge)
 
     sub = commands.add_parser("unseen", help="direct constraint runs off the grid")
     sub.add_argument("cell")
     sub.add_argument("cv")
-    sub.add_argument("part", choices=["setup_rise", "setup_fall", "hold_rise", "hold_fall"])
+    sub.add_argument("part")
     sub.set_defaults(run=command_unseen)
 
     sub = commands.add_parser("merge-unseen", help="combine a cell's unseen-point records")
     sub.add_argument("cell")
     sub.add_argument("cv")
+    sub.add_argument("--name", default="", help="a subset's name: CELL.NAME records, build/lib/NAME/")
+    sub.add_argument("--parts", nargs="+", help="merge only the unseen records of these parts")
     sub.set_defaults(run=command_merge_unseen)
 
-    sub = commands.add_parser("liberty", help="write the library of a corner-voltage")
+    sub = commands.add_parser("liberty", help="write one cell's library at a corner-voltage")
+    sub.add_argument("cell")
+    sub.add_argument("cv")
+    sub.add_argument("--name", default="", help="a subset's name: CELL.NAME records, build/lib/NAME/")
+    sub.set_defaults(run=command_liberty)
+
+    sub = commands.add_parser("merge-liberty", help="merge the per-cell libraries of a corner-voltage")
     sub.add_argument("cv")
     sub.add_argument("cells", nargs="+")
-    sub.set_defaults(run=command_liberty)
+    sub.set_defaults(run=command_merge_liberty)
+
+    sub = commands.add_parser("check-subset",
+                              help="each subset library is its full library less some groups")
+    sub.add_argument("--full", default="samples", help="folder of the full libraries, by cv")
+    sub.add_argument("subsets", nargs="*")
+    sub.set_defaults(run=command_check_subset)
+
+    sub = commands.add_parser("check-inputs",
+                              help="each per-cell library's recorded inputs match the tree")
+    sub.add_argument("libraries", nargs="+")
+    sub.set_defaults(run=command_check_inputs)
 
     sub = commands.add_parser("check-unseen", help="gate: written constraints against direct runs")
     sub.add_argument("cvs", nargs="+")
@@ -214,8 +245,8 @@ def main(argv=None):
     sub.set_defaults(run=command_check_list)
 
     sub = commands.add_parser("results", help="result tables of a run, in reStructuredText")
-    sub.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
-    sub.add_argument("--signoff", help="signoff's report.json")
+    sub.add_argument("--cell", action="append", help="a cell to report (repeat for more)")
+    sub.add_argument("--signoff", action="append", help="signoff's report.json")
     sub.add_argument("--reference", action="append",
                      help="signoff's models/reference.CORNER.csv, for the kit comparison")
     sub.add_argument("--source", help="the run whose build is read, for the generated header")

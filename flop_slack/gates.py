@@ -5,11 +5,13 @@ import math
 
 from liberty.parser import parse_liberty
 
+from .cells import cell as cell_spec
 from .characterise import BUILD
-from .table import bilinear
+from .table import bilinear, linear
 from .unseen import bound
 
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling",
+                    "recovery_rising", "removal_rising", "min_pulse_width")
 
 
 class GateError(RuntimeError):
@@ -21,7 +23,8 @@ def _text(value) -> str:
 
 
 def written_constraints(path):
-    """{(cell, pin, timing_type, table): (index_1, index_2, values)} in ns, read from the file."""
+    """{(cell, pin, timing_type, table): (index_1, index_2, values)} in ns, read from the file.
+    A one-index table (min_pulse_width) has index_2 None and one row of values."""
     if not path.is_file():
         raise GateError(f"library {path} is missing")
     library = parse_liberty(path.read_text())
@@ -36,17 +39,24 @@ def written_constraints(path):
                     continue
                 for key in ("rise_constraint", "fall_constraint"):
                     for table in timing.get_groups(key):
+                        one_index = not table.get_attributes("index_2")
+                        values = table.get_array("values")
                         found[(cell_name, pin_name, timing_type, key)] = (
-                            table.get_array("index_1")[0], table.get_array("index_2")[0],
-                            table.get_array("values"))
+                            table.get_array("index_1")[0],
+                            None if one_index else table.get_array("index_2")[0],
+                            values[0] if one_index else values)
     return found
 
 
 def refinement_points(char_dir, cell, pin, timing_type, key) -> list:
     """Direct values at the refinement midpoints that still missed after the last round,
-    as unseen points in seconds. Those points were never nodes of the table."""
-    part = f"{timing_type.split('_')[0]}_{key.split('_')[0]}"
-    path = char_dir / f"{cell}.{part}.json"
+    as unseen points in seconds. Those points were never nodes of the table. A pulse-width
+    table has no refinement rounds, so it has none."""
+    parts = [part.name for part in cell_spec(cell).parts if part.kind == "constraint"
+             and (part.pin, part.timing_type, part.table) == (pin, timing_type, key)]
+    if len(parts) != 1:
+        return []
+    path = char_dir / f"{cell}.{parts[0]}.json"
     if not path.is_file():
         raise GateError(f"characterisation record {path} is missing")
     record = json.loads(path.read_text())
@@ -103,8 +113,11 @@ def check_unseen(cvs, build=None) -> int:
                 failures += 1
                 continue
             for kind, point in [("unseen", point) for point in points] + extra:
-                table = bilinear(index_1, index_2, values, point["clock_slew"] * 1e9,
-                                 point["data_slew"] * 1e9) * 1e-9
+                if index_2 is None:
+                    table = linear(index_1, values, point["clock_slew"] * 1e9) * 1e-9
+                else:
+                    table = bilinear(index_1, index_2, values, point["clock_slew"] * 1e9,
+                                     point["data_slew"] * 1e9) * 1e-9
                 error = table - point["direct"]
                 # the bound is worked out again here, never taken from the record
                 try:
@@ -116,7 +129,7 @@ def check_unseen(cvs, build=None) -> int:
                 passed = abs(error) <= limit
                 failures += not passed
                 rows.append((cv.name, cell, pin, timing_type, key, kind, point["clock_slew"] * 1e12,
-                             point["data_slew"] * 1e12, table * 1e12, point["direct"] * 1e12,
+                             point.get("data_slew", math.nan) * 1e12, table * 1e12, point["direct"] * 1e12,
                              error * 1e12, limit * 1e12, "pass" if passed else "MISS"))
     print("cv cell pin timing_type table point clock_slew_ps data_slew_ps table_ps direct_ps "
           "error_ps bound_ps result")
@@ -155,6 +168,28 @@ def left_out_keys(cv_name: str, record: dict) -> set:
     return keys
 
 
+def built(key: str, cvs, build) -> bool:
+    """Whether this build made the part that a miss row names: its cv is one of `cvs`, its
+    cell was merged, and one of the merged parts makes the row's pin and timing type. A run
+    of a subset of cells or parts leaves the other rows alone."""
+    name = key[len("flop-slack:miss:"):]
+    fields = name.split("/")
+    if fields[0] not in {cv.name for cv in cvs} or len(fields) < 2:
+        return False
+    path = build / "char" / fields[0] / f"{fields[1]}.json"
+    if not path.is_file():
+        return False
+    if len(fields) < 4:
+        return True
+    merged = set(json.loads(path.read_text()).get("parts") or {})
+    try:
+        parts = cell_spec(fields[1]).parts
+    except KeyError:
+        return True
+    return any(part.name in merged and (part.pin, part.timing_type) == (fields[2], fields[3])
+               for part in parts)
+
+
 def check_pending(cvs, pending, build=None) -> int:
     """Every part left out of a written library stands in the pending list by name, and
     every miss row there names a part that is still left out."""
@@ -172,8 +207,7 @@ def check_pending(cvs, pending, build=None) -> int:
             return 1
         missing |= left_out_keys(cv.name, json.loads(path.read_text()))
     unlisted = sorted(missing - listed)
-    stale = sorted(key for key in listed - missing
-                   if any(key.startswith(f"flop-slack:miss:{cv.name}/") for cv in cvs))
+    stale = sorted(key for key in listed - missing if built(key, cvs, build))
     for key in unlisted:
         print(f"left out of the library or unmet but not in {pending}: {key}")
     for key in stale:

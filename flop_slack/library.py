@@ -4,20 +4,28 @@ import json
 from pathlib import Path
 
 from . import unseen
-from .table import bilinear
+from .cells import cell as cell_spec
+from .table import bilinear, linear
 
 LOAD = "load"
-NLDM = "nldm"
-CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 PINS = "pins"
-PARTS = (LOAD, NLDM, *CONSTRAINTS, PINS)
 
-# tables of each timing group
-GROUP_TABLES = {
-    "rising_edge": {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
-    "setup_rising": {"rise_constraint", "fall_constraint"},
-    "hold_rising": {"rise_constraint", "fall_constraint"},
-}
+
+def group_tables(cell: str) -> dict:
+    """{(pin, timing_type): (tables a written group needs, whether it is a constraint)}."""
+    groups = {}
+    for part in cell_spec(cell).parts:
+        if part.kind in ("load", "pins"):
+            continue
+        key = (part.pin, part.timing_type)
+        tables, _ = groups.get(key, (set(), False))
+        groups[key] = (tables | set(part.tables), part.kind in ("constraint", "pulse"))
+    return groups
+
+
+def unseen_parts(cell: str) -> list:
+    """Parts whose tables the unseen-point check runs on."""
+    return cell_spec(cell).part_names("constraint", "pulse")
 
 
 def _load(path: Path) -> dict:
@@ -27,11 +35,23 @@ def _load(path: Path) -> dict:
         return json.load(handle)
 
 
-def merge_cell(char_dir: Path, cell: str) -> dict:
+def _chosen(cell: str, parts, every: list) -> list:
+    """The parts to merge: all of `every` when `parts` is None, else those named, in order.
+    A named part the cell lacks fails."""
+    if parts is None:
+        return every
+    unknown = sorted(set(parts) - set(every))
+    if unknown:
+        raise ValueError(f"{cell} has no parts {unknown} here")
+    return [part for part in every if part in parts]
+
+
+def merge_cell(char_dir: Path, cell: str, parts=None) -> dict:
     """Combine a flop's part records into one record of arcs, limits, pins and failures."""
     merged = {"cell": cell, "arcs": [], "failed": [], "passfail": [], "step_check": [],
               "parts": {}}
-    for part in PARTS:
+    for part in _chosen(cell, None if parts is None else {"load", *parts},
+                        cell_spec(cell).part_names()):
         record = _load(char_dir / f"{cell}.{part}.json")
         merged["parts"][part] = {key: record.get(key) for key in ("seconds", "runs", "transients")}
         for arc in record.get("arcs", []):
@@ -71,18 +91,19 @@ def _add_arc(arcs: list, arc: dict) -> None:
             if overlap:
                 raise ValueError(f"{arc['pin']} {arc['timing_type']}: {sorted(overlap)} given twice")
             known["tables"].update(arc["tables"])
-            for extra in ("reference_cq", "refinement"):
+            for extra in ("reference_cq", "refinement", "pulses"):
                 if extra in arc:
                     known.setdefault(extra, {}).update(arc[extra])
             return
     arcs.append({**arc, "tables": dict(arc["tables"])})
 
 
-def merge_unseen(char_dir: Path, cell: str) -> dict:
+def merge_unseen(char_dir: Path, cell: str, parts=None) -> dict:
     """Join the unseen-point records of a cell's constraint parts into one, by pin and
     timing type."""
     arcs = {}
-    for part in CONSTRAINTS:
+    named = _chosen(cell, parts, cell_spec(cell).part_names())
+    for part in [part for part in unseen_parts(cell) if parts is None or part in named]:
         record = _load(char_dir / f"{cell}.{part}.unseen.json")
         for arc in record["arcs"]:
             key = (arc["pin"], arc["timing_type"])
@@ -130,8 +151,7 @@ def _refinement_outcome(arc: dict, tables: dict) -> tuple[list, list]:
         worst_over, errors = None, []
         for miss in remaining:
             table = tables[miss.get("key", name)]
-            error = bilinear(table["index_1"], table["index_2"], table["values"],
-                             miss["x"], miss["y"]) - miss["direct"]
+            error = lookup(table, miss["x"], miss["y"]) - miss["direct"]
             errors.append(abs(error) / miss["limit"])
             bound = _miss_bound(miss)
             share = abs(error) / bound
@@ -155,6 +175,13 @@ def _refinement_outcome(arc: dict, tables: dict) -> tuple[list, list]:
     return over, unmet
 
 
+def lookup(table: dict, x: float, y: float | None = None) -> float:
+    """A written table's value as OpenSTA reads it: linear in one index, bilinear in two."""
+    if "index_2" in table:
+        return bilinear(table["index_1"], table["index_2"], table["values"], x, y)
+    return linear(table["index_1"], table["values"], x)
+
+
 def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None, list]:
     """The cell as the writer takes it, and the parts left out or unmet with their reasons.
 
@@ -175,16 +202,17 @@ def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None,
     arcs = []
     checked = {(arc["pin"], arc["timing_type"]): arc
                for arc in (unseen_record or {}).get("arcs", [])}
+    groups = group_tables(merged["cell"])
     for arc in merged["arcs"]:
         label = {"pin": arc["pin"], "timing_type": arc["timing_type"]}
-        needed = GROUP_TABLES.get(arc["timing_type"])
-        if needed is None:
-            raise ValueError(f"{merged['cell']}: unknown timing type {arc['timing_type']!r}")
+        if (arc["pin"], arc["timing_type"]) not in groups:
+            raise ValueError(f"{merged['cell']}: no part makes {arc['pin']} {arc['timing_type']!r}")
+        needed, constraint = groups[(arc["pin"], arc["timing_type"])]
         if set(arc["tables"]) != needed:
             missing = sorted(needed - set(arc["tables"]))
             left_out.append({**label, "reason": f"timing group left out, {missing} failed"})
             continue
-        if arc["timing_type"] in ("setup_rising", "hold_rising"):
+        if constraint:
             check = checked.get((arc["pin"], arc["timing_type"]))
             if check is None:
                 left_out.append({**label, "reason": "no unseen-point check was run"})
@@ -202,6 +230,24 @@ def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None,
         left_out.extend(unmet)
         arcs.append({k: arc[k] for k in ("pin", "related_pin", "timing_type", "tables")})
 
+    # OpenSTA 3.1 reads a required pulse width of 0 from a cell that has no setup, hold,
+    # recovery or removal group, so a pulse-width group is not written alone.
+    checks = ("setup", "hold", "recovery", "removal")
+    if not any(a["timing_type"].startswith(checks) for a in arcs):
+        for arc in [a for a in arcs if a["timing_type"] == "min_pulse_width"]:
+            arcs.remove(arc)
+            left_out.append({"pin": arc["pin"], "timing_type": arc["timing_type"],
+                             "reason": "no setup, hold, recovery or removal group was written, "
+                                       "and OpenSTA then reads a pulse width of 0"})
+
+    # A latch's D-to-Q group needs its enable-to-Q group, or OpenSTA finds no latch enable.
+    if cell_spec(merged["cell"]).latch and not any(a["timing_type"] == "rising_edge" for a in arcs):
+        for arc in [a for a in arcs if a["timing_type"] == "combinational"]:
+            arcs.remove(arc)
+            left_out.append({"pin": arc["pin"], "timing_type": arc["timing_type"],
+                             "reason": "the enable-to-Q group was left out, and a latch's "
+                                       "D-to-Q group is not written without it"})
+
     # limits in pF and ns
     limits = {}
     for pin, values in (merged.get("limits") or {}).items():
@@ -212,3 +258,37 @@ def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None,
                            if k in ("rise_capacitance", "fall_capacitance")}
                      for pin, values in merged["pins"].items()},
             "arcs": arcs}, left_out
+
+
+def short_name(cell: str) -> str:
+    """The cell's name without its library prefix, for file and library names."""
+    return cell.split("__")[-1]
+
+
+def write_cell_library(cell: str, cv, char_dir: Path, lib_dir: Path, name: str = "") -> dict:
+    """Write one cell's library at a cv under lib_dir/CV/, with the outcome beside it. A
+    `name` reads the merged records of that name (CELL.NAME.json), as a subset of parts.
+
+    Both files are deleted first, so a cell that misses after it once passed leaves no
+    library behind for the merge to take."""
+    from . import provenance
+    from .characterise import write_json
+    from .liberty.writer import write_library
+
+    folder = lib_dir / cv.name
+    library, outcome = folder / f"{cell}.lib", folder / f"{cell}.json"
+    library.unlink(missing_ok=True)
+    outcome.unlink(missing_ok=True)
+    stem = f"{cell}.{name}" if name else cell
+    merged = _load(char_dir / f"{stem}.json")
+    unseen_record = _load(char_dir / f"{stem}.unseen.json") if unseen_parts(cell) else None
+    written, left_out = written_cell(merged, unseen_record)
+    if written:
+        slews = [limit["max_transition"] for limit in written["limits"].values()]
+        write_library(library, corner=cv.corner.name, volts=cv.volts, temp=cv.corner.temp,
+                      header_name=cv.corner.header, cells=[written],
+                      max_transition=max(slews) if slews else None, name=short_name(cell),
+                      notes=provenance.notes(cell, cv))
+    record = {"cell": cell, "cv": cv.name, "written": bool(written), "left_out": left_out}
+    write_json(outcome, record)
+    return record

@@ -48,3 +48,22 @@ def geometric_middle(low: float, high: float) -> float:
     if low <= 0:
         return 0.5 * (low + high)
     return float(np.sqrt(low * high))
+
+
+def linear(index, values, x: float) -> float:
+    """One-index lookup with OpenSTA-style end extrapolation."""
+    index = np.asarray(index, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != index.shape:
+        raise TableError(f"table shape {values.shape} does not match its index {index.shape}")
+    if index.size < 2:
+        raise TableError("a table needs two points")
+    if np.any(np.diff(index) <= 0):
+        raise TableError("table index must rise strictly")
+    if not np.all(np.isfinite(values)):
+        raise TableError("table holds a missing value")
+    if not np.isfinite(x):
+        raise TableError(f"query point {x!r} is not finite")
+    i = _interval(index, x)
+    u = (x - index[i]) / (index[i + 1] - index[i])
+    return float((1 - u) * values[i] + u * values[i + 1])

@@ -6,7 +6,7 @@ import numpy as np
 
 from .flop import PointError
 from .spice.session import SpiceError
-from .table import bilinear, geometric_middle
+from .table import bilinear, geometric_middle, linear
 
 BOUND_PS = 2.0
 BOUND_PCT = 5.0
@@ -56,13 +56,14 @@ def refined_grid(index, records, axis):
     return sorted(set(index) | added)
 
 
-def check_arc(bench, pin, kind, tables_ns):
+def check_arc(bench, pin, timing_type, kind, tables_ns):
     """Unseen-point check of one constraint arc, refined once on a miss.
 
     `tables_ns` maps rise_constraint and fall_constraint to tables in ns, as in the
-    characterisation record. Returns the record, with refined tables where refinement ran.
+    characterisation record; `kind` is the bench's constraint kind. Returns the record, with
+    refined tables where refinement ran.
     """
-    result = {"pin": pin, "timing_type": f"{kind}_rising", "tables": {}, "passed": True}
+    result = {"pin": pin, "timing_type": timing_type, "tables": {}, "passed": True}
     for key, table in tables_ns.items():
         data_rising = key == "rise_constraint"
         index_1 = [v * 1e-9 for v in table["index_1"]]
@@ -94,6 +95,59 @@ def check_arc(bench, pin, kind, tables_ns):
     return result
 
 
+def pulse_points(index):
+    """Geometric middles of the first and the last interval of a one-index table."""
+    return [geometric_middle(index[0], index[1]), geometric_middle(index[-2], index[-1])]
+
+
+def check_pulse_table(bench, pulse, levels, index, values):
+    """Seconds throughout. The direct value is the largest over the side levels."""
+    records = []
+    for x in pulse_points(index):
+        table = linear(index, values, x)
+        found = [bench.pulse_point(pulse, level, x, guess=table) for level in levels]
+        point = max(found, key=lambda entry: entry["value"])
+        error = table - point["value"]
+        limit = bound(point["reference_cq"])
+        records.append({"clock_slew": x, "table": table, "direct": point["value"],
+                        "reference_cq": point["reference_cq"], "error": error, "bound": limit,
+                        "passed": abs(error) <= limit, "clipped": point["clipped"],
+                        "runs": sum(entry["runs"] for entry in found)})
+    return records
+
+
+def check_pulse_arc(bench, pin, pulses, tables_ns):
+    """Unseen-point check of a min_pulse_width group, refined once on a miss.
+
+    `pulses` is the part's (table, pulse, levels) list."""
+    result = {"pin": pin, "timing_type": "min_pulse_width", "tables": {}, "passed": True}
+    for key, pulse, levels in pulses:
+        table = tables_ns[key]
+        index = [v * 1e-9 for v in table["index_1"]]
+        values = [v * 1e-9 for v in table["values"]]
+        entry = {"first": None, "refined": None}
+        try:
+            records = check_pulse_table(bench, pulse, levels, index, values)
+            entry["first"] = records
+            if not all(r["passed"] for r in records):
+                added = refined_grid(index, records, 1)
+                values = [max(bench.pulse_point(pulse, level, x, guess=linear(index, values, x))
+                              ["value"] for level in levels) if x not in index
+                          else values[index.index(x)] for x in added]
+                index = added
+                records = check_pulse_table(bench, pulse, levels, index, values)
+                entry["refined"] = records
+            entry["passed"] = all(r["passed"] for r in records)
+            entry["table"] = {"index_1": [v * 1e9 for v in index],
+                              "values": [v * 1e9 for v in values]}
+        except (PointError, SpiceError) as error:
+            entry["passed"] = False
+            entry["reason"] = str(error)
+        result["tables"][key] = entry
+        result["passed"] = result["passed"] and entry["passed"]
+    return result
+
+
 def worst_error(record) -> dict:
     """Largest error over the final points of an arc, as ps and as a share of its bound."""
     worst = None
@@ -104,6 +158,27 @@ def worst_error(record) -> dict:
                 worst = {"error_ps": point["error"] * 1e12, "bound_ps": point["bound"] * 1e12,
                          "share": share}
     return worst
+
+
+def unseen_part(cell, cv, name, char_dir):
+    """The unseen-point record of one constraint or pulse part of a cell at a cv."""
+    from .cells import cell as cell_spec
+    from .characterise import conditions, flop_bench
+
+    record = load(char_dir / f"{cell}.{name}.json")
+    part = cell_spec(cell).part(name)
+    if part.kind not in ("constraint", "pulse"):
+        raise ValueError(f"{cell} part {name} has no constraint tables")
+    arcs = []
+    if record.get("arcs"):
+        bench = flop_bench(cell, conditions(cv), record["constraint_load"], part)[0]
+        for arc in record["arcs"]:
+            if part.kind == "pulse":
+                arcs.append(check_pulse_arc(bench, arc["pin"], part.pulses, arc["tables"]))
+            else:
+                arcs.append(check_arc(bench, arc["pin"], arc["timing_type"], part.constraint,
+                                      arc["tables"]))
+    return {"cell": cell, "cv": cv.name, "part": name, "arcs": arcs}
 
 
 def load(path):

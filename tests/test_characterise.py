@@ -5,7 +5,7 @@ import pytest
 
 from flop_slack import config
 from flop_slack.characterise import (constraint_step_check, delay_step_check, measure_fo4,
-                                     refine_limit)
+                                     pulse_table, refine_limit, slowest, worst_state)
 from flop_slack.flop import PointError
 from flop_slack.measure import Thresholds
 
@@ -25,16 +25,20 @@ class DelayBench:
 def test_delay_step_check_just_inside_and_just_past():
     coarse = {key: 400e-12 for key in KEYS}
     # limit 2 ps (0.5%)
-    inside = delay_step_check(DelayBench(coarse, {key: 401.99e-12 for key in KEYS}), [(1e-10, 1e-15)])
-    past = delay_step_check(DelayBench(coarse, {key: 402.01e-12 for key in KEYS}), [(1e-10, 1e-15)])
+    inside = delay_step_check(DelayBench(coarse, {key: 401.99e-12 for key in KEYS}).delay_point,
+                              [(1e-10, 1e-15)], KEYS)
+    past = delay_step_check(DelayBench(coarse, {key: 402.01e-12 for key in KEYS}).delay_point,
+                            [(1e-10, 1e-15)], KEYS)
     assert all(entry["passed"] for entry in inside)
     assert not any(entry["passed"] for entry in past)
 
 
 def test_delay_step_check_floor_of_0p2_ps():
     coarse = {key: 10e-12 for key in KEYS}
-    inside = delay_step_check(DelayBench(coarse, {key: 10.19e-12 for key in KEYS}), [(1e-10, 1e-15)])
-    past = delay_step_check(DelayBench(coarse, {key: 10.21e-12 for key in KEYS}), [(1e-10, 1e-15)])
+    inside = delay_step_check(DelayBench(coarse, {key: 10.19e-12 for key in KEYS}).delay_point,
+                              [(1e-10, 1e-15)], KEYS)
+    past = delay_step_check(DelayBench(coarse, {key: 10.21e-12 for key in KEYS}).delay_point,
+                            [(1e-10, 1e-15)], KEYS)
     assert all(entry["passed"] for entry in inside)
     assert not any(entry["passed"] for entry in past)
 
@@ -72,8 +76,8 @@ def test_refine_limit_floor_and_share():
 
 def test_delay_step_check_takes_every_point():
     coarse = {key: 400e-12 for key in KEYS}
-    entries = delay_step_check(DelayBench(coarse, {key: 401e-12 for key in KEYS}),
-                               [(1e-10, 1e-15), (1e-11, 5e-16)])
+    entries = delay_step_check(DelayBench(coarse, {key: 401e-12 for key in KEYS}).delay_point,
+                               [(1e-10, 1e-15), (1e-11, 5e-16)], KEYS)
     assert len(entries) == 8
     assert {(entry["slew"], entry["load"]) for entry in entries} == {(1e-10, 1e-15), (1e-11, 5e-16)}
 
@@ -115,6 +119,93 @@ def test_constraint_step_check_both_bisections_succeed(order):
     assert inside["passed"] and inside["reason"] is None
     assert not past["passed"] and past["reason"] is None
     assert past["step"] is not None and past["quarter_step"] is not None
+
+
+def test_delay_step_check_takes_only_its_keys():
+    coarse = {"cell_fall": 400e-12, "fall_transition": 90e-12}
+    bench = DelayBench(coarse, {"cell_fall": 401e-12, "fall_transition": 91e-12})
+    entries = delay_step_check(bench.delay_point, [(1e-10, 1e-15)], ("cell_fall", "fall_transition"))
+    assert [entry["quantity"] for entry in entries] == ["cell_fall", "fall_transition"]
+    assert [entry["passed"] for entry in entries] == [True, False]
+
+
+# Side state and level picks
+
+MIDDLE, CORNER = (1e-10, 2e-15), (1e-9, 8e-15)
+
+
+def by_state(values):
+    """A stand-in measure giving values[state][point] as cell_fall."""
+    def measure(state, point, step=None):
+        return {"cell_fall": values[state][point], "fall_transition": 50e-12}
+    return measure
+
+
+@pytest.mark.parametrize("states", [(0.0, 1.0), (1.0, 0.0)])
+@pytest.mark.parametrize("slow", [0.0, 1.0])
+def test_worst_state_takes_the_larger(states, slow):
+    values = {slow: {MIDDLE: 301e-12, CORNER: 602e-12},
+              1.0 - slow: {MIDDLE: 300e-12, CORNER: 600e-12}}
+    pick = worst_state(by_state(values), states, [MIDDLE, CORNER], "cell_fall")
+    assert pick["state"] == slow and pick["picks"] == [slow, slow]
+    assert pick["states"] == list(states)
+    assert pick["values"][0] == [values[state][MIDDLE] for state in states]
+
+
+def test_worst_state_split_pick_gives_none():
+    values = {0.0: {MIDDLE: 301e-12, CORNER: 600e-12}, 1.0: {MIDDLE: 300e-12, CORNER: 602e-12}}
+    pick = worst_state(by_state(values), (0.0, 1.0), [MIDDLE, CORNER], "cell_fall")
+    assert pick["state"] is None and pick["picks"] == [0.0, 1.0]
+
+
+def test_worst_state_nan_fails():
+    values = {0.0: {MIDDLE: 301e-12, CORNER: math.nan}, 1.0: {MIDDLE: 300e-12, CORNER: 602e-12}}
+    with pytest.raises(PointError, match="nan"):
+        worst_state(by_state(values), (0.0, 1.0), [MIDDLE, CORNER], "cell_fall")
+
+
+@pytest.mark.parametrize("states, points", [((0.0,), [MIDDLE, CORNER]), ((), [MIDDLE, CORNER]),
+                                            ((0.0, 1.0), [MIDDLE])])
+def test_worst_state_needs_two_states_and_two_points(states, points):
+    values = {0.0: {MIDDLE: 301e-12, CORNER: 602e-12}, 1.0: {MIDDLE: 300e-12, CORNER: 600e-12}}
+    with pytest.raises(ValueError):
+        worst_state(by_state(values), states, points, "cell_fall")
+
+
+@pytest.mark.parametrize("slow", [0.0, 1.0])
+def test_slowest_takes_the_larger_at_each_point(slow):
+    values = {slow: {MIDDLE: 301e-12, CORNER: 599e-12},
+              1.0 - slow: {MIDDLE: 300e-12, CORNER: 600e-12}}
+    at = slowest(by_state(values), (0.0, 1.0), "cell_fall")
+    assert at(*MIDDLE) == {"cell_fall": 301e-12, "fall_transition": 50e-12, "state": slow}
+    assert at(*CORNER)["state"] == 1.0 - slow
+
+
+class PulseBench:
+    """Least pulse widths by (level, slew), each with its own clock-to-Q."""
+
+    def __init__(self, widths):
+        self.widths = widths
+        self.calls = []
+
+    def pulse_point(self, pulse, level, slew, guess=None):
+        self.calls.append((pulse, level, slew))
+        value = self.widths[(level, slew)]
+        return {"value": value, "reference_cq": 2 * value, "clipped": False, "peak": 1.0, "runs": 9}
+
+
+@pytest.mark.parametrize("levels", [(0.0, 1.0), (1.0, 0.0)])
+def test_pulse_table_takes_the_larger_level(levels):
+    slews = [1e-11, 1e-10]
+    bench = PulseBench({(0.0, 1e-11): 201e-12, (1.0, 1e-11): 200e-12,
+                        (0.0, 1e-10): 250e-12, (1.0, 1e-10): 252e-12})
+    table = pulse_table(bench, "clock_high", levels, slews)
+    assert table["index_1"] == pytest.approx([0.01, 0.1])
+    assert table["values"] == pytest.approx([0.201, 0.252])
+    assert table["reference_cq"] == pytest.approx([0.402, 0.504])
+    assert table["runs"] == 36
+    assert [entry["level"] for entry in table["points"][1]["levels"]] == list(levels)
+    assert {call[0] for call in bench.calls} == {"clock_high"}
 
 
 class ChainSession:

@@ -9,7 +9,7 @@ import pytest
 
 from flop_slack import config, gates, unseen
 from flop_slack.liberty import writer
-from flop_slack.table import bilinear
+from flop_slack.table import bilinear, linear
 
 CASES = Path(__file__).parent / "cases"
 CV = config.corner_voltage("tt_0v80")
@@ -206,6 +206,85 @@ def test_table_value_against_hand_calculation(build, case, capsys):
     assert abs(swapped - expected) > BOUND * 1e12
 
 
+# One-index pulse-width tables beside a two-index table
+
+PULSE = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "tables": {
+    "rise_constraint": {"index_1": [0.01, 0.1, 0.5], "values": [0.2113, 0.2467, 0.3352]},
+    "fall_constraint": {"index_1": [0.01, 0.1, 0.5], "values": [0.1809, 0.2041, 0.2876]}}}
+
+
+@pytest.fixture
+def pulse_build(tmp_path, case):
+    cells = copy.deepcopy(case["cells"])
+    cells[0]["arcs"] = [cells[0]["arcs"][0], PULSE]
+    write(tmp_path / "lib" / f"{CV.name}.lib", cells, case)
+    return tmp_path, cells
+
+
+def write_pulse_record(build, cells, pulse_share=0.99, with_pulse=True):
+    """Unseen points of the setup tables at 0.99 of the bound, and of the pulse tables at
+    `pulse_share` of it with alternating sign."""
+    setup, pulse = cells[0]["arcs"]
+    arcs = []
+    for arc in ([setup, pulse] if with_pulse else [setup]):
+        tables = {}
+        for key, table in arc["tables"].items():
+            index_1 = [v * 1e-9 for v in table["index_1"]]
+            points = []
+            if "index_2" in table:
+                index_2 = [v * 1e-9 for v in table["index_2"]]
+                for x, y in unseen.unseen_points(index_1, index_2):
+                    value = bilinear(table["index_1"], table["index_2"], table["values"],
+                                     x * 1e9, y * 1e9) * 1e-9
+                    points.append({"clock_slew": x, "data_slew": y, "direct": value - 0.99 * BOUND,
+                                   "reference_cq": BOUND / 0.05})
+            else:
+                for number, x in enumerate(unseen.pulse_points(index_1)):
+                    value = linear(table["index_1"], table["values"], x * 1e9) * 1e-9
+                    points.append({"clock_slew": x, "direct": value - pulse_share * (-1) ** number * BOUND,
+                                   "reference_cq": BOUND / 0.05})
+            tables[key] = {"first": points, "refined": None, "passed": True}
+        arcs.append({"pin": arc["pin"], "timing_type": arc["timing_type"], "tables": tables,
+                     "passed": True})
+    folder = build / "char" / CV.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cells[0]['cell']}.unseen.json").write_text(
+        json.dumps({"cell": cells[0]["cell"], "cv": CV.name, "arcs": arcs}))
+    for part in ("setup_rise", "setup_fall"):
+        key = f"{part.split('_')[1]}_constraint"
+        record = {"arcs": [{"pin": "D", "timing_type": "setup_rising",
+                            "refinement": {key: {"rounds": [], "remaining": []}}}]}
+        (folder / f"{cells[0]['cell']}.{part}.json").write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("share, result", [(0.99, 0), (1.01, 1)])
+def test_pulse_table_point_against_bound(pulse_build, capsys, share, result):
+    build, cells = pulse_build
+    write_pulse_record(build, cells, share)
+    assert gates.check_unseen([CV], build) == result
+    rows = result_rows(capsys.readouterr().out)
+    pulse = [row for row in rows if row[3] == "min_pulse_width"]
+    assert len(rows) == 10 and len(pulse) == 4
+    assert {row[2] for row in pulse} == {"CLK"}
+    assert {row[-1] for row in rows if row[3] == "setup_rising"} == {"pass"}
+    assert [row[-1] for row in pulse] == ["pass" if share < 1 else "MISS"] * 4
+    # first point of the rise table: middle of 0.01..0.1 ns, read along the one index
+    x = math.sqrt(0.01 * 0.1)
+    expected = (0.2113 + (x - 0.01) / 0.09 * (0.2467 - 0.2113)) * 1e3
+    first = next(row for row in pulse if row[4] == "rise_constraint" and row[6] == f"{x * 1e3:.2f}")
+    assert float(first[8]) == pytest.approx(expected, abs=0.006)
+    assert float(first[10]) == pytest.approx(share * 2.0, abs=0.006)
+
+
+def test_missing_pulse_record_fails(pulse_build, capsys):
+    build, cells = pulse_build
+    write_pulse_record(build, cells, with_pulse=False)
+    assert gates.check_unseen([CV], build) == 1
+    output = capsys.readouterr().out
+    assert "CLK min_pulse_width rise_constraint: no unseen points recorded" in output
+    assert "CLK min_pulse_width fall_constraint: no unseen points recorded" in output
+
+
 # Left-out parts against the pending list
 LEFT_OUT = {"sky130_fd_sc_hd__dfxtp_1": {"written": True, "left_out": [
     {"pin": "D", "timing_type": "hold_rising", "reason": "unseen-point check missed"}]}}
@@ -231,11 +310,30 @@ def test_left_out_arc_unlisted_fails(tmp_path):
     assert gates.check_pending([CV], pending, tmp_path) == 1
 
 
+def write_merged(build, parts):
+    folder = build / "char" / CV.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sky130_fd_sc_hd__dfxtp_1.json").write_text(
+        json.dumps({"parts": {part: {} for part in parts}}))
+
+
 def test_stale_miss_row_fails(tmp_path):
     write_left_out(tmp_path, {"sky130_fd_sc_hd__dfxtp_1": {"written": True, "left_out": []}})
+    write_merged(tmp_path, ["load", "nldm", "hold_rise", "hold_fall", "pins"])
     pending = tmp_path / "pending"
     pending.write_text(f"flop-slack:miss:{CV.name}/sky130_fd_sc_hd__dfxtp_1/D/hold_rising  old\n")
     assert gates.check_pending([CV], pending, tmp_path) == 1
+
+
+@pytest.mark.parametrize("parts", [None, ["load", "nldm", "setup_rise", "pins"]])
+def test_miss_row_of_a_part_not_built_here_is_left_alone(tmp_path, parts):
+    # a subset run without the cell, or without the part that makes the row's group
+    write_left_out(tmp_path, {})
+    if parts is not None:
+        write_merged(tmp_path, parts)
+    pending = tmp_path / "pending"
+    pending.write_text(f"flop-slack:miss:{CV.name}/sky130_fd_sc_hd__dfxtp_1/D/hold_rising  old\n")
+    assert gates.check_pending([CV], pending, tmp_path) == 0
 
 
 def test_whole_cell_left_out_needs_its_own_row(tmp_path):

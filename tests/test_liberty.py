@@ -403,13 +403,77 @@ def test_cell_without_constraint_group_is_read_by_opensta(case, tmp_path):
     assert "arc sets 2" in output
 
 
+# One-index pulse-width tables
+
+PULSE = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "tables": {
+    "rise_constraint": {"index_1": [0.01, 0.1, 0.5], "values": [0.2113, 0.2467, 0.3352]},
+    "fall_constraint": {"index_1": [0.01, 0.1, 0.5], "values": [0.1809, 0.2041, 0.2876]}}}
+
+
+def with_pulse(case):
+    cells = copy.deepcopy(case["cells"])
+    cells[0]["arcs"].append(copy.deepcopy(PULSE))
+    return cells
+
+
+def test_pulse_width_table_has_one_index(case, tmp_path):
+    path = write(tmp_path / "out.lib", with_pulse(case), case)
+    library = parse_liberty(path.read_text())
+    template = library.get_group("lu_table_template", "constraint_3")
+    assert template["variable_1"] == "related_pin_transition"
+    assert template.get_attributes("variable_2") == [] and template.get_attributes("index_2") == []
+    assert library.get_group("lu_table_template", "constraint_3x3")["variable_2"] == \
+        "constrained_pin_transition"
+
+    timing = library.get_group("cell", DFXTP).get_group("pin", "CLK").get_group("timing")
+    assert timing["timing_type"] == "min_pulse_width"
+    for table_name, table in PULSE["tables"].items():
+        group = timing.get_group(table_name)
+        assert group.args[0] == "constraint_3"
+        assert group.get_array("index_1")[0].tolist() == table["index_1"]
+        assert group.get_attributes("index_2") == []
+        assert group.get_array("values").tolist() == [table["values"]]
+
+
+def test_pulse_width_table_is_read_by_opensta(case, tmp_path):
+    path = write(tmp_path / "out.lib", with_pulse(case), case)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    assert "cells 1" in run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+
+
+def _one_index_delay(cells):
+    del arc_tables(cells, "rising_edge")["cell_fall"]["index_2"]
+
+
+def _long_pulse_row(cells):
+    arc_tables(cells, "min_pulse_width")["rise_constraint"]["values"].append(0.4)
+
+
+def _short_pulse_row(cells):
+    arc_tables(cells, "min_pulse_width")["fall_constraint"]["values"].pop()
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (_one_index_delay, "a delay table needs index_2"),
+    (_long_pulse_row, "every values row needs 3 entries"),
+    (_short_pulse_row, "every values row needs 3 entries"),
+])
+def test_bad_one_index_table_leaves_no_file(case, tmp_path, spoil, message):
+    cells = with_pulse(case)
+    spoil(cells)
+    with pytest.raises(LibertyError, match=message):
+        write(tmp_path / "out.lib", cells, case)
+    assert list(tmp_path.iterdir()) == []
+
+
 SAMPLES = Path(__file__).parent.parent / "samples"
 
 
 def test_sample_load_index_is_our_own():
     """The committed 0.80 V sample's Q load index and limits differ from every number of the
     kit's dfxtp_1 at 1.80 V."""
-    ours = parse_liberty((SAMPLES / "flop_slack__tt_025C_0v80.lib").read_text())
+    ours = parse_liberty((SAMPLES / "tt_0v80" / f"{DFXTP}.lib").read_text())
     kit_q = shipped.cell_group(TYPICAL, DFXTP).get_group("pin", "Q")
     kit_loads = set()
     for timing in kit_q.get_groups("timing"):

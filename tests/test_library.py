@@ -6,10 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from flop_slack.library import _add_arc, merge_cell, merge_unseen, written_cell
+from flop_slack import library
+from flop_slack.library import _add_arc, lookup, merge_cell, merge_unseen, written_cell
+from flop_slack.table import TableError
 
 CASES = Path(__file__).parent / "cases"
-PARTS = ["load", "nldm", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pins"]
+PARTS = ["load", "nldm", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pulse_clk", "pins"]
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +34,8 @@ def merged(case, tmp_path):
 # Merging part records
 
 def test_merge_joins_parts(merged):
-    assert [arc["timing_type"] for arc in merged["arcs"]] == ["rising_edge", "setup_rising", "hold_rising"]
+    assert [arc["timing_type"] for arc in merged["arcs"]] == ["rising_edge", "setup_rising", "hold_rising",
+                                                               "min_pulse_width"]
     assert merged["failed"] == []
     assert len(merged["step_check"]) == 2
     assert merged["pins"]["D"]["fall_capacitance"] == 0.00171
@@ -60,12 +63,19 @@ def test_step_miss_becomes_failed_entry(case, tmp_path):
 
 def test_passing_arc_uses_final_tables(case, merged):
     cell, left_out = written_cell(merged, case["unseen"])
-    assert [arc["timing_type"] for arc in cell["arcs"]] == ["rising_edge", "setup_rising"]
+    assert [arc["timing_type"] for arc in cell["arcs"]] == ["rising_edge", "setup_rising", "min_pulse_width"]
     setup = cell["arcs"][1]
     checked = case["unseen"]["arcs"][0]["tables"]
     assert setup["tables"] == {key: entry["table"] for key, entry in checked.items()}
     assert len(setup["tables"]["rise_constraint"]["index_1"]) == 4
     assert cell["arcs"][0]["tables"] == merged["arcs"][0]["tables"]
+
+    # one-index pulse tables as the check ended on them
+    pulse = cell["arcs"][2]
+    checked = case["unseen"]["arcs"][2]["tables"]
+    assert pulse["tables"] == {key: entry["table"] for key, entry in checked.items()}
+    assert pulse["tables"]["fall_constraint"]["index_1"] == [0.01, 0.12, 0.268, 0.6]
+    assert "index_2" not in pulse["tables"]["rise_constraint"]
 
     # our own limits from the load part, in pF and ns
     assert cell["limits"]["Q"] == pytest.approx({"max_capacitance": 0.047, "max_transition": 0.75})
@@ -87,14 +97,19 @@ def test_arc_without_unseen_record_left_out(case, merged):
     record = copy.deepcopy(case["unseen"])
     record["arcs"] = [arc for arc in record["arcs"] if arc["timing_type"] != "setup_rising"]
     cell, left_out = written_cell(merged, record)
+    # with no setup or hold group left, the pulse width goes too
     assert [arc["timing_type"] for arc in cell["arcs"]] == ["rising_edge"]
     reasons = {item["timing_type"]: item["reason"] for item in left_out}
     assert reasons == {"setup_rising": "no unseen-point check was run",
-                       "hold_rising": "unseen-point check missed"}
+                       "hold_rising": "unseen-point check missed",
+                       "min_pulse_width": "no setup, hold, recovery or removal group was "
+                                          "written, and OpenSTA then reads a pulse width of 0"}
 
     cell, left_out = written_cell(merged, None)
     assert [arc["timing_type"] for arc in cell["arcs"]] == ["rising_edge"]
-    assert [item["reason"] for item in left_out] == ["no unseen-point check was run"] * 2
+    assert [item["reason"] for item in left_out] == ["no unseen-point check was run"] * 3
+    assert [item["timing_type"] for item in left_out] == ["setup_rising", "hold_rising",
+                                                          "min_pulse_width"]
 
 
 def test_step_miss_leaves_cell_out(case, merged):
@@ -126,10 +141,41 @@ def test_failed_constraint_table_leaves_out_its_group(case, tmp_path):
                        "reason": "no bracket after 12 doublings"}]
     write_parts(tmp_path, spoilt)
     cell, left_out = written_cell(merge_cell(tmp_path, case["cell"]), case["unseen"])
+    # the case's hold group misses its unseen check, so no constraint group is left
     assert [arc["timing_type"] for arc in cell["arcs"]] == ["rising_edge"]
+    assert "min_pulse_width" in {item["timing_type"] for item in left_out}
     setup = [item for item in left_out if item["timing_type"] == "setup_rising"]
     assert [item["reason"] for item in setup] == [
         "no bracket after 12 doublings", "timing group left out, ['fall_constraint'] failed"]
+
+
+def test_failed_pulse_check_leaves_out_its_group(case, merged):
+    record = copy.deepcopy(case["unseen"])
+    pulse = record["arcs"][2]
+    pulse["passed"] = pulse["tables"]["rise_constraint"]["passed"] = False
+    pulse["tables"]["rise_constraint"]["first"][1].update(error=-3.9e-11, passed=False)
+    cell, left_out = written_cell(merged, record)
+    assert [arc["timing_type"] for arc in cell["arcs"]] == ["rising_edge", "setup_rising"]
+    item = [item for item in left_out if item["timing_type"] == "min_pulse_width"][0]
+    assert item["pin"] == "CLK" and item["reason"] == "unseen-point check missed"
+    assert item["worst"]["error_ps"] == pytest.approx(-39.0)
+
+
+def test_failed_pulse_table_leaves_out_its_group(case, tmp_path):
+    spoilt = copy.deepcopy(case)
+    part = spoilt["parts"]["pulse_clk"]
+    del part["arcs"][0]["tables"]["fall_constraint"]
+    write_parts(tmp_path, spoilt)
+    cell, left_out = written_cell(merge_cell(tmp_path, case["cell"]), case["unseen"])
+    assert "min_pulse_width" not in [arc["timing_type"] for arc in cell["arcs"]]
+    assert {"pin": "CLK", "timing_type": "min_pulse_width",
+            "reason": "timing group left out, ['fall_constraint'] failed"} in left_out
+
+
+def test_group_no_part_makes_fails(case, merged):
+    merged["arcs"][0]["timing_type"] = "falling_edge"
+    with pytest.raises(ValueError, match="no part makes Q 'falling_edge'"):
+        written_cell(merged, case["unseen"])
 
 
 def two_pin_case(case, failing_pin):
@@ -161,7 +207,11 @@ def two_pin_case(case, failing_pin):
 
 
 @pytest.mark.parametrize("failing_pin", ["D", "SCD"])
-def test_unseen_check_is_keyed_by_pin(case, merged, failing_pin):
+def test_unseen_check_is_keyed_by_pin(case, merged, failing_pin, monkeypatch):
+    # SCD as a second pin with D's setup group
+    groups = library.group_tables(case["cell"])
+    monkeypatch.setattr(library, "group_tables", lambda cell: {
+        **groups, ("SCD", "setup_rising"): groups[("D", "setup_rising")]})
     arcs, unseen_record = two_pin_case(case, failing_pin)
     merged["arcs"] = [arc for arc in merged["arcs"] if arc["timing_type"] == "rising_edge"]
     for arc in arcs:
@@ -191,13 +241,39 @@ def test_merge_unseen_keeps_pins_apart(case, tmp_path):
             arcs.append(arc)
         (tmp_path / f"{case['cell']}.{part}.unseen.json").write_text(
             json.dumps({"cell": case["cell"], "arcs": arcs}))
+    pulse = [arc for arc in case["unseen"]["arcs"] if arc["timing_type"] == "min_pulse_width"]
+    (tmp_path / f"{case['cell']}.pulse_clk.unseen.json").write_text(
+        json.dumps({"cell": case["cell"], "arcs": pulse}))
     joined = merge_unseen(tmp_path, case["cell"])
     found = {(arc["pin"], arc["timing_type"]): arc for arc in joined["arcs"]}
-    assert sorted(found) == [("D", "hold_rising"), ("D", "setup_rising"),
+    assert sorted(found) == [("CLK", "min_pulse_width"), ("D", "hold_rising"), ("D", "setup_rising"),
                              ("SCD", "hold_rising"), ("SCD", "setup_rising")]
     assert found[("D", "setup_rising")]["passed"]
     assert not found[("SCD", "setup_rising")]["passed"]
     assert set(found[("D", "setup_rising")]["tables"]) == {"rise_constraint", "fall_constraint"}
+
+
+def test_merge_unseen_needs_the_pulse_record(case, tmp_path):
+    for part in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+        (tmp_path / f"{case['cell']}.{part}.unseen.json").write_text(
+            json.dumps({"cell": case["cell"], "arcs": []}))
+    with pytest.raises(FileNotFoundError, match=r"\.pulse_clk\.unseen\.json"):
+        merge_unseen(tmp_path, case["cell"])
+
+
+# Table lookup as OpenSTA reads it
+
+def test_lookup_one_and_two_indices():
+    line = {"index_1": [0.01, 0.1, 0.5], "values": [0.12, 0.17, 0.41]}
+    assert lookup(line, 0.04) == pytest.approx(0.12 + 0.05 / 3)
+    assert lookup(line, 1.0) == pytest.approx(0.17 + 2.25 * 0.24)
+    grid = {"index_1": [0.01, 0.1, 0.5], "index_2": [0.001, 0.01, 0.05],
+            "values": [[0.10, 0.13, 0.31], [0.15, 0.19, 0.40], [0.32, 0.37, 0.61]]}
+    # last cell centre, then clock slew on a grid line
+    assert lookup(grid, 0.3, 0.03) == pytest.approx(0.25 * (0.19 + 0.40 + 0.37 + 0.61))
+    assert lookup(grid, 0.1, 0.03) == pytest.approx(0.5 * (0.19 + 0.40))
+    with pytest.raises(TableError):
+        lookup(dict(line, values=[0.12, 0.17]), 0.04)
 
 
 def delay_miss(direct):
@@ -256,3 +332,10 @@ def test_unmeasured_refinement_miss_leaves_the_arc_out(case, merged):
     assert "setup_rising" not in [arc["timing_type"] for arc in cell["arcs"]]
     item = [item for item in left_out if item["timing_type"] == "setup_rising"][0]
     assert "could not be measured: no bracket" in item["reason"]
+
+
+def test_pulse_width_is_written_with_a_constraint_group_only(case, merged):
+    cell, left_out = written_cell(merged, case["unseen"])
+    kinds = [arc["timing_type"] for arc in cell["arcs"]]
+    assert "min_pulse_width" in kinds and "setup_rising" in kinds
+    assert "min_pulse_width" not in {item["timing_type"] for item in left_out}

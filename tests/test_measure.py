@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from flop_slack.measure import Edge, MeasureError, Thresholds, crossings, edge, settled
+from flop_slack.measure import Edge, MeasureError, Thresholds, crossings, edge, settled, stays
 from flop_slack.stimulus import Waveform
 
 LEVELS = Thresholds()
@@ -122,6 +122,50 @@ def test_settled_garbled_wave_fails():
     wave[5] = np.nan
     with pytest.raises(MeasureError):
         settled(time, wave, 5.0, 1.8, 1.8)
+
+
+# A level held over a window
+
+@pytest.mark.parametrize("target, sign", [(0.0, 1), (SETTLE_VDD, -1), (0.9, 1), (0.9, -1)])
+@pytest.mark.parametrize("away, passed", [(0.099, True), (0.101, False)])
+def test_stays_just_inside_and_past_limit(target, sign, away, passed):
+    time = np.linspace(0.0, 10.0, 101)
+    wave = np.full_like(time, target)
+    # one sample inside the window strays
+    wave[50] = target + sign * away * SETTLE_VDD
+    assert stays(time, wave, 2.0, 8.0, target, SETTLE_VDD) is passed
+    # the same sample outside the window is not seen
+    assert stays(time, wave, 6.0, 8.0, target, SETTLE_VDD) is True
+
+
+def test_stays_takes_the_window_ends_interpolated():
+    time = np.linspace(0.0, 10.0, 11)
+    wave = np.where(time >= 6.0, SETTLE_VDD, 0.0)
+    # 0.2 of the swing at 5.2, between samples
+    assert stays(time, wave, 1.0, 5.0, 0.0, SETTLE_VDD) is True
+    assert stays(time, wave, 1.0, 5.2, 0.0, SETTLE_VDD) is False
+
+
+@pytest.mark.parametrize("start, stop", [(-0.5, 5.0), (5.0, 10.5)])
+def test_stays_window_outside_the_run_fails(start, stop):
+    time = np.linspace(0.0, 10.0, 101)
+    with pytest.raises(MeasureError, match="outside the run"):
+        stays(time, np.zeros_like(time), start, stop, 0.0, SETTLE_VDD)
+
+
+def test_stays_nan_sample_fails():
+    time = np.linspace(0.0, 10.0, 101)
+    wave = np.zeros_like(time)
+    wave[50] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        stays(time, wave, 2.0, 8.0, 0.0, SETTLE_VDD)
+
+
+@pytest.mark.parametrize("start, stop", [(5.0, 5.0), (6.0, 4.0)])
+def test_stays_empty_window_fails(start, stop):
+    time = np.linspace(0.0, 10.0, 101)
+    with pytest.raises(MeasureError, match="start < stop"):
+        stays(time, np.zeros_like(time), start, stop, 0.0, SETTLE_VDD)
 
 
 def test_waveform_breakpoints_and_padding():

@@ -136,7 +136,11 @@ def test_nearer():
 def test_missing_records_fail(tmp_path):
     (tmp_path / "char" / "tt_1v80").mkdir(parents=True)
     with pytest.raises(ResultsError, match="no setup_rise record"):
-        constraint_rows("tt_1v80", "flop_clock_first", CONSTRAINTS, build=tmp_path)
+        constraint_rows("tt_1v80", "flop_clock_first", CONSTRAINTS, build=tmp_path,
+                        parts=D_PARTS)
+
+
+D_PARTS = [(part, "D", "CLK") for part in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")]
 
 
 def write_records(directory, cell):
@@ -164,12 +168,12 @@ def test_rows_from_records(tmp_path):
     library.write_text(text)
 
     write_records(tmp_path / "char" / "tt_1v80", "flop_clock_first")
-    rows = constraint_rows("tt_1v80", "flop_clock_first", library, build=tmp_path)
-    assert [row[1:3] for row in rows] == [("setup_rising", "rise_constraint"),
-                                          ("setup_rising", "fall_constraint"),
-                                          ("hold_rising", "rise_constraint"),
-                                          ("hold_rising", "fall_constraint")]
-    assert rows[0] == ("tt_1v80", "setup_rising", "rise_constraint", "250.0", "300.0", "360.6",
+    rows = constraint_rows("tt_1v80", "flop_clock_first", library, build=tmp_path, parts=D_PARTS)
+    assert [row[1:3] for row in rows] == [("D setup_rising", "rise_constraint"),
+                                          ("D setup_rising", "fall_constraint"),
+                                          ("D hold_rising", "rise_constraint"),
+                                          ("D hold_rising", "fall_constraint")]
+    assert rows[0] == ("tt_1v80", "D setup_rising", "rise_constraint", "250.0", "300.0", "360.6",
                        "370.0", "300.0", "5% pushout")
 
 
@@ -177,4 +181,5 @@ def test_missing_kit_table_fails(tmp_path):
     write_records(tmp_path / "char" / "tt_1v80", "flop_clock_first")
     # case holds setup_rising rise_constraint only
     with pytest.raises(ResultsError, match="no setup_rising fall_constraint"):
-        constraint_rows("tt_1v80", "flop_clock_first", CONSTRAINTS, build=tmp_path)
+        constraint_rows("tt_1v80", "flop_clock_first", CONSTRAINTS, build=tmp_path,
+                        parts=D_PARTS)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from flop_slack.table import TableError, bilinear, geometric_middle
+from flop_slack.table import TableError, bilinear, geometric_middle, linear
 
 INDEX_1 = [0.01, 0.1, 0.5]
 INDEX_2 = [0.001, 0.01, 0.05]
@@ -67,3 +67,39 @@ def test_non_finite_query_fails(x, y):
 
 def test_geometric_middle():
     assert geometric_middle(0.01, 1.0) == pytest.approx(0.1)
+
+
+# One-index tables
+
+# unequal slopes in the two intervals
+LINE = [0.12, 0.17, 0.41]
+
+
+def test_linear_on_grid_and_off_grid():
+    for x, value in zip(INDEX_1, LINE):
+        assert linear(INDEX_1, LINE, x) == pytest.approx(value)
+    assert linear(INDEX_1, LINE, 0.04) == pytest.approx(0.12 + 0.05 / 3)
+    assert linear(INDEX_1, LINE, 0.3) == pytest.approx(0.29)
+
+
+def test_linear_extrapolates_from_the_end_intervals():
+    assert linear(INDEX_1, LINE, 1.0) == pytest.approx(0.17 + 2.25 * 0.24)
+    assert linear(INDEX_1, LINE, 0.0) == pytest.approx(0.12 - 0.05 / 9)
+
+
+@pytest.mark.parametrize("index, values", [
+    (INDEX_1, [0.12, float("nan"), 0.41]),
+    ([0.01, 0.01, 0.5], LINE),
+    ([0.5, 0.1, 0.01], LINE),
+    (INDEX_1, [0.12, 0.17]),
+    ([0.01], [0.12]),
+])
+def test_linear_garbled_tables_fail(index, values):
+    with pytest.raises(TableError):
+        linear(index, values, 0.05)
+
+
+@pytest.mark.parametrize("x", [float("nan"), float("inf"), -float("inf")])
+def test_linear_non_finite_query_fails(x):
+    with pytest.raises(TableError, match="not finite"):
+        linear(INDEX_1, LINE, x)

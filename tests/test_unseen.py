@@ -126,7 +126,7 @@ def test_miss_refines_once_and_rechecks(factor, passed):
         return plane(x, y) + (factor * BOUND if hit else 0.0)
 
     bench = Bench(direct)
-    result = unseen.check_arc(bench, "D", "setup", tables_ns())
+    result = unseen.check_arc(bench, "D", "setup_rising", "setup", tables_ns())
     rise, fall = result["tables"]["rise_constraint"], result["tables"]["fall_constraint"]
 
     assert [r["passed"] for r in rise["first"]] == [True, False, True]
@@ -140,17 +140,72 @@ def test_miss_refines_once_and_rechecks(factor, passed):
     # 3 first points, 16 grid points and 3 rechecks for rise, 3 first points for fall
     assert sum(1 for call in bench.calls if call[1]) == 22
     assert sum(1 for call in bench.calls if not call[1]) == 3
+    assert {call[0] for call in bench.calls} == {"setup"}
 
 
 def test_point_error_fails_table_with_reason():
     bench = Bench(error=PointError("bracket cannot be formed at 0.1 ns"))
-    result = unseen.check_arc(bench, "D", "hold", tables_ns())
+    result = unseen.check_arc(bench, "D", "hold_rising", "hold", tables_ns())
     assert result["passed"] is False
     assert result["timing_type"] == "hold_rising"
     for entry in result["tables"].values():
         assert entry["passed"] is False
         assert "bracket cannot be formed" in entry["reason"]
         assert "table" not in entry
+
+
+# Pulse-width tables
+
+def width(slew):
+    """Linear in slew, so a table on any grid reproduces it exactly."""
+    return 150e-12 + 0.2 * slew
+
+
+class PulseBench:
+    def __init__(self, function, larger):
+        self.function = function
+        self.larger = larger
+        self.calls = []
+
+    def pulse_point(self, pulse, level, slew, guess=None):
+        self.calls.append((pulse, level, slew))
+        value = self.function(slew) - (0.0 if level == self.larger else 1e-12)
+        return {"value": value, "reference_cq": REFERENCE_CQ, "clipped": False, "peak": 1.0, "runs": 1}
+
+
+def pulse_tables_ns():
+    return {"rise_constraint": {"index_1": [v * 1e9 for v in INDEX_1],
+                                "values": [width(x) * 1e9 for x in INDEX_1]}}
+
+
+@pytest.mark.parametrize("larger", [0.0, 1.0])
+def test_pulse_check_takes_the_larger_level(larger):
+    bench = PulseBench(width, larger)
+    result = unseen.check_pulse_arc(bench, "CLK", [("rise_constraint", "clock_high", (0.0, 1.0))],
+                                    pulse_tables_ns())
+    entry = result["tables"]["rise_constraint"]
+    assert result["passed"] and entry["refined"] is None
+    assert [r["clock_slew"] for r in entry["first"]] == pytest.approx(unseen.pulse_points(INDEX_1))
+    assert max(abs(r["error"]) for r in entry["first"]) < 1e-18
+    assert {call[0] for call in bench.calls} == {"clock_high"} and len(bench.calls) == 4
+
+
+@pytest.mark.parametrize("factor, passed", [(0.99, True), (10.0, False)])
+def test_pulse_miss_refines_once(factor, passed):
+    # the direct run is off by `factor` bounds at the last interval's middle only
+    missed = math.sqrt(INDEX_1[1] * INDEX_1[2])
+
+    def direct(slew):
+        return width(slew) + (factor * BOUND if math.isclose(slew, missed, rel_tol=1e-9) else 0.0)
+
+    result = unseen.check_pulse_arc(PulseBench(direct, 1.0), "CLK",
+                                    [("rise_constraint", "clock_high", (0.0, 1.0))], pulse_tables_ns())
+    entry = result["tables"]["rise_constraint"]
+    assert [r["passed"] for r in entry["first"]] == [True, factor < 1]
+    assert (entry["refined"] is None) is (factor < 1)
+    assert entry["passed"] is passed and result["passed"] is passed
+    if factor > 1:
+        assert entry["table"]["index_1"] == pytest.approx([0.01, 0.1, math.sqrt(0.05), 0.5], rel=1e-9)
 
 
 # Worst error of an arc

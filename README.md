@@ -18,32 +18,37 @@ make test
 ```
 
 `make sample` creates a virtual environment in `.venv`, extracts the cells, measures FO4,
-finds each flop's own top load, characterises sky130_fd_sc_hd__dfxtp_1 at tt_1v80 and
-tt_0v80, runs the direct unseen-point checks, and writes `build/lib/tt_1v80.lib` and
-`build/lib/tt_0v80.lib`. It ends with four checks: the unseen-point gate on every written
-constraint, a direct run at every written max_capacitance, a comparison of every part left
-out of a library with signoff/pending, and the second measure of pin capacitance. A run that
-fails any of them fails `make`. The results of the first sample, and the run that made them,
-are in doc/results.rst.
+finds each cell's own top load, and characterises sky130_fd_sc_hd__dfxtp_1,
+sky130_fd_sc_hd__dfrtp_2 and sky130_fd_sc_hd__dlxtp_1 at tt_1v80 and tt_0v80. It runs the
+direct unseen-point checks, writes one library per cell and cv under `build/lib/CV/`, and
+merges them into `build/lib/tt_1v80.lib` and `build/lib/tt_0v80.lib`. It ends with four
+checks: the unseen-point gate on every written constraint and pulse width, a direct run at
+every written max_capacitance, a comparison of every part left out of a library with
+signoff/pending, and the second measure of pin capacitance. A run that fails any of them
+fails `make`. `make cells` is the same run. The results and the run that made them are in
+doc/results.rst.
 
 The sign-off of the written models is a separate step:
 
 ```
+signoff run signoff/sample_committed.toml
 signoff run signoff/sample.toml
-signoff run signoff/sample_committed.toml -D low=build/lib/tt_0v80.lib
 ```
 
-Without `-D`, the second command judges the committed tt_0v80 library in samples/.
+The first judges every committed per-cell library in samples/, and after a full run
+`-D high=build/lib/tt_1v80 -D low=build/lib/tt_0v80` points it at the fresh ones. The second
+judges the CI subset that `make ci-sample` rebuilds, and holds the committed subset libraries
+to it.
 
 Only a last line of `SIGNOFF PASS` means the models are signed off. `SIGNOFF OPEN` means every
 failing item stands in signoff/pending with its reason, and `SIGNOFF FAIL` means something
-failed that is not on that list. CI (`.ci/run`) runs the tests, rebuilds the sample at
-tt_1v80 only (both cvs took 59 of its 60 minutes on 2 cores), runs every
-`signoff/sample*.toml`, the second on the committed tt_0v80 library, prints signoff/pending
-and fails if an accuracy check stands in it.
-Both sample libraries are signed off today, and tt_1v80 is held to the kit's own tables at
-every landing (doc/results.rst). signoff/pending still lists every part of the flow that is
-not built yet, so the project as a whole is not ready for a release.
+failed that is not on that list. CI (`.ci/run`) runs the tests, checks that every committed
+per-cell library still matches the sources, netlists and grid it records
+(`make check-inputs`), rebuilds the CI subset of the Makefile at tt_1v80 (chosen by measured
+cost, doc/results.rst), runs every `signoff/sample*.toml`, prints signoff/pending and fails
+if an accuracy check stands in it. A change to any recorded input therefore needs a full
+`make cells` and new samples (samples/README.md). signoff/pending still lists every part of
+the flow that is not built yet, so the project as a whole is not ready for a release.
 
 ## Tools
 
@@ -68,7 +73,7 @@ Python packages (numpy, liberty-parser, pytest) come from PyPI into `.venv`.
 | flop_slack/ | the kit: extraction, ngspice session, measurement, bisection, Liberty writer |
 | flop_slack/decks/ | ngspice deck templates, one per cell and bench |
 | signoff/ | signoff configurations and the list of open items |
-| samples/ | a small written library, committed with the run that made it |
+| samples/ | the per-cell libraries of the sample and of the CI subset, committed with the run that made them |
 | doc/ | design, review table and results |
 | scripts/ | one-off comparison runs that doc/results.rst quotes, outside the flow and CI |
 | tests/ | tests; inputs we write are in tests/cases; files taken from elsewhere will go in tests/fixtures, which does not exist yet |
