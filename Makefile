@@ -53,18 +53,20 @@ cells:
 
 # The CI subset: the parts that .ci/run rebuilds at CI_CV, chosen by measured cost so that
 # CI ends within 45 minutes on 2 cores (doc/results.rst). It holds the clear, recovery,
-# removal, latch setup, latch hold and pulse-width groups, and the clear arc's tables give
-# the kit comparison at tt_1v80. A constraint group needs both of its parts.
+# removal, latch setup, latch hold and GATE pulse-width groups, and the clear arc's tables
+# give the kit comparison at tt_1v80. A constraint group needs both of its parts.
 CI_CV := tt_1v80
 CI_CELLS := sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtp_1
-CI_PARTS_sky130_fd_sc_hd__dfrtp_2 := clear recovery_rise removal_rise pulse_reset pins
+CI_PARTS_sky130_fd_sc_hd__dfrtp_2 := clear recovery_rise removal_rise pins
 CI_PARTS_sky130_fd_sc_hd__dlxtp_1 := setup_rise setup_fall hold_rise hold_fall pulse_gate pins
 ci_overrides = $(foreach cell,$(CI_CELLS),PARTS_$(cell)="$(CI_PARTS_$(cell))" \
 	UNSEEN_$(cell)="$(filter $(UNSEEN_$(cell)),$(CI_PARTS_$(cell)))")
 
 # Its own build folder keeps its records and libraries apart from a full run's, whose part
-# lists differ.
-ci-sample:
+# lists differ. It shares the full run's netlists.
+ci-sample: extract
+	mkdir -p $(BUILD)/ci
+	ln -sfn ../extract $(BUILD)/ci/extract
 	$(MAKE) sample BUILD=$(BUILD)/ci SAMPLE_CVS=$(CI_CV) SAMPLE_CELLS="$(CI_CELLS)" $(ci_overrides)
 
 # the subset's libraries from the records of a full run, committed under samples/subset/

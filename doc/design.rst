@@ -772,7 +772,7 @@ removal have one table each. The clear arc's tables give the kit comparison at t
    * - cell
      - parts rebuilt in CI
    * - dfrtp_2
-     - clear, recovery_rise, removal_rise, pulse_reset, pins
+     - clear, recovery_rise, removal_rise, pins
    * - dlxtp_1
      - setup_rise, setup_fall, hold_rise, hold_fall, pulse_gate, pins
 
@@ -793,8 +793,10 @@ We write no check that repeats these. What signoff leaves to us, and we check, i
 extraction against the kit, the quarter-step checks, the exact constraint bound at unseen
 points, the written max_capacitance, the second measure of pin capacitance, and whether a
 committed library still matches the tree. CI (``.ci/run``) stops if any tool of the flow is
-missing, then runs the tests, ``make check-inputs``, ``make ci-sample`` and ``signoff run`` on
-every ``signoff/sample*.toml``, checks the pending list, and fails if any of them fails.
+missing, then runs ``make check-inputs``, the tests beside ``make ci-sample`` (pytest keeps
+one core busy, and the subset fills the rest), and ``signoff run`` on every
+``signoff/sample*.toml``, checks the pending list, and fails if any of them fails.
+``make ci-sample`` shares the netlists that ``make check-inputs`` extracted.
 
 signoff finds a constraint of a committed file wrong only when the cell fails at its value or
 still works 30% short of it, so a table a few picoseconds stale would pass.

@@ -591,7 +591,9 @@ flow. G1, G3 and G10 come from those runs, the rest from reading.
      - The CI parts of dlxtp_1 (setup_rise, hold_fall) made no whole group, so the CI library
        had no latch setup or hold arc.
      - high
-     - The subset takes whole groups: setup_rise, setup_fall, hold_rise and hold_fall.
+     - The subset takes whole groups: setup_rise, setup_fall, hold_rise and hold_fall. To
+       stay within CI's 45 minutes it then dropped dfrtp_2's RESET_B pulse width, so the
+       pulse-width kind is rebuilt on GATE alone.
      - tests/test_subset.py; signoff/sample.toml (its arcs check names the latch groups).
    * - G5
      - ``make ci-sample`` and ``make cells`` wrote records and libraries under the same names

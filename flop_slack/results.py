@@ -28,10 +28,17 @@ class ResultsError(ValueError):
 
 
 def _records(cv_name, cell, build=None):
+    """Part records and their unseen records; merged records such as a subset's are not parts."""
     directory = (build or BUILD) / "char" / cv_name
+    try:
+        known = set(cell_spec(cell).part_names())
+    except KeyError:
+        known = None
     parts = {}
     for path in sorted(directory.glob(f"{cell}.*.json")):
         part = path.name[len(cell) + 1:-len(".json")]
+        if known is not None and part.removesuffix(".unseen") not in known:
+            continue
         parts[part] = json.loads(path.read_text())
     return parts
 
@@ -399,17 +406,26 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
     # signoff direct runs
     for signoff_report in signoff_reports:
         data = json.loads(open(signoff_report).read())
-        rows = []
-        for item in data["checks"]["arcs"]["items"]:
-            if "table_ps" not in item:
-                continue
-            simulated = item["ngspice_ps"][0]
-            rows.append((item["name"], f"{item['table_ps']:.1f}", f"{simulated:.1f}",
-                         f"{100 * (item['table_ps'] - simulated) / simulated:+.2f}", item["status"]))
         lines += _table(f"signoff's direct runs of delay and slew, {signoff_report} "
                         f"({data.get('verdict', '?')})",
-                        ("item", "table ps", "ngspice ps", "error %", "result"), rows)
+                        ("item", "table ps", "ngspice ps", "error % to the nearer end",
+                         "result"), signoff_rows(data))
     return "\n".join(lines)
+
+
+def signoff_rows(data) -> list:
+    """signoff's delay and slew items. Over several side states signoff gives a range, and
+    the error is taken to its nearer end, zero inside it."""
+    rows = []
+    for item in data["checks"]["arcs"]["items"]:
+        if "table_ps" not in item:
+            continue
+        low, high = min(item["ngspice_ps"]), max(item["ngspice_ps"])
+        nearest = min(max(item["table_ps"], low), high)
+        simulated = f"{low:.1f}" if low == high else f"{low:.1f} to {high:.1f}"
+        rows.append((item["name"], f"{item['table_ps']:.1f}", simulated,
+                     f"{100 * (item['table_ps'] - nearest) / nearest:+.2f}", item["status"]))
+    return rows
 
 
 def _points(record):

@@ -11,7 +11,6 @@ import pytest
 
 from flop_slack.cells import bench_pins, cell as cell_spec
 from flop_slack.characterise import DECKS, POINTS, SLEW_FIRST, SLEW_LAST
-from flop_slack.extract import extract_cell
 from flop_slack.flop import LONG_MARGIN_FO4, FlopBench, LatchBench
 from flop_slack.liberty import writer
 from flop_slack.measure import Thresholds, crossings
@@ -54,10 +53,9 @@ class Runs:
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extract")
+def runs(extracted, tmp_path_factory):
     cache = tmp_path_factory.mktemp("cache")
-    return {cell: Runs(cell, extract_cell(cell, folder), cache) for cell in (DFRTP, DLXTP)}
+    return {cell: Runs(cell, extracted(cell), cache) for cell in (DFRTP, DLXTP)}
 
 
 def never(params, step, stop):

@@ -7,7 +7,6 @@ import pytest
 
 from flop_slack import config
 from flop_slack.characterise import DECKS, measure_fo4
-from flop_slack.extract import extract_cell
 from flop_slack.flop import (LONG_MARGIN_FO4, PUSHOUT, FlopBench, PointError, UnsettledError,
                              pin_capacitances)
 from flop_slack.kit import model_lib
@@ -23,9 +22,8 @@ LOAD = 3.4e-15
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extract")
-    return {cell: extract_cell(cell, folder) for cell in (CELL, "sky130_fd_sc_hd__inv_1")}
+def netlists(extracted):
+    return {cell: extracted(cell) for cell in (CELL, "sky130_fd_sc_hd__inv_1")}
 
 
 @pytest.fixture(scope="module")

@@ -6,7 +6,6 @@ import pytest
 
 from flop_slack.cells import CELLS, bench_pins, cell as cell_spec
 from flop_slack.characterise import DECKS, POINTS, SLEW_FIRST, SLEW_LAST
-from flop_slack.extract import extract_cell
 from flop_slack.flop import FlopBench, LatchBench, pin_capacitances
 from flop_slack.measure import Thresholds
 from flop_slack.pincap import (DRIVER, HIGHEST_RATIO, LOWEST_RATIO, equivalent_load, judge,
@@ -211,9 +210,8 @@ SLEW = float(np.geomspace(SLEW_FIRST, SLEW_LAST, POINTS)[POINTS // 2])
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extract")
-    return {cell: extract_cell(cell, folder) for cell in (DFRTP, DLXTP, DRIVER)}
+def netlists(extracted):
+    return {cell: extracted(cell) for cell in (DFRTP, DLXTP, DRIVER)}
 
 
 def charge_states(cell, pin, netlist, cache):
@@ -240,7 +238,8 @@ def charge_states(cell, pin, netlist, cache):
     return states
 
 
-@pytest.mark.parametrize("cell, pin", [(DFRTP, "RESET_B"), (DLXTP, "GATE")])
+# One pin end to end here; make check-pincap runs RESET_B and GATE in CI as well.
+@pytest.mark.parametrize("cell, pin", [(DLXTP, "GATE")])
 def test_equal_delay_load_lies_in_band_of_charge(netlists, tmp_path_factory, cell, pin):
     cache = tmp_path_factory.mktemp("cache")
     assert subckt_ports(netlists[cell], cell) == PORTS[cell].split()

@@ -183,3 +183,16 @@ def test_missing_kit_table_fails(tmp_path):
     with pytest.raises(ResultsError, match="no setup_rising fall_constraint"):
         constraint_rows("tt_1v80", "flop_clock_first", CONSTRAINTS, build=tmp_path,
                         parts=D_PARTS)
+
+
+def test_signoff_error_is_to_the_nearer_end_of_a_range():
+    from flop_slack.results import signoff_rows
+    items = [{"name": "one", "table_ps": 101.0, "ngspice_ps": [100.0, 100.0], "status": "pass"},
+             {"name": "inside", "table_ps": 105.0, "ngspice_ps": [100.0, 110.0], "status": "pass"},
+             {"name": "above", "table_ps": 121.0, "ngspice_ps": [110.0, 100.0], "status": "pass"},
+             {"name": "below", "table_ps": 95.0, "ngspice_ps": [100.0, 110.0], "status": "pass"},
+             {"name": "note", "status": "pass"}]
+    rows = signoff_rows({"checks": {"arcs": {"items": items}}})
+    assert {row[0]: row[3] for row in rows} == {"one": "+1.00", "inside": "+0.00",
+                                                "above": "+10.00", "below": "-5.00"}
+    assert rows[1][2] == "100.0 to 110.0"

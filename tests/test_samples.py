@@ -4,16 +4,14 @@ written constraints against direct runs just either side of them."""
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from flop_slack import config
 from flop_slack.cells import bench_pins, cell as cell_spec
-from flop_slack.characterise import DECKS, load_index, measure_fo4, open_session, thresholds, \
+from flop_slack.characterise import DECKS, load_index, measure_fo4, thresholds, \
     time_step
-from flop_slack.extract import extract_cell
 from flop_slack.flop import FlopBench, LatchBench
 from flop_slack.spice.session import Session
 
@@ -107,17 +105,16 @@ report_check_types -min_pulse_width -verbose -max_count 50 -digits 6
 # written removal and latch hold against direct runs
 
 @pytest.fixture(scope="module")
-def fresh(tmp_path_factory):
+def fresh(extracted, tmp_path_factory):
     """Benches at tt_1v80 as the committed libraries were made: the flow's own FO4, step and
     constraint load, on fresh extractions."""
-    folder = tmp_path_factory.mktemp("extract")
     cache = tmp_path_factory.mktemp("cache")
     cv = config.corner_voltage("tt_1v80")
-    inverter = extract_cell("sky130_fd_sc_hd__inv_1", folder)
+    inverter = extracted("sky130_fd_sc_hd__inv_1")
     fo4_session = Session((DECKS / "fo4.sp").read_text(), name="fo4", includes=[inverter],
                           section=cv.corner.section, temp=cv.corner.temp, cache_dir=cache)
     record = measure_fo4(cv, fo4_session, thresholds(cv))
-    netlists = {cell: extract_cell(cell, folder) for cell in (DFRTP, DLXTP)}
+    netlists = {cell: extracted(cell) for cell in (DFRTP, DLXTP)}
 
     def bench(cell, part_name):
         spec = cell_spec(cell)
