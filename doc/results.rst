@@ -1,96 +1,115 @@
 Results
 =======
 
-These are the results of the sample, sky130_fd_sc_hd__dfxtp_1 at tt_1v80 and tt_0v80. Unless
-a paragraph names another run, every figure comes from one run: ``.ci/run`` on a clean clone
-of commit 7333b2f under ``taskset -c 2-7`` (6 cores) on the 8-core development machine, the
-last CI run that built both cvs, while a second CI run used the other two cores. The tables in
-results_tables.rst were generated from that build by ``flop-slack results``. The run's only
-failure was the test of the committed sample's load index, which then still held the
-libraries of commit f50bc35. Its own libraries are the ones now in samples/.
+These are the results of the sample, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_2 and
+sky130_fd_sc_hd__dlxtp_1 at tt_1v80 and tt_0v80. Unless a paragraph names another run, every
+figure comes from one run: ``make cells`` and ``make subset-libraries`` in the work tree on
+the sources of commit 5311787, on the 8-core development machine, whose libraries are the
+ones committed under samples/ by that commit, and ``signoff run
+signoff/sample_committed.toml`` on those committed files. Its characterisation records were
+made in three passes of the same make target. The first pass ran every part. The second and
+third ran after the pulse bench and then the pulse index changed, and took every other
+transient from the simulation cache, which is keyed by the circuit, its parameters and the
+simulator. The tables in results_tables.rst were generated from that build by ``flop-slack
+results``. Costs come from the first pass, whose transients were all simulated, and from the
+CI runs named under Cost.
 
 Sign-off
 --------
 
+``signoff run signoff/sample_committed.toml`` on the committed per-cell libraries ended in
+``SIGNOFF PASS``.
+
 .. list-table::
    :header-rows: 1
 
-   * - cv
-     - liberty
+   * - cell
+     - cv
      - logic
-     - arcs (delay and slew, constraints roughly)
-     - kit median, delays and slews
-   * - tt_1v80
+     - liberty
+     - arc items passed
+   * - dfxtp_1
+     - tt_1v80
      - pass
      - pass
-     - 14 of 14
-     - 8.49% of 196 entries, against the specification's 10%
-   * - tt_0v80
+     - 16 of 16
+   * - dfxtp_1
+     - tt_0v80
      - pass
      - pass
-     - 14 of 14
-     - not compared, the kit ships no 0.80 V library
+     - 16 of 16
+   * - dfrtp_2
+     - tt_1v80
+     - pass
+     - pass
+     - 24 of 24
+   * - dfrtp_2
+     - tt_0v80
+     - pass
+     - pass
+     - 30 of 30
+   * - dlxtp_1
+     - tt_1v80
+     - pass
+     - pass
+     - 23 of 23
+   * - dlxtp_1
+     - tt_0v80
+     - pass
+     - pass
+     - 21 of 21
 
-``signoff run signoff/sample.toml`` ended in ``SIGNOFF PASS`` with both libraries in the
-configuration, as it then was. signoff's direct runs of delay and slew agree with our tables
-within 0.4% at tt_1v80 and 1.6% at tt_0v80 (last table of results_tables.rst). signoff puts
-our constraints 21% from the kit's at the median and does not judge them.
+signoff's liberty check notes one arc left out, dlxtp_1's setup of D at tt_0v80, which is
+listed (below). Its direct runs of delay and slew agree with our tables within 2.9% at every
+item (last table of results_tables.rst). For dfrtp_2's clear arc it ran both CLK levels, and
+our tables lie inside the range it gives or within 0.2% of it. It judged every setup, hold, recovery,
+removal and pulse width roughly, at one grid point each, and all passed. For pulse widths it
+chose the first grid point (10 ps at tt_1v80), where no pulse is clipped.
 
-.. list-table:: Kit median error at tt_1v80
-   :header-rows: 1
+The median error of delays and slews against the kit's tt_025C_1v80 tables is 6.63% over
+1004 entries of the three cells, against the specification's 10%. dfxtp_1 is furthest, at
+8.49%, as before. By table kind, and as a histogram with the shared bin edges, it is in
+results_tables.rst. rise_transition is still the kind furthest from the kit, 16.7% slower at
+the median, for the reason given below. signoff puts our constraints 19% from the kit's at the
+median and does not judge them.
 
-   * - netlist and grid
-     - median, 196 entries
-     - cell_rise
-     - cell_fall
-     - rise_transition
-     - fall_transition
-     - run
-   * - Magic's contacts and diffusion, and the models' default ``nrd = nrs = 0.14/w``
-       (counted twice), load index to the kit's 162 fF
-     - 14.67%
-     - +8.2%
-     - +12.1%
-     - +26.4%
-     - +12.1%
-     - clean-clone CI of commit 3ee1b4f
-   * - Magic's contacts and diffusion, ``nrd=0 nrs=0``, load index to the kit's 162 fF
-     - 8.44%
-     - +1.3%
-     - +6.5%
-     - +18.3%
-     - +5.1%
-     - clean-clone CI of commit f50bc35
-   * - the same, load index to our own top load (137.7 fF)
-     - 8.49%
-     - +1.2%
-     - +6.7%
-     - +18.2%
-     - +5.4%
-     - this document's run
-   * - Magic's contact and diffusion resistance zeroed in a tech copy, model defaults
-     - 6.76%
-     - +3.0%
-     - +4.9%
-     - +16.7%
-     - +1.7%
-     - ``scripts/access_comparison.py``, tree at commit ea20a92
+Left out and unmet
+------------------
 
-Ending the load index at our own top load instead of the kit's 162 fF moved the median by
-0.05 points. signoff compares at the kit's grid points, so its last column now lies beyond our
-index, where the tables extrapolate in load.
+One timing group is left out of a written library, and stands in signoff/pending with its
+error:
 
-The fourth row is a comparison only, run once by ``scripts/access_comparison.py`` on a tree at
-commit ea20a92 whose only other changes were to the ``results`` command. The script was later
-changed to take its tech copy from ``tech_copy`` in flop_slack/extract.py, which writes a
-byte-identical copy, and was not run again. It writes a copy of the kit's Magic tech file in
-which four lines of the typical block are zero (the n+ and p+ diffusion sheets and the licon
-contacts on them), extracts inv_1 and dfxtp_1 with it, writes no nrd or nrs, characterises
-tt_1v80 in ``build/access`` and runs signoff on it. The resistance summed over the Q net falls
-from 454 Ω to 86 Ω, and signoff ends in ``SIGNOFF PASS`` with all 14 arc items passing. It is
-nearer the kit, but it would leave the four narrow special_nfet_01v8 devices of dfxtp_1 with
-no access resistance at all, because their model carries none (doc/design.rst, Extraction).
-The flow keeps the layout's own resistance.
+* dlxtp_1 D setup_falling at tt_0v80. After two rounds of refinement, the midpoint at a GATE
+  slew of 31.65 ns and a D slew of 13.16 ns missed the unseen-point bound on the written
+  rise_constraint table by 2524.9 ps against 2071.7 ps (1.22 times).
+
+Eleven written groups still have interval midpoints over the 2% refinement limit after two
+rounds, all within the unseen-point bound. The worst is 2.11 times the limit (dlxtp_1's
+hold_falling rise_constraint at tt_0v80). Each is listed as a ``/refinement`` row, and
+``make check-unseen`` held every written table to them and to its unseen points, 153 points in
+all, every one within its bound.
+
+New arcs
+--------
+
+The constraints at the middle point of each table beside the kit's are in the last table but
+one of results_tables.rst. Removal and the latch's setup and hold lie within 6% of the kit's
+values there, but dfrtp_2's recovery, which lets RESET_B release 179 ps after
+the clock edge where the kit allows 220 ps. A removal or latch hold passes only when Q keeps
+its value, so its own rule and the pass-fail rule give the same value.
+
+The clear arc of dfrtp_2 took its CLK side level from the pick of the middle and corner
+points. At tt_1v80 the middle point was slower with CLK low (295.7 against 288.2 ps) and the
+corner with CLK high (1341.6 against 1339.2 ps), so every point ran both levels and took the
+slower. At tt_0v80 both points picked CLK low.
+
+Every pulse-width table runs over the seven slews of the NLDM index. At tt_1v80 the least
+width at 10 ps slew is 164.6 ps (dfxtp_1, CLK high) and 241.7 ps (CLK low), 169.8 and
+245.8 ps on dfrtp_2, 301.2 ps for RESET_B low and 179.0 ps for GATE high. From about 120 ps
+slew on the least pulse is narrower than its own ramps, a clipped triangle that turns back
+before the rail: at 1.5 ns slew a GATE pulse of 391.6 ps with its peak at 58% of the swing
+still passes D to Q, against a full pulse of 2.5 ns. The table of every width and peak is in
+results_tables.rst.
 
 Output limits
 -------------
@@ -98,32 +117,65 @@ Output limits
 .. list-table::
    :header-rows: 1
 
-   * - cv
-     - max_transition (top of the slew index)
-     - max_capacitance (top load)
-     - search runs
-     - direct run at the written max_capacitance
-   * - tt_1v80
-     - 1500 ps
+   * - cell
+     - max_capacitance at tt_1v80
+     - at tt_0v80
+   * - dfxtp_1
      - 137.68 fF
-     - 4
-     - 1499.9 ps, within 75 ps
-   * - tt_0v80
-     - 161.13 ns
      - 109.90 fF
-     - 4
-     - 161.13 ns, within 8.06 ns
+   * - dfrtp_2
+     - 274.10 fF
+     - 220.55 fF
+   * - dlxtp_1
+     - 138.00 fF
+     - 109.93 fF
 
-The kit's Q max_capacitance is 162.058 fF at 1.80 V. Our Q rise transition reaches 1.5 ns at
-137.7 fF there, so the kit's limit would have let Q drive about 1.76 ns (the transition at
-162 fF in the tables of the clean-clone CI run of commit f50bc35), past the slew index.
+max_transition is the top of the slew index, 1500 ps at tt_1v80 and 161.13 ns at tt_0v80.
+Each search took 4 runs. The direct run at every written max_capacitance gave max_transition
+within 3.8 ps at tt_0v80 and 1.7 ps at tt_1v80, against bounds of 8.06 ns and 75 ps.
+
+Pin capacitance
+---------------
+
+Every input takes the largest value over every level of the other inputs. The side states
+change it by less than 0.01 fF on every pin (results_tables.rst). The second measure, the capacitor that gives an inv_1 the same
+delay, came out at these ratios to the charge value at tt_1v80:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - side levels
+     - rise
+     - fall
+   * - dfxtp_1 D
+     - CLK 1
+     - 0.822
+     - 0.814
+   * - dfxtp_1 CLK
+     - D 0
+     - 0.817
+     - 0.741
+   * - dfrtp_2 RESET_B
+     - CLK 1, D 1
+     - 0.970
+     - 0.953
+   * - dlxtp_1 GATE
+     - D 0
+     - 0.820
+     - 0.744
+
+The check passes ratios from 0.6 to 1.2. RESET_B comes nearer 1, because less of its charge is
+Miller charge drawn after its 50% crossing. The charge is taken with Q in whatever state the
+ramps leave it, which the design review found 6% low for RESET_B's fall on the kit's
+plain netlist (``flop-slack:defect:pincap-stored-state``).
 
 Access resistance by hand
 -------------------------
 
 tests/test_access_resistance.py compares the resistance from each Q device's drain to the Q
-pin with a count from the .mag layout and the kit's tech file (185 Ω and 585 Ω per licon cut
-on n+ and p+ diffusion, 120, 197 and 12.8 Ω per square for ndiff, pdiff and li1).
+pin of dfxtp_1 with a count from the .mag layout and the kit's tech file (185 Ω and 585 Ω per
+licon cut on n+ and p+ diffusion, 120, 197 and 12.8 Ω per square for ndiff, pdiff and li1).
 
 .. list-table::
    :header-rows: 1
@@ -163,13 +215,13 @@ term. That case stays in as a strict expected failure and is listed as
 What is still different from the kit
 ------------------------------------
 
-The kit error by table kind and its histogram are in results_tables.rst. Every kind but
-rise_transition is within a few percent of the kit at the median. rise_transition is 18.2%
-slower, and all 49 of its entries lie between +14.5% and +19.2%.
+rise_transition is the kind furthest from the kit. On dfxtp_1 all 49 entries were between
++14.5% and +19.2% in the clean-clone CI run of commit 7333b2f, and over the three cells
+here they lie between +11.5% and +19.2%.
 
-``scripts/rise_transition_runs.py`` simulates Q rising directly at one kit grid point (clock
-slew 122.5 ps) at three loads, with our netlist and variants of it. It was run once at commit
-11bd854. Its reading of the kit's table later moved into ``read_tables`` of
+``scripts/rise_transition_runs.py`` simulates dfxtp_1's Q rising directly at one kit grid
+point (clock slew 122.5 ps) at three loads, with our netlist and variants of it. It was run
+once at commit 11bd854. Its reading of the kit's table later moved into ``read_tables`` of
 flop_slack/liberty/shipped.py, which gives the same point and kit values, and the runs were
 not repeated. Its figures at 9.0 fF are these:
 
@@ -207,115 +259,38 @@ with ``nrd=0 nrs=0``, the slope of transition against load is still 7.7% to 8.2%
 kit's, so the rest lies in the pfet_01v8_hvt model itself. The kit's files do not say which
 netlist or model version its tables were made with, so we cannot take this further.
 
-Constraints are compared with the kit's at the middle point of each table (clock and data
-slew 122.5 ps, which is also a kit grid point), in the last table but one of
-results_tables.rst. In three of the four tables the kit's value lies between our 5% pushout
-and our pass-fail offset. The kit's constraint groups carry ``violation_delay_degrade_pct :
-10``, a pushout criterion twice ours, which would put its values there. The write-1 hold
-(hold_rising fall_constraint) differs most, because our 5% pushout needs 57 ps more margin
-than pass-fail there.
-
-Constraints
------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt_1v80
-     - tt_0v80
-   * - written grid, CLK slew by D slew
-     - 5 × 5 in all four tables
-     - 5 × 5, 5 × 4, 4 × 5 and 4 × 6
-   * - midpoints that still missed the 2% bracket test after two rounds
-     - 7, measured at most 1.41 times the limit
-     - 8, measured at most 1.17 times the limit (one at 0.94)
-   * - unseen points, largest error against its bound
-     - 4.66 ps against 24.87 ps
-     - 886.85 ps against 4729.89 ps
-   * - refinement midpoints held to the unseen-point bound by the gate
-     - 7, all within it
-     - 8, all within it
-
-Each constraint table started on a 3 × 3 grid (the first, middle and last slews of the index)
-and was refined for two rounds by interval middles on grid lines. In every table the first
-round added the middle of the upper slew interval to both axes. The second round added the
-middle of the interval below that, on both axes at tt_1v80 and on one or both at tt_0v80,
-where hold_fall also split its top D interval again. A bracket test can miss a point whose
-bisected error then lies just under the limit, as one did at tt_0v80. The tables with
-midpoints over the limit after the second round are listed in signoff/pending. All lie within the unseen-point bound, and ``make check-unseen`` checked them
-against the written tables with the 24 unseen points, 39 points in all. An error of exactly
-zero in the unseen table means that the direct bisection ended on the table value, because its
-bracket is centred there and the error is resolved only to a tenth of the bound.
-
-In the first run of this refinement, with one round (``make sample`` in the work tree, on the
-characterisation code later committed as e9dd6cd), the final check left midpoints up to 3.25
-times the 2% limit,
-which is past the 5% bound. That led to the second round and to holding the final misses to
-the accuracy bound (design review F1).
-
-signoff's own check of constraints is rough: at one grid point per table the cell must work
-at the written value and be disturbed 30% short of it. It passed at all eight tables.
-
-Time step and pin capacitance
------------------------------
-
-The quarter-step checks and the pin capacitances are tables in results_tables.rst. At a
-quarter of the step, clock-to-Q and the transitions moved by at most 44% of the check's limit
-(tt_1v80 fall transition at the middle grid point, 0.117 ps against 0.266 ps). The write-1
-hold at the middle point did not move at tt_1v80 and moved 11 ps against a 177 ps limit at
-tt_0v80.
-
-Pin capacitance is the same as before the access-resistance change, because that change
-moves no gate. The second measure at tt_1v80, the capacitor that gives an inv_1 the same
-delay, came out at these ratios to the charge value:
-
-.. list-table::
-   :header-rows: 1
-
-   * - pin
-     - rise
-     - fall
-   * - D
-     - 0.822
-     - 0.814
-   * - CLK
-     - 0.817
-     - 0.741
-
-The check passes ratios from 0.6 to 1.2. The band was set after the first measurement (the
-clean-clone CI run of commit 3ee1b4f, which gave the same ratios), because the equal-delay
-load leaves out the Miller charge drawn after the pin's 50% crossing. A factor of 2 in the
-charge measure would fail it.
-
 Cost
 ----
 
 .. list-table::
    :header-rows: 1
 
-   * - item
+   * - run
      - figure
-   * - transients per constraint table
-     - 343 to 439, against 248 to 293 with the earlier single refinement of cell centres
-       (clean-clone CI run of commit f50bc35)
-   * - seconds per transient, 6 processes on 6 cores
-     - 1.04 to 1.43 (tt_1v80 constraints), 1.52 to 2.09 (tt_0v80 constraints), 2.26 and
-       2.92 (NLDM)
-   * - ``make test``
-     - 453 tests passed, 1 failed and 6 expected failures in 205 s
-   * - ``.ci/run`` wall time, both cvs, 6 cores
-     - 1892 s
-   * - ``.ci/run`` with both cvs, 2 cores (``taskset -c 0,1``, clean clone of commit 7333b2f)
-     - 3533 s, with other CI runs on the other six cores throughout
-   * - ``.ci/run`` with tt_1v80 rebuilt, 2 cores (``taskset -c 2,3``, clean clone of commit
-       672c37c)
-     - 1685 s, with other CI runs on the other six cores
+   * - first pass of the full run, 8 parallel targets on 8 cores beside other test runs
+     - 83 minutes of wall time. Characterisation parts took 34 000 CPU-seconds: 3956, 7932
+       and 2526 s for dfxtp_1, dfrtp_2 and dlxtp_1 at tt_1v80, and 5738, 10055 and 3756 s at
+       tt_0v80 (the cost table of the first pass in results_tables.rst)
+   * - ``.ci/run`` on a clean clone of commit 5311787, 6 cores (``taskset -c 2-7``)
+     - 1745 s, green
+   * - the same, 2 cores (``taskset -c 0,1``), with the RESET_B pulse width in the subset and
+       the tests before it
+     - 2860 s, green, 5 minutes over the 45 allowed
+   * - ``.ci/run`` on a clean clone of commit 996575a, 2 cores (``taskset -c 2,3``), without
+       the RESET_B pulse width and with the tests beside the subset
+     - 2619 s, green. ``make test`` took 670 s beside the subset
+   * - ``make test`` in the 2-core run of 5311787
+     - 657 passed and 6 expected failures in 476 s
+   * - ``make test`` in the work tree after the test session shared its extractions
+       (``taskset -c 2-7``)
+     - 657 passed and 6 expected failures in 383 s
 
-The second round of refinement and the final check raised the constraint transients by
-about half, and with both cvs ``.ci/run`` took 3533 s of its 3600 s on 2 cores. CI therefore
-rebuilds tt_1v80 only, and signoff judges the committed tt_0v80 library
-(``flop-slack:defect:committed-sample`` in signoff/pending). That brings CI on 2 cores to
-1685 s, under the plan's 40 minutes.
+The subset's parts are costed one by one in the last table of results_tables.rst, from the
+2-core run of 996575a, which started without a cache. The cost table of the final pass shows
+how few of its transients were simulated again. dfrtp_2's clear arc is
+the dearest part, because at tt_1v80 its side-state pick disagreed and every point ran both
+clock levels. A constraint table costs 16 to 20 runs per grid node, as for dfxtp_1. A
+pulse-width table on seven slews costs about 180 transients, 14 bisection runs a slew and
+side level.
 
 .. include:: results_tables.rst

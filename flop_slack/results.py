@@ -218,7 +218,11 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
     rows = []
     for cv in cvs:
         fo4 = json.loads((BUILD / "char" / cv / "fo4.json").read_text())
-        step = _records(cv, cells[0])["nldm"]["step"]
+        steps = [record["step"] for cell in cells for record in _records(cv, cell).values()
+                 if "step" in record]
+        if not steps:
+            raise ResultsError(f"{cv}: no part record gives the bench step")
+        step = steps[0]
         rows.append((cv, f"{fo4['fo4'] * 1e12:.1f}", f"{fo4['rise_slew'] * 1e12:.1f}",
                      f"{fo4['fall_slew'] * 1e12:.1f}", f"{step * 1e12:.2f}"))
     lines += _table("FO4 and time step", ("cv", "FO4 ps", "FO4 rise slew ps",
@@ -388,7 +392,7 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
     # kit delays and slews
     for path in reference_csvs:
         lines += _table(f"Against the kit's tables, from {path}",
-                        ("table", "entries", "median error %", "median of |error| %",
+                        ("table", "entries", "median error %", "median absolute error %",
                          "least %", "greatest %"), kit_errors(path))
         kinds, rows = kit_histogram(path)
         lines += _table(f"Entries per error bin, (own - kit) / kit in %, from {path}",
