@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from flop_slack import library
+from flop_slack import config, library
 from flop_slack.library import _add_arc, lookup, merge_cell, merge_unseen, written_cell
 from flop_slack.table import TableError
 
@@ -339,3 +339,36 @@ def test_pulse_width_is_written_with_a_constraint_group_only(case, merged):
     kinds = [arc["timing_type"] for arc in cell["arcs"]]
     assert "min_pulse_width" in kinds and "setup_rising" in kinds
     assert "min_pulse_width" not in {item["timing_type"] for item in left_out}
+
+
+@pytest.mark.parametrize("garble", ["truncate", "non-number in a table"])
+def test_garbled_record_of_a_new_part_fails_the_library_step(case, tmp_path, garble):
+    write_parts(tmp_path, case)
+    path = tmp_path / f"{case['cell']}.pulse_clk.json"
+    if garble == "truncate":
+        path.write_text(path.read_text()[:40])
+        with pytest.raises(ValueError):
+            merge_cell(tmp_path, case["cell"])
+        return
+    record = json.loads(path.read_text())
+    record["arcs"][0]["tables"]["rise_constraint"]["values"] = ["0.2", None]
+    path.write_text(json.dumps(record))
+    merged = merge_cell(tmp_path, case["cell"])
+    cell, _ = written_cell(merged, case["unseen"])
+    from flop_slack.liberty.shipped import LibertyError
+    from flop_slack.liberty.writer import write_library
+    cv = config.corner_voltage("tt_1v80")
+    # the part's own table, as the writer would get it without an unseen-point check
+    arcs = [arc for arc in merged["arcs"] if arc["timing_type"] == "min_pulse_width"]
+    cell = dict(cell, arcs=[*[a for a in cell["arcs"] if a["timing_type"] != "min_pulse_width"],
+                            {k: arcs[0][k] for k in ("pin", "related_pin", "timing_type", "tables")}])
+    with pytest.raises(LibertyError):
+        write_library(tmp_path / "out.lib", corner=cv.corner.name, volts=cv.volts,
+                      temp=cv.corner.temp, header_name=cv.corner.header, cells=[cell])
+
+
+def test_missing_clear_part_of_dfrtp_2_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match=r"\.load\.json"):
+        merge_cell(tmp_path, "sky130_fd_sc_hd__dfrtp_2")
+    with pytest.raises(ValueError, match="clear"):
+        merge_cell(tmp_path, "sky130_fd_sc_hd__dfxtp_1", ["clear"])
