@@ -803,7 +803,14 @@ still works 30% short of it, so a table a few picoseconds stale would pass.
 ``make check-inputs`` therefore recomputes the input digests of every committed per-cell and
 subset library (``provenance.check``) and fails when an input has changed, is missing, is
 recorded but no longer an input, or is an input but not recorded, and when the grid line
-differs. It also checks that each committed subset file is the committed full file of its
+differs. The inputs include the kit's model library and the files its section includes, the
+shipped header of the corner and libngspice. Magic does not give the same netlist twice to the
+last digit (its capacitor order and extresist node weights move in the sixth significant
+digit between runs), so the netlists a library was made from are committed under
+``samples/netlists``. A recorded netlist digest is held to that copy, and the fresh extraction
+to the copy within 1e-4 of every value (``provenance.same_netlist``). ``make samples`` copies
+the libraries of a full run, the subset's and the netlists into samples/. It also checks that
+each committed subset file is the committed full file of its
 cv and cell less some timing groups (``merge.check_subset``). The header, the pins and every
 cell and pin attribute must be equal, each template of the subset must stand in the full
 file, and each timing group of the subset must stand once in the same pin of the full file.
