@@ -20,7 +20,9 @@ class Part:
     pulse or pins. A constraint part makes one table of one timing group; `constraint` is the
     bench's kind (setup, hold, recovery, removal), `data_rising` the constrained pin's edge.
     A pulse part makes the min_pulse_width group of one pin: `pulses` maps each table to the
-    bench's pulse and the side levels whose largest width it takes.
+    bench's pulse and the side levels whose largest width it takes. A constraint part with
+    `step_check` also takes its value again at a quarter of the bench step; every nldm,
+    data, clear and pulse part does.
     """
 
     name: str
@@ -32,6 +34,12 @@ class Part:
     constraint: str | None = None
     data_rising: bool = True
     pulses: tuple = ()
+    step_check: bool = False
+
+    @property
+    def step_checked(self) -> bool:
+        """Whether the part's record must hold a quarter-step check."""
+        return self.kind in ("nldm", "data", "clear", "pulse") or self.step_check
 
     @property
     def tables(self) -> tuple:
@@ -68,13 +76,16 @@ class Cell:
         return [part.name for part in self.parts if not kinds or part.kind in kinds]
 
 
-def _constraints(pin, related, types, constraint_kinds, data_pin_edges=("rise", "fall")):
+def _constraints(pin, related, types, constraint_kinds, data_pin_edges=("rise", "fall"),
+                 checked=("hold_fall",)):
     parts = []
     for (prefix, timing_type), kind in zip(types, constraint_kinds):
         for edge in data_pin_edges:
-            parts.append(Part(f"{prefix}_{edge}", "constraint", pin=pin, related=related,
+            name = f"{prefix}_{edge}"
+            parts.append(Part(name, "constraint", pin=pin, related=related,
                               timing_type=timing_type, table=f"{edge}_constraint",
-                              constraint=kind, data_rising=edge == "rise"))
+                              constraint=kind, data_rising=edge == "rise",
+                              step_check=name in checked))
     return parts
 
 
@@ -99,7 +110,8 @@ CELLS = {
                              ["setup", "hold"]),
                *_constraints("RESET_B", "CLK", [("recovery", "recovery_rising"),
                                                 ("removal", "removal_rising")],
-                             ["recovery", "removal"], data_pin_edges=("rise",)),
+                             ["recovery", "removal"], data_pin_edges=("rise",),
+                             checked=("recovery_rise", "removal_rise")),
                CLOCK_PULSES,
                Part("pulse_reset", "pulse", pin="RESET_B", related="RESET_B",
                     timing_type="min_pulse_width",
@@ -110,7 +122,7 @@ CELLS = {
         parts=(Part("load", "load"), Part("nldm", "nldm", related="GATE"),
                Part("data", "data", related="D", timing_type="combinational"),
                *_constraints("D", "GATE", [("setup", "setup_falling"), ("hold", "hold_falling")],
-                             ["setup", "hold"]),
+                             ["setup", "hold"], checked=("setup_rise", "hold_fall")),
                Part("pulse_gate", "pulse", pin="GATE", related="GATE",
                     timing_type="min_pulse_width",
                     pulses=(("rise_constraint", "clock_high", (0.0, 1.0)),)),

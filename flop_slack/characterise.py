@@ -401,33 +401,59 @@ def part_failure(spec: Cell, part: Part, reason: str) -> dict:
     return failure
 
 
-def worst_state(measure, states, points, key) -> dict:
-    """The side state with the largest `key` at the first point, confirmed at the second.
+def worst_state(measure, states, points, keys) -> dict:
+    """The side state with the largest value of every table in `keys` at the first point,
+    confirmed at the second.
 
     `measure(state, point)` returns a record. Returns the picked state, or None when the
-    two points pick different states (then every state must be run at every point), with
-    the values seen."""
+    two points, or two tables, pick different states (then every state must be run at every
+    point), with the values seen, by table, point and state."""
     if len(states) < 2 or len(points) != 2:
         raise ValueError("a pick needs two or more states and two points")
-    seen, picks = [], []
+    keys = (keys,) if isinstance(keys, str) else tuple(keys)
+    if not keys:
+        raise ValueError("a pick needs one or more tables")
+    seen = {key: [] for key in keys}
+    picks = {key: [] for key in keys}
     for point in points:
-        values = []
-        for state in states:
-            value = measure(state, point)[key]
-            if not math.isfinite(value):
-                raise PointError(f"{key} {value!r} in state {state!r} at {point!r}")
-            values.append(value)
-        seen.append(values)
-        picks.append(states[int(np.argmax(values))])
-    return {"state": picks[0] if picks[0] == picks[1] else None, "picks": picks,
+        records = [measure(state, point) for state in states]
+        for key in keys:
+            values = [record[key] for record in records]
+            for state, value in zip(states, values):
+                if not math.isfinite(value):
+                    raise PointError(f"{key} {value!r} in state {state!r} at {point!r}")
+            seen[key].append(values)
+            picks[key].append(states[int(np.argmax(values))])
+    chosen = {pick for key in keys for pick in picks[key]}
+    return {"state": chosen.pop() if len(chosen) == 1 else None, "picks": picks,
             "values": seen, "states": list(states)}
 
 
-def slowest(measure, states, key):
-    """At each point, the record of the state with the largest `key`, with its state."""
-    def at(x, y):
-        records = [dict(measure(state, (x, y)), state=state) for state in states]
-        return max(records, key=lambda record: record[key])
+def worst_of(records: list, keys) -> dict:
+    """Every table of `keys` at its own worst, the largest value over the side states'
+    `records`, with the state that gave it. An arc without a `when` must cover every state,
+    and the state with the slower delay need not give the slower transition."""
+    if not records:
+        raise ValueError("no side states to take the worst of")
+    worst = {"state": {}}
+    for key in keys:
+        values = [record[key] for record in records]
+        for record, value in zip(records, values):
+            if not math.isfinite(value):
+                raise PointError(f"{key} {value!r} in state {record.get('state')!r}")
+        picked = int(np.argmax(values))
+        worst[key] = values[picked]
+        worst["state"][key] = records[picked].get("state")
+    # a quarter-step rerun goes finer than the finest step any state took
+    worst["step"] = min(record["step"] for record in records)
+    return worst
+
+
+def slowest(measure, states, keys):
+    """At each point, every table of `keys` at its worst over the states (`worst_of`)."""
+    def at(x, y, step=None):
+        return worst_of([dict(measure(state, (x, y), step), state=state) for state in states],
+                        keys)
     return at
 
 
@@ -461,20 +487,18 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
             elif part.kind == "data":
                 measure = bench.data_delay_point
             else:
-                # slowest clock level, picked at the middle point and confirmed at the corner
+                # Each table takes its own worst clock level, picked at the middle point and
+                # confirmed at the corner for both tables.
                 states = (0.0, 1.0)
 
                 def clear_at(state, point, step=None):
                     return bench.clear_point(*point, step=step, clock_level=state)
 
                 pick = worst_state(clear_at, states, [(slews[3], loads[3]), (slews[6], loads[6])],
-                                   "cell_fall")
+                                   keys)
                 result["side_state"] = {"pin": "CLK", **pick}
                 chosen = [pick["state"]] if pick["state"] is not None else list(states)
-
-                def measure(x, y, step=None):
-                    records = [dict(clear_at(state, (x, y), step), state=state) for state in chosen]
-                    return max(records, key=lambda record: record["cell_fall"])
+                measure = slowest(clear_at, chosen, keys)
 
             refined = refine_nldm(measure, slews, loads, keys=keys)
             result["arcs"] = [{
@@ -498,10 +522,9 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
                                "refinement": {part.table: table["refinement"]}}]
             result["passfail"] = [dict(table["passfail"], table=part.table)]
             result["runs"] = table["runs"]
-            # one constraint step check a cell, on its D fall hold
-            if name == "hold_fall":
-                result["step_check"] = constraint_step_check(bench, constraint_slews[1],
-                                                             part.constraint, part.data_rising)
+            if part.step_check:
+                result["step_check"] = constraint_step_check(
+                    bench, constraint_slews[1], part.constraint, part.data_rising, part.table)
 
         elif part.kind == "pulse":
             # The least width bends with slew once pulses are clipped, so pulse tables take
@@ -517,6 +540,12 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
                                "reference_cq": {key: t["reference_cq"] for key, t in tables.items()},
                                "pulses": {key: t["points"] for key, t in tables.items()}}]
             result["runs"] = runs
+            # the first table's widest side level at the middle slew
+            table_name, pulse, _ = part.pulses[0]
+            middle = tables[table_name]["points"][len(slews) // 2]
+            level = max(middle["levels"], key=lambda entry: entry["value"])["level"]
+            result["step_check"] = pulse_step_check(bench, pulse, level, slews[len(slews) // 2],
+                                                    table_name)
 
         else:
             pins = {}
@@ -617,29 +646,43 @@ def delay_step_check(measure, points, keys=NLDM_KEYS):
     return entries
 
 
-def constraint_step_check(bench, slew, kind="hold", data_rising=False):
-    """The D fall hold at the middle point, at the step and at a quarter of it.
+def constraint_step_check(bench, slew, kind="hold", data_rising=False, table="fall_constraint"):
+    """A constraint at the middle slews of both pins, at the step and at a quarter of it."""
+    def point(**options):
+        return bench.constraint_point(kind, data_rising, slew, slew, **options)
+    return _bisected_step_check(point, bench.step, f"{kind} {table}", slew=slew)
+
+
+def pulse_step_check(bench, pulse, level, slew, table):
+    """A least pulse width at one slew and side level, at the step and at a quarter of it."""
+    def point(**options):
+        return bench.pulse_point(pulse, level, slew, **options)
+    return _bisected_step_check(point, bench.step, f"{pulse} pulse {table}", slew=slew,
+                                level=level)
+
+
+def _bisected_step_check(point, step, quantity, **where):
+    """A bisected value once, then again at `step` and at a quarter of it.
 
     Both bisections run to a hundredth of the bound inside a bracket of a tenth of the
     bound either side of the first value, which is all the check allows. A value outside
     that bracket is a miss and widens nothing.
     """
-    first = bench.constraint_point(kind, data_rising, slew, slew)
+    first = point()
     bound = first["bound"]
     limit = bound / 10
     tight = bound / 100
     values = {}
     try:
-        for name, step in (("step", bench.step), ("quarter_step", bench.step / 4)):
-            values[name] = bench.constraint_point(
-                kind, data_rising, slew, slew, tolerance=tight, step=step, guess=first["value"],
-                width=limit, doublings=0)["value"]
+        for name, size in (("step", step), ("quarter_step", step / 4)):
+            values[name] = point(tolerance=tight, step=size, guess=first["value"], width=limit,
+                                 doublings=0)["value"]
         passed = abs(values["step"] - values["quarter_step"]) <= limit
         reason = None
     except PointError as error:
         passed = False
         reason = str(error)
-    return [{"quantity": f"{kind} fall_constraint", "step": values.get("step"),
+    return [{"quantity": quantity, **where, "step": values.get("step"),
              "quarter_step": values.get("quarter_step"), "limit": limit, "resolution": tight,
              "passed": passed, "reason": reason}]
 

@@ -7,17 +7,34 @@ from typing import Callable
 import numpy as np
 
 from .bisect import Boundary, bisect
-from .measure import Thresholds, edge, settled, stays
+from .measure import Thresholds, edge, settled, stays, still
 from .stimulus import Waveform
 
 # held margin and allowed pushout, after "A timing characteristic model of flip-flops
 # operating over a wide voltage range", section 3.1
 LONG_MARGIN_FO4 = 20.0
 PUSHOUT = 1.05
+# accuracy bound at a point
+BOUND_PS = 2.0
+BOUND_PCT = 5.0
 # pause between the two ramps of a clipped pulse, as a share of the ramp time
 PULSE_GAP = 1e-4
 SHORTEST_LOW_FO4 = 10.0
 STEPS_PER_TRANSITION = 10
+# A stays run that ends with Q still moving inside its band is run again with six settling
+# times, because near the boundary a metastable Q can drift for several (doc/design.rst,
+# Pass rules). Q is at rest when it moves by at most 1% of the swing over the last quarter
+# of the settling time.
+STAYS_STRETCH = 6.0
+REST_SHARE = 0.25
+REST_DRIFT = 0.01
+
+
+def bound(reference_cq: float) -> float:
+    """Allowed error at a point: 2 ps or 5% of clock-to-Q there, whichever is larger (seconds)."""
+    if not math.isfinite(reference_cq) or reference_cq <= 0:
+        raise ValueError(f"reference clock-to-Q must be finite and positive, not {reference_cq!r}")
+    return max(BOUND_PS * 1e-12, BOUND_PCT / 100 * reference_cq)
 
 
 class PointError(RuntimeError):
@@ -47,6 +64,7 @@ class Schedule:
     stop: float
     active_edges: list  # 50% times of the rising clock edges, in order
     falling_edges: list
+    settle: float = 0.0  # wait for Q after the last input edge
 
 
 def constraint_reference(schedule: Schedule) -> float:
@@ -190,17 +208,9 @@ class FlopBench:
             raise ValueError(f"clock level {clock_level!r} is not 0 or 1")
 
         def run(slew, load, step, stretch):
-            long = LONG_MARGIN_FO4 * self.fo4
-            fast = self.thresholds.ramp_time(2 * self.fo4)
             settle = stretch * self._q_settle(load) + self.thresholds.ramp_time(slew)
-            start = 4 * self.fo4
-            clock = Waveform(0.0).ramp(start, fast, 1.0)
-            time = start + fast + settle
-            if clock_level == 0.0:
-                clock.ramp(time, fast, 0.0)
-                time += fast
+            clock, start, crossing = self._stored_one(settle, clock_level)
             reset = Waveform(1.0)
-            crossing = time + long
             self._data_ramp(reset, crossing, slew, 0.0)
             stop = crossing + settle
             schedule = Schedule(clock, Waveform(1.0), stop, [start], [])
@@ -211,6 +221,18 @@ class FlopBench:
             return result
 
         return self._resolved(run, reset_slew, load, step)
+
+    def _stored_one(self, settle: float, clock_level: float):
+        """The clock stores D = 1 with a 2 FO4 edge and, after `settle`, falls again or stays
+        high. Returns the clock, its rising edge's start and the time the long margin later."""
+        fast = self.thresholds.ramp_time(2 * self.fo4)
+        start = 4 * self.fo4
+        clock = Waveform(0.0).ramp(start, fast, 1.0)
+        time = start + fast + settle
+        if clock_level == 0.0:
+            clock.ramp(time, fast, 0.0)
+            time += fast
+        return clock, start, time + LONG_MARGIN_FO4 * self.fo4
 
     # minimum pulse width
     def pulse_shape(self, slew: float, high: bool) -> dict:
@@ -286,12 +308,8 @@ class FlopBench:
                 raise ValueError(f"clock level {level!r} is not 0 or 1")
             new = 0.0
             data = Waveform(1.0)
-            time = start + fast + settle
-            if level == 0.0:
-                clock.ramp(time, fast, 0.0)
-                time += fast
+            clock, _, crossing = self._stored_one(settle, level)
             reset = Waveform(1.0)
-            crossing = time + long
             end, _ = self._pulse(reset, crossing, width, slew, False)
             reference = crossing
             others["rb"] = reset
@@ -306,7 +324,8 @@ class FlopBench:
         return found, holds, reference
 
     def pulse_point(self, pulse: str, level: float, slew: float, guess: float | None = None,
-                    tolerance: float | None = None, step=None) -> dict:
+                    tolerance: float | None = None, step=None, width: float | None = None,
+                    doublings: int = 12) -> dict:
         """Least pulse width at which Q still switches with its delay at most PUSHOUT times
         the delay of a long pulse and keeps the new value.
 
@@ -321,8 +340,8 @@ class FlopBench:
         if not found.found or not holds or not (math.isfinite(delay) and delay > 0):
             raise PointError(f"{pulse} pulse of {long:g} s at slew {slew:g} s does not switch Q "
                              f"({found.count} crossings, settled {holds})")
-        bound = max(2e-12, 0.05 * delay)
-        tolerance = tolerance or bound / 10
+        limit = bound(delay)
+        tolerance = tolerance or limit / 10
         if not (math.isfinite(tolerance) and tolerance > 0):
             raise ValueError(f"tolerance must be finite and positive, not {tolerance!r}")
         narrowest = shape["narrowest"]
@@ -332,15 +351,17 @@ class FlopBench:
                                                      step)
             return found.found and holds and found.time - reference <= PUSHOUT * delay
 
+        if width is not None and not (math.isfinite(width) and width > 0):
+            raise ValueError(f"width must be finite and positive, not {width!r}")
         if guess is not None and math.isfinite(guess):
-            width = max(0.5 * self.fo4, 3 * bound)
+            width = width or max(0.5 * self.fo4, 3 * limit)
             passing, failing = guess + width, max(guess - width, narrowest)
             if passing <= failing:
                 passing, failing = long, narrowest
         else:
             passing, failing = long, narrowest
         try:
-            boundary = bisect(passes, passing, failing, tolerance, max_doublings=12)
+            boundary = bisect(passes, passing, failing, tolerance, max_doublings=doublings)
         except RuntimeError as error:
             raise PointError(f"{pulse} pulse at slew {slew:g} s: {error}")
         value = boundary.value
@@ -349,13 +370,13 @@ class FlopBench:
                     + shape["second"]) / 2.0
         else:
             peak = 1.0
-        return {"value": value, "reference_cq": delay, "bound": bound,
+        return {"value": value, "reference_cq": delay, "bound": limit,
                 "runs": 1 + boundary.runs, "clipped": value < shape["full"], "peak": peak}
 
     # setup and hold
     def constraint_schedule(self, kind: str, data_rising: bool, clock_slew: float,
-                            data_slew: float, margin: float):
-        """Stimulus for one setup or hold run.
+                            data_slew: float, margin: float, stretch: float = 1.0):
+        """Stimulus for one setup or hold run. `stretch` lengthens the wait for Q at the end.
 
         Setup moves the D edge that writes the new value, `margin` before the active edge.
         Hold moves the D edge that undoes it, `margin` after the active edge. The first
@@ -377,10 +398,11 @@ class FlopBench:
         else:
             raise ValueError(f"unknown constraint kind {kind!r}")
         settle = self._q_settle(self.constraint_load) + self.thresholds.ramp_time(clock_slew)
-        halves = [settle, before + 2 * self.fo4, after + settle]
+        wait = settle + (stretch - 1.0) * self._q_settle(self.constraint_load)
+        halves = [settle, before + 2 * self.fo4, after + wait]
         clock, rising, falling = self._clock_train(clock_slew, halves, 4 * self.fo4)
         reference = constraint_reference(Schedule(clock, Waveform(0.0), 0.0, rising, falling))
-        stop = reference + after + settle
+        stop = reference + after + wait
 
         # D waveform
         data = Waveform(1.0 - captured)
@@ -390,7 +412,7 @@ class FlopBench:
             # captured value, then hold edge
             self._data_ramp(data, reference - long - data_ramp, data_slew, captured)
             self._data_ramp(data, reference + margin, data_slew, 1.0 - captured)
-        return Schedule(clock, data, stop, rising, falling), captured, reference
+        return Schedule(clock, data, stop, rising, falling, wait), captured, reference
 
     def _kind(self, kind: str) -> tuple:
         if kind not in self.kinds:
@@ -401,19 +423,38 @@ class FlopBench:
         """One run at `margin`: (Q edge after the reference, whether Q ends or stays as the
         kind's rule needs, the reference time that delays count from)."""
         schedule_kind, rule, _ = self._kind(kind)
-        try:
-            schedule, captured, reference = self.constraint_schedule(
-                schedule_kind, data_rising, clock_slew, data_slew, margin)
-        except ValueError as error:
-            raise PointError(f"{kind} margin {margin:g} s gives no valid stimulus: {error}")
-        waves = self._run(schedule, self.constraint_load, step)
-        time, q = self._q(waves)
-        found = edge(time, q, self.vdd, captured == 1.0, self.thresholds, reference, schedule.stop)
-        if rule == "stays":
-            holds = stays(time, q, reference, schedule.stop, captured * self.vdd, self.vdd)
-        else:
-            holds = settled(time, q, schedule.stop, captured * self.vdd, self.vdd)
-        return found, holds, reference
+        for stretch in (1.0, STAYS_STRETCH):
+            try:
+                schedule, captured, reference = self.constraint_schedule(
+                    schedule_kind, data_rising, clock_slew, data_slew, margin, stretch)
+            except ValueError as error:
+                raise PointError(f"{kind} margin {margin:g} s gives no valid stimulus: {error}")
+            waves = self._run(schedule, self.constraint_load, step)
+            time, q = self._q(waves)
+            found = edge(time, q, self.vdd, captured == 1.0, self.thresholds, reference,
+                         schedule.stop)
+            if rule != "stays":
+                return found, settled(time, q, schedule.stop, captured * self.vdd, self.vdd), \
+                    reference
+            holds = self._stays(time, q, reference, schedule, captured * self.vdd)
+            if holds is not None:
+                return found, holds, reference
+        raise UnsettledError(f"{kind} margin {margin:g} s: Q still moving inside its band "
+                             f"{STAYS_STRETCH:g} settling times after the last input edge")
+
+    def _stays(self, time, q, start, schedule: Schedule, target: float) -> bool | None:
+        """The stays rule: False once Q has left the band around `target`, True when it has
+        also come to rest by the end of the run, None while it still moves inside the band.
+
+        Leaving the band is final, because a longer run repeats the same waveform up to the
+        old end."""
+        if not stays(time, q, start, schedule.stop, target, self.vdd):
+            return False
+        tail = REST_SHARE * schedule.settle
+        if not tail > 0:
+            raise ValueError(f"schedule has no settling time to judge rest by: {schedule.settle!r}")
+        return True if still(time, q, schedule.stop - tail, schedule.stop, self.vdd,
+                             REST_DRIFT) else None
 
     def reference_delay(self, kind, data_rising, clock_slew, data_slew, step=None) -> float:
         """Clock-to-Q of the kind's switching run at the long margin: the pushout reference,
@@ -462,9 +503,9 @@ class FlopBench:
         if guess is not None and not math.isfinite(guess):
             raise ValueError(f"guess must be finite, not {guess!r}")
         reference_cq = self.reference_delay(kind, data_rising, clock_slew, data_slew, step)
-        bound = max(2e-12, 0.05 * reference_cq)
+        limit = bound(reference_cq)
         if tolerance is None:
-            tolerance = bound / 10
+            tolerance = limit / 10
         passes = self._probe(kind, data_rising, clock_slew, data_slew, reference_cq, rule, step)
 
         # bisection bracket
@@ -472,7 +513,7 @@ class FlopBench:
         if guess is None:
             passing, failing = long, -0.5 * long
         else:
-            width = width or max(0.5 * self.fo4, 3 * bound)
+            width = width or max(0.5 * self.fo4, 3 * limit)
             passing, failing = guess + width, max(guess - width, -0.5 * long)
             if failing >= passing:
                 passing, failing = long, -0.5 * long
@@ -482,7 +523,7 @@ class FlopBench:
         except RuntimeError as error:
             raise PointError(f"{kind} {'rise' if data_rising else 'fall'} at clock slew "
                              f"{clock_slew:g} s, data slew {data_slew:g} s: {error}")
-        return {"value": boundary.value, "reference_cq": reference_cq, "bound": bound,
+        return {"value": boundary.value, "reference_cq": reference_cq, "bound": limit,
                 "runs": boundary.runs + 1, "history": boundary.history}
 
     def constraint_check(self, kind, data_rising, clock_slew, data_slew, table,
@@ -548,10 +589,11 @@ class LatchBench(FlopBench):
     kinds = LATCH_KINDS
 
     def constraint_schedule(self, kind: str, data_rising: bool, clock_slew: float,
-                            data_slew: float, margin: float):
+                            data_slew: float, margin: float, stretch: float = 1.0):
         """The enable opens, Q settles at the old value, D moves to the new value `margin`
         before (setup) or after (hold) the closing edge. Returns the schedule, the value Q
-        must end at, the closing edge and the D edge."""
+        must end at, the closing edge and the D edge. `stretch` lengthens the wait after the
+        later of the two edges only."""
         if kind not in ("setup", "hold"):
             raise ValueError(f"unknown constraint kind {kind!r}")
         data_ramp = self.thresholds.ramp_time(data_slew)
@@ -565,30 +607,34 @@ class LatchBench(FlopBench):
         moved = reference - margin if kind == "setup" else reference + margin
         data = Waveform(old)
         self._data_ramp(data, moved, data_slew, new)
-        stop = max(reference, moved) + data_ramp + settle
-        schedule = Schedule(clock, data, stop, rising, falling)
+        wait = settle + (stretch - 1.0) * self._q_settle(self.constraint_load)
+        stop = max(reference, moved) + data_ramp + wait
+        schedule = Schedule(clock, data, stop, rising, falling, wait)
         return schedule, (new if kind == "setup" else old), reference, moved
 
     def constraint_run(self, kind, data_rising, clock_slew, data_slew, margin, step=None):
         """Setup: the Q edge after the D edge and whether Q ends at the new value, with D-to-Q
         counted from the D edge. Hold: whether Q stays at the stored value from the D ramp on."""
         schedule_kind, rule, _ = self._kind(kind)
-        try:
-            schedule, target, closing, moved = self.constraint_schedule(
-                schedule_kind, data_rising, clock_slew, data_slew, margin)
-        except ValueError as error:
-            raise PointError(f"{kind} margin {margin:g} s gives no valid stimulus: {error}")
-        waves = self._run(schedule, self.constraint_load, step)
-        time, q = self._q(waves)
-        ramp_start = moved - self.thresholds.input_crossing(data_rising) \
-            * self.thresholds.ramp_time(data_slew)
-        found = edge(time, q, self.vdd, data_rising, self.thresholds, ramp_start, schedule.stop)
-        if rule == "stays":
-            holds = stays(time, q, min(ramp_start, closing), schedule.stop, target * self.vdd,
-                          self.vdd)
-        else:
-            holds = settled(time, q, schedule.stop, target * self.vdd, self.vdd)
-        return found, holds, moved
+        for stretch in (1.0, STAYS_STRETCH):
+            try:
+                schedule, target, closing, moved = self.constraint_schedule(
+                    schedule_kind, data_rising, clock_slew, data_slew, margin, stretch)
+            except ValueError as error:
+                raise PointError(f"{kind} margin {margin:g} s gives no valid stimulus: {error}")
+            waves = self._run(schedule, self.constraint_load, step)
+            time, q = self._q(waves)
+            ramp_start = moved - self.thresholds.input_crossing(data_rising) \
+                * self.thresholds.ramp_time(data_slew)
+            found = edge(time, q, self.vdd, data_rising, self.thresholds, ramp_start,
+                         schedule.stop)
+            if rule != "stays":
+                return found, settled(time, q, schedule.stop, target * self.vdd, self.vdd), moved
+            holds = self._stays(time, q, min(ramp_start, closing), schedule, target * self.vdd)
+            if holds is not None:
+                return found, holds, moved
+        raise UnsettledError(f"{kind} margin {margin:g} s: Q still moving inside its band "
+                             f"{STAYS_STRETCH:g} settling times after the last input edge")
 
     def data_delay_point(self, data_slew: float, load: float, step: float | None = None) -> dict:
         """D-to-Q through the open latch: the enable held high, D rises and then falls."""

@@ -50,9 +50,14 @@ def merge_cell(char_dir: Path, cell: str, parts=None) -> dict:
     """Combine a flop's part records into one record of arcs, limits, pins and failures."""
     merged = {"cell": cell, "arcs": [], "failed": [], "passfail": [], "step_check": [],
               "parts": {}}
-    for part in _chosen(cell, None if parts is None else {"load", *parts},
-                        cell_spec(cell).part_names()):
+    spec = cell_spec(cell)
+    unchecked = []
+    for part in _chosen(cell, None if parts is None else {"load", *parts}, spec.part_names()):
         record = _load(char_dir / f"{cell}.{part}.json")
+        # a part that failed before its quarter-step check leaves the step untested
+        if spec.part(part).step_checked and not record.get("step_check"):
+            failed = record.get("failed") or [{}]
+            unchecked.append(f"{part} ({failed[0].get('reason', 'no failure recorded')})")
         merged["parts"][part] = {key: record.get(key) for key in ("seconds", "runs", "transients")}
         for arc in record.get("arcs", []):
             _add_arc(merged["arcs"], arc)
@@ -76,6 +81,9 @@ def merge_cell(char_dir: Path, cell: str, parts=None) -> dict:
                           f"at a quarter step, limit {check['limit']:.3g} s")
             merged["failed"].append({"pin": "*", "timing_type": "*",
                                      "reason": f"time-step check of {check['quantity']} missed: {detail}"})
+    for entry in unchecked:
+        merged["failed"].append({"pin": "*", "timing_type": "*",
+                                 "reason": f"no time-step check was made by part {entry}"})
     return merged
 
 

@@ -136,6 +136,24 @@ def settled(time, wave, at: float, target: float, vdd: float, fraction: float = 
     return abs(value - target) <= fraction * vdd
 
 
+def _window(name, time, wave, start, stop) -> np.ndarray:
+    """Samples of the wave from `start` to `stop`, both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2:
+        raise MeasureError("waveform and time axis differ in length or are empty")
+    # The run's last sample may fall a rounding short of its stop time.
+    slack = 1e-6 * (time[-1] - time[0])
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(f"{name}() window {start!r} to {stop!r} s lies outside the run")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    values = np.concatenate([np.interp([start, stop], time, wave), wave[inside]])
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("waveform holds NaN or infinite samples")
+    return values
+
+
 def stays(time, wave, start: float, stop: float, target: float, vdd: float,
           fraction: float = 0.1) -> bool:
     """True when the wave sits within `fraction` of the swing of `target` at every sample
@@ -146,17 +164,17 @@ def stays(time, wave, start: float, stop: float, target: float, vdd: float,
             raise MeasureError(f"stays() {name} is {number!r}")
     if vdd <= 0 or not 0 < fraction < 1 or not start < stop:
         raise MeasureError(f"stays() needs vdd > 0, 0 < fraction < 1 and start < stop")
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.shape != wave.shape or time.size < 2:
-        raise MeasureError("waveform and time axis differ in length or are empty")
-    # The run's last sample may fall a rounding short of its stop time.
-    slack = 1e-6 * (time[-1] - time[0])
-    if start < time[0] - slack or stop > time[-1] + slack:
-        raise MeasureError(f"stays() window {start!r} to {stop!r} s lies outside the run")
-    start, stop = max(start, time[0]), min(stop, time[-1])
-    inside = (time > start) & (time < stop)
-    values = np.concatenate([np.interp([start, stop], time, wave), wave[inside]])
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("waveform holds NaN or infinite samples")
+    values = _window("stays", time, wave, start, stop)
     return bool(np.all(np.abs(values - target) <= fraction * vdd))
+
+
+def still(time, wave, start: float, stop: float, vdd: float, drift: float = 0.01) -> bool:
+    """True when the wave moves by at most `drift` of the swing from `start` to `stop`: its
+    largest and least samples there, both ends interpolated, lie no further apart."""
+    for name, number in (("start", start), ("stop", stop), ("vdd", vdd), ("drift", drift)):
+        if not math.isfinite(number):
+            raise MeasureError(f"still() {name} is {number!r}")
+    if vdd <= 0 or not 0 < drift < 1 or not start < stop:
+        raise MeasureError("still() needs vdd > 0, 0 < drift < 1 and start < stop")
+    values = _window("still", time, wave, start, stop)
+    return bool(values.max() - values.min() <= drift * vdd)

@@ -251,8 +251,14 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
         for part, record in parts.items():
             for entry in record.get("step_check", []):
                 scale = 1e12
-                where = (f"{entry['slew'] * 1e12:.1f} ps, {entry['load'] * 1e15:.2f} fF"
-                         if "slew" in entry else "middle slews")
+                if "load" in entry:
+                    where = f"{entry['slew'] * 1e12:.1f} ps, {entry['load'] * 1e15:.2f} fF"
+                elif "level" in entry:
+                    where = f"{entry['slew'] * 1e12:.1f} ps, side level {entry['level']:g}"
+                elif "slew" in entry:
+                    where = f"{entry['slew'] * 1e12:.1f} ps on both pins"
+                else:
+                    where = "middle slews"
                 if entry.get("step") is None or entry.get("quarter_step") is None:
                     rows.append((cv, cell, entry["quantity"], where, "-", "-", "-",
                                  f"{entry['limit'] * scale:.3f}", "miss"))
@@ -286,15 +292,16 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
             pick = record.get("side_state")
             if not pick:
                 continue
-            seen = " ; ".join(" / ".join(f"{value * 1e12:.1f}" for value in values)
-                              for values in pick["values"])
-            rows.append((cv, cell, part, pick["pin"],
-                         " / ".join(f"{state:g}" for state in pick["states"]), seen,
-                         "all states" if pick["state"] is None else f"{pick['state']:g}"))
+            for key, by_point in pick["values"].items():
+                seen = " ; ".join(" / ".join(f"{value * 1e12:.1f}" for value in values)
+                                  for values in by_point)
+                rows.append((cv, cell, part, key, pick["pin"],
+                             " / ".join(f"{state:g}" for state in pick["states"]), seen,
+                             "all states" if pick["state"] is None else f"{pick['state']:g}"))
     lines += _table("Side state of each arc, picked at the middle point and confirmed at the "
-                    "corner (delays in ps, middle ; corner)",
-                    ("cv", "cell", "part", "side pin", "levels", "delay by level ps", "used"),
-                    rows)
+                    "corner for every table (values in ps, middle ; corner)",
+                    ("cv", "cell", "part", "table", "side pin", "levels", "value by level ps",
+                     "used"), rows)
 
     # refinement
     rows = []

@@ -4,19 +4,9 @@ import json
 
 import numpy as np
 
-from .flop import PointError
+from .flop import PointError, bound
 from .spice.session import SpiceError
 from .table import bilinear, geometric_middle, linear
-
-BOUND_PS = 2.0
-BOUND_PCT = 5.0
-
-
-def bound(reference_cq: float) -> float:
-    """Allowed error at a point: 2 ps or 5% of clock-to-Q there, whichever is larger (seconds)."""
-    if not np.isfinite(reference_cq) or reference_cq <= 0:
-        raise ValueError(f"reference clock-to-Q must be finite and positive, not {reference_cq!r}")
-    return max(BOUND_PS * 1e-12, BOUND_PCT / 100 * reference_cq)
 
 
 def unseen_points(index_1, index_2):

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from flop_slack import config
-from flop_slack.characterise import (constraint_step_check, delay_step_check, measure_fo4,
-                                     pulse_table, refine_limit, slowest, worst_state)
+from flop_slack.characterise import (LOAD_FIRST, constraint_step_check, delay_step_check,
+                                     measure_fo4, pulse_table, refine_limit, slowest, top_load,
+                                     worst_of, worst_state)
 from flop_slack.flop import PointError
 from flop_slack.measure import Thresholds
 
@@ -137,7 +138,7 @@ MIDDLE, CORNER = (1e-10, 2e-15), (1e-9, 8e-15)
 def by_state(values):
     """A stand-in measure giving values[state][point] as cell_fall."""
     def measure(state, point, step=None):
-        return {"cell_fall": values[state][point], "fall_transition": 50e-12}
+        return {"cell_fall": values[state][point], "fall_transition": 50e-12, "step": 1e-12}
     return measure
 
 
@@ -147,15 +148,15 @@ def test_worst_state_takes_the_larger(states, slow):
     values = {slow: {MIDDLE: 301e-12, CORNER: 602e-12},
               1.0 - slow: {MIDDLE: 300e-12, CORNER: 600e-12}}
     pick = worst_state(by_state(values), states, [MIDDLE, CORNER], "cell_fall")
-    assert pick["state"] == slow and pick["picks"] == [slow, slow]
+    assert pick["state"] == slow and pick["picks"] == {"cell_fall": [slow, slow]}
     assert pick["states"] == list(states)
-    assert pick["values"][0] == [values[state][MIDDLE] for state in states]
+    assert pick["values"]["cell_fall"][0] == [values[state][MIDDLE] for state in states]
 
 
 def test_worst_state_split_pick_gives_none():
     values = {0.0: {MIDDLE: 301e-12, CORNER: 600e-12}, 1.0: {MIDDLE: 300e-12, CORNER: 602e-12}}
     pick = worst_state(by_state(values), (0.0, 1.0), [MIDDLE, CORNER], "cell_fall")
-    assert pick["state"] is None and pick["picks"] == [0.0, 1.0]
+    assert pick["state"] is None and pick["picks"] == {"cell_fall": [0.0, 1.0]}
 
 
 def test_worst_state_nan_fails():
@@ -176,9 +177,57 @@ def test_worst_state_needs_two_states_and_two_points(states, points):
 def test_slowest_takes_the_larger_at_each_point(slow):
     values = {slow: {MIDDLE: 301e-12, CORNER: 599e-12},
               1.0 - slow: {MIDDLE: 300e-12, CORNER: 600e-12}}
-    at = slowest(by_state(values), (0.0, 1.0), "cell_fall")
-    assert at(*MIDDLE) == {"cell_fall": 301e-12, "fall_transition": 50e-12, "state": slow}
-    assert at(*CORNER)["state"] == 1.0 - slow
+    at = slowest(by_state(values), (0.0, 1.0), ("cell_fall",))
+    assert at(*MIDDLE) == {"cell_fall": 301e-12, "state": {"cell_fall": slow}, "step": 1e-12}
+    assert at(*CORNER)["state"] == {"cell_fall": 1.0 - slow}
+
+
+# The clear arc at tt_1v80, RESET_B slew 10 ps, 95.81 fF: CLK low is 0.33 ps slower, and CLK
+# high has the slower fall transition by 16.7 ps.
+CLEAR_LOW = {"cell_fall": 422.81e-12, "fall_transition": 238.70e-12, "step": 2e-12, "state": 0.0}
+CLEAR_HIGH = {"cell_fall": 422.48e-12, "fall_transition": 255.43e-12, "step": 1e-12, "state": 1.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_table_takes_its_own_worst_state(order):
+    worst = worst_of([CLEAR_LOW, CLEAR_HIGH][::order], ("cell_fall", "fall_transition"))
+    assert worst["cell_fall"] == 422.81e-12 and worst["fall_transition"] == 255.43e-12
+    assert worst["state"] == {"cell_fall": 0.0, "fall_transition": 1.0}
+    # the quarter-step rerun starts from the finer of the two steps
+    assert worst["step"] == 1e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_clear_point_takes_the_transition_of_the_other_state(order):
+    records = {0.0: CLEAR_LOW, 1.0: CLEAR_HIGH}
+
+    def measure(state, point, step=None):
+        return {key: value for key, value in records[state].items() if key != "state"}
+
+    at = slowest(measure, (0.0, 1.0)[::order], ("cell_fall", "fall_transition"))
+    assert at(*MIDDLE)["fall_transition"] == 255.43e-12
+
+
+def test_worst_state_needs_every_table_to_agree():
+    records = {0.0: {MIDDLE: CLEAR_LOW, CORNER: CLEAR_LOW},
+               1.0: {MIDDLE: CLEAR_HIGH, CORNER: CLEAR_HIGH}}
+    pick = worst_state(lambda state, point: records[state][point], (0.0, 1.0),
+                       [MIDDLE, CORNER], ("cell_fall", "fall_transition"))
+    assert pick["state"] is None
+    assert pick["picks"] == {"cell_fall": [0.0, 0.0], "fall_transition": [1.0, 1.0]}
+    agreed = worst_state(lambda state, point: records[state][point], (0.0, 1.0),
+                         [MIDDLE, CORNER], ("cell_fall",))
+    assert agreed["state"] == 0.0
+
+
+@pytest.mark.parametrize("records", [
+    [],
+    [CLEAR_LOW, {**CLEAR_HIGH, "fall_transition": math.nan}],
+    [CLEAR_LOW, {key: value for key, value in CLEAR_HIGH.items() if key != "fall_transition"}],
+])
+def test_worst_of_refuses_missing_or_garbled_states(records):
+    with pytest.raises((ValueError, KeyError, PointError)):
+        worst_of(records, ("cell_fall", "fall_transition"))
 
 
 class PulseBench:
@@ -254,3 +303,18 @@ def test_fo4_gives_up_after_twelve_runs(delays):
     with pytest.raises(PointError, match="did not settle"):
         measure_fo4(config.corner_voltage("tt_1v80"), session, Thresholds())
     assert session.runs == 12
+
+
+def test_top_load_step_to_zero_fails():
+    # Powers of two keep the secant step exact: from 0.5 and 1 fF the straight line meets
+    # the target at exactly 0 F, where the stand-in also returns the target.
+    target, rise = 2.0 ** -32, 2.0 ** -34
+    loads = []
+
+    def transition(load):
+        loads.append(load)
+        return target + rise * (load / LOAD_FIRST)
+
+    with pytest.raises(PointError, match="falls with load or stays above"):
+        top_load(transition, target, guess=2 * LOAD_FIRST)
+    assert loads == [LOAD_FIRST, 2 * LOAD_FIRST]

@@ -7,8 +7,8 @@ import pytest
 
 from flop_slack import config
 from flop_slack.characterise import DECKS, measure_fo4
-from flop_slack.flop import (LONG_MARGIN_FO4, PUSHOUT, FlopBench, PointError, UnsettledError,
-                             pin_capacitances)
+from flop_slack.flop import (LONG_MARGIN_FO4, PUSHOUT, FlopBench, LatchBench, PointError,
+                             UnsettledError, pin_capacitances)
 from flop_slack.kit import model_lib
 from flop_slack.measure import Edge, Thresholds
 from flop_slack.spice.session import Session
@@ -233,3 +233,46 @@ def test_garbled_tolerance_or_width_raises_before_any_run(name, value):
     with pytest.raises(ValueError, match=name):
         bench.constraint_point("hold", False, SLEW, SLEW, guess=60e-12, **{name: value})
     assert bench.calls == 0
+
+
+@pytest.mark.parametrize("width", [None, 30e-12])
+def test_guess_starts_the_bracket_either_side_of_it(width):
+    # bound 5% of 400 ps, so the default width is three bounds, 60 ps
+    bench = CaptureFlop()
+    point = bench.constraint_point("hold", False, SLEW, SLEW, guess=60e-12, width=width)
+    half = width or 60e-12
+    assert [margin for margin, _ in point["history"][:2]] == pytest.approx(
+        [60e-12 + half, 60e-12 - half])
+    assert 0 <= point["value"] - 50e-12 <= point["bound"] / 10
+
+
+def pin_wave(params, pin, time):
+    """A pin's level, as a share of the supply, from a run's parameters."""
+    times = [0.0] + [params[f"{pin}_t{k}"] for k in range(1, BREAKPOINTS)]
+    levels = [params[f"{pin}_v{k}"] for k in range(BREAKPOINTS)]
+    return np.interp(time, times, levels)
+
+
+def gate_latch(params, step, stop):
+    """Stand-in latch on the clock pin: Q follows D 100 ps late while the clock is above half
+    the supply, and holds otherwise."""
+    time = np.arange(0.0, stop, 2e-12)
+    late = time - 100e-12
+    transparent = pin_wave(params, "clk", late) > 0.5
+    data = pin_wave(params, "d", late)
+    q = np.empty_like(time)
+    q[0] = data[0]
+    for k in range(1, len(time)):
+        q[k] = data[k] if transparent[k] else q[k - 1]
+    return {"time": time, "v(q)": params["vdd"] * q}
+
+
+@pytest.mark.parametrize("slew", [10e-12, 500e-12, 1.5e-9])
+@pytest.mark.parametrize("level", [0.0, 1.0])
+def test_gate_pulse_moves_d_while_the_latch_is_closed(slew, level):
+    # a latch passes a D edge during the storing pulse at once, so Q would move too early
+    bench = LatchBench(gate_latch, 1.8, FO4, Thresholds(), FO4 / 16, LOAD)
+    width = LONG_MARGIN_FO4 * FO4 + bench.pulse_shape(slew, True)["full"]
+    found, holds, reference = bench.pulse_run("clock_high", level, slew, width)
+    assert found.found and holds
+    assert found.time - reference == pytest.approx(100e-12, abs=5e-12)

@@ -461,3 +461,37 @@ def test_accuracy_rows_garbled_or_missing(tmp_path):
     assert gates.check_list(pending) == 1
     pending.write_text("sample  reason without a check part\n")
     assert gates.check_list(pending) == 1
+
+
+class FixedPoint:
+    """Stand-in bench whose every delay point has the given Q transitions."""
+
+    def __init__(self, rise, fall):
+        self.point = {"rise_transition": rise, "fall_transition": fall}
+        self.calls = []
+
+    def delay_point(self, slew, load):
+        self.calls.append((slew, load))
+        return self.point
+
+
+@pytest.mark.parametrize("rise, fall", [(0.61e-9, 0.48e-9), (0.48e-9, 0.61e-9)])
+def test_flop_transition_takes_the_slower_edge(monkeypatch, rise, fall):
+    bench = FixedPoint(rise, fall)
+    where = type("Where", (), {"middle_slew": 0.1e-9})()
+    monkeypatch.setattr("flop_slack.characterise.conditions", lambda cv: where)
+    monkeypatch.setattr("flop_slack.characterise.flop_bench", lambda cell, where: (bench, None))
+    assert gates.flop_transition("sky130_fd_sc_hd__dfxtp_1", CV, 47.1e-15) == 0.61e-9
+    assert bench.calls == [(0.1e-9, 47.1e-15)]
+
+
+def test_limit_gate_counts(tmp_path, case, capsys):
+    write(tmp_path / "lib" / f"{CV.name}.lib", case["cells"], case)
+    assert gates.check_limits([CV], tmp_path, linear_transition()) == 1
+    assert "limit gate: 0 passed, 1 failed" in capsys.readouterr().out
+
+    write_limits(tmp_path, case)
+    assert gates.check_limits([CV], tmp_path, linear_transition()) == 0
+    assert "limit gate: 1 passed, 0 failed" in capsys.readouterr().out
+    assert gates.check_limits([CV], tmp_path, linear_transition(1.0501)) == 1
+    assert "limit gate: 0 passed, 1 failed" in capsys.readouterr().out

@@ -511,3 +511,12 @@ def test_read_tables_refuses_bad_input(tmp_path, old, new, message):
     path.write_text(TABLE_CASE.read_text().replace(old, new, 1))
     with pytest.raises(shipped.LibertyError, match=message):
         shipped.read_tables(path, "flop_clock_first", "D", "CLK")
+
+
+def test_brace_or_quote_in_a_comment_does_not_end_the_cell(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, "liberty_comment_brace.lib")
+    flop = shipped.read_cell(TYPICAL, DFXTP)
+    assert {name: pin["direction"] for name, pin in flop["pins"].items()} == \
+        {"CLK": "input", "D": "input", "Q": "output"}
+    assert flop["pins"]["CLK"]["clock"] and flop["pins"]["Q"]["function"] == "IQ"
+    assert list(shipped.read_cell(TYPICAL, "sky130_fd_sc_hd__dfxtp_2")["pins"]) == ["Q"]

@@ -37,7 +37,7 @@ def test_merge_joins_parts(merged):
     assert [arc["timing_type"] for arc in merged["arcs"]] == ["rising_edge", "setup_rising", "hold_rising",
                                                                "min_pulse_width"]
     assert merged["failed"] == []
-    assert len(merged["step_check"]) == 2
+    assert len(merged["step_check"]) == 3
     assert merged["pins"]["D"]["fall_capacitance"] == 0.00171
 
 
@@ -46,6 +46,39 @@ def test_missing_part_fails(case, tmp_path, part):
     write_parts(tmp_path, case, skip=part)
     with pytest.raises(FileNotFoundError, match=rf"\.{part}\.json"):
         merge_cell(tmp_path, case["cell"])
+
+
+@pytest.mark.parametrize("part", ["nldm", "hold_fall", "pulse_clk"])
+def test_step_check_that_never_ran_leaves_the_cell_out(case, tmp_path, part):
+    spoilt = copy.deepcopy(case)
+    del spoilt["parts"][part]["step_check"]
+    write_parts(tmp_path, spoilt)
+    merged = merge_cell(tmp_path, case["cell"])
+    assert [(f["pin"], f["timing_type"]) for f in merged["failed"]] == [("*", "*")]
+    assert f"no time-step check was made by part {part}" in merged["failed"][0]["reason"]
+    cell, left_out = written_cell(merged, case["unseen"])
+    assert cell is None and left_out == merged["failed"]
+
+
+@pytest.mark.parametrize("part", ["nldm", "hold_fall"])
+def test_failed_part_without_its_step_check_leaves_the_cell_out(case, tmp_path, part):
+    spoilt = copy.deepcopy(case)
+    record = spoilt["parts"][part]
+    del record["step_check"]
+    record.pop("arcs")
+    record["failed"] = [{"pin": "Q", "timing_type": "rising_edge", "reason": "no bracket"}]
+    write_parts(tmp_path, spoilt)
+    merged = merge_cell(tmp_path, case["cell"])
+    whole = [f for f in merged["failed"] if f["timing_type"] == "*"]
+    assert len(whole) == 1 and "no bracket" in whole[0]["reason"]
+    assert written_cell(merged, case["unseen"])[0] is None
+
+
+def test_parts_without_a_step_check_need_none(case, tmp_path):
+    # setup_rise takes no quarter-step check, so its missing entry is not a miss
+    assert "step_check" not in case["parts"]["setup_rise"]
+    write_parts(tmp_path, case)
+    assert merge_cell(tmp_path, case["cell"], parts=["setup_rise", "setup_fall"])["failed"] == []
 
 
 def test_step_miss_becomes_failed_entry(case, tmp_path):
@@ -372,3 +405,16 @@ def test_missing_clear_part_of_dfrtp_2_fails(tmp_path):
         merge_cell(tmp_path, "sky130_fd_sc_hd__dfrtp_2")
     with pytest.raises(ValueError, match="clear"):
         merge_cell(tmp_path, "sky130_fd_sc_hd__dfxtp_1", ["clear"])
+
+
+def test_left_out_refinement_group_reports_its_error_and_bound(case, merged):
+    # 1.01 times 5% of the direct value, the worse of two misses
+    direct = 0.625 / (1 + 0.05 * 1.01)
+    merged["arcs"][0]["refinement"] = {"delay": {"rounds": [], "remaining": [
+        delay_miss(0.62), delay_miss(direct)]}}
+    _, left_out = written_cell(merged, case["unseen"])
+    item = [item for item in left_out if item["timing_type"] == "rising_edge"][0]
+    error_ps, bound_ps = (0.625 - direct) * 1e3, 0.05 * direct * 1e3
+    assert item["worst"] == pytest.approx({"error_ps": error_ps, "bound_ps": bound_ps,
+                                           "share": 1.01})
+    assert f"{error_ps:.2f} ps against {bound_ps:.2f} ps" in item["reason"]

@@ -200,3 +200,24 @@ def test_waveform_overlap_and_overflow_fail():
 def test_waveform_non_finite_fails(build):
     with pytest.raises(ValueError, match="not finite"):
         build()
+
+
+def header_with_outputs(rise, fall):
+    levels = {f"{name}_threshold_pct_{edge}": 50 for name in ("output", "input")
+              for edge in ("rise", "fall")}
+    levels.update({f"slew_{end}_threshold_pct_{edge}": pct for end, pct in (("lower", 20), ("upper", 80))
+                   for edge in ("rise", "fall")})
+    levels.update(output_threshold_pct_rise=rise, output_threshold_pct_fall=fall)
+    return {"thresholds": levels, "slew_derate_from_library": 1.0}
+
+
+@pytest.mark.parametrize("rise, fall", [(40, 30), (30, 40)])
+def test_each_output_edge_is_timed_at_its_own_threshold(rise, fall):
+    levels = Thresholds.from_header(header_with_outputs(rise, fall))
+    assert (levels.delay_rise, levels.delay_fall) == pytest.approx((rise / 100, fall / 100))
+
+    # a 1 s ramp from 2 s crosses x% of the swing x/100 s in, or (100 - x)/100 s when falling
+    time, wave = ramp_wave(2.0, 1.0, vdd=1.8)
+    assert edge(time, wave, 1.8, True, levels).time == pytest.approx(2.0 + rise / 100, abs=1e-9)
+    time, wave = ramp_wave(2.0, 1.0, rising=False, vdd=1.8)
+    assert edge(time, wave, 1.8, False, levels).time == pytest.approx(3.0 - fall / 100, abs=1e-9)

@@ -254,3 +254,13 @@ def test_equal_delay_load_lies_in_band_of_charge(netlists, tmp_path_factory, cel
     rows = judge(pin_capacitances([{key: value for key, value in state.items() if key != "side"}
                                    for state in states]), equal_delay)
     assert rows["rise"]["passed"] and rows["fall"]["passed"], rows
+
+
+@pytest.mark.parametrize("ratio", [LOWEST_RATIO, HIGHEST_RATIO])
+def test_ratio_on_the_band_edge_passes(ratio):
+    # power-of-two charges, so each ratio comes out exactly on the edge
+    charge = {"rise_capacitance": 2.0 ** -9, "fall_capacitance": 2.0 ** -10}
+    equal_delay = {key: value * ratio for key, value in charge.items()}
+    rows = judge(charge, equal_delay)
+    assert rows["rise"]["ratio"] == ratio and rows["fall"]["ratio"] == ratio
+    assert rows["rise"]["passed"] and rows["fall"]["passed"]

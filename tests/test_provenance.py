@@ -193,3 +193,15 @@ def test_sources_hold_the_import_closure_of_the_numbers():
     assert not missing, f"imported by the characterisation but not an input: {missing}"
     # the entry points' packages too
     assert config.ROOT / "flop_slack" / "spice" / "session.py" in closure
+
+
+def test_zero_valued_device_parameters_match(tmp_path):
+    # every transistor of an extracted netlist carries nrd=0 nrs=0
+    committed = Path(__file__).parent / "cases" / "extract_inv_1_good.spice"
+    fresh = tmp_path / "sky130_fd_sc_hd__inv_1.spice"
+    shutil.copyfile(committed, fresh)
+    assert "nrd=0" in fresh.read_text()
+    assert provenance.same_netlist(committed, fresh) == []
+
+    fresh.write_text(committed.read_text().replace("nrd=0 nrs=0\nX1", "nrd=1e-5 nrs=0\nX1"))
+    assert provenance.same_netlist(committed, fresh) != []
