@@ -396,11 +396,15 @@ the recovery reference run at the same slews, which must itself switch Q or the 
 The clear arc is a table of RESET_B slew by Q load with cell_fall and fall_transition, on the
 NLDM grid and refined in the same way. In each run the clock first stores D = 1 with an edge
 of 2 FO4 slew and then stays high or returns low. RESET_B falls the long margin later, and the
-delay runs from its input-threshold crossing to Q's. The clock's side level is picked by
-``characterise.worst_state``: both levels run at the middle grid point, the slower one is
-picked, and the corner point (the last slew at the top load) must pick the same. If the two
-disagree, every point of the table runs both levels and takes the slower one's record, its
-delay with its own transition. The record keeps the pick and the values it was made from.
+delay runs from its input-threshold crossing to Q's. The arc has no ``when``, so each of its
+two tables must cover both clock levels, and the level with the slower delay need not give
+the slower transition. At tt_1v80, 10 ps RESET_B slew and 95.81 fF on Q, the review of main
+at commit 59cafc3 ran 422.81 ps and 238.70 ps of transition with CLK low and 422.48 ps and
+255.43 ps with CLK high. The level is picked by ``characterise.worst_state``: both levels run
+at the middle grid point and at the corner point (the last slew at the top load), and one
+level is used only when it gives the larger value of both tables at both points. Otherwise
+every point of the table runs both levels, and each table takes its own larger value there
+(``characterise.worst_of``). The record keeps the pick and the values it was made from.
 
 Latch testbench
 ---------------
@@ -453,9 +457,9 @@ Minimum pulse width
 
 A min_pulse_width group is a pair of 1-D tables in related_pin_transition, on the seven slews
 of the NLDM index. The least width bends with slew once pulses are clipped. On the
-constraints' three slews, a full run in the work tree before this change missed the
-unseen-point check by up to 2.6 times its bound (dfxtp_1's CLK high pulse at tt_1v80 at a
-428.6 ps slew, 53.6 ps against 20.4 ps). rise_constraint is the least high pulse
+constraints' three slews, the second pass of the full run of commit 5311787 (doc/results.rst),
+with the clipped-pulse bench, missed the unseen-point check by up to 2.6 times its bound
+(dfxtp_1's CLK high pulse at tt_1v80 at a 428.6 ps slew, 53.6 ps against 20.4 ps). rise_constraint is the least high pulse
 and fall_constraint the least low pulse. The pulse's two edges are straight ramps of the table
 slew, and its width runs between their input-threshold crossings. Q is loaded as for a
 constraint.
@@ -551,6 +555,21 @@ Pass rules
 Where the sections below speak of the reference clock-to-Q, these kinds take the scale in
 the last column.
 
+A stays run (removal and latch hold) is decided only when Q has come to rest by the end of
+the run or has left its band. Q that leaves the band of its stored value fails the run at
+once, because a longer run repeats the same waveform up to the old end. Q that stays in the
+band passes only if it is also at rest, which means it moves by at most 1% of the swing over
+the last quarter of the settling time. A run that ends with Q still moving inside its band
+is run again with six settling times after the last input edge, the normal one and five
+more. If Q is still moving then, the point fails.
+
+Six settling times come from the metastable runs near the boundary at tt_0v80. There Q can
+sit 7 to 18% of the swing from its rail and still drift when a normal run ends, so the
+verdict moved with the run length. The review of main at commit 59cafc3 took removal at the
+middle point with the normal wait and with 500 ns more, about five more settling times, and
+the value moved by 0.10 ns, about half of a bisection step (0.19 ns there). Our own runs of
+the same point with six and with twelve settling times are in doc/results.rst (Stays runs).
+
 Bisection
 ---------
 
@@ -632,11 +651,34 @@ of that transition.
 Each cell is checked at a quarter of the step. The nldm part, and the clear and data parts
 where a cell has them, re-run two points of their table, the middle slew and middle load and
 the sharpest slew at the lightest load, at a quarter of the step each was taken with. Each
-value must agree within 0.2 ps or 0.5%, whichever is larger. The hold_fall part of every cell
-bisects its D fall hold at the middle slews once, then again at the step and at a quarter of
-it, to a hundredth of the bound inside a bracket of a tenth of the bound either side of the
-first value. The two must agree within that tenth, and a value outside the bracket is a miss.
-A miss leaves the whole cell out of the library.
+value must agree within 0.2 ps or 0.5%, whichever is larger. A bisected kind is checked at
+one point. Its part bisects the value once, then again at the step and at a quarter of it, to
+a hundredth of the bound inside a bracket of a tenth of the bound either side of the first
+value. The two must agree within that tenth, and a value outside the bracket is a miss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - cells
+     - value checked
+   * - hold_fall
+     - every cell
+     - D fall hold at the middle slews of both pins
+   * - recovery_rise, removal_rise
+     - dfrtp_2
+     - RESET_B rise recovery and removal at the middle slews
+   * - setup_rise
+     - dlxtp_1
+     - D rise latch setup at the middle slews
+   * - every pulse part
+     - every cell
+     - the first table's least width at the middle slew, at the side level that sets the
+       table there
+
+A miss leaves the whole cell out of the library. So does a part that should carry a check
+and has none, which happens when the part failed before its check was made
+(``library.merge_cell``).
 
 Unseen-point gate
 -----------------

@@ -499,12 +499,12 @@ extracted netlists, so its figures approximate ours and are not results of the f
      - medium
      - A miss is bisected as a node would be and becomes the node, so no point is bisected
        twice. With the second round of F1 the constraint tables still cost about half again
-       as much as before, and both cvs took 59 of CI's 60 minutes on 2 cores, so CI
-       rebuilds tt_1v80 only and signoff judges the committed tt_0v80 library, as R17
-       allows. Until R18's input digests exist, nothing fails CI when that library goes
-       stale, which is listed.
+       as much as before, and both cvs took 3533 s, 59 of CI's 60 minutes, in the 2-core
+       clean-clone CI run of commit 7333b2f. So CI rebuilds tt_1v80 only and signoff judges
+       the committed libraries, as R17 allows. A committed library that no longer matches
+       its inputs fails CI (R18).
      - tests/test_refine.py ``test_constraint_second_round_reuses_measured_misses_as_nodes``;
-       doc/results.rst (Cost); ``flop-slack:defect:committed-sample``.
+       ``make check-inputs`` in .ci/run.
    * - F3
      - check-pending reads only the parts left out, so refinement rows would look stale.
      - medium
@@ -650,3 +650,92 @@ takes hours to fail (``flop-slack:defect:long-failing-bracket``). OpenSTA 3.1 re
 width of 0 from a cell with no setup, hold, recovery or removal group, so the writer leaves a
 pulse-width group out of such a cell and lists it (tests/test_library.py
 ``test_pulse_width_is_written_with_a_constraint_group_only``).
+
+
+Review of main at commit 59cafc3
+--------------------------------
+
+A review of main at commit 59cafc3 read the reset and latch arcs as a library engineer would,
+ran the clear arc and the pulse widths between grid points directly, and drew 30 random
+mutants of the product code (seed 20261221) against the tests that import each module. Its
+own deck and bisection agreed with 20 of 20 written recovery, removal, latch setup and latch
+hold values within max(2 ps, 5%) at both cvs. Each repair below has a test that fails on the
+code of 59cafc3, which was checked by running the new tests against that tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The clear arc has no ``when``, yet each point took the whole record of the clock level
+       with the larger delay. At tt_1v80, 10 ps RESET_B slew and 95.81 fF, CLK low gave
+       422.81 ps and 238.70 ps of transition and CLK high 422.48 ps and 255.43 ps, so the
+       library wrote a transition 6.5% under the other level's, 1.31 times the slew bound.
+     - medium
+     - Each table takes its own worst level at each point (``characterise.worst_of``). One
+       level is used alone only when it gives the larger value of both tables at the middle
+       and the corner point. The dfrtp_2 samples were made again.
+     - tests/test_characterise.py ``test_each_table_takes_its_own_worst_state``,
+       ``test_slowest_clear_point_takes_the_transition_of_the_other_state`` (the code of
+       59cafc3 gives 238.70 ps there), ``test_worst_state_needs_every_table_to_agree``.
+   * - H2
+     - A part that failed never made its quarter-step check, and the merge judged only the
+       checks that existed, so the cell was still written.
+     - medium
+     - A part that should carry a check and has none leaves the whole cell out, with the
+       part's own failure as the reason.
+     - tests/test_library.py ``test_step_check_that_never_ran_leaves_the_cell_out``,
+       ``test_failed_part_without_its_step_check_leaves_the_cell_out``.
+   * - H3
+     - No recovery, removal, latch setup or pulse width was taken again at a quarter of the
+       step.
+     - medium
+     - recovery_rise, removal_rise, dlxtp_1's setup_rise and every pulse part carry a
+       bisected check at one point, held to a tenth of the bound as the hold check is.
+       ``flop-slack:defect:step-check-new-kinds`` is gone.
+     - tests/test_step_checks.py; the quarter-step table of results_tables.rst.
+   * - H4
+     - Near the removal and latch hold boundaries at tt_0v80, Q went metastable and was still
+       7 to 18% of the swing from its rail when the run ended, so the verdict moved with the
+       run length. Removal at the middle point came out 37.87 ns judged 100 ns after the later
+       crossing, 38.59 ns at a normal run's end and 38.69 ns with 500 ns more, against
+       38.08 ns written.
+     - medium
+     - A stays run passes only when Q is also at rest at the end. One that ends with Q still
+       moving inside its band runs again with six settling times, and the point fails if Q
+       still moves (doc/design.rst, Pass rules).
+     - tests/test_stays.py ``test_drift_inside_the_band_is_run_again_with_a_longer_wait``,
+       ``test_drift_after_the_longer_wait_fails_the_point``;
+       scripts/stays_settling.py (doc/results.rst, Stays runs).
+   * - H5
+     - Ten mutants lived: ``flop_transition`` judging Q's fall twice, D moving two settling
+       times early in the clock-high pulse, an always-empty guessed bracket, ``delay_fall``
+       read from the rise threshold, comments not skipped in ``_closing_brace``, a doubled
+       bound in a left-out group's report, a gate with nothing checked counting two
+       failures, exclusive edges of the pin-capacitance band and of the netlist tolerance,
+       and a top-load step to exactly 0 F.
+     - medium
+     - One test each, run against a copy of the tree with the mutation applied, where it
+       failed.
+     - tests/test_gates.py ``test_flop_transition_takes_the_slower_edge``,
+       ``test_limit_gate_counts``; tests/test_flop.py
+       ``test_gate_pulse_moves_d_while_the_latch_is_closed``,
+       ``test_guess_starts_the_bracket_either_side_of_it``; tests/test_measure.py
+       ``test_each_output_edge_is_timed_at_its_own_threshold``; tests/test_liberty.py
+       ``test_brace_or_quote_in_a_comment_does_not_end_the_cell``; tests/test_library.py
+       ``test_left_out_refinement_group_reports_its_error_and_bound``; tests/test_pincap.py
+       ``test_ratio_on_the_band_edge_passes``; tests/test_provenance.py
+       ``test_zero_valued_device_parameters_match``; tests/test_characterise.py
+       ``test_top_load_step_to_zero_fails``.
+   * - H6
+     - The nand2_1 row said it was extracted, and three figures named no run.
+     - low
+     - The row says only the test session extracts it. The pulse-width figure in
+       doc/design.rst, the test time in doc/results.rst and F2 above name their runs, and
+       F2's cover is now ``make check-inputs``.
+     - Read, not tested.

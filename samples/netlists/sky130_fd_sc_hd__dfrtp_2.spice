@@ -460,14 +460,14 @@ C144 VGND VNB 1.08184f
 C145 VGND VPB 0.01307f
 C146 VGND VPWR 0.07197f
 C147 VGND a_1108_47.n0 0.0169649f
-C148 VGND a_1108_47.n1 0.00718044f
+C148 VGND a_1108_47.n1 0.00718045f
 C149 VGND a_1108_47.n2 0.0792907f
-C150 VGND a_1108_47.n3 0.0198696f
+C150 VGND a_1108_47.n3 0.0198697f
 C151 VGND a_1108_47.t0 0.00341598f
 C152 VGND a_1108_47.t1 0.00300931f
 C153 VGND a_1108_47.t2 0.00256198f
-C154 VGND a_1108_47.t3 0.00275175f
-C155 VGND a_1108_47.t4 0.00893408f
+C154 VGND a_1108_47.t3 0.00275176f
+C155 VGND a_1108_47.t4 0.00893409f
 C156 VGND a_1108_47.t5 0.00499123f
 C157 VGND a_1217_47.t0 0.000567358f
 C158 VGND a_1217_47.t1 0.000502642f
@@ -514,8 +514,8 @@ C198 VGND a_27_47.t6 0.0108809f
 C199 VGND a_27_47.t7 0.0068885f
 C200 VGND a_448_47.n0 0.0391217f
 C201 VGND a_448_47.n1 0.0187136f
-C202 VGND a_448_47.t0 0.00332237f
-C203 VGND a_448_47.t1 0.00309182f
+C202 VGND a_448_47.t0 0.00332236f
+C203 VGND a_448_47.t1 0.00309184f
 C204 VGND a_448_47.t2 0.00256296f
 C205 VGND a_448_47.t3 0.000927493f
 C206 VGND a_543_47.n0 0.00856503f
@@ -545,15 +545,15 @@ C229 VGND a_805_47.t1 0.002895f
 C230 VNB VPB 1.9337f
 C231 VNB VPWR 0.86408f
 C232 VNB a_1108_47.n0 0.0115783f
-C233 VNB a_1108_47.n1 0.00490055f
+C233 VNB a_1108_47.n1 0.00490056f
 C234 VNB a_1108_47.n2 0.0541148f
 C235 VNB a_1108_47.n3 0.0135608f
 C236 VNB a_1108_47.t0 0.00233136f
 C237 VNB a_1108_47.t1 0.00205381f
-C238 VNB a_1108_47.t2 0.00174851f
-C239 VNB a_1108_47.t3 0.00187803f
+C238 VNB a_1108_47.t2 0.00174852f
+C239 VNB a_1108_47.t3 0.00187804f
 C240 VNB a_1108_47.t4 0.00609739f
-C241 VNB a_1108_47.t5 0.00340644f
+C241 VNB a_1108_47.t5 0.00340645f
 C242 VNB a_1283_21.n0 0.0343073f
 C243 VNB a_1283_21.n1 0.0203944f
 C244 VNB a_1283_21.n2 0.026001f
@@ -593,10 +593,10 @@ C277 VNB a_27_47.t4 0.0109251f
 C278 VNB a_27_47.t5 0.00769429f
 C279 VNB a_27_47.t6 0.0166176f
 C280 VNB a_27_47.t7 0.0105203f
-C281 VNB a_448_47.n0 0.00682061f
+C281 VNB a_448_47.n0 0.0068206f
 C282 VNB a_448_47.n1 0.00326259f
 C283 VNB a_448_47.t0 0.000579231f
-C284 VNB a_448_47.t1 0.000539038f
+C284 VNB a_448_47.t1 0.00053904f
 C285 VNB a_448_47.t2 0.000446834f
 C286 VNB a_448_47.t3 0.000161702f
 C287 VNB a_543_47.n0 0.00840621f
@@ -621,15 +621,15 @@ C305 VNB a_761_289.t4 0.00539564f
 C306 VNB a_761_289.t5 0.00333048f
 C307 VPB VPWR 0.26872f
 C308 VPB a_1108_47.n0 0.0132f
-C309 VPB a_1108_47.n1 0.00558693f
+C309 VPB a_1108_47.n1 0.00558694f
 C310 VPB a_1108_47.n2 0.0616942f
 C311 VPB a_1108_47.n3 0.0154601f
 C312 VPB a_1108_47.t0 0.00265789f
 C313 VPB a_1108_47.t1 0.00234147f
 C314 VPB a_1108_47.t2 0.00199341f
-C315 VPB a_1108_47.t3 0.00214107f
+C315 VPB a_1108_47.t3 0.00214108f
 C316 VPB a_1108_47.t4 0.0069514f
-C317 VPB a_1108_47.t5 0.00388355f
+C317 VPB a_1108_47.t5 0.00388356f
 C318 VPB a_1283_21.n0 0.020588f
 C319 VPB a_1283_21.n1 0.0122388f
 C320 VPB a_1283_21.n2 0.0156033f
@@ -672,8 +672,8 @@ C356 VPB a_27_47.t7 0.00705975f
 C357 VPB a_448_47.n0 0.00890548f
 C358 VPB a_448_47.n1 0.00425987f
 C359 VPB a_448_47.t0 0.000756287f
-C360 VPB a_448_47.t1 0.000703808f
-C361 VPB a_448_47.t2 0.00058342f
+C360 VPB a_448_47.t1 0.00070381f
+C361 VPB a_448_47.t2 0.000583419f
 C362 VPB a_448_47.t3 0.00021113f
 C363 VPB a_543_47.n0 0.00657642f
 C364 VPB a_543_47.n1 0.00645787f
@@ -700,12 +700,12 @@ C384 VPB a_761_289.t3 0.00271462f
 C385 VPB a_761_289.t4 0.00646779f
 C386 VPB a_761_289.t5 0.00399227f
 C387 VPWR a_1108_47.n0 0.0200704f
-C388 VPWR a_1108_47.n1 0.00849487f
+C388 VPWR a_1108_47.n1 0.00849488f
 C389 VPWR a_1108_47.n2 0.0938054f
 C390 VPWR a_1108_47.n3 0.0235069f
 C391 VPWR a_1108_47.t0 0.0040413f
-C392 VPWR a_1108_47.t1 0.00356018f
-C393 VPWR a_1108_47.t2 0.00303096f
+C392 VPWR a_1108_47.t1 0.00356019f
+C393 VPWR a_1108_47.t2 0.00303097f
 C394 VPWR a_1108_47.t3 0.00325548f
 C395 VPWR a_1108_47.t4 0.0105695f
 C396 VPWR a_1108_47.t5 0.00590491f
@@ -751,7 +751,7 @@ C435 VPWR a_27_47.t7 0.00415738f
 C436 VPWR a_448_47.n0 0.0399649f
 C437 VPWR a_448_47.n1 0.0191169f
 C438 VPWR a_448_47.t0 0.00339397f
-C439 VPWR a_448_47.t1 0.00315846f
+C439 VPWR a_448_47.t1 0.00315847f
 C440 VPWR a_448_47.t2 0.0026182f
 C441 VPWR a_448_47.t3 0.000947484f
 C442 VPWR a_543_47.n0 0.00696593f

@@ -294,7 +294,7 @@ C73 VGND a_193_47.n3 0.0449101f
 C74 VGND a_193_47.t0 0.012208f
 C75 VGND a_193_47.t1 0.00991536f
 C76 VGND a_193_47.t2 0.00983439f
-C77 VGND a_193_47.t3 0.00828307f
+C77 VGND a_193_47.t3 0.00828308f
 C78 VGND a_193_47.t4 0.00851241f
 C79 VGND a_193_47.t5 0.00594851f
 C80 VGND a_27_47.n0 0.00866583f
@@ -339,7 +339,7 @@ C118 VGND a_634_159.t2 0.00534529f
 C119 VGND a_634_159.t3 0.00493244f
 C120 VGND a_634_159.t4 0.00415255f
 C121 VGND a_634_159.t5 0.00990484f
-C122 VGND a_891_413.n0 0.00905409f
+C122 VGND a_891_413.n0 0.00905408f
 C123 VGND a_891_413.n1 0.00726479f
 C124 VGND a_891_413.n2 0.0663561f
 C125 VGND a_891_413.n3 0.0260482f
@@ -348,7 +348,7 @@ C127 VGND a_891_413.t1 0.00249667f
 C128 VGND a_891_413.t2 0.00237778f
 C129 VGND a_891_413.t3 0.00249667f
 C130 VGND a_891_413.t4 0.00550284f
-C131 VGND a_891_413.t5 0.00924693f
+C131 VGND a_891_413.t5 0.00924694f
 C132 VNB VPB 1.49072f
 C133 VNB VPWR 0.64938f
 C134 VNB a_1059_315.n0 0.0140156f
@@ -368,7 +368,7 @@ C147 VNB a_193_47.n3 0.046836f
 C148 VNB a_193_47.t0 0.0127315f
 C149 VNB a_193_47.t1 0.0103406f
 C150 VNB a_193_47.t2 0.0102561f
-C151 VNB a_193_47.t3 0.00863827f
+C151 VNB a_193_47.t3 0.00863828f
 C152 VNB a_193_47.t4 0.00887744f
 C153 VNB a_193_47.t5 0.0062036f
 C154 VNB a_27_47.n0 0.0211929f
@@ -420,7 +420,7 @@ C199 VNB a_891_413.t1 0.00229135f
 C200 VNB a_891_413.t2 0.00218224f
 C201 VNB a_891_413.t3 0.00229135f
 C202 VNB a_891_413.t4 0.0050503f
-C203 VNB a_891_413.t5 0.00848649f
+C203 VNB a_891_413.t5 0.0084865f
 C204 VPB VPWR 0.19712f
 C205 VPB a_1059_315.n0 0.011985f
 C206 VPB a_1059_315.n1 0.0178402f
@@ -439,7 +439,7 @@ C218 VPB a_193_47.n3 0.0391962f
 C219 VPB a_193_47.t0 0.0106547f
 C220 VPB a_193_47.t1 0.00865382f
 C221 VPB a_193_47.t2 0.00858315f
-C222 VPB a_193_47.t3 0.00722921f
+C222 VPB a_193_47.t3 0.00722922f
 C223 VPB a_193_47.t4 0.00742936f
 C224 VPB a_193_47.t5 0.00519167f
 C225 VPB a_27_47.n0 0.0158484f
@@ -563,7 +563,7 @@ C342 VPWR a_891_413.t1 0.0022054f
 C343 VPWR a_891_413.t2 0.00210038f
 C344 VPWR a_891_413.t3 0.0022054f
 C345 VPWR a_891_413.t4 0.00486086f
-C346 VPWR a_891_413.t5 0.00816815f
+C346 VPWR a_891_413.t5 0.00816817f
 C347 VPWR a_975_413.t0 0.002605f
 C348 VPWR a_975_413.t1 0.002605f
 C349 a_1017_47.t0 a_891_413.n2 0.00617f
