@@ -312,7 +312,7 @@ moves dfxtp_1 clock-to-Q by −5% to −7% at all five corners, and by −0.4% a
      - The analytic write-1 hold model takes V_a,eff from a DC sweep of the master pull-up
        device found in the extracted netlist. That device now carries ``nrd=0 nrs=0``, so
        swept alone, without its extracted terminal resistors, it has no access resistance.
-       At |V_gs| = |V_ds| = 1.8 V a w = 0.42 µm pfet_01v8_hvt draws 9.1% more current than
+       At ``|V_gs| = |V_ds| = 1.8 V`` a w = 0.42 µm pfet_01v8_hvt draws 9.1% more current than
        with the model default (0.4% at 0.8 V).
      - low
      - The sweep must include the device's extracted terminal resistors up to the anchors of

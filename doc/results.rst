@@ -3,16 +3,16 @@ Results
 
 These are the results of the sample, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_2 and
 sky130_fd_sc_hd__dlxtp_1 at tt_1v80 and tt_0v80. Unless a paragraph names another run, every
-figure comes from one run: ``make cells`` and ``make subset-libraries`` in the work tree on
-the sources of commit 5311787, on the 8-core development machine, whose libraries are the
-ones committed under samples/ by that commit, and ``signoff run
-signoff/sample_committed.toml`` on those committed files. Its characterisation records were
-made in three passes of the same make target. The first pass ran every part. The second and
-third ran after the pulse bench and then the pulse index changed, and took every other
-transient from the simulation cache, which is keyed by the circuit, its parameters and the
-simulator. The tables in results_tables.rst were generated from that build by ``flop-slack
-results``. Costs come from the first pass, whose transients were all simulated, and from the
-CI runs named under Cost.
+figure comes from one run: ``make cells`` and ``make subset-libraries`` in a clone on the
+sources of commit 48ef410, on the 8-core development machine, whose libraries are the ones
+committed under samples/ by commit ffc6709, and ``signoff run signoff/sample_committed.toml``
+on those committed files. The clone had first run ``make cells`` on the sources of commit
+59cafc3 for about ten minutes, and that run was stopped. The simulation cache, which is keyed
+by the circuit, its parameters and the simulator, kept the transients it had made, and the
+run of 48ef410 took those from it and simulated the rest. The tables in results_tables.rst
+were generated from that build by ``flop-slack results``. Costs come from the first pass of
+the full run of commit 5311787, whose transients were all simulated, and from the CI runs
+named under Cost.
 
 Sign-off
 --------
@@ -60,15 +60,20 @@ Sign-off
      - 21 of 21
 
 signoff's liberty check notes one arc left out, dlxtp_1's setup of D at tt_0v80, which is
-listed (below). Its direct runs of delay and slew agree with our tables within 2.9% at every
-item (last table of results_tables.rst). For dfrtp_2's clear arc it ran both CLK levels, and
-our tables lie inside the range it gives or within 0.2% of it. It judged every setup, hold, recovery,
-removal and pulse width roughly, at one grid point each, and all passed. For pulse widths it
-chose the first grid point (10 ps at tt_1v80), where no pulse is clipped.
+listed (below). Its direct runs of delay and slew agree with our tables within 2.81% at every
+item (last table of results_tables.rst). For dfrtp_2's clear arc it ran both CLK levels. Every
+table value of that arc now lies inside the range it gives, but the middle point's delay at
+tt_1v80, 0.05% above it (239.5 ps against 235.7 to 239.4 ps), and each transition sits at the
+top of its range, as each table takes its own slower level. It judged every setup, hold,
+recovery, removal and pulse width roughly, at one grid point each, and all passed. For pulse
+widths it chose the first grid point (10 ps at tt_1v80), where no pulse is clipped.
 
-The median error of delays and slews against the kit's tt_025C_1v80 tables is 6.63% over
-1004 entries of the three cells, against the specification's 10%. dfxtp_1 is furthest, at
-8.49%, as before. By table kind, and as a histogram with the shared bin edges, it is in
+The median error of delays and slews against the kit's tt_025C_1v80 tables is 7.61% over 912
+entries of the three cells, against the specification's 10%. dfxtp_1 is furthest, at 8.49%,
+as before. The run of 5311787 gave 6.63% over 1004 entries. The clear tables at tt_1v80 now
+hold 8 × 8 points instead of 11 × 10, because refinement no longer meets the jumps between
+clock levels that the old tables had, and their entries lay nearer the kit than the median.
+By table kind, and as a histogram with the shared bin edges, the comparison is in
 results_tables.rst. rise_transition is still the kind furthest from the kit, 16.7% slower at
 the median, for the reason given below. signoff puts our constraints 19% from the kit's at the
 median and does not judge them.
@@ -84,10 +89,66 @@ error:
   rise_constraint table by 2524.9 ps against 2071.7 ps (1.22 times).
 
 Eleven written groups still have interval midpoints over the 2% refinement limit after two
-rounds, all within the unseen-point bound. The worst is 2.11 times the limit (dlxtp_1's
-hold_falling rise_constraint at tt_0v80). Each is listed as a ``/refinement`` row, and
-``make check-unseen`` held every written table to them and to its unseen points, 153 points in
-all, every one within its bound.
+rounds, all within the accuracy bound. The worst is 2.11 times the limit (dlxtp_1's
+hold_falling rise_constraint at tt_0v80). Each is listed as a ``/refinement`` row. dfrtp_2's
+clear tables moved from that list at tt_1v80 to it at tt_0v80 (5 midpoints, worst 1.13 times
+the limit), because both now take each table's own worse level. ``make check-unseen`` held
+every written constraint and pulse-width table to its refinement misses and to its unseen
+points, 153 points in all, every one within its bound.
+
+Quarter-step checks
+-------------------
+
+Every quarter-step check passed at both cvs (the quarter-step table of results_tables.rst).
+Of the new bisected checks of recovery, removal, latch setup and the pulse widths, the largest
+move at tt_1v80 was 0.111 ps on dlxtp_1's latch setup, against a limit of 1.781 ps. Most moved
+by nothing there, because both bisections, to a hundredth of the bound, ended on the same
+step. At tt_0v80 the largest was 35.1 ps on dfrtp_2's removal, against a limit of 187.2 ps.
+
+Stays runs
+----------
+
+``scripts/stays_settling.py`` bisects removal and latch hold at the middle point of tt_0v80
+(13.16 ns on both pins) from the flow's records and cache, under three rules: the band alone,
+as at commit 59cafc3, the band with the rest check and six settling times for a rerun, as
+now, and the same with twelve. Its bisection is not seeded, so it need not end on a table's
+own node. It was run once on the build of the full run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - band only
+     - rest, 6 settling times
+     - rest, 12 settling times
+     - bound
+     - reruns with 6
+   * - dfrtp_2 removal_rise
+     - 37.979 ns
+     - 38.143 ns
+     - 38.143 ns
+     - 1.872 ns
+     - 1 of 15 runs
+   * - dlxtp_1 hold_rise
+     - −18.661 ns
+     - −18.169 ns
+     - −18.169 ns
+     - 2.071 ns
+     - 2 of 16 runs
+   * - dlxtp_1 hold_fall
+     - 0.794 ns
+     - 0.794 ns
+     - 0.794 ns
+     - 1.417 ns
+     - none
+
+The rest check moves removal by 0.16 ns and the D-rising latch hold by 0.49 ns, both to the
+safe side, and twelve settling times give the same value as six. The written middle values
+moved the same way, removal from 38.08 to 38.26 ns and the latch hold from −18.66 to
+−18.17 ns. The review of main at 59cafc3 found −18.16 ns with 500 ns more run, which our latch
+hold now meets within 0.02 ns. Its removal, 38.69 ns with 500 ns more, lies 0.43 ns above
+ours, but it also gave 38.59 ns at a normal run's end, where we had 38.08 ns, so most of that
+gap is between its deck and ours and not in the run length.
 
 New arcs
 --------
@@ -98,10 +159,14 @@ values there, but dfrtp_2's recovery, which lets RESET_B release 179 ps after
 the clock edge where the kit allows 220 ps. A removal or latch hold passes only when Q keeps
 its value, so its own rule and the pass-fail rule give the same value.
 
-The clear arc of dfrtp_2 took its CLK side level from the pick of the middle and corner
-points. At tt_1v80 the middle point was slower with CLK low (295.7 against 288.2 ps) and the
-corner with CLK high (1341.6 against 1339.2 ps), so every point ran both levels and took the
-slower. At tt_0v80 both points picked CLK low.
+The clear arc of dfrtp_2 runs both CLK levels at the middle and the corner point and uses one
+level only where it gives the larger value of both tables at both points. At tt_1v80 the
+delay was larger with CLK low at the middle point (295.7 against 288.2 ps) and with CLK high
+at the corner (1341.6 against 1339.2 ps). At tt_0v80 the delay picked CLK low at both, but the
+fall transition picked CLK low at the middle (4524.0 against 3991.5 ps) and CLK high at the
+corner (13253.8 against 11521.1 ps, 15% more). So at both cvs every point ran both levels, and
+each table took its own larger value. At tt_0v80 the library of 59cafc3 had written the CLK
+low transition there.
 
 Every pulse-width table runs over the seven slews of the NLDM index. At tt_1v80 the least
 width at 10 ps slew is 164.6 ps (dfxtp_1, CLK high) and 241.7 ps (CLK low), 169.8 and
@@ -267,30 +332,31 @@ Cost
 
    * - run
      - figure
-   * - first pass of the full run, 8 parallel targets on 8 cores beside other test runs
+   * - first pass of the full run of commit 5311787, 8 parallel targets on 8 cores beside
+       other test runs
      - 83 minutes of wall time. Characterisation parts took 34 000 CPU-seconds: 3956, 7932
        and 2526 s for dfxtp_1, dfrtp_2 and dlxtp_1 at tt_1v80, and 5738, 10055 and 3756 s at
        tt_0v80 (the cost table of the first pass in results_tables.rst)
-   * - ``.ci/run`` on a clean clone of commit 5311787, 6 cores (``taskset -c 2-7``)
-     - 1745 s, green
-   * - the same, 2 cores (``taskset -c 0,1``), with the RESET_B pulse width in the subset and
-       the tests before it
-     - 2860 s, green, 5 minutes over the 45 allowed
-   * - ``.ci/run`` on a clean clone of commit 996575a, 2 cores (``taskset -c 2,3``), without
-       the RESET_B pulse width and with the tests beside the subset
+   * - ``.ci/run`` on a clean clone of commit 996575a, 2 cores (``taskset -c 2,3``), with
+       the tests beside the subset
      - 2619 s, green. ``make test`` took 670 s beside the subset
-   * - ``make test`` in the 2-core run of 5311787
-     - 657 passed and 6 expected failures in 476 s
-   * - ``make test`` in the work tree after the test session shared its extractions
+   * - ``.ci/run`` on a clean clone of commit ffc6709, 2 cores (``taskset -c 0,1``), with the
+       new quarter-step checks and the rest check of stays runs in the subset
+     - 2438 s, green, with ``SIGNOFF PASS`` for both configurations. ``make test`` gave 726
+       passed and 6 expected failures in 620 s beside the subset
+   * - ``make test`` alone on the sources of commit ffc6709, in the clone of the full run
        (``taskset -c 2-7``)
-     - 657 passed and 6 expected failures in 383 s
+     - 726 passed and 6 expected failures in 406 s
 
 The subset's parts are costed one by one in the last table of results_tables.rst, from the
-2-core run of 996575a, which started without a cache. The cost table of the final pass shows
-how few of its transients were simulated again. dfrtp_2's clear arc is
-the dearest part, because at tt_1v80 its side-state pick disagreed and every point ran both
-clock levels. A constraint table costs 16 to 20 runs per grid node, as for dfxtp_1. A
-pulse-width table on seven slews costs about 180 transients, 14 bisection runs a slew and
-side level.
+2-core run of ffc6709, which started without a cache. Its parts took 3803 CPU-seconds against
+about 4250 in the run of 996575a. The quarter-step checks and the reruns of stays runs added
+26 transients to removal, 26 to recovery, 26 to the latch's setup_rise and 14 to the GATE
+pulse width, and dfrtp_2's clear table, with 8 × 8 points instead of 11 × 10, took 401
+transients instead of 683. The clear arc is still the dearest part after recovery, because
+its side-level pick disagrees and every point runs both clock levels. A constraint table
+costs 16 to 20 runs per grid node, as for dfxtp_1. A pulse-width table on seven slews costs
+about 180 transients, 14 bisection runs a slew and side level. The cost table of the full run
+shows how few of its transients were simulated again after the stopped run.
 
 .. include:: results_tables.rst

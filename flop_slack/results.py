@@ -361,10 +361,10 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
                 continue
             counts = record["transients"]
             simulated = counts["simulated"]
-            per_run = counts["simulate_seconds"] / simulated if simulated else float("nan")
+            per_run = f"{counts['simulate_seconds'] / simulated:.2f}" if simulated else "-"
             points = _points(record)
             per_point = f"{record['runs'] / points:.1f}" if points and record.get("runs") else "-"
-            rows.append((cv, cell, part, simulated, counts["hits"], per_point, f"{per_run:.2f}",
+            rows.append((cv, cell, part, simulated, counts["hits"], per_point, per_run,
                          f"{record['seconds']:.0f}"))
         for part in cell_spec(cell).part_names("constraint", "pulse"):
             record = parts.get(f"{part}.unseen")
