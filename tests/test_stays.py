@@ -144,3 +144,13 @@ def test_still_refuses_a_garbled_wave():
         still(time, np.array([0.0, math.nan, 0.0]), 0.5e-9, 2e-9, VDD)
     with pytest.raises(MeasureError):
         still(time[:2], wave, 0.5e-9, 2e-9, VDD)
+
+
+def test_schedule_without_a_settling_time_is_refused():
+    runs = EndingRuns(["rest"])
+    bench = FlopBench(runs, VDD, FO4, Thresholds(), FO4 / 16, LOAD)
+    schedule = bench.constraint_schedule("hold", True, SLEW, SLEW, 50e-12)[0]
+    schedule.settle = 0.0
+    time = np.array([0.0, 0.5 * schedule.stop, schedule.stop])
+    with pytest.raises(ValueError, match="settling time"):
+        bench._stays(time, np.zeros(3), 0.5 * schedule.stop, schedule, 0.0)

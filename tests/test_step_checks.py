@@ -1,10 +1,13 @@
 """Quarter-step checks of recovery, removal, latch setup and pulse widths."""
 
+import math
+
 import pytest
 
 from flop_slack.cells import CELLS, cell as cell_spec
 from flop_slack.characterise import constraint_step_check, pulse_step_check
-from flop_slack.flop import PointError
+from flop_slack.flop import FlopBench, PointError
+from flop_slack.measure import Edge, Thresholds
 
 STEP = 4e-12
 
@@ -82,3 +85,19 @@ def test_new_kinds_carry_a_step_check():
 def test_every_cell_has_a_delay_and_a_constraint_step_check(name):
     kinds = {part.kind for part in cell_spec(name).parts if part.step_checked}
     assert "nldm" in kinds and "constraint" in kinds
+
+
+# garbled bracket width of a pulse bisection
+
+class NeverRuns:
+    def __call__(self, params, step, stop):
+        raise AssertionError("no run may start")
+
+
+@pytest.mark.parametrize("width", [math.nan, math.inf, 0.0, -1e-12])
+def test_garbled_pulse_width_bracket_is_refused(width):
+    # the long pulse runs first, so the stand-in passes it and then must not be called again
+    bench = FlopBench(NeverRuns(), 1.8, 110e-12, Thresholds(), 110e-12 / 16, 3.4e-15)
+    bench.pulse_run = lambda *arguments: (Edge(1, time=400e-12, slew=50e-12), True, 0.0)
+    with pytest.raises(ValueError, match="width"):
+        bench.pulse_point("clock_high", 1.0, 1e-10, guess=200e-12, width=width)
