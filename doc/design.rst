@@ -652,9 +652,11 @@ Each cell is checked at a quarter of the step. The nldm part, and the clear and 
 where a cell has them, re-run two points of their table, the middle slew and middle load and
 the sharpest slew at the lightest load, at a quarter of the step each was taken with. Each
 value must agree within 0.2 ps or 0.5%, whichever is larger. A bisected kind is checked at
-one point. Its part bisects the value once, then again at the step and at a quarter of it, to
-a hundredth of the bound inside a bracket of a tenth of the bound either side of the first
-value. The two must agree within that tenth, and a value outside the bracket is a miss.
+one point. It starts from the table's own value there, the constraint table's node at the
+middle slews or the pulse table's width at the middle slew, and bisects again at the step and
+at a quarter of it, to a hundredth of the bound inside a bracket of a tenth of the bound
+either side of that value. The two must agree within that tenth, and a value outside the
+bracket is a miss.
 
 .. list-table::
    :header-rows: 1

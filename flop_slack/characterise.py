@@ -524,7 +524,8 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
             result["runs"] = table["runs"]
             if part.step_check:
                 result["step_check"] = constraint_step_check(
-                    bench, constraint_slews[1], part.constraint, part.data_rising, part.table)
+                    bench, constraint_slews[1], part.constraint, part.data_rising, part.table,
+                    first=table["middle"])
 
         elif part.kind == "pulse":
             # The least width bends with slew once pulses are clipped, so pulse tables take
@@ -628,7 +629,7 @@ def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2) -> di
             "passfail": {"clock_slew": middle[0] * 1e9, "data_slew": middle[1] * 1e9,
                          "pushout": pushout["value"] * 1e9, "passfail": passfail["value"] * 1e9,
                          "reference_cq": pushout["reference_cq"] * 1e9},
-            "runs": refined["runs"] + passfail["runs"]}
+            "middle": pushout, "runs": refined["runs"] + passfail["runs"]}
 
 
 def delay_step_check(measure, points, keys=NLDM_KEYS):
@@ -646,11 +647,13 @@ def delay_step_check(measure, points, keys=NLDM_KEYS):
     return entries
 
 
-def constraint_step_check(bench, slew, kind="hold", data_rising=False, table="fall_constraint"):
-    """A constraint at the middle slews of both pins, at the step and at a quarter of it."""
+def constraint_step_check(bench, slew, kind="hold", data_rising=False, table="fall_constraint",
+                          first=None):
+    """A constraint at the middle slews of both pins, at the step and at a quarter of it.
+    `first` is the table's own node there, when the table has one."""
     def point(**options):
         return bench.constraint_point(kind, data_rising, slew, slew, **options)
-    return _bisected_step_check(point, bench.step, f"{kind} {table}", slew=slew)
+    return _bisected_step_check(point, bench.step, f"{kind} {table}", first, slew=slew)
 
 
 def pulse_step_check(bench, pulse, level, slew, table):
@@ -661,14 +664,15 @@ def pulse_step_check(bench, pulse, level, slew, table):
                                 level=level)
 
 
-def _bisected_step_check(point, step, quantity, **where):
-    """A bisected value once, then again at `step` and at a quarter of it.
+def _bisected_step_check(point, step, quantity, first=None, **where):
+    """A bisected value (`first`, or bisected here), then again at `step` and at a quarter
+    of it.
 
     Both bisections run to a hundredth of the bound inside a bracket of a tenth of the
     bound either side of the first value, which is all the check allows. A value outside
     that bracket is a miss and widens nothing.
     """
-    first = point()
+    first = first or point()
     bound = first["bound"]
     limit = bound / 10
     tight = bound / 100

@@ -423,24 +423,35 @@ class FlopBench:
         """One run at `margin`: (Q edge after the reference, whether Q ends or stays as the
         kind's rule needs, the reference time that delays count from)."""
         schedule_kind, rule, _ = self._kind(kind)
-        for stretch in (1.0, STAYS_STRETCH):
+
+        def attempt(stretch):
             try:
                 schedule, captured, reference = self.constraint_schedule(
                     schedule_kind, data_rising, clock_slew, data_slew, margin, stretch)
             except ValueError as error:
                 raise PointError(f"{kind} margin {margin:g} s gives no valid stimulus: {error}")
-            waves = self._run(schedule, self.constraint_load, step)
-            time, q = self._q(waves)
+            time, q = self._q(self._run(schedule, self.constraint_load, step))
             found = edge(time, q, self.vdd, captured == 1.0, self.thresholds, reference,
                          schedule.stop)
+            return found, time, q, schedule, captured * self.vdd, reference, reference
+
+        return self._judged(rule, attempt, f"{kind} margin {margin:g} s")
+
+    def _judged(self, rule, attempt, label):
+        """(Q edge, verdict, reference) of `attempt(stretch)`, which runs once and returns
+        (Q edge, time, Q, schedule, Q's target level, start of the stays window, reference).
+
+        A pushout or pass-fail run is judged by where Q ends. A stays run still moving inside
+        its band is run again with STAYS_STRETCH, and fails the point if it still moves."""
+        for stretch in (1.0, STAYS_STRETCH):
+            found, time, q, schedule, target, start, reference = attempt(stretch)
             if rule != "stays":
-                return found, settled(time, q, schedule.stop, captured * self.vdd, self.vdd), \
-                    reference
-            holds = self._stays(time, q, reference, schedule, captured * self.vdd)
+                return found, settled(time, q, schedule.stop, target, self.vdd), reference
+            holds = self._stays(time, q, start, schedule, target)
             if holds is not None:
                 return found, holds, reference
-        raise UnsettledError(f"{kind} margin {margin:g} s: Q still moving inside its band "
-                             f"{STAYS_STRETCH:g} settling times after the last input edge")
+        raise UnsettledError(f"{label}: Q still moving inside its band {STAYS_STRETCH:g} "
+                             f"settling times after the last input edge")
 
     def _stays(self, time, q, start, schedule: Schedule, target: float) -> bool | None:
         """The stays rule: False once Q has left the band around `target`, True when it has
@@ -616,25 +627,22 @@ class LatchBench(FlopBench):
         """Setup: the Q edge after the D edge and whether Q ends at the new value, with D-to-Q
         counted from the D edge. Hold: whether Q stays at the stored value from the D ramp on."""
         schedule_kind, rule, _ = self._kind(kind)
-        for stretch in (1.0, STAYS_STRETCH):
+
+        def attempt(stretch):
             try:
                 schedule, target, closing, moved = self.constraint_schedule(
                     schedule_kind, data_rising, clock_slew, data_slew, margin, stretch)
             except ValueError as error:
                 raise PointError(f"{kind} margin {margin:g} s gives no valid stimulus: {error}")
-            waves = self._run(schedule, self.constraint_load, step)
-            time, q = self._q(waves)
+            time, q = self._q(self._run(schedule, self.constraint_load, step))
             ramp_start = moved - self.thresholds.input_crossing(data_rising) \
                 * self.thresholds.ramp_time(data_slew)
             found = edge(time, q, self.vdd, data_rising, self.thresholds, ramp_start,
                          schedule.stop)
-            if rule != "stays":
-                return found, settled(time, q, schedule.stop, target * self.vdd, self.vdd), moved
-            holds = self._stays(time, q, min(ramp_start, closing), schedule, target * self.vdd)
-            if holds is not None:
-                return found, holds, moved
-        raise UnsettledError(f"{kind} margin {margin:g} s: Q still moving inside its band "
-                             f"{STAYS_STRETCH:g} settling times after the last input edge")
+            return (found, time, q, schedule, target * self.vdd, min(ramp_start, closing),
+                    moved)
+
+        return self._judged(rule, attempt, f"{kind} margin {margin:g} s")
 
     def data_delay_point(self, data_slew: float, load: float, step: float | None = None) -> dict:
         """D-to-Q through the open latch: the enable held high, D rises and then falls."""

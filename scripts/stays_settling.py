@@ -31,7 +31,7 @@ def main():
     cv = config.corner_voltage(arguments.cv)
     where = conditions(cv)
     middle = where.slews[len(where.slews) // 2]
-    print(f"| cell | part | rule | value ns | bound ns | runs | longer runs |")
+    print("| cell | part | rule | value ns | bound ns | runs | longer runs |")
     print("|---|---|---|---|---|---|---|")
     for cell, name, kind, data_rising in PARTS:
         loads = load_index(limits_of(cell, cv)["max_capacitance"])

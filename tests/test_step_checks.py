@@ -101,3 +101,28 @@ def test_garbled_pulse_width_bracket_is_refused(width):
     bench.pulse_run = lambda *arguments: (Edge(1, time=400e-12, slew=50e-12), True, 0.0)
     with pytest.raises(ValueError, match="width"):
         bench.pulse_point("clock_high", 1.0, 1e-10, guess=200e-12, width=width)
+
+
+class SeededBench:
+    """Records the guess of each constraint bisection; the value is 100 ps everywhere."""
+
+    step = STEP
+
+    def __init__(self):
+        self.guesses = []
+
+    def constraint_point(self, kind, data_rising, clock_slew, data_slew, guess=None, **options):
+        self.guesses.append(guess)
+        return {"value": 100e-12, "bound": 20e-12, "reference_cq": 400e-12, "runs": 5}
+
+
+def test_constraint_step_check_starts_from_the_tables_own_node():
+    bench = SeededBench()
+    node = {"value": 101e-12, "bound": 20e-12, "reference_cq": 400e-12}
+    entry, = constraint_step_check(bench, 1e-10, "removal", True, "rise_constraint", first=node)
+    # no bisection of its own at the step before the two checked ones
+    assert bench.guesses == [101e-12, 101e-12]
+    assert entry["passed"] and entry["limit"] == pytest.approx(2e-12)
+    bench = SeededBench()
+    constraint_step_check(bench, 1e-10, "removal", True, "rise_constraint")
+    assert bench.guesses == [None, 100e-12, 100e-12]
