@@ -4,12 +4,15 @@ Results
 These are the results of the sample, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_2 and
 sky130_fd_sc_hd__dlxtp_1 at tt_1v80 and tt_0v80. Unless a paragraph names another run, every
 figure comes from one run: ``make cells`` and ``make subset-libraries`` in a clone on the
-sources of commit 48ef410, on the 8-core development machine, whose libraries are the ones
-committed under samples/ by commit ffc6709, and ``signoff run signoff/sample_committed.toml``
-on those committed files. The clone had first run ``make cells`` on the sources of commit
-59cafc3 for about ten minutes, and that run was stopped. The simulation cache, which is keyed
-by the circuit, its parameters and the simulator, kept the transients it had made, and the
-run of 48ef410 took those from it and simulated the rest. The tables in results_tables.rst
+sources of commit 1ab5183, on the 8-core development machine, whose libraries are the ones
+committed under samples/ by the commit after it, and ``signoff run
+signoff/sample_committed.toml`` on those committed files. The same clone had run ``make
+cells`` twice before: on the sources of commit 59cafc3 for about ten minutes, stopped, and
+then in full on those of commit 48ef410. The simulation cache, which is keyed by the circuit,
+its parameters and the simulator, kept their transients, and the run of 1ab5183 took every
+one it needed again from it. Only its quarter-step checks, which now start from the table's
+own node, simulated anew. Every table and limit it wrote equals that of the run of 48ef410
+to the last digit, and only the recorded input digests differ. The tables in results_tables.rst
 were generated from that build by ``flop-slack results``. Costs come from the first pass of
 the full run of commit 5311787, whose transients were all simulated, and from the CI runs
 named under Cost.
@@ -100,10 +103,10 @@ Quarter-step checks
 -------------------
 
 Every quarter-step check passed at both cvs (the quarter-step table of results_tables.rst).
-Of the new bisected checks of recovery, removal, latch setup and the pulse widths, the largest
-move at tt_1v80 was 0.111 ps on dlxtp_1's latch setup, against a limit of 1.781 ps. Most moved
-by nothing there, because both bisections, to a hundredth of the bound, ended on the same
-step. At tt_0v80 the largest was 35.1 ps on dfrtp_2's removal, against a limit of 187.2 ps.
+No bisected value moved at tt_1v80, because both bisections, to a hundredth of the bound,
+ended on the same step. At tt_0v80 the largest move was 23.4 ps on dfrtp_2's removal, against
+a limit of 187.2 ps, and the new checks of recovery (11.7 ps), the RESET_B pulse (9.8 ps) and
+the GATE pulse (12.1 ps) moved less.
 
 Stays runs
 ----------
@@ -112,7 +115,8 @@ Stays runs
 (13.16 ns on both pins) from the flow's records and cache, under three rules: the band alone,
 as at commit 59cafc3, the band with the rest check and six settling times for a rerun, as
 now, and the same with twelve. Its bisection is not seeded, so it need not end on a table's
-own node. It was run once on the build of the full run above.
+own node. It was run once on the build of the full run of 48ef410, whose removal and latch
+hold records the run of 1ab5183 repeats from the cache.
 
 .. list-table::
    :header-rows: 1
