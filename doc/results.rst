@@ -348,19 +348,25 @@ Cost
        new quarter-step checks and the rest check of stays runs in the subset
      - 2438 s, green, with ``SIGNOFF PASS`` for both configurations. ``make test`` gave 726
        passed and 6 expected failures in 620 s beside the subset
+   * - ``.ci/run`` on a clean clone of commit be24046, 2 cores (``taskset -c 0,1``), with the
+       constraint step checks starting from the table's own node
+     - 2020 s, green, with ``SIGNOFF PASS`` for both configurations. ``make test`` gave 732
+       passed and 6 expected failures in 681 s beside the subset
    * - ``make test`` alone on the sources of commit ffc6709, in the clone of the full run
        (``taskset -c 2-7``)
      - 726 passed and 6 expected failures in 406 s
 
 The subset's parts are costed one by one in the last table of results_tables.rst, from the
-2-core run of ffc6709, which started without a cache. Its parts took 3803 CPU-seconds against
-about 4250 in the run of 996575a. The quarter-step checks and the reruns of stays runs added
-26 transients to removal, 26 to recovery, 26 to the latch's setup_rise and 14 to the GATE
-pulse width, and dfrtp_2's clear table, with 8 × 8 points instead of 11 × 10, took 401
-transients instead of 683. The clear arc is still the dearest part after recovery, because
-its side-level pick disagrees and every point runs both clock levels. A constraint table
-costs 16 to 20 runs per grid node, as for dfxtp_1. A pulse-width table on seven slews costs
-about 180 transients, 14 bisection runs a slew and side level. The cost table of the full run
-shows how few of its transients were simulated again after the stopped run.
+2-core run of be24046, which started without a cache. Its parts took 3080 CPU-seconds, against
+3803 in the run of ffc6709 and about 4250 in the run of 996575a. Against 996575a, the
+quarter-step checks and the reruns of stays runs added 13 transients to removal, 14 to
+recovery, 14 to the latch's setup_rise and 14 to the GATE pulse width, and dfrtp_2's clear
+table, with 8 × 8 points instead of 11 × 10, took 401 transients instead of 683. Starting the
+constraint step checks from the table's node saved 12 to 14 transients in each of them against
+ffc6709. The clear arc is still among the dearest parts, because its side-level pick disagrees
+and every point runs both clock levels. A constraint table costs 16 to 20 runs per grid node,
+as for dfxtp_1. A pulse-width table on seven slews costs about 180 transients, 14 bisection
+runs a slew and side level. The cost table of the full run shows how few of its transients
+were simulated again.
 
 .. include:: results_tables.rst
