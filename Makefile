@@ -11,6 +11,12 @@ SETUP := $(VENV)/installed
 FLOP := $(PYTHON) -m flop_slack.cli
 
 SAMPLE_CVS := tt_1v80 tt_0v80
+# further cvs with their own targets for a voltage sweep, outside `sample`
+SWEEP_CVS ?=
+# WARM=1 seeds each constraint and pulse part from the same part at the cv 0.1 V above
+# (flop_slack/seed.py). That record is read when it is there and is never a prerequisite.
+# `cells` and `ci-sample` clear it, so the committed samples and CI's run cold.
+WARM ?=
 CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtp_1
 SAMPLE_CELLS := $(CELLS)
 EXTRACTED := sky130_fd_sc_hd__inv_1 $(CELLS)
@@ -30,8 +36,9 @@ UNSEEN_sky130_fd_sc_hd__dlxtp_1 := setup_rise setup_fall hold_rise hold_fall pul
 # What the characterisation parts are made from, and what the library step adds. Both
 # lists are the inputs whose SHA-256 each per-cell library records (flop_slack/provenance.py);
 # the command line, gates, merge and result tables are not among them.
-SOURCES := $(addprefix flop_slack/,__init__.py bisect.py cells.py characterise.py config.py flop.py \
-	kit.py measure.py stimulus.py table.py unseen.py) $(wildcard flop_slack/spice/*.py \
+SOURCES := $(addprefix flop_slack/,__init__.py bench.py bisect.py cells.py characterise.py config.py \
+	constraint.py delay.py flop.py kit.py latch.py measure.py pulse.py seed.py stimulus.py table.py \
+	unseen.py) $(wildcard flop_slack/spice/*.py \
 	flop_slack/decks/*.sp) flop_slack/liberty/__init__.py flop_slack/liberty/shipped.py \
 	config/cells.toml config/corners.toml
 LIBRARY_SOURCES := flop_slack/library.py flop_slack/liberty/writer.py flop_slack/provenance.py
@@ -49,7 +56,7 @@ sample: libraries check-unseen check-limits check-pending $(if $(filter $(PINCAP
 
 # every cell at every sample cv, outside CI
 cells:
-	$(MAKE) sample SAMPLE_CELLS="$(CELLS)"
+	$(MAKE) sample SAMPLE_CELLS="$(CELLS)" WARM=
 
 # The CI subset: the parts that .ci/run rebuilds at CI_CV, chosen by measured cost so that
 # CI ends within 45 minutes on 2 cores (doc/results.rst). It holds the clear, recovery,
@@ -67,7 +74,8 @@ ci_overrides = $(foreach cell,$(CI_CELLS),PARTS_$(cell)="$(CI_PARTS_$(cell))" \
 ci-sample: extract
 	mkdir -p $(BUILD)/ci
 	ln -sfn ../extract $(BUILD)/ci/extract
-	$(MAKE) sample BUILD=$(BUILD)/ci SAMPLE_CVS=$(CI_CV) SAMPLE_CELLS="$(CI_CELLS)" $(ci_overrides)
+	$(MAKE) sample BUILD=$(BUILD)/ci SAMPLE_CVS=$(CI_CV) SAMPLE_CELLS="$(CI_CELLS)" WARM= \
+		$(ci_overrides)
 
 # the subset's libraries from the records of a full run, committed under samples/subset/
 subset-libraries: $(foreach cell,$(CI_CELLS),$(BUILD)/char/$(CI_CV)/$(cell).json \
@@ -96,18 +104,22 @@ $(BUILD)/extract/%.spice: $(EXTRACT_SOURCES) | $(SETUP)
 $(BUILD)/char/%/fo4.json: $(BUILD)/extract/sky130_fd_sc_hd__inv_1.spice $(SOURCES) | $(SETUP)
 	$(RUN) $(FLOP) fo4 $*
 
-# one target per cv, cell and part; the slew index scales with FO4 at 1.80 V of the corner,
-# and every part's load index ends at the cell's own top load
+# One target per cv, cell and part; the slew index scales with FO4 at 1.80 V of the corner,
+# and every part's load index ends at the cell's own top load. The part rules are static
+# pattern rules over the part lists, because with a plain pattern make 4.4 takes a missing
+# CELL.PART.unseen.json for a part named PART.unseen and characterises it.
 define cell_rules
-$(BUILD)/char/$(1)/$(2).%.unseen.json: $(BUILD)/char/$(1)/$(2).%.json
+$(foreach part,$(UNSEEN_$(2)),$(BUILD)/char/$(1)/$(2).$(part).unseen.json): \
+		$(BUILD)/char/$(1)/$(2).%.unseen.json: $(BUILD)/char/$(1)/$(2).%.json
 	$$(RUN) $$(FLOP) unseen $(2) $(1) $$*
 
 $(BUILD)/char/$(1)/$(2).load.json: $(BUILD)/extract/$(2).spice $(BUILD)/char/$(1)/fo4.json \
 		$(BUILD)/char/$(call corner_of,$(1))_1v80/fo4.json $(SOURCES)
 	$$(RUN) $$(FLOP) load $(2) $(1)
 
-$(BUILD)/char/$(1)/$(2).%.json: $(BUILD)/char/$(1)/$(2).load.json
-	$$(RUN) $$(FLOP) characterise $(2) $(1) $$*
+$(foreach part,$(PARTS_$(2)),$(BUILD)/char/$(1)/$(2).$(part).json): \
+		$(BUILD)/char/$(1)/$(2).%.json: $(BUILD)/char/$(1)/$(2).load.json
+	$$(RUN) $$(FLOP) characterise $(2) $(1) $$* $$(if $$(filter 1,$$(WARM)),--warm)
 
 $(BUILD)/char/$(1)/$(2).json: $(foreach part,load $(PARTS_$(2)),$(BUILD)/char/$(1)/$(2).$(part).json)
 	$$(FLOP) merge $(2) $(1) --parts $(PARTS_$(2))
@@ -128,7 +140,7 @@ $(BUILD)/lib/$(1).lib: $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/lib/$(1)/$(cell).
 	$$(FLOP) merge-liberty $(1) $(SAMPLE_CELLS)
 endef
 
-$(foreach cv,$(SAMPLE_CVS),$(eval $(call cv_rules,$(cv))))
+$(foreach cv,$(SAMPLE_CVS) $(filter-out $(SAMPLE_CVS),$(SWEEP_CVS)),$(eval $(call cv_rules,$(cv))))
 
 check-unseen: libraries | $(SETUP)
 	$(FLOP) check-unseen $(SAMPLE_CVS)

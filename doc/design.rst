@@ -167,18 +167,31 @@ parts. Paths are under ``build/``.
 check-limits and check-pending, and check-pincap as well when ``PINCAP_CV`` (tt_1v80) is one
 of those cvs. The fo4 and load targets depend on the Makefile's ``SOURCES``, which names only
 the files that decide the numbers: the cell and part lists, the benches, stimuli and decks,
-the ngspice session, measurement, bisection, refinement, the unseen-point check, the kit and
-shipped-Liberty readers and the two configuration files. Every later part depends on its
-cell's load record, so a change to any of those files remakes all that follows. The library
-step depends on ``LIBRARY_SOURCES`` as well, which names its own files (flop_slack/library.py,
-the Liberty writer and flop_slack/provenance.py). The command line, the gates, the merge and
-the result tables are in neither list, so editing them remakes nothing. The extraction depends
-only on its own script, template and kit paths. Every recipe that simulates is prefixed with
-``$(RUN)``, so a cluster run sets ``RUN="srun -n1 -c1"``. For example, the load target of
-tt_0v80 needs ``tt_0v80/fo4.json`` and ``tt_1v80/fo4.json``, because the slew index scales
-with their ratio, and every other part of the cell needs the load record, because its top load
-ends the load index. Records and libraries are written to a temporary name and renamed, and
-make deletes a target whose recipe failed.
+the ngspice session, measurement, the search, refinement and its warm-start seeds, the
+unseen-point check, the kit and shipped-Liberty readers and the two configuration files.
+Every later part depends on its cell's load record, so a change to any of those files remakes
+all that follows. The library step depends on ``LIBRARY_SOURCES`` as well, which names its own
+files (flop_slack/library.py, the Liberty writer and flop_slack/provenance.py). The command
+line, the gates, the merge and the result tables are in neither list, so editing them remakes
+nothing. The extraction depends only on its own script, template and kit paths. Every recipe
+that simulates is prefixed with ``$(RUN)``, so a cluster run sets ``RUN="srun -n1 -c1"``.
+For example, the load target of tt_0v80 needs ``tt_0v80/fo4.json`` and ``tt_1v80/fo4.json``,
+because the slew index scales with their ratio, and every other part of the cell needs the
+load record, because its top load ends the load index. Records and libraries are written to a
+temporary name and renamed, and make deletes a target whose recipe failed. The part and
+unseen-point targets are static pattern rules over each cell's part lists, because with a
+plain pattern make 4.4 takes a missing ``CELL.PART.unseen.json`` for a part named
+``PART.unseen``.
+
+A voltage sweep names its further cvs in ``SWEEP_CVS``. They get the same targets as the
+sample cvs but are not part of ``make sample``, so
+``make build/char/tt_0v70/sky130_fd_sc_hd__dfxtp_1.json SWEEP_CVS=tt_0v70`` builds one cell's
+records at 0.70 V. With ``WARM=1`` each part is characterised with ``--warm`` and seeds its
+constraint and pulse-width searches from the same part 0.1 V above, when that part passed
+there (``flop_slack/seed.py``). The record above is read if it is present and is never a
+prerequisite, so a part whose seed is missing runs cold and says so in its record.
+``make cells`` and ``make ci-sample`` clear ``WARM``, and the committed samples and CI are
+therefore always characterised cold.
 
 The liberty step deletes the cell's library and outcome before it writes them, so a cell
 that misses after it once passed leaves no library behind. merge-liberty
@@ -305,16 +318,24 @@ within 10% of the swing of its target value.
 Flop testbench
 --------------
 
+The bench is split by arc kind. ``flop_slack/bench.py`` holds what every kind shares (pins,
+clock trains, runs, Q edges, pin charge), and ``delay.py``, ``constraint.py``, ``pulse.py``
+and ``latch.py`` each add one kind's schedules and searches. ``FlopBench`` and ``LatchBench``
+in ``flop_slack/flop.py`` are made of them.
+
 The clock starts low and its first rising ramp starts 4 FO4 into the run. That first edge
-stores the old value, and the second rising edge is the one measured. All offsets and
-clock-to-Q are taken from the second edge's input-threshold crossing, which
-``constraint_reference()`` in ``flop_slack/flop.py`` names in one place. After every measured
-edge Q gets a settling time of 6 FO4, plus 0.25 FO4 for each femtofarad on Q, plus the clock
-ramp. The margin that is not being measured is held at the long margin of 20 FO4.
+only stores the old value, so it is a fast edge (2 FO4 slew) and Q gets its settling time
+after it. The second rising edge is the one measured, with the table's clock slew, as is the
+falling edge before it. All offsets and clock-to-Q are taken from the second edge's
+input-threshold crossing, which ``constraint_reference()`` in ``flop_slack/bench.py`` names
+in one place. After every measured edge Q gets a settling time of 6 FO4, plus 0.25 FO4 for
+each femtofarad on Q, plus the clock ramp. The margin that is not being measured is held at
+the long margin of 20 FO4.
 
 A clock-to-Q point uses the table's clock slew and load. D rises the long margin before the
 second edge and falls the long margin before the third, with a slew of 2 FO4, so both D edges
-lie in low phases of the clock. Q rises at the second edge and falls at the third. Each Q edge
+lie in low phases of the clock. The clock stays high for the settling time after the second
+edge, so D falls once the clock is low again. Q rises at the second edge and falls at the third. Each Q edge
 must have exactly one crossing and settle within the settling time. A point that has not
 settled runs once more with twice the settling time, and fails if it still has not. The
 latch runs the same schedule with GATE as its clock, and there a D edge in the low phase
@@ -350,17 +371,19 @@ the second edge, and the moved edge takes it back.
 
 The clock's low phase, and for hold the end of the run, stretch with the margin, so every data
 edge lies in the low phase before the measured edge or after it. Q is loaded by the third
-point of the load index.
+point of the load index. A setup or recovery run under the pushout rule ends 1.05 times the
+reference plus the settling time after the measured edge, where that is shorter than the
+settling time plus the clock ramp, because a Q that crosses later fails anyway.
 
 A constraint run passes when Q has exactly one crossing after the second edge, has settled to
 the value it must store at the end of the run, and shows a clock-to-Q of at most 1.05 times
 the reference. The reference is the same run with the long margin, and it must pass itself or
 the point fails. This is the pushout criterion of "A timing characteristic model of flip-flops
 operating over a wide voltage range", section 3.1. Beside it, at the middle point of each
-constraint table, a second bisection applies the pass-fail rule, which asks only that Q has
+constraint table, a second search applies the pass-fail rule, which asks only that Q has
 settled to the value it must store at the end. The pass-fail margin is kept in the record and
 never written to Liberty. For removal and latch hold, whose own rule already asks only that Q
-keeps its value, the two bisections apply the same test.
+keeps its value, the two searches apply the same test.
 
 Clear flop testbench
 --------------------
@@ -502,7 +525,7 @@ settled at the new value at the end of the run. The long pulse must pass itself 
 fails. The width is taken between the input-threshold crossings of the pulse's two edges,
 which keep the table's slope. A full pulse reaches the rail, which at 50% thresholds takes a
 width of at least one ramp time. A narrower pulse is a clipped triangle, whose edges turn
-back before the rail, and its peak is kept in the record. The width is bisected between the
+back before the rail, and its peak is kept in the record. The width is searched between the
 long pulse and the narrowest pulse whose peak lies 1% of the swing past both thresholds, to a
 tenth of the bound, and a cell that still works at that narrowest pulse fails the point. The
 table takes the largest width over the side levels at each slew.
@@ -570,25 +593,49 @@ middle point with the normal wait and with 500 ns more, about five more settling
 the value moved by 0.10 ns, about half of a bisection step (0.19 ns there). Our own runs of
 the same point with six and with twelve settling times are in doc/results.rst (Stays runs).
 
-Bisection
----------
+Search
+------
 
-``flop_slack/bisect.py`` first simulates both ends of the bracket. If the ends give reversed
-results the point fails. If both pass or both fail, the wrong end is moved away from the
-other, doubling the bracket width, up to 12 times. The bracket is then halved until it is no
-wider than the tolerance, within 30 halvings, and the passing end is the result. The
-tolerance is a tenth of the bound, where the bound at a point is the larger of 2 ps and 5% of
-the reference clock-to-Q there. A point that cannot be bracketed or does not converge fails
-with its history, and its arc is left out of the library. A tolerance, bracket end, width or
-guess that is not a finite number, a tolerance or width that is not positive, and a reference
-clock-to-Q that is not a positive finite number are refused before any run, so a garbled
-number never gets the 2 ps floor.
+A constraint or a pulse width is found on the offset by ``search`` in
+``flop_slack/bisect.py``. Like a bisection it ends with a passing run and a failing run at
+most one tolerance apart, both simulated, and the passing end is the value. The tolerance is
+a tenth of the bound, where the bound at a point is the larger of 2 ps and 5% of the
+reference clock-to-Q there. What differs is where the runs go. Under the pushout rule each
+run also gives a distance, Q's delay less 1.05 times the reference, as a share of the
+reference, which is negative on the passing side. The next run goes where the straight line
+through the nearest passing and failing distances crosses zero, a quarter tolerance towards
+the side that would close the bracket, so a good estimate closes it in one run. With a
+distance on one side only, the slope of the neighbouring node's final bracket gives the
+estimate. Without one the search halves, and it also halves when two runs have not halved
+the bracket. Stays and pass-fail runs give no distance, so those searches halve.
 
-Without a seed the bracket runs from the long margin to minus half of it. A seeded bracket
-spans the seed plus and minus the larger of 0.5 FO4 and three bounds, with its failing end no
-lower than minus half the long margin. The seed is the neighbouring point of the same row (or
-the row before) while a table is first filled, the coarse table's interpolated value for
-refined and unseen points, and the pushout value for the pass-fail bisection.
+The first run is at the guess. A side not yet found is looked for within four tolerances of
+the guess, or eight times that where a distance places the run, and that reach doubles on
+every miss, up to 12 times. It never goes below minus half the long margin (a constraint) or
+the narrowest pulse the bench drives (a width). Without a guess the search starts at the long
+margin and reaches down to that floor. Runs already made at the point with the same rule and
+reference are used and not run again. A point whose runs pass below a failing one, that
+cannot be bracketed, or that does not converge within 42 runs fails with its history, and
+its arc is left out of the library. A tolerance, width or guess that is not a finite number,
+a tolerance or width that is not positive, and a reference clock-to-Q that is not a positive
+finite number are refused before any run, so a garbled number never gets the 2 ps floor.
+
+A constraint node's guess is, in this order, the runs of the refinement check made at that
+point, which bracket it within the refinement limit, the coarser table's interpolated value
+on a refill, the warm-start seed, and a straight line through the two nodes before it on its
+grid line (the data-slew axis first). The pass-fail search starts at the pushout value, the
+unseen points at the written table's value, and a pulse width from a line through the widths
+at the two slews before it. The pin-capacitance check keeps the plain bisection of
+``bisect``.
+
+**References.** The pushout reference is the run at the long margin. In a constraint table,
+at the bench step, the references at the least and the greatest slew of the other axis are
+run first, for a flop the data slews at one clock slew and for the latch the GATE slews at
+one D slew, because the latch's D-to-Q follows its D slew. If the two agree within a
+hundredth of the bound, a tenth of the tolerance, the run at the least slew serves every
+point between them. Otherwise each point runs its own. The record keeps every decision with
+both values. A step check at a quarter of the step, and a point outside the span, always run
+their own reference.
 
 Grids
 -----
@@ -622,11 +669,13 @@ round is checked too. Each table gets at most two rounds.
 
 In an NLDM table a trial is one clock-to-Q run (a clear or D-to-Q run in those tables),
 compared for every table of the group with 2% of the direct value. In a constraint table a
-trial is a bracket test: the reference run at that point gives the limit, 2% of its clock-to-Q
+trial is a bracket test: the reference at that point gives the limit, 2% of its clock-to-Q
 or 1 ps, and the point passes when a run at the interpolated value plus the limit passes and
-one at the value minus the limit fails, three transients in all. A miss is bisected as a node
-would be, seeded at the interpolated value, to a tenth of the bound, and that value becomes
-the node when its middle joins the grid, so no point is bisected twice.
+one at the value minus the limit fails. A failing run above already decides a miss, so the
+run below is then not made. A miss is searched as a node would be, from the trial's own
+runs, to a tenth of the bound, and that value becomes the node when its middle joins the
+grid, so no point is searched twice. A trial that passed leaves a bracket of twice the limit,
+from which a node added there later starts.
 
 The misses left after the last round were never nodes, so they are points the fit never saw.
 One whose error, against the table as written, exceeds the accuracy bound (2 ps or 5% of
@@ -646,17 +695,18 @@ transition with only a few steps at tt 0.80 V.
 
 Lightly loaded output edges are several times faster than the FO4 stage. A clock-to-Q point
 whose faster output transition spans fewer than 10 steps is therefore run again at a tenth
-of that transition.
+of that transition. The next point at the same load starts at that finer step, and a load
+goes back to the bench step once a run shows that the bench step would resolve it.
 
 Each cell is checked at a quarter of the step. The nldm part, and the clear and data parts
 where a cell has them, re-run two points of their table, the middle slew and middle load and
 the sharpest slew at the lightest load, at a quarter of the step each was taken with. Each
-value must agree within 0.2 ps or 0.5%, whichever is larger. A bisected kind is checked at
+value must agree within 0.2 ps or 0.5%, whichever is larger. A searched kind is checked at
 one point. It starts from the table's own value there, the constraint table's node at the
-middle slews or the pulse table's width at the middle slew, and bisects again at the step and
-at a quarter of it, to a hundredth of the bound inside a bracket of a tenth of the bound
-either side of that value. The two must agree within that tenth, and a value outside the
-bracket is a miss.
+middle slews or the pulse table's width at the middle slew, and searches again at the step
+and at a quarter of it, to a hundredth of the bound within a tenth of the bound either side
+of that value. The two must agree within that tenth, and a value outside that reach is a
+miss.
 
 .. list-table::
    :header-rows: 1
@@ -681,6 +731,98 @@ bracket is a miss.
 A miss leaves the whole cell out of the library. So does a part that should carry a check
 and has none, which happens when the part failed before its check was made
 (``library.merge_cell``).
+
+Windows
+-------
+
+Each run is as long as its measurement needs. The waits below were cut from longer ones, and
+``tests/test_windows.py`` doubles each at one point per kind (tt, 1.80 V, 100 ps slews, or a
+1.5 ns clock slew where the cut only acts on slow clocks, 3.4 fF on Q). The value, searched
+to a thousandth of the bound, must move by less than a hundredth of the bound, which is a
+tenth of the search tolerance. Delays and transitions must move by less than a hundredth of
+their own bound. ``Bench.windows`` scales each wait for that test and is 1 otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - window
+     - now
+     - was
+     - doubled at
+   * - store
+     - fast first edge (2 FO4), then the settling time
+     - first edge at the table's clock slew, then the settling time and the clock ramp
+     - setup_rise and hold_fall of dfxtp_1, recovery_rise and removal_rise of dfrtp_2, the
+       nldm of dfxtp_1 and dlxtp_1
+   * - wait
+     - a setup or recovery run under the pushout rule ends 1.05 times the reference plus the
+       settling time after the edge, where that is shorter
+     - the settling time plus the clock ramp
+     - setup_rise of dfxtp_1 and recovery_rise of dfrtp_2, at a 1.5 ns clock slew
+   * - hold
+     - the clock's high phase after the first measured clock-to-Q edge is the settling time
+     - the larger of the settling time and the long margin
+     - the nldm of dfxtp_1 and dlxtp_1
+   * - move
+     - D moves 2 FO4 after the clock has settled, in both CLK pulse runs
+     - the long margin after it
+     - both CLK pulses of dfxtp_1
+
+The latch's open time was not cut. With the same cut as the flop's storing cycle, doubling it
+moved dlxtp_1's setup_rise by 0.21 ps, over a hundredth of its 17.6 ps bound. Hold runs,
+pass-fail runs and stays runs keep their full wait after the edge, because a late change of
+Q there decides the verdict.
+
+Warm start
+----------
+
+A cv runs cold, or warm from the cv 0.1 V above it on the same corner (``make WARM=1``,
+``flop_slack/seed.py``). A warm part starts from the same base grid as a cold one, the slew
+axes scaled by FO4 and the load axis rebuilt to its own limit at this cv. It takes the same
+part's table at the cv above, read by OpenSTA's interpolation at the slews divided by r and
+multiplied by r, the ratio of this cv's FO4 to that of the cv above, as the guess of each
+node and of each pulse width. Refinement, pass-fail, the step checks and the unseen-point
+gate run in full, so a poor seed costs runs and never accuracy. The record says where its
+seeds came from, or that it ran cold and why, and keeps the seed error of every seeded node
+in tolerances (median and largest).
+
+A seed is used only when the part passed above: no failure in its record, every step check
+passed, and its unseen-point record, where one exists, passed. Otherwise the part runs cold.
+1.80 V and the off-grid kit voltages have no cv above on the grid and run cold. A seed file
+that cannot be read as a record (bad JSON, a missing key, shapes that do not match, numbers
+that are not finite, an FO4 that is not positive) fails the part, which never falls back to
+a cold run silently.
+
+A warm cv cannot cost less than a floor set by the search rules. Everything other than the
+node searches takes no seed: NLDM and clear tables, references, refinement trials, misses,
+pass-fail, step checks, unseen points and model loads. A search needs a passing and a
+failing run however good its guess, so a seeded node costs at least two runs, and three
+where the seed error exceeds a quarter tolerance, which the measured errors show for most
+nodes. The floor of a warm cv is therefore its measured CPU less the node runs above two
+per seeded node, at its measured seconds per transient, and doc/results.rst gives it beside
+the target.
+
+Cost
+----
+
+Every part and unseen-point record keeps its CPU seconds (one process, one thread, so wall
+time is CPU time), the transients simulated and the cache hits, the time steps per
+simulated transient, and the simulated transients by role: reference, node, check, miss,
+passfail, step_check, delay, pulse and unseen. ``flop-slack results`` tables them per part,
+and ``flop-slack budget`` estimates one corner's sweep of ten cells from them, as five times
+dfxtp_1 plus dfrtp_2 plus dlxtp_1 per cv (sdfxtp_1 and edfxtp_1 costed as twice dfxtp_1, the
+five combinational cells not costed yet), cold cvs at the mean cold cost and warm cvs at the
+measured warm share, over 8 cores. ss holds five cold cvs (1.80 V and four kit voltages) and
+15 warm ones. The row ``flop-slack:budget:sweep-cost`` in signoff/pending holds that estimate
+until it is within 2 hours.
+
+A constraint table cannot reach an average of 7 simulated transients per grid node under the
+refinement rules. Every interval middle of every grid line is a trial of two runs, which on
+an n by n grid is 2(n - 1)/n trials a node, 1.6 on 5 by 5, and the trials of earlier rounds,
+whose middles became nodes, add about half as many again. That is about 4.3 runs a node
+before any node is searched, each node then needs at least two runs and usually three or
+four, and each miss costs two or three more. doc/results.rst gives the measured figure.
 
 Unseen-point gate
 -----------------

@@ -725,7 +725,8 @@ code of 59cafc3, which was checked by running the new tests against that tree.
      - tests/test_gates.py ``test_flop_transition_takes_the_slower_edge``,
        ``test_limit_gate_counts``; tests/test_flop.py
        ``test_gate_pulse_moves_d_while_the_latch_is_closed``,
-       ``test_guess_starts_the_bracket_either_side_of_it``; tests/test_measure.py
+       ``test_guess_starts_the_search_at_it_and_reaches_width_below`` (renamed when the
+       search replaced the bisection); tests/test_measure.py
        ``test_each_output_edge_is_timed_at_its_own_threshold``; tests/test_liberty.py
        ``test_brace_or_quote_in_a_comment_does_not_end_the_cell``; tests/test_library.py
        ``test_left_out_refinement_group_reports_its_error_and_bound``; tests/test_pincap.py
@@ -739,3 +740,143 @@ code of 59cafc3, which was checked by running the new tests against that tree.
        doc/design.rst, the test time in doc/results.rst and F2 above name their runs, and
        F2's cover is now ``make check-inputs``.
      - Read, not tested.
+
+Review of the cost plan
+-----------------------
+
+The cost work changed the measurement method, so one reviewer who saw only the
+specification and the changed plan (the search, node guesses, the shortened trial, shared
+references, the cut windows, the warm start, the NLDM step and the cost records) looked for
+faults in it. The reviewer read those two and the rest of the plan and ran nothing, so its
+figures are worked by hand. The plan's own review of the warm start, S1 to S5, is listed
+first with what now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A warm start as a make prerequisite lets one failed part end a corner.
+     - high
+     - A seed is read when present and is never a prerequisite. A part uses it only when the
+       same part passed above, its unseen-point record included, and runs cold otherwise,
+       saying why in its record. ``make cells`` and ``make ci-sample`` clear ``WARM``.
+     - tests/test_seed.py ``test_part_that_failed_above_is_refused``,
+       ``test_cold_without_a_record_above``, ``test_cold_without_an_unseen_record_above``,
+       ``test_garbled_record_fails``, ``test_characterise_runs_cold_by_default``.
+   * - S2
+     - The sweep budget was half of what the measured costs give.
+     - high
+     - ``flop-slack budget`` estimates one corner's sweep from the measured part costs, and
+       the row ``flop-slack:budget:sweep-cost`` holds its figure.
+     - tests/test_budget.py ``test_estimate_by_hand``, ``test_either_side_of_the_goal``.
+   * - S3
+     - An eighth is below the floor that the search rules set.
+     - medium
+     - The floor is worked out in doc/design.rst (Warm start) and its figure is in
+       doc/results.rst beside the target.
+     - Read, not tested.
+   * - S4
+     - The off-grid kit cvs make a per-voltage verdict raise.
+     - medium
+     - Not built yet, because no per-voltage verdict exists. It stands with
+       ``flop-slack:unbuilt:sweep``. The seeds already treat off-grid cvs as cold.
+     - tests/test_seed.py ``test_no_cv_above``.
+   * - S5
+     - An inherited index scales the load axis and only grows.
+     - medium
+     - A warm part builds the same base grid as a cold one and takes only the values of the
+       part above, read at its own points.
+     - Read in ``characterise.flop_part``, which passes the same slews and loads whether it
+       runs warm or cold; ``test_constraint_seed_off_the_grid_in_the_last_interval`` holds
+       the reading.
+   * - T1
+     - With every cost target met exactly, one ss sweep of 5 cold and 15 warm cvs costs
+       about 32.7 CPU-hours, about 4.1 hours on 8 cores, twice the goal. The plan's "6.2 to
+       7.4 CPU-hours" for ten cells does not follow from its own rows (6.2 hours is three
+       dfxtp_1, not five).
+     - high
+     - The budget row stays with the measured estimate and says that the targets alone do
+       not reach the goal. The estimate counts model loads and unseen points, which sit in
+       the part records' CPU seconds.
+     - signoff/pending ``flop-slack:budget:sweep-cost``; doc/results.rst (Cost).
+   * - T2
+     - Seven runs per node cannot be reached under the refinement rules: the trials alone
+       cost about 4.3 runs a node, and a warm seed shortens only the node searches.
+     - high
+     - The figure counts every simulated transient of a part over its final nodes, and
+       doc/design.rst (Cost, Warm start) works out both floors.
+     - Read, not tested; the measured figures are in doc/results.rst.
+   * - T3
+     - A guess above the storing edge could end a search on the wrong boundary, with the
+       pass below the fail.
+     - high
+     - The setup schedule's low phase grows with the margin, so the data edge never
+       precedes the storing edge. A guess is still clamped to the long margin, and a pass
+       below a fail fails the point.
+     - tests/test_references.py ``test_guess_above_the_long_margin_starts_there``;
+       tests/test_search.py ``test_a_pass_below_a_fail_is_refused``.
+   * - T4
+     - Known runs matched only on point, rule and reference could hand a doubling or stays
+       rerun its own earlier runs.
+     - high
+     - Known runs are passed by hand only from a trial to the node or miss at the same point
+       of the same table, on the same bench. A doubled window is a new bench, a stays rerun
+       happens inside one run's judgement, and every run is a cache entry keyed by all its
+       parameters. The step checks search to a hundredth of the bound, ten steps inside
+       their limit.
+     - tests/test_windows.py (each doubled value comes from a new bench).
+   * - T5
+     - The doubling test at 1.80 V and 100 ps does not reach the setup wait cut, and nothing
+       tried 0.80 V or slow slews.
+     - high
+     - The wait is doubled at a 1.5 ns clock slew, and the storing cycle, the wait and the
+       clock-to-Q high phase are doubled again at 0.80 V at the top of the slew index with
+       a heavy load.
+     - tests/test_windows.py ``test_doubled_window_leaves_the_constraint_at_0v80``,
+       ``test_doubled_wait_leaves_the_delays_at_0v80``.
+   * - T6
+     - A reference error moves the pushout boundary by 1.05 times the error over the slope
+       of clock-to-Q against margin, which can be several times the error.
+     - medium
+     - The share test is taken in constraint units, with the slope of the nearest node
+       searched so far, and no reference is shared before one is known. The long margin is
+       unchanged, and where the two ends disagree each point keeps its own reference.
+     - tests/test_references.py ``test_reference_share_just_inside_and_just_past_its_limit``,
+       ``test_no_sharing_before_any_slope_is_known``.
+   * - T7
+     - The pushout distance is flat at -0.05 far on the passing side and grows without limit
+       near metastability, which stalls a straight-line step.
+     - medium
+     - Distances outside -0.045 to 0.5 place nothing, and the search halves whenever two
+       runs have not halved the bracket.
+     - tests/test_references.py ``test_distance_outside_its_band_places_nothing``;
+       tests/test_search.py ``test_a_wild_distance_falls_back_to_halving``.
+   * - T8
+     - A hold seed scaled by the FO4 ratio can miss by about 20 tolerances, because hold is a
+       difference of delays.
+     - medium
+     - Each seeded guess is moved by the error of the last seeded node of the table, and
+       every seed error is recorded. The same misses still refine again at each cv, as S5
+       asks.
+     - tests/test_references.py ``test_seeded_table_records_its_seed_error``.
+   * - T9
+     - A seed was used when the unseen-point record above was missing, and a seed from older
+       code is used without notice.
+     - medium
+     - A missing unseen-point record runs the part cold. An older seed is only a guess, and
+       its cost, not its value, is what it can change. That is named here, not built.
+     - tests/test_seed.py ``test_cold_without_an_unseen_record_above``.
+   * - T10
+     - Cost records could be flattered by cache hits, leave out model loads and unseen
+       points, and be compared across different machine loads.
+     - medium
+     - Every cost figure comes from builds started with an empty cache, the part's CPU
+       seconds span the whole part with its model load, unseen records carry their own
+       cost, and the old and new code ran side by side on the same cores.
+     - doc/results.rst (Cost) names the runs.

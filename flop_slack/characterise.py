@@ -12,9 +12,10 @@ import numpy as np
 from . import config
 from .cells import Cell, Part, bench_pins, cell as cell_spec
 from .flop import FlopBench, LatchBench, PointError, pin_capacitances
+from .seed import SeedError, part_seed
 from .liberty import shipped
 from .measure import Thresholds, edge
-from .spice.session import Session, SpiceError
+from .spice.session import Session, SpiceError, empty_counts
 from .table import bilinear
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -26,6 +27,9 @@ LOAD_FIRST = 0.5e-15
 TOP_LOAD_GUESS = 10e-15
 TOP_LOAD_RUNS = 8
 STEPS_PER_FO4 = 16
+# Constraint and pulse-width searches run at twice the clock-to-Q step; their quarter-step
+# checks hold that step (doc/design.rst, Time step).
+SEARCH_STEPS_PER_FO4 = 8
 REFINE_PCT, REFINE_PS = 2.0, 1.0
 NOMINAL_VOLTS = 1.8
 
@@ -267,7 +271,7 @@ def refine(node, check, index_1, index_2, keys, rounds):
         coarse = (tables, grid[1], grid[2])
         grid = {axis: sorted(set(grid[axis]) | set(added[axis])) for axis in (1, 2)}
         tables = fill(coarse)
-    remaining = [{k: v for k, v in miss.items() if k not in ("passed", "runs")}
+    remaining = [{k: v for k, v in miss.items() if k not in ("passed", "runs", "probes")}
                  for miss in misses]
     return {"index_1": grid[1], "index_2": grid[2], "tables": tables, "nodes": nodes,
             "rounds": history, "remaining": remaining, "runs": runs}
@@ -326,13 +330,20 @@ def refine_nldm(measure, index_1, index_2, rounds=2, keys=NLDM_KEYS) -> dict:
 
 
 # flop characterisation parts
-def time_step(record: dict) -> float:
+def time_step(record: dict, steps: float = STEPS_PER_FO4) -> float:
     """Maximum transient step: a sixteenth of FO4, or of the faster FO4 output edge.
 
     Near threshold the hvt pull-up sets FO4 while the nfet pull-downs stay several times
     faster, and FO4/16 alone resolves their edges too coarsely.
     """
-    return min(record["fo4"], record["rise_slew"], record["fall_slew"]) / STEPS_PER_FO4
+    return min(record["fo4"], record["rise_slew"], record["fall_slew"]) / steps
+
+
+def bench_step(where: Conditions, part: Part | None) -> float:
+    """The step of a part's bench: searched kinds take twice the clock-to-Q step."""
+    if part is not None and part.kind in ("constraint", "pulse"):
+        return time_step(where.fo4, SEARCH_STEPS_PER_FO4)
+    return where.step
 
 
 def limits_of(cell: str, cv: config.CornerVoltage) -> dict:
@@ -357,10 +368,17 @@ def flop_bench(cell: str, where: Conditions, constraint_load: float | None = Non
     def simulate(params, step, stop):
         return session.run(params, step, stop, saved)
 
+    def on_role(name):
+        session.role = name
+
     data, held = bench_pins(spec, part or spec.part("nldm"))
     kind = LatchBench if spec.latch else FlopBench
-    bench = kind(simulate, where.cv.volts, where.fo4["fo4"], where.thresholds, where.step,
-                 constraint_load=constraint_load, clock_pin=spec.clock, data_pin=data, held=held)
+    bench = kind(simulate, where.cv.volts, where.fo4["fo4"], where.thresholds,
+                 bench_step(where, part),
+                 constraint_load=constraint_load, clock_pin=spec.clock, data_pin=data, held=held,
+                 on_role=on_role)
+    if part is not None and part.kind == "constraint":
+        bench.shared_span = (where.slews[0], where.slews[-1])
     return bench, session
 
 
@@ -457,24 +475,41 @@ def slowest(measure, states, keys):
     return at
 
 
-def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
+def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False) -> dict:
+    """One part's record. A warm part takes its search starts from the same part at the cv
+    0.1 V above where that part passed (seed.part_seed), and runs cold otherwise."""
     spec = cell_spec(cell)
     part = spec.part(name)
     if part.kind == "load":
         raise ValueError("the load part is made by load_part")
+    started = time.time()
     where = conditions(cv)
     slews = list(where.slews)
     result = {"cell": cell, "cv": cv.name, "part": name, "fo4": where.fo4["fo4"],
-              "step": where.step, "failed": []}
+              "step": bench_step(where, part), "failed": [],
+              "start": {"seeded_from": None, "reason": "cold"},
+              "seconds": 0.0, "transients": empty_counts()}
+
+    # seeds from the cv above, never a prerequisite
+    seeds = {}
+    if warm:
+        try:
+            found = part_seed(cell, name, cv, BUILD / "char")
+        except SeedError as error:
+            result["failed"].append(part_failure(spec, part, f"seed: {error}"))
+            result["seconds"] = time.time() - started
+            return result
+        result["start"] = {"seeded_from": found["seeded_from"], "reason": found["reason"]}
+        seeds = found["tables"] if found["seeded_from"] else {}
 
     # every part stands on the load index, so a failed top load fails them all
     try:
         loads = load_index(limits_of(cell, cv)["max_capacitance"])
     except PointError as error:
         result["failed"].append(part_failure(spec, part, str(error)))
+        result["seconds"] = time.time() - started
         return result
     bench, session = flop_bench(cell, where, constraint_load=loads[2], part=part)
-    started = time.time()
     result["constraint_load"] = bench.constraint_load
     constraint_slews = [slews[0], slews[3], slews[6]]
     label = {"pin": part.pin, "related_pin": part.related, "timing_type": part.timing_type}
@@ -500,7 +535,8 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
                 chosen = [pick["state"]] if pick["state"] is not None else list(states)
                 measure = slowest(clear_at, chosen, keys)
 
-            refined = refine_nldm(measure, slews, loads, keys=keys)
+            with bench.role("delay"):
+                refined = refine_nldm(measure, slews, loads, keys=keys)
             result["arcs"] = [{
                 **label,
                 "tables": {key: {"index_1": _ns(refined["index_1"]),
@@ -509,12 +545,13 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
                 "refinement": {"delay": refinement_record(refined, 1e9, 1e12)}}]
             result["runs"] = refined["runs"]
             # middle and fastest points
-            result["step_check"] = delay_step_check(measure, [(slews[3], loads[3]),
-                                                              (slews[0], loads[0])], keys)
+            with bench.role("step_check"):
+                result["step_check"] = delay_step_check(measure, [(slews[3], loads[3]),
+                                                                  (slews[0], loads[0])], keys)
 
         elif part.kind == "constraint":
             table = constraint_table(bench, part.constraint, part.data_rising, constraint_slews,
-                                     constraint_slews)
+                                     constraint_slews, seed=seeds.get(part.table))
             result["arcs"] = [{**label,
                                "tables": {part.table: {k: table[k] for k in
                                                        ("index_1", "index_2", "values")}},
@@ -522,17 +559,25 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
                                "refinement": {part.table: table["refinement"]}}]
             result["passfail"] = [dict(table["passfail"], table=part.table)]
             result["runs"] = table["runs"]
+            result["seed_error"] = {part.table: table["seed_error"]}
+            result["references"] = [
+                {"kind": kind, "data_rising": rising, "held_slew": held * 1e9,
+                 "low": entry["low"] * 1e9, "high": entry["high"] * 1e9,
+                 "gain": entry["gain"], "shared": entry["shared"]}
+                for (kind, rising, held), entry in sorted(
+                    getattr(bench, "reference_log", {}).items())]
             if part.step_check:
-                result["step_check"] = constraint_step_check(
-                    bench, constraint_slews[1], part.constraint, part.data_rising, part.table,
-                    first=table["middle"])
+                with bench.role("step_check"):
+                    result["step_check"] = constraint_step_check(
+                        bench, constraint_slews[1], part.constraint, part.data_rising,
+                        part.table, first=table["middle"])
 
         elif part.kind == "pulse":
             # The least width bends with slew once pulses are clipped, so pulse tables take
             # the whole slew index rather than the constraints' three points.
             tables, runs = {}, 0
             for table_name, pulse, levels in part.pulses:
-                table = pulse_table(bench, pulse, levels, slews)
+                table = pulse_table(bench, pulse, levels, slews, seed=seeds.get(table_name))
                 tables[table_name] = table
                 runs += table["runs"]
             result["arcs"] = [{**label,
@@ -544,9 +589,13 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
             # the first table's widest side level at the middle slew
             table_name, pulse, _ = part.pulses[0]
             middle = tables[table_name]["points"][len(slews) // 2]
+            first = tables[table_name]["raw"][len(slews) // 2]
             level = max(middle["levels"], key=lambda entry: entry["value"])["level"]
-            result["step_check"] = pulse_step_check(bench, pulse, level, slews[len(slews) // 2],
-                                                    table_name)
+            with bench.role("step_check"):
+                result["step_check"] = pulse_step_check(
+                    bench, pulse, level, slews[len(slews) // 2], table_name,
+                    first=first[level])
+            result["seed_error"] = {key: t["seed_error"] for key, t in tables.items()}
 
         else:
             pins = {}
@@ -571,11 +620,36 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str) -> dict:
     return result
 
 
-def pulse_table(bench, pulse, levels, slews) -> dict:
-    """Least pulse width at each slew, the largest over the side levels, in ns."""
+def pulse_table(bench, pulse, levels, slews, seed=None) -> dict:
+    """Least pulse width at each slew, the largest over the side levels, in ns. Each side
+    level's search starts from `seed(slew)` (a warm start) moved by its error at the slew
+    before, or from a straight line through its widths at the slews before."""
     values, references, points, runs = [], [], [], 0
+    taken = {level: [] for level in levels}
+    seed_errors, raw = [], []
+    bias = {level: 0.0 for level in levels}
     for slew in slews:
-        found = [dict(bench.pulse_point(pulse, level, slew), level=level) for level in levels]
+        found = []
+        for level in levels:
+            before = taken[level]
+            options = {}
+            if seed is not None:
+                options["guess"] = seed(slew) + bias[level]
+            elif len(before) >= 2:
+                (a, first), (b, second) = before[-2], before[-1]
+                options["guess"] = second["value"] + (second["value"] - first["value"]) \
+                    * (slew - b) / (b - a)
+            elif before:
+                options["guess"] = before[-1][1]["value"]
+            if before:
+                options["slope"] = before[-1][1].get("slope")
+            with bench.role("pulse"):
+                point = bench.pulse_point(pulse, level, slew, **options)
+            if seed is not None:
+                seed_errors.append(abs(point["value"] - options["guess"]) / (point["bound"] / 10))
+                bias[level] = point["value"] - (options["guess"] - bias[level])
+            taken[level].append((slew, point))
+            found.append(dict(point, level=level))
         runs += sum(entry["runs"] for entry in found)
         worst = max(found, key=lambda entry: entry["value"])
         values.append(worst["value"] * 1e9)
@@ -584,44 +658,102 @@ def pulse_table(bench, pulse, levels, slews) -> dict:
                        "levels": [{"level": e["level"], "value": e["value"] * 1e9,
                                    "clipped": e["clipped"], "peak": e["peak"]}
                                   for e in found]})
+        raw.append({e["level"]: e for e in found})
+    seed_errors.sort()
     return {"index_1": _ns(slews), "values": values, "reference_cq": references,
-            "points": points, "runs": runs}
+            "points": points, "raw": raw, "runs": runs,
+            "seed_error": ({"nodes": len(seed_errors), "median": seed_errors[len(seed_errors) // 2],
+                            "largest": seed_errors[-1]} if seed_errors else None)}
 
 
-def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2) -> dict:
+def _trend(done, x, y):
+    """A guess at (x, y) from the nodes already taken on its grid lines: a straight line
+    through the two nearest before it along axis 2, else along axis 1, else the nearest one.
+    Returns (guess, slope of the nearest) or (None, None)."""
+    for axis in (2, 1):
+        line = sorted(((at[1] if axis == 2 else at[0]), point) for at, point in done.items()
+                      if (at[0] == x if axis == 2 else at[1] == y)
+                      and (at[1] < y if axis == 2 else at[0] < x))
+        if len(line) >= 2:
+            (a, first), (b, second) = line[-2], line[-1]
+            where = y if axis == 2 else x
+            guess = second["value"] + (second["value"] - first["value"]) * (where - b) / (b - a)
+            return guess, second.get("slope")
+        if line:
+            return line[-1][1]["value"], line[-1][1].get("slope")
+    return None, None
+
+
+def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2, seed=None) -> dict:
     """A constraint table on clock slews `index_1` and data slews `index_2`, refined by
-    bracket checks, with the pass-fail value at its middle point. Seconds here, ns in the record."""
+    bracket checks, with the pass-fail value at its middle point. Seconds here, ns in the record.
+
+    A node starts its search from the runs of a check made at the same point, else from the
+    coarser table on a refill, else from `seed(x, y)` (a warm start) moved by the error of
+    the last seeded node, else from a straight line through the nodes before it. The error of
+    each seeded guess is recorded in tolerances."""
+    done, checks, seed_errors = {}, {}, []
+    bias = [0.0]
 
     def node(x, y, guess):
-        return bench.constraint_point(kind, data_rising, x, y,
-                                      guess=guess["value"] if guess else None)
+        check = checks.get((x, y))
+        options = {}
+        trend, slope = _trend(done, x, y)
+        if check is not None and check.get("probes"):
+            options = {"guess": check["table"], "known": check["probes"]}
+        elif guess is not None and "bound" not in guess:
+            # refill: the coarser table
+            options = {"guess": guess["value"]}
+        elif seed is not None:
+            # the error of the last seeded node moves the next seed
+            options = {"guess": seed(x, y) + bias[0], "seeded": True}
+        elif trend is not None:
+            options = {"guess": trend}
+        seeded = options.pop("seeded", False)
+        with bench.role("node"):
+            point = bench.constraint_point(kind, data_rising, x, y, slope=slope, **options)
+        if seeded:
+            seed_errors.append((point["value"] - options["guess"]) / (point["bound"] / 10))
+            bias[0] = point["value"] - (options["guess"] - bias[0])
+        done[(x, y)] = point
+        return point
 
     def check(x, y, table):
         value = table["value"]
-        found = bench.constraint_check(kind, data_rising, x, y, value,
-                                       lambda reference_cq: refine_limit(value, reference_cq))
+        with bench.role("check"):
+            found = bench.constraint_check(kind, data_rising, x, y, value,
+                                           lambda reference_cq: refine_limit(value, reference_cq))
         found = dict(found, table=value)
+        checks[(x, y)] = found
         if found["passed"]:
             return found
-        # A miss is bisected as a node would be, so its value can serve as one and its error
-        # is resolved as finely as an unseen point's.
+        # A miss is searched as a node would be, from the check's own runs, so its value can
+        # serve as one and its error is resolved as finely as an unseen point's.
         found.update(direct=None, error=None, bound=None, reason=None)
         try:
-            point = bench.constraint_point(kind, data_rising, x, y, guess=value)
+            with bench.role("miss"):
+                point = bench.constraint_point(kind, data_rising, x, y, guess=value,
+                                               known=found["probes"],
+                                               slope=_trend(done, x, y)[1])
         except PointError as error:
             found["reason"] = str(error)
         else:
+            done[(x, y)] = point
             found.update(direct=point["value"], error=value - point["value"],
                          bound=point["bound"], runs=found["runs"] + point["runs"], node=point)
         return found
 
     refined = refine(node, check, index_1, index_2, ("value", "reference_cq"), rounds)
+    for found in checks.values():
+        found.pop("probes", None)
 
     # pass-fail at the middle point
     middle = (index_1[len(index_1) // 2], index_2[len(index_2) // 2])
     pushout = refined["nodes"][middle]
-    passfail = bench.constraint_point(kind, data_rising, *middle, rule="passfail",
-                                      guess=pushout["value"])
+    with bench.role("passfail"):
+        passfail = bench.constraint_point(kind, data_rising, *middle, rule="passfail",
+                                          guess=pushout["value"])
+    errors = sorted(abs(error) for error in seed_errors)
     return {"index_1": _ns(refined["index_1"]), "index_2": _ns(refined["index_2"]),
             "values": _ns(refined["tables"]["value"]),
             "reference_cq": _ns(refined["tables"]["reference_cq"]),
@@ -629,6 +761,8 @@ def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2) -> di
             "passfail": {"clock_slew": middle[0] * 1e9, "data_slew": middle[1] * 1e9,
                          "pushout": pushout["value"] * 1e9, "passfail": passfail["value"] * 1e9,
                          "reference_cq": pushout["reference_cq"] * 1e9},
+            "seed_error": ({"nodes": len(errors), "median": errors[len(errors) // 2],
+                            "largest": errors[-1]} if errors else None),
             "middle": pushout, "runs": refined["runs"] + passfail["runs"]}
 
 
@@ -656,11 +790,12 @@ def constraint_step_check(bench, slew, kind="hold", data_rising=False, table="fa
     return _bisected_step_check(point, bench.step, f"{kind} {table}", first, slew=slew)
 
 
-def pulse_step_check(bench, pulse, level, slew, table):
-    """A least pulse width at one slew and side level, at the step and at a quarter of it."""
+def pulse_step_check(bench, pulse, level, slew, table, first=None):
+    """A least pulse width at one slew and side level, at the step and at a quarter of it.
+    `first` is the table's own point there, when the table has one."""
     def point(**options):
         return bench.pulse_point(pulse, level, slew, **options)
-    return _bisected_step_check(point, bench.step, f"{pulse} pulse {table}", slew=slew,
+    return _bisected_step_check(point, bench.step, f"{pulse} pulse {table}", first, slew=slew,
                                 level=level)
 
 
@@ -668,9 +803,9 @@ def _bisected_step_check(point, step, quantity, first=None, **where):
     """A bisected value (`first`, or bisected here), then again at `step` and at a quarter
     of it.
 
-    Both bisections run to a hundredth of the bound inside a bracket of a tenth of the
-    bound either side of the first value, which is all the check allows. A value outside
-    that bracket is a miss and widens nothing.
+    Both searches run to a hundredth of the bound within a tenth of the bound either side
+    of the first value, which is all the check allows. A value outside that reach is a miss
+    and widens nothing.
     """
     first = first or point()
     bound = first["bound"]
@@ -680,7 +815,7 @@ def _bisected_step_check(point, step, quantity, first=None, **where):
     try:
         for name, size in (("step", step), ("quarter_step", step / 4)):
             values[name] = point(tolerance=tight, step=size, guess=first["value"], width=limit,
-                                 doublings=0)["value"]
+                                 doublings=0, slope=first.get("slope"))["value"]
         passed = abs(values["step"] - values["quarter_step"]) <= limit
         reason = None
     except PointError as error:

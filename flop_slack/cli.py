@@ -22,7 +22,10 @@ def command_fo4(args):
 def command_characterise(args):
     from .characterise import BUILD, flop_part, write_json
     cv = _cv(args.cv)
-    record = flop_part(args.cell, cv, args.part)
+    if args.warm:
+        record = flop_part(args.cell, cv, args.part, warm=True)
+    else:
+        record = flop_part(args.cell, cv, args.part)
     write_json(BUILD / "char" / cv.name / f"{args.cell}.{args.part}.json", record)
     for failure in record["failed"]:
         print(f"{args.cell} {cv.name} {args.part}: left out: {failure['reason']}", file=sys.stderr)
@@ -165,6 +168,12 @@ def command_check_pincap(args):
     sys.exit(check_pin(args.cell, args.pin, _cv(args.cv)))
 
 
+def command_budget(args):
+    from .budget import run
+    sys.exit(run(args.cvs, args.warm, cold_count=args.cold, warm_count=args.warm_count,
+                 cores=args.cores, corner=args.corner, row_only=args.row))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="flop-slack")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -182,6 +191,8 @@ def main(argv=None):
     sub.add_argument("cell")
     sub.add_argument("cv")
     sub.add_argument("part")
+    sub.add_argument("--warm", action="store_true",
+                     help="seed the bisections from the same part at the cv 0.1 V above")
     sub.set_defaults(run=command_characterise)
 
     sub = commands.add_parser("merge", help="combine a cell's parts")
@@ -260,6 +271,16 @@ def main(argv=None):
     sub.add_argument("pin")
     sub.add_argument("cv")
     sub.set_defaults(run=command_check_pincap)
+
+    sub = commands.add_parser("budget", help="estimate of one corner's sweep cost from built cvs")
+    sub.add_argument("cvs", nargs="+", help="cold cvs at which every built cell was made")
+    sub.add_argument("--warm", metavar="CV", help="a cv at which dfxtp_1 was made warm")
+    sub.add_argument("--cold", type=int, default=5, help="cold cvs in the corner's sweep")
+    sub.add_argument("--warm-count", type=int, default=15, help="warm cvs in the corner's sweep")
+    sub.add_argument("--cores", type=int, default=8)
+    sub.add_argument("--corner", default="ss", help="the corner the counts stand for, for the row")
+    sub.add_argument("--row", action="store_true", help="print only the signoff/pending row")
+    sub.set_defaults(run=command_budget)
 
     args = parser.parse_args(argv)
     args.run(args)

@@ -18,20 +18,26 @@ from pathlib import Path
 from . import config
 
 # Sources that decide a per-cell library's numbers and text: the benches, measurement,
-# refinement, the unseen-point check, the writer and this file. The command line, the gates,
-# the merge and the result tables only call or judge these, so they are not inputs. The
-# Makefile's SOURCES and LIBRARY_SOURCES name the same files.
+# refinement and its seeds, the unseen-point check, the writer and this file. The command
+# line, the gates, the merge and the result tables only call or judge these, so they are not
+# inputs. The Makefile's SOURCES and LIBRARY_SOURCES name the same files.
 SOURCES = (
     "flop_slack/__init__.py",
+    "flop_slack/bench.py",
     "flop_slack/bisect.py",
     "flop_slack/cells.py",
     "flop_slack/characterise.py",
     "flop_slack/config.py",
+    "flop_slack/constraint.py",
+    "flop_slack/delay.py",
     "flop_slack/flop.py",
     "flop_slack/kit.py",
+    "flop_slack/latch.py",
     "flop_slack/library.py",
     "flop_slack/measure.py",
     "flop_slack/provenance.py",
+    "flop_slack/pulse.py",
+    "flop_slack/seed.py",
     "flop_slack/stimulus.py",
     "flop_slack/table.py",
     "flop_slack/unseen.py",
@@ -115,7 +121,8 @@ def grid() -> str:
     """The grid settings, as one line."""
     from . import characterise as c
     return (f"slews {c.SLEW_FIRST:g}..{c.SLEW_LAST:g} s x{c.POINTS} scaled by FO4, loads "
-            f"{c.LOAD_FIRST:g} F to the top load x{c.POINTS}, {c.STEPS_PER_FO4} steps a FO4, "
+            f"{c.LOAD_FIRST:g} F to the top load x{c.POINTS}, {c.STEPS_PER_FO4} steps a FO4 "
+            f"({c.SEARCH_STEPS_PER_FO4} in searches), "
             f"refinement {c.REFINE_PCT:g}% or {c.REFINE_PS:g} ps")
 
 

@@ -353,29 +353,14 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
                     ("cv", "cell", "pin", "table", "pulse", "slew ps", "width ps"), rows)
 
     # cost per part
-    rows = []
-    for cv, cell, parts in records():
-        for part in cell_spec(cell).part_names():
-            record = parts.get(part)
-            if not record:
-                continue
-            counts = record["transients"]
-            simulated = counts["simulated"]
-            per_run = f"{counts['simulate_seconds'] / simulated:.2f}" if simulated else "-"
-            points = _points(record)
-            per_point = f"{record['runs'] / points:.1f}" if points and record.get("runs") else "-"
-            rows.append((cv, cell, part, simulated, counts["hits"], per_point, per_run,
-                         f"{record['seconds']:.0f}"))
-        for part in cell_spec(cell).part_names("constraint", "pulse"):
-            record = parts.get(f"{part}.unseen")
-            if record:
-                runs = sum(point["runs"] for arc in record["arcs"] for entry in arc["tables"].values()
-                           for point in (entry.get("first") or []) + (entry.get("refined") or []))
-                rows.append((cv, cell, f"{part} unseen", runs, "-", "-", "-", "-"))
-    lines += _table("Cost per characterisation part", ("cv", "cell", "part",
-                                                       "transients simulated", "cache hits",
-                                                       "runs per grid node", "s per transient",
-                                                       "s in all"), rows)
+    every = list(records())
+    rows = [row for cv, cell, parts in every for row in cost_rows(cv, cell, parts)]
+    lines += _table("Cost per characterisation part",
+                    ("cv", "cell", "part", "transients simulated", "cache hits",
+                     "simulated per grid node", "time steps per simulated transient", "CPU s"),
+                    rows)
+    roles, rows = role_rows(every)
+    lines += _table("Simulated transients by role", ("cv", "cell", "part", *roles, "all"), rows)
 
     # unseen points
     rows = []
@@ -437,6 +422,109 @@ def signoff_rows(data) -> list:
         rows.append((item["name"], f"{item['table_ps']:.1f}", simulated,
                      f"{100 * (item['table_ps'] - nearest) / nearest:+.2f}", item["status"]))
     return rows
+
+
+# Cost of the parts
+
+# Run roles in the order of a constraint node's work. A record's other roles go before "other".
+ROLES = ("reference", "node", "check", "miss", "passfail", "step_check", "other")
+
+
+def _count(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise ResultsError(f"{where}: {value!r} is not a count")
+    return value
+
+
+def _seconds(record, where):
+    value = record.get("seconds")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value < 0:
+        raise ResultsError(f"{where}: seconds {value!r} is not a time")
+    return float(value)
+
+
+def _transients(record, where):
+    counts = record.get("transients")
+    if not isinstance(counts, dict):
+        raise ResultsError(f"{where}: no transient counts")
+    for name in ("simulated", "hits"):
+        _count(counts.get(name), f"{where} {name}")
+    if "steps" in counts:
+        _count(counts["steps"], f"{where} steps")
+    return counts
+
+
+def _cost_row(cv, cell, label, counts, seconds, points):
+    simulated = counts["simulated"]
+    per_node = f"{simulated / points:.1f}" if points else "-"
+    steps = counts.get("steps")
+    per_transient = f"{steps / simulated:.0f}" if steps is not None and simulated else "-"
+    return (cv, cell, label, simulated, counts["hits"], per_node, per_transient, f"{seconds:.0f}")
+
+
+def cost_rows(cv, cell, parts) -> list:
+    """One row a part and unseen part that has a record, then the cell's CPU seconds in all.
+    A part record without its counts or seconds fails."""
+    spec = cell_spec(cell)
+    rows, total, complete = [], 0.0, True
+    for part in spec.part_names():
+        record = parts.get(part)
+        if record is None:
+            continue
+        where = f"{cv} {cell} {part}"
+        seconds = _seconds(record, where)
+        rows.append(_cost_row(cv, cell, part, _transients(record, where), seconds, _points(record)))
+        total += seconds
+    for part in spec.part_names("constraint", "pulse"):
+        record = parts.get(f"{part}.unseen")
+        if record is None:
+            continue
+        label = f"{part} unseen"
+        # Unseen records written before their cost was kept hold neither field, so their row
+        # and the cell's total are left blank rather than counted as free.
+        if "transients" not in record and "seconds" not in record:
+            rows.append((cv, cell, label, "-", "-", "-", "-", "-"))
+            complete = False
+            continue
+        where = f"{cv} {cell} {label}"
+        seconds = _seconds(record, where)
+        rows.append(_cost_row(cv, cell, label, _transients(record, where), seconds, 0))
+        total += seconds
+    if rows:
+        rows.append((cv, cell, "all parts", "", "", "", "", f"{total:.0f}" if complete else "-"))
+    return rows
+
+
+def role_rows(records) -> tuple:
+    """(roles, rows): simulated transients of each constraint and pulse part by run role,
+    then in all. A record from before roles were counted shows "-" for each role."""
+    found = []
+    for cv, cell, parts in records:
+        for part in cell_spec(cell).part_names("constraint", "pulse"):
+            record = parts.get(part)
+            if record is None:
+                continue
+            where = f"{cv} {cell} {part}"
+            counts = _transients(record, where)
+            by_role = counts.get("roles")
+            if by_role is not None:
+                if not isinstance(by_role, dict) or not all(isinstance(entry, dict)
+                                                            for entry in by_role.values()):
+                    raise ResultsError(f"{where}: roles {by_role!r} are not counts by role")
+                by_role = {role: _count(entry.get("simulated"), f"{where} {role}")
+                           for role, entry in by_role.items()}
+                if sum(by_role.values()) != counts["simulated"]:
+                    raise ResultsError(f"{where}: roles add up to {sum(by_role.values())} "
+                                       f"simulated transients, not {counts['simulated']}")
+            found.append((cv, cell, part, by_role, counts["simulated"]))
+
+    named = {role for *_, by_role, _ in found for role in by_role or {}}
+    roles = [*ROLES[:-1], *sorted(named - set(ROLES)), ROLES[-1]]
+    rows = [(cv, cell, part,
+             *(("-",) * len(roles) if by_role is None else (by_role.get(role, 0) for role in roles)),
+             simulated) for cv, cell, part, by_role, simulated in found]
+    return roles, rows
 
 
 def _points(record):

@@ -1,11 +1,12 @@
 """Direct runs of constraints at points the table was never built on."""
 
 import json
+import time
 
 import numpy as np
 
 from .flop import PointError, bound
-from .spice.session import SpiceError
+from .spice.session import SpiceError, empty_counts
 from .table import bilinear, geometric_middle, linear
 
 
@@ -155,20 +156,28 @@ def unseen_part(cell, cv, name, char_dir):
     from .cells import cell as cell_spec
     from .characterise import conditions, flop_bench
 
+    started = time.time()
     record = load(char_dir / f"{cell}.{name}.json")
     part = cell_spec(cell).part(name)
     if part.kind not in ("constraint", "pulse"):
         raise ValueError(f"{cell} part {name} has no constraint tables")
     arcs = []
+    transients = empty_counts()
     if record.get("arcs"):
-        bench = flop_bench(cell, conditions(cv), record["constraint_load"], part)[0]
-        for arc in record["arcs"]:
-            if part.kind == "pulse":
-                arcs.append(check_pulse_arc(bench, arc["pin"], part.pulses, arc["tables"]))
-            else:
-                arcs.append(check_arc(bench, arc["pin"], arc["timing_type"], part.constraint,
-                                      arc["tables"]))
-    return {"cell": cell, "cv": cv.name, "part": name, "arcs": arcs}
+        bench, session = flop_bench(cell, conditions(cv), record["constraint_load"], part)
+        # The bench puts back its own role after each of its nested runs, so the unseen role
+        # is set through the bench as well as on the session.
+        session.role = "unseen"
+        with bench.role("unseen"):
+            for arc in record["arcs"]:
+                if part.kind == "pulse":
+                    arcs.append(check_pulse_arc(bench, arc["pin"], part.pulses, arc["tables"]))
+                else:
+                    arcs.append(check_arc(bench, arc["pin"], arc["timing_type"], part.constraint,
+                                          arc["tables"]))
+        transients = session.stats()
+    return {"cell": cell, "cv": cv.name, "part": name, "arcs": arcs,
+            "seconds": time.time() - started, "transients": transients}
 
 
 def load(path):

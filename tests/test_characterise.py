@@ -1,3 +1,4 @@
+import contextlib
 import math
 
 import numpy as np
@@ -54,7 +55,7 @@ class HoldBench:
         self.quarter = quarter
 
     def constraint_point(self, kind, data_rising, clock_slew, data_slew, tolerance=None,
-                         step=None, guess=None, width=None, doublings=12):
+                         step=None, guess=None, width=None, doublings=12, slope=None):
         value = self.quarter if step == self.step / 4 else 100e-12
         if width is not None and abs(value - guess) > width and doublings == 0:
             raise PointError("no bracket after 0 doublings")
@@ -105,7 +106,7 @@ class BracketBench:
         self.values = {self.step: at_step, self.step / 4: at_quarter}
 
     def constraint_point(self, kind, data_rising, clock_slew, data_slew, tolerance=None,
-                         step=None, guess=None, width=None, doublings=12):
+                         step=None, guess=None, width=None, doublings=12, slope=None):
         value = self.values.get(step, 100e-12)
         if width is not None and doublings == 0 and not guess - width <= value <= guess + width:
             raise PointError("no bracket after 0 doublings")
@@ -237,7 +238,10 @@ class PulseBench:
         self.widths = widths
         self.calls = []
 
-    def pulse_point(self, pulse, level, slew, guess=None):
+    def role(self, name):
+        return contextlib.nullcontext()
+
+    def pulse_point(self, pulse, level, slew, guess=None, slope=None):
         self.calls.append((pulse, level, slew))
         value = self.widths[(level, slew)]
         return {"value": value, "reference_cq": 2 * value, "clipped": False, "peak": 1.0, "runs": 9}

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 import subprocess
@@ -108,6 +109,8 @@ def test_fo4_against_ngspice_measure(netlists, tmp_path, monkeypatch):
 
 
 def test_fast_edge_is_run_again_at_a_finer_step(bench):
+    # a fresh bench, without the step hints of earlier tests
+    bench = dataclasses.replace(bench)
     # light load, fast edges
     light = bench.delay_point(10e-12, 0.5e-15)
     coarse = bench.delay_point(10e-12, 0.5e-15, step=bench.step)
@@ -117,6 +120,12 @@ def test_fast_edge_is_run_again_at_a_finer_step(bench):
     assert light["step"] < bench.step
     heavy = bench.delay_point(SLEW, 20e-15)
     assert heavy["step"] == bench.step
+    # the same light load at another slew starts at the finer step and runs once
+    calls = []
+    simulate = bench.simulate
+    bench.simulate = lambda *args: calls.append(args[1]) or simulate(*args)
+    again = bench.delay_point(2 * SLEW, 0.5e-15)
+    assert calls[0] == light["step"] and again["step"] <= light["step"] * 1.01
 
 
 # stand-in benches, no ngspice
@@ -161,8 +170,8 @@ def test_unsettled_run_is_run_again_with_twice_the_wait():
     load = 2e-15
     point = bench.delay_point(SLEW, load, step=bench.step)
     assert len(runs.stops) == 2
-    # both waits double
-    assert runs.stops[1] - runs.stops[0] == pytest.approx(2 * bench._q_settle(load))
+    # the storing wait, the high phase after the rise and the wait after the fall double
+    assert runs.stops[1] - runs.stops[0] == pytest.approx(3 * bench._q_settle(load))
     assert point["cell_rise"] == pytest.approx(300e-12)
     assert point["cell_fall"] == pytest.approx(300e-12)
 
@@ -208,7 +217,8 @@ class CaptureFlop(FlopBench):
         self.reference_cq = reference_cq
         self.calls = 0
 
-    def constraint_run(self, kind, data_rising, clock_slew, data_slew, margin, step=None):
+    def constraint_run(self, kind, data_rising, clock_slew, data_slew, margin, step=None,
+                       cutoff=None):
         self.calls += 1
         if margin >= 50e-12:
             return Edge(1, time=self.reference_cq, slew=50e-12), True, 0.0
@@ -236,13 +246,13 @@ def test_garbled_tolerance_or_width_raises_before_any_run(name, value):
 
 
 @pytest.mark.parametrize("width", [None, 30e-12])
-def test_guess_starts_the_bracket_either_side_of_it(width):
-    # bound 5% of 400 ps, so the default width is three bounds, 60 ps
+def test_guess_starts_the_search_at_it_and_reaches_width_below(width):
+    # bound 5% of 400 ps, so the default reach is four tolerances, 8 ps
     bench = CaptureFlop()
     point = bench.constraint_point("hold", False, SLEW, SLEW, guess=60e-12, width=width)
-    half = width or 60e-12
+    reach = width or 8e-12
     assert [margin for margin, _ in point["history"][:2]] == pytest.approx(
-        [60e-12 + half, 60e-12 - half])
+        [60e-12, 60e-12 - reach])
     assert 0 <= point["value"] - 50e-12 <= point["bound"] / 10
 
 

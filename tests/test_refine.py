@@ -185,7 +185,8 @@ class SurfaceFlop(FlopBench):
         self.reference_cq = reference_cq
         self.calls = 0
 
-    def constraint_run(self, kind, data_rising, clock_slew, data_slew, margin, step=None):
+    def constraint_run(self, kind, data_rising, clock_slew, data_slew, margin, step=None,
+                       cutoff=None):
         self.calls += 1
         if margin >= self.surface(clock_slew, data_slew):
             return Edge(1, time=self.reference_cq, slew=50e-12), True, 0.0
@@ -301,7 +302,7 @@ def test_constraint_miss_whose_error_cannot_be_measured_is_still_returned():
 
 @pytest.mark.parametrize("offset, passed, above, below", [
     (8e-12 - 1e-15, True, True, False),     # boundary just inside table + limit
-    (8e-12 + 1e-15, False, False, False),   # just past it: the run at table + limit fails
+    (8e-12 + 1e-15, False, False, None),    # just past it: the run at table + limit fails
     (-8e-12 + 1e-15, True, True, False),    # just inside table - limit
     (-8e-12 - 1e-15, False, True, True),    # just past it: the run at table - limit passes
 ])
@@ -311,7 +312,8 @@ def test_constraint_check_bracket_just_inside_and_just_past(offset, passed, abov
     found = bench.constraint_check("hold", False, 1e-10, 1e-10, table, lambda cq: 0.02 * cq)
     assert (found["passed"], found["passes_above"], found["passes_below"]) == (passed, above, below)
     assert found["limit"] == pytest.approx(8e-12) and found["reference_cq"] == 400e-12
-    assert found["runs"] == bench.calls == 3
+    # the reference, then one run when the run above fails, else two
+    assert found["runs"] == bench.calls == (2 if above is False else 3)
 
 
 @pytest.mark.parametrize("limit", [math.nan, 0.0, -1e-12, math.inf])

@@ -196,3 +196,126 @@ def test_signoff_error_is_to_the_nearer_end_of_a_range():
     assert {row[0]: row[3] for row in rows} == {"one": "+1.00", "inside": "+0.00",
                                                 "above": "+10.00", "below": "-5.00"}
     assert rows[1][2] == "100.0 to 110.0"
+
+
+# Cost of the parts
+
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def grid(size_1, size_2):
+    return {"index_1": [0.1] * size_1, "index_2": [1.0] * size_2, "values": []}
+
+
+def counted(simulated, hits, steps=None, roles=None):
+    counts = {"runs": simulated + hits, "simulated": simulated, "hits": hits}
+    if steps is not None:
+        counts["steps"] = steps
+    if roles is not None:
+        counts["roles"] = {role: {"simulated": count} for role, count in roles.items()}
+    return counts
+
+
+def write_cost(build, records, cv="tt_1v80"):
+    directory = build / "char" / cv
+    directory.mkdir(parents=True, exist_ok=True)
+    for part, record in records.items():
+        (directory / f"{FLOP}.{part}.json").write_text(json.dumps(record))
+    from flop_slack.results import _records
+    return _records(cv, FLOP, build=build)
+
+
+def cost_records():
+    return {
+        "load": {"seconds": 24.0, "transients": counted(5, 0, steps=5000)},
+        # 3 x 3 nodes, 16 simulated runs a node, 2500 steps a run
+        "setup_rise": {"seconds": 300.4, "transients": counted(144, 12, steps=360000),
+                       "arcs": [{"tables": {"rise_constraint": grid(3, 3)}}]},
+        # written before steps and roles were counted
+        "hold_rise": {"seconds": 250.0, "transients": counted(90, 0),
+                      "arcs": [{"tables": {"rise_constraint": grid(3, 3)}}]},
+        "setup_rise.unseen": {"seconds": 60.0, "transients": counted(27, 3, steps=54000),
+                              "arcs": [{"tables": {"rise_constraint": {"first": []}}}]},
+    }
+
+
+def test_cost_rows_by_hand(tmp_path):
+    from flop_slack.results import cost_rows
+    rows = cost_rows("tt_1v80", FLOP, write_cost(tmp_path, cost_records()))
+    by_part = {row[2]: row[3:] for row in rows}
+    assert list(by_part) == ["load", "setup_rise", "hold_rise", "setup_rise unseen", "all parts"]
+    assert by_part["load"] == (5, 0, "-", "1000", "24")
+    assert by_part["setup_rise"] == (144, 12, "16.0", "2500", "300")
+    assert by_part["hold_rise"] == (90, 0, "10.0", "-", "250")
+    assert by_part["setup_rise unseen"] == (27, 3, "-", "2000", "60")
+    # 24 + 300.4 + 250 + 60
+    assert by_part["all parts"][-1] == "634"
+
+
+def test_unseen_record_without_cost_blanks_the_total(tmp_path):
+    from flop_slack.results import cost_rows
+    records = cost_records()
+    records["hold_rise.unseen"] = {"arcs": [{"tables": {"rise_constraint": {"first": []}}}]}
+    rows = cost_rows("tt_1v80", FLOP, write_cost(tmp_path, records))
+    by_part = {row[2]: row[3:] for row in rows}
+    assert by_part["hold_rise unseen"] == ("-",) * 5
+    assert by_part["all parts"][-1] == "-"
+
+
+@pytest.mark.parametrize("part, change, message", [
+    ("setup_rise", {"transients": None}, "no transient counts"),
+    ("load", {"seconds": None}, "seconds None"),
+    ("load", {"seconds": "24"}, "seconds '24'"),
+    ("setup_rise", {"transients": {"simulated": 144}}, "hits: None is not a count"),
+    ("setup_rise", {"transients": counted(-1, 0)}, "-1 is not a count"),
+    ("setup_rise", {"transients": counted(144, 12, steps=2.5)}, "steps: 2.5 is not a count"),
+    ("setup_rise.unseen", {"transients": None}, "setup_rise unseen: no transient counts"),
+])
+def test_garbled_cost_record_fails(tmp_path, part, change, message):
+    from flop_slack.results import cost_rows
+    records = cost_records()
+    records[part] = {key: value for key, value in {**records[part], **change}.items()
+                     if value is not None}
+    with pytest.raises(ResultsError, match=message):
+        cost_rows("tt_1v80", FLOP, write_cost(tmp_path, records))
+
+
+def test_role_rows(tmp_path):
+    from flop_slack.results import role_rows
+    records = cost_records()
+    records["setup_rise"]["transients"] = counted(
+        144, 12, roles={"reference": 9, "node": 101, "step_check": 14, "delay": 20})
+    records["hold_fall"] = {"seconds": 1.0, "transients": counted(
+        7, 0, roles={"passfail": 3, "miss": 4})}
+    parts = write_cost(tmp_path, records)
+    roles, rows = role_rows([("tt_1v80", FLOP, parts)])
+    assert roles == ["reference", "node", "check", "miss", "passfail", "step_check", "delay",
+                     "other"]
+    by_part = {row[2]: row[3:] for row in rows}
+    # constraint and pulse parts only, so neither load nor the unseen record
+    assert list(by_part) == ["setup_rise", "hold_rise", "hold_fall"]
+    assert by_part["setup_rise"] == (9, 101, 0, 0, 0, 14, 20, 0, 144)
+    assert by_part["hold_fall"] == (0, 0, 0, 4, 3, 0, 0, 0, 7)
+    assert by_part["hold_rise"] == ("-",) * 8 + (90,)
+
+
+@pytest.mark.parametrize("roles, message", [
+    ({"reference": {"simulated": 9}, "node": {"simulated": 100}}, "add up to 109"),
+    ({"reference": 9}, "not counts by role"),
+    ({"reference": {"runs": 144}}, "reference: None is not a count"),
+])
+def test_garbled_roles_fail(tmp_path, roles, message):
+    from flop_slack.results import role_rows
+    records = cost_records()
+    records["setup_rise"]["transients"]["roles"] = roles
+    parts = write_cost(tmp_path, records)
+    with pytest.raises(ResultsError, match=message):
+        role_rows([("tt_1v80", FLOP, parts)])
+
+
+def test_role_rows_need_counts(tmp_path):
+    from flop_slack.results import role_rows
+    records = cost_records()
+    del records["hold_rise"]["transients"]
+    with pytest.raises(ResultsError, match="hold_rise: no transient counts"):
+        role_rows([("tt_1v80", FLOP, write_cost(tmp_path, records))])

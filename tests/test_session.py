@@ -130,6 +130,77 @@ def test_dc_sweep(warm):
         warm.dc({"vdd": 0.8}, "rtrap", 0.0, 0.8, 0.1, ["v(a)"])
 
 
+# counts by role
+def test_roles_counted_apart(warm):
+    before = warm.stats()
+    try:
+        warm.role = "reference"
+        first = warm.run({"vdd": 0.95}, STEP, STOP, WAVES)
+        warm.role = "node"
+        second = warm.run({"vdd": 1.05}, STEP, 1.5 * STOP, WAVES)
+        again = warm.run({"vdd": 0.95}, STEP, STOP, WAVES)
+        warm.role = "check"
+        warm.dc({"vdd": 0.8}, "vin", 0.0, 0.8, 0.2, ["v(a)"])
+    finally:
+        warm.role = "other"
+    after = warm.stats()
+
+    # unequal step counts, so a swap of the two roles shows
+    assert len(second["time"]) > len(first["time"]) + 100
+    assert "reference" not in before["roles"] and "node" not in before["roles"]
+    reference, node, check = (after["roles"][role] for role in ("reference", "node", "check"))
+    assert (reference["runs"], reference["hits"], reference["simulated"]) == (1, 0, 1)
+    assert reference["steps"] == len(first["time"])
+    assert (node["runs"], node["hits"], node["simulated"]) == (2, 1, 1)
+    assert node["steps"] == len(second["time"])
+    np.testing.assert_array_equal(again["time"], first["time"])
+    assert (check["runs"], check["simulated"], check["steps"]) == (1, 1, 0)
+    assert reference["simulate_seconds"] > 0 and node["simulate_seconds"] > 0
+
+    assert after["steps"] - before["steps"] == len(first["time"]) + len(second["time"])
+    assert after["hits"] - before["hits"] == 1
+    assert after["simulated"] - before["simulated"] == 3
+
+
+def test_roles_add_up_to_the_totals(warm):
+    warm.run({"vdd": 0.8}, STEP, STOP, WAVES)
+    stats = warm.stats()
+    assert warm.role == "other" and stats["roles"]["other"]["runs"] >= 1
+    for name in ("runs", "hits", "simulated", "steps"):
+        assert sum(role[name] for role in stats["roles"].values()) == stats[name]
+    assert sum(role["simulate_seconds"] for role in stats["roles"].values()) == pytest.approx(
+        stats["simulate_seconds"])
+
+    # a copy, not the live counts
+    stats["roles"]["other"]["runs"] = -1
+    assert warm.stats()["roles"]["other"]["runs"] >= 1
+
+
+def test_hit_adds_no_steps(warm):
+    waves = warm.run({"vdd": 1.15}, STEP, STOP, WAVES)
+    before = warm.stats()
+    warm.role = "miss"
+    try:
+        again = warm.run({"vdd": 1.15}, STEP, STOP, WAVES)
+    finally:
+        warm.role = "other"
+    after = warm.stats()
+    assert len(again["time"]) == len(waves["time"]) > 100
+    assert after["roles"]["miss"] == {"runs": 1, "hits": 1, "simulated": 0, "steps": 0,
+                                      "simulate_seconds": 0.0}
+    assert after["steps"] == before["steps"] and after["simulated"] == before["simulated"]
+
+
+@pytest.mark.parametrize("role", ["", None, 3])
+def test_unnamed_role_refused(warm, role):
+    warm.role = role
+    try:
+        with pytest.raises(SpiceError, match="role"):
+            warm.run({"vdd": 0.8}, STEP, STOP, WAVES)
+    finally:
+        warm.role = "other"
+
+
 # run failures
 def test_unknown_parameter_fails(warm):
     with pytest.raises(SpiceError) as caught:

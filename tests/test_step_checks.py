@@ -23,7 +23,7 @@ class PulseBench:
         self.calls = []
 
     def pulse_point(self, pulse, level, slew, guess=None, tolerance=None, step=None, width=None,
-                    doublings=12):
+                    doublings=12, slope=None):
         self.calls.append({"pulse": pulse, "level": level, "slew": slew, "step": step,
                            "tolerance": tolerance, "width": width, "doublings": doublings})
         value = self.quarter if step == self.step / 4 else 200e-12

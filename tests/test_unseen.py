@@ -1,4 +1,6 @@
+import json
 import math
+from contextlib import contextmanager
 
 import numpy as np
 import pytest
@@ -221,3 +223,75 @@ def test_worst_error_takes_largest_share(order):
     }}
     worst = unseen.worst_error(record)
     assert worst == pytest.approx({"error_ps": -3.0, "bound_ps": 2.0, "share": 1.5})
+
+
+# Cost of an unseen part
+
+class CountingSession:
+    def __init__(self):
+        self.role = "other"
+        self.roles = []
+
+    def stats(self):
+        return {"runs": len(self.roles), "simulated": len(self.roles),
+                "roles": {role: {"runs": self.roles.count(role)} for role in set(self.roles)}}
+
+
+def test_unseen_part_records_its_cost(tmp_path, monkeypatch):
+    session = CountingSession()
+
+    class Counted(Bench):
+        current = "other"
+
+        @contextmanager
+        def role(self, name):
+            before, self.current = self.current, name
+            session.role = name
+            try:
+                yield
+            finally:
+                self.current = before
+                session.role = before
+
+        def constraint_point(self, *args, **kwargs):
+            # a nested role, as the bench's reference run takes, and the run after it
+            with self.role("reference"):
+                session.roles.append(session.role)
+            session.roles.append(session.role)
+            return super().constraint_point(*args, **kwargs)
+
+    bench = Counted()
+    monkeypatch.setattr("flop_slack.characterise.conditions", lambda cv: None)
+    monkeypatch.setattr("flop_slack.characterise.flop_bench",
+                        lambda cell, where, load, part: (bench, session))
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    arc = {"pin": "D", "timing_type": "setup_rising", "tables": tables_ns()}
+    (tmp_path / f"{cell}.setup_rise.json").write_text(
+        json.dumps({"arcs": [arc], "constraint_load": 2e-15}))
+
+    class Where:
+        name = "tt_1v80"
+
+    record = unseen.unseen_part(cell, Where(), "setup_rise", tmp_path)
+    # three points in each of two tables, each with one nested reference run
+    assert record["transients"] == {"runs": 12, "simulated": 12,
+                                    "roles": {"unseen": {"runs": 6}, "reference": {"runs": 6}}}
+    assert session.role == "other"
+    assert 0 <= record["seconds"] < 60
+    assert record["arcs"][0]["passed"]
+
+
+def test_unseen_part_without_arcs_runs_nothing(tmp_path, monkeypatch):
+    def never(*args):
+        raise AssertionError("no bench is needed")
+
+    monkeypatch.setattr("flop_slack.characterise.flop_bench", never)
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    (tmp_path / f"{cell}.hold_fall.json").write_text(json.dumps({"arcs": [], "failed": [{}]}))
+
+    class Where:
+        name = "tt_0v80"
+
+    record = unseen.unseen_part(cell, Where(), "hold_fall", tmp_path)
+    assert record["arcs"] == [] and record["transients"]["simulated"] == 0
+    assert record["transients"]["roles"] == {} and record["seconds"] >= 0

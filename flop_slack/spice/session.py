@@ -1,5 +1,6 @@
 """libngspice through ctypes: one loaded circuit per process, altered in place."""
 
+import copy
 import ctypes
 import math
 import os
@@ -48,6 +49,12 @@ class SpiceError(RuntimeError):
         if self.lines:
             text += "\n  ngspice:\n" + "\n".join(f"    {line}" for line in self.lines)
         return text
+
+
+def empty_counts() -> dict:
+    """Counts of a session that has run nothing, in the form stats() returns."""
+    return {"runs": 0, "hits": 0, "simulated": 0, "steps": 0, "loads": 0, "load_seconds": 0.0,
+            "simulate_seconds": 0.0, "roles": {}}
 
 
 def parameter_text(params: Mapping[str, float]) -> str:
@@ -260,15 +267,19 @@ class Session:
 
         # cache and counters
         self.cache = Cache(cache_dir if cache_dir is not None else DEFAULT_CACHE)
-        self.counts = {"runs": 0, "hits": 0, "simulated": 0, "loads": 0, "load_seconds": 0.0,
-                       "simulate_seconds": 0.0}
+        self.counts = empty_counts()
+        self.role = "other"
 
     @property
     def ngspice_version(self) -> str:
         return engine().version
 
     def stats(self) -> dict:
-        return dict(self.counts)
+        return copy.deepcopy(self.counts)
+
+    def _add(self, role: str, name: str, amount):
+        self.counts[name] += amount
+        self.counts["roles"][role][name] += amount
 
     # cache keys
     def _key(self, analysis: dict, params: Mapping[str, float], vectors: Sequence[str]) -> str:
@@ -354,15 +365,21 @@ class Session:
         return values
 
     def _simulate(self, analysis, command, scale, values, vectors, complete, rename=None):
-        self.counts["runs"] += 1
+        role = self.role
+        if not isinstance(role, str) or not role:
+            raise SpiceError(f"run role {role!r} is not a name", self.name, values)
+        self.counts["roles"].setdefault(role, {"runs": 0, "hits": 0, "simulated": 0, "steps": 0,
+                                               "simulate_seconds": 0.0})
+        self._add(role, "runs", 1)
         vectors = list(vectors)
         if not vectors:
             raise SpiceError("no vectors requested", self.name, values)
+
         # cache first
         key = self._key(analysis, values, vectors)
         stored = self.cache.load(key)
         if stored is not None:
-            self.counts["hits"] += 1
+            self._add(role, "hits", 1)
             return stored
 
         # alter, reset and simulate
@@ -405,9 +422,11 @@ class Session:
                 raise SpiceError(problem, self.name, values, messages)
         finally:
             library.command("destroy all")
-            self.counts["simulate_seconds"] += time.perf_counter() - started
+            self._add(role, "simulate_seconds", time.perf_counter() - started)
 
-        self.counts["simulated"] += 1
+        self._add(role, "simulated", 1)
+        if "tran" in analysis:
+            self._add(role, "steps", len(result["time"]))
         self.cache.store(key, result, f"{self.name} {analysis} {parameter_text(values)}")
         return result
 
