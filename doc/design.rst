@@ -584,7 +584,11 @@ once, because a longer run repeats the same waveform up to the old end. Q that s
 band passes only if it is also at rest, which means it moves by at most 1% of the swing over
 the last quarter of the settling time. A run that ends with Q still moving inside its band
 is run again with six settling times after the last input edge, the normal one and five
-more. If Q is still moving then, the point fails.
+more. If Q is still moving then, it has not been shown to keep its value, so the run fails.
+That moves the boundary to the safe side, and the part's record lists every such run
+(``undecided``). The first cold run of commit 795b55b met one at tt_0v80, dlxtp_1's
+hold_rise at a 161 ns GATE slew, a 50 ns D slew and a 20 ns margin, where failing the point
+left both latch constraint groups and the GATE pulse width out of the library.
 
 Six settling times come from the metastable runs near the boundary at tt_0v80. There Q can
 sit 7 to 18% of the swing from its rail and still drift when a normal run ends, so the
@@ -610,8 +614,13 @@ estimate. Without one the search halves, and it also halves when two runs have n
 the bracket. Stays and pass-fail runs give no distance, so those searches halve.
 
 The first run is at the guess. A side not yet found is looked for within four tolerances of
-the guess, or eight times that where a distance places the run, and that reach doubles on
-every miss, up to 12 times. It never goes below minus half the long margin (a constraint) or
+the guess, or eight times that where a distance places the run. A run placed short of the
+reach by a distance that misses sends the next one to the reach, and a miss at the reach
+doubles it, up to 12 times. Inside the bracket an end that is kept twice running has its
+distance halved for the next estimate (the Illinois rule), so a curved distance cannot pull
+every run to the same side. Without both rules the first cold run of commit 795b55b crept
+towards dfxtp_1's and dfrtp_2's hold_fall at tt_0v80 (1.07 ns clock slew, 161 ns data slew)
+in ever smaller steps from below and failed after 42 runs. It never goes below minus half the long margin (a constraint) or
 the narrowest pulse the bench drives (a width). Without a guess the search starts at the long
 margin and reaches down to that floor. Runs already made at the point with the same rule and
 reference are used and not run again. A point whose runs pass below a failing one, that
@@ -688,10 +697,16 @@ every miss, so a written table can be larger than 7×7 or 3×3.
 Time step
 ---------
 
-The maximum step is a sixteenth of the smallest of FO4, the rise slew and the fall slew of
-the FO4 stage at that cv. FO4 alone is not enough near threshold, because the hvt pull-up
-sets FO4 while the nfet pull-downs stay several times faster, and FO4/16 left a fall
-transition with only a few steps at tt 0.80 V.
+The maximum step of clock-to-Q, clear and D-to-Q runs is a sixteenth of the smallest of FO4,
+the rise slew and the fall slew of the FO4 stage at that cv. FO4 alone is not enough near
+threshold, because the hvt pull-up sets FO4 while the nfet pull-downs stay several times
+faster, and FO4/16 left a fall transition with only a few steps at tt 0.80 V. Constraint and
+pulse-width searches run at twice that step, an eighth, because they judge a crossing time
+against the pushout limit and not a transition. At tt_1v80 that halved the time steps of a
+setup table (774 against 1483 a transient in the probe runs of dfxtp_1 before commit
+795b55b), and the quarter-step checks below hold the searched kinds to it. The clock-to-Q
+tables stay at a sixteenth, because at an eighth more light loads need their finer rerun and
+a probe table took as long.
 
 Lightly loaded output edges are several times faster than the FO4 stage. A clock-to-Q point
 whose faster output transition spans fewer than 10 steps is therefore run again at a tenth

@@ -880,3 +880,36 @@ first with what now covers each.
        seconds span the whole part with its model load, unseen records carry their own
        cost, and the old and new code ran side by side on the same cores.
      - doc/results.rst (Cost) names the runs.
+
+Two more faults were found by the first cold run of the new method, on commit 795b55b, and
+were repaired before the samples were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T11
+     - At tt_0v80, 1.07 ns clock slew and 161 ns data slew, dfxtp_1's and dfrtp_2's
+       hold_fall started below the boundary. Every failing run's distance placed the next
+       run short of it, the search crept up in ever smaller steps and failed after 42 runs,
+       and both cells were left out of that library for want of their step check.
+     - high
+     - A run placed short of the reach that misses sends the next to the reach, and a miss
+       at the reach doubles it. Inside the bracket the Illinois rule halves the distance of
+       an end kept twice running.
+     - tests/test_search.py ``test_distances_that_fall_short_cannot_creep``,
+       ``test_a_short_miss_goes_to_the_reach_before_doubling``,
+       ``test_a_curved_distance_closes_within_a_few_runs``.
+   * - T12
+     - At tt_0v80 dlxtp_1's hold_rise met a run still moving inside its band after six
+       settling times, which failed the point, so both latch constraint groups and the GATE
+       pulse width were left out. The old bisection had not probed that margin.
+     - high
+     - Such a run has not shown that Q keeps its value, so it fails, which moves the boundary
+       to the safe side. The part's record lists it.
+     - tests/test_stays.py ``test_drift_after_the_longer_wait_fails_the_run``.

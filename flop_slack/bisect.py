@@ -140,13 +140,23 @@ def search(probe: Callable[[float], tuple], guess: float, tolerance: float, widt
     doublings = 0
     nudge = 0.25 * tolerance
     widths: list[float] = []
+    # how the last run that looked for a missing side was placed: "reach" or "short"
+    searching = None
+    # weight of each end's distance, and the verdict of the last run
+    weights = {True: 1.0, False: 1.0}
+    last = None
 
     def run(offset: float):
-        nonlocal runs
+        nonlocal runs, last
         if offset in points:
             raise BisectError(f"offset {offset!r} would be run twice", history)
         passed, distance = probe(offset)
         passed = bool(passed)
+        # the other end was kept once more
+        if searching is None and last is not None:
+            weights[not passed] = weights[not passed] * 0.5 if last == passed else 1.0
+            weights[passed] = 1.0
+        last = passed
         if distance is not None and not math.isfinite(distance):
             distance = None
         points[offset] = (passed, distance)
@@ -177,7 +187,10 @@ def search(probe: Callable[[float], tuple], guess: float, tolerance: float, widt
         near = [m for m in (measured(low_pass) if low_pass is not None else None,
                             measured(high_fail) if high_fail is not None else None) if m]
         if len(near) == 2:
-            estimate = _root(*near)
+            # Illinois: an end kept twice running counts half, so a curved distance cannot
+            # pull every run to the same side
+            (x_pass, d_pass), (x_fail, d_fail) = near
+            estimate = _root((x_pass, d_pass * weights[True]), (x_fail, d_fail * weights[False]))
         elif len(near) == 1:
             side = sorted((m for x in points if (m := measured(x))),
                           key=lambda m: abs(m[0] - near[0][0]))
@@ -188,6 +201,7 @@ def search(probe: Callable[[float], tuple], guess: float, tolerance: float, widt
 
         if low_pass is not None and high_fail is not None:
             # inside the bracket
+            searching = None
             span = low_pass - high_fail
             widths.append(span)
             slow = len(widths) >= 3 and widths[-1] > 0.5 * widths[-3]
@@ -201,9 +215,18 @@ def search(probe: Callable[[float], tuple], guess: float, tolerance: float, widt
                 offset = estimate
             offset = min(max(offset, high_fail + tolerance / 16), low_pass - tolerance / 16)
         else:
-            # one side still missing: look inside the reach, doubling it on a miss
+            # One side still missing. A run short of the reach that misses sends the next
+            # to the reach itself, and a miss at the reach doubles it, so a distance that
+            # keeps falling short cannot creep.
             origin = low_pass if low_pass is not None else high_fail
             sign = -1.0 if low_pass is not None else 1.0
+            if searching is not None:
+                if searching == "reach":
+                    if doublings == max_doublings:
+                        raise BisectError(f"no bracket after {max_doublings} doublings", history)
+                    doublings += 1
+                else:
+                    estimate = None
             while True:
                 edge = guess + sign * width * 2 ** doublings
                 if sign < 0:
@@ -225,4 +248,5 @@ def search(probe: Callable[[float], tuple], guess: float, tolerance: float, widt
                     raise BisectError(f"no bracket after {max_doublings} doublings", history)
                 doublings += 1
                 estimate = None
+            searching = "reach" if sign * (offset - edge) >= 0 else "short"
         run(offset)

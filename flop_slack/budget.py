@@ -80,6 +80,42 @@ def cell_cost(build: Path, cv_name: str, cell: str) -> dict:
     return {"seconds": seconds, "parts": len(parts), "seeded": warm}
 
 
+def warm_floor(build: Path, cv_name: str, cell: str) -> dict:
+    """The least CPU a warm cell could take under the search rules: its measured CPU less
+    the node and pulse-width runs above two per seeded search, at each part's own seconds
+    per transient. A search needs a passing and a failing run however good its seed, and
+    nothing else takes a seed (doc/design.rst, Warm start)."""
+    spec = cell_spec(cell)
+    directory = Path(build) / "char" / cv_name
+    seconds, floor, searches = 0.0, 0.0, 0
+    for part in spec.part_names():
+        path = directory / f"{cell}.{part}.json"
+        record = _record(path)
+        part_seconds = _seconds(record, path)
+        seconds += part_seconds
+        floor += part_seconds
+        errors = record.get("seed_error")
+        if not seeded(record, path) or not errors:
+            continue
+        try:
+            counts = record["transients"]
+            role = "node" if spec.part(part).kind == "constraint" else "pulse"
+            runs = counts["roles"].get(role, {}).get("simulated", 0)
+            simulated = counts["simulated"]
+            per_run = counts["simulate_seconds"] / simulated if simulated else 0.0
+            seeded_searches = sum(entry["nodes"] for entry in errors.values() if entry)
+        except (KeyError, TypeError, AttributeError) as error:
+            raise BudgetError(f"record {path}: no cost by role ({error!r})") from None
+        floor -= max(0, runs - 2 * seeded_searches) * per_run
+        searches += seeded_searches
+    for part in spec.part_names("constraint", "pulse"):
+        path = directory / f"{cell}.{part}.unseen.json"
+        part_seconds = _seconds(_record(path), path)
+        seconds += part_seconds
+        floor += part_seconds
+    return {"seconds": seconds, "floor": floor, "searches": searches}
+
+
 def estimate(cold_cvs, warm_cv=None, build=None, cold_count=5, warm_count=15, cores=8) -> dict:
     """CPU-hours of a cold cv of ten cells, of a warm one, and of a corner's sweep of
     `cold_count` cold and `warm_count` warm cvs."""
@@ -121,6 +157,7 @@ def estimate(cold_cvs, warm_cv=None, build=None, cold_count=5, warm_count=15, co
     ratio = 1.0
     if warm_cv is not None:
         warm = cell_cost(build, warm_cv, FLOP)
+        warm.update(warm_floor(build, warm_cv, FLOP))
         ratio = warm["seconds"] / flop_seconds
     warm_hours = cold_hours * ratio
 
@@ -204,7 +241,10 @@ def run(cold_cvs, warm_cv=None, build=None, cold_count=5, warm_count=15, cores=8
         else:
             warm = result["warm"]
             print(f"{result['warm_cv']}: {warm['seeded']} of {warm['parts']} {short(FLOP)} parts "
-                  f"were seeded and {warm['parts'] - warm['seeded']} ran cold.")
+                  f"were seeded and {warm['parts'] - warm['seeded']} ran cold. Its CPU was "
+                  f"{warm['seconds']:.0f} s, and with two runs for each of its "
+                  f"{warm['searches']} seeded searches it would have been {warm['floor']:.0f} s "
+                  f"(the floor).")
         verdict = "within" if result["within"] else "over"
         print(f"The estimate is {verdict} the {GOAL_HOURS:g}-hour goal. Pending row:")
     print(row(result, corner))

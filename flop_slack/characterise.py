@@ -615,6 +615,7 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
         result["failed"].append(part_failure(spec, part, str(error)))
         result.pop("arcs", None)
 
+    result["undecided"] = list(getattr(bench, "undecided", []))
     result["seconds"] = time.time() - started
     result["transients"] = session.stats()
     return result

@@ -3,8 +3,8 @@
 import math
 from typing import Callable
 
-from .bench import (FAST_FO4, LONG_MARGIN_FO4, PUSHOUT, PointError, Schedule, UnsettledError,
-                    bound, constraint_reference)
+from .bench import (FAST_FO4, LONG_MARGIN_FO4, PUSHOUT, PointError, Schedule, bound,
+                    constraint_reference)
 from .bisect import search
 from .measure import edge, settled, stays, still
 from .stimulus import Waveform
@@ -132,7 +132,9 @@ class ConstraintArcs:
         (Q edge, time, Q, schedule, Q's target level, start of the stays window, reference).
 
         A pushout or pass-fail run is judged by where Q ends. A stays run still moving inside
-        its band is run again with STAYS_STRETCH, and fails the point if it still moves."""
+        its band is run again with STAYS_STRETCH. If Q still moves then, it has not been shown
+        to keep its value, so the run fails, which moves the boundary to the safe side, and
+        the run is listed in `undecided`."""
         for stretch in (1.0, STAYS_STRETCH):
             found, time, q, schedule, target, start, reference = attempt(stretch)
             if rule != "stays":
@@ -140,8 +142,10 @@ class ConstraintArcs:
             holds = self._stays(time, q, start, schedule, target)
             if holds is not None:
                 return found, holds, reference
-        raise UnsettledError(f"{label}: Q still moving inside its band {STAYS_STRETCH:g} "
-                             f"settling times after the last input edge")
+        self.__dict__.setdefault("undecided", []).append(
+            f"{label}: Q still moving inside its band {STAYS_STRETCH:g} settling times after "
+            f"the last input edge")
+        return found, False, reference
 
     def _stays(self, time, q, start, schedule: Schedule, target: float) -> bool | None:
         """The stays rule: False once Q has left the band around `target`, True when it has

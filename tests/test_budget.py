@@ -67,7 +67,8 @@ def test_estimate_by_hand(build, order):
     # warm: 0.5 / 1.25 of a cold cv
     assert result["ratio"] == pytest.approx(0.4)
     assert result["warm_hours"] == pytest.approx(3.65)
-    assert result["warm"] == {"seconds": pytest.approx(1800), "parts": 8, "seeded": 6}
+    assert result["warm"] == {"seconds": pytest.approx(1800), "parts": 8, "seeded": 6,
+                              "floor": pytest.approx(1800), "searches": 0}
     # 5 x 9.125 + 15 x 3.65; swapped counts would give 155.125
     assert result["sweep_hours"] == pytest.approx(100.375)
     assert result["wall_hours"] == pytest.approx(12.546875)
@@ -184,3 +185,47 @@ def test_command_reads_the_build_folder(build):
     assert done.returncode == 1, done.stderr
     assert "(ss: 1 cold and 15 warm cvs) is estimated at 63.9 CPU-hours, 7.98 hours" in done.stdout
     assert str(build) in done.stdout
+
+
+# Floor of a warm cv
+
+def seeded_record(seconds, role, runs, simulated, simulate_seconds, searches):
+    return {"seconds": seconds, "start": {"seeded_from": "tt_0v80"},
+            "seed_error": {"table": {"nodes": searches, "median": 1.0, "largest": 2.0}},
+            "transients": {"simulated": simulated, "hits": 0,
+                           "simulate_seconds": simulate_seconds,
+                           "roles": {role: {"simulated": runs}}}}
+
+
+def test_warm_floor_by_hand(build):
+    directory = build / "char" / "tt_0v70"
+    # 30 node runs for 9 seeded nodes at 2 s a transient save 24 s, 40 pulse runs for 14
+    # seeded widths at 1 s save 12 s
+    (directory / f"{FLOP}.setup_rise.json").write_text(json.dumps(
+        seeded_record(300.0, "node", 30, 100, 200.0, 9)))
+    (directory / f"{FLOP}.pulse_clk.json").write_text(json.dumps(
+        seeded_record(150.0, "pulse", 40, 80, 80.0, 14)))
+    found = budget.warm_floor(build, "tt_0v70", FLOP)
+    # the fixture shares 1800 s over 8 part and 5 unseen records
+    others = 1800 - 2 * 1800 / 13
+    assert found["seconds"] == pytest.approx(others + 450.0)
+    assert found["floor"] == pytest.approx(others + 450.0 - 36.0)
+    assert found["searches"] == 23
+
+
+def test_warm_floor_never_adds_runs(build):
+    # fewer runs than two a seeded node: nothing to save, never a negative saving
+    directory = build / "char" / "tt_0v70"
+    (directory / f"{FLOP}.setup_rise.json").write_text(json.dumps(
+        seeded_record(300.0, "node", 10, 100, 200.0, 9)))
+    found = budget.warm_floor(build, "tt_0v70", FLOP)
+    assert found["floor"] == pytest.approx(found["seconds"])
+
+
+def test_warm_floor_without_costs_by_role_fails(build):
+    directory = build / "char" / "tt_0v70"
+    record = seeded_record(300.0, "node", 30, 100, 200.0, 9)
+    del record["transients"]["roles"]
+    (directory / f"{FLOP}.setup_rise.json").write_text(json.dumps(record))
+    with pytest.raises(budget.BudgetError, match="cost by role"):
+        budget.warm_floor(build, "tt_0v70", FLOP)

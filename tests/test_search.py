@@ -139,3 +139,59 @@ def test_slope_of_the_final_bracket():
     assert found.slope == pytest.approx(-10.0)
     found = search(linear_probe(0.37, measured=False), guess=0.3, tolerance=TOLERANCE, width=0.01)
     assert found.slope is None
+
+
+def test_distances_that_fall_short_cannot_creep():
+    # Q's delay grows without limit towards the boundary from the failing side, so a line
+    # through two failing runs always lands short of it
+    boundary = GUESS + 40 * TOLERANCE
+    calls = []
+
+    def probe(offset):
+        calls.append(offset)
+        if offset >= boundary:
+            return True, -(offset - boundary)
+        return False, math.sqrt(boundary - offset)
+
+    found = search(probe, guess=GUESS, tolerance=TOLERANCE, width=4 * TOLERANCE)
+    assert found.passing >= boundary > found.failing
+    # the guess, a short estimate, then the doubled reach past the boundary
+    first_pass = next(number for number, offset in enumerate(calls) if offset >= boundary)
+    assert first_pass <= 3
+
+
+def test_a_curved_distance_closes_within_a_few_runs():
+    # the pushout curve near its boundary: delay = reference + k / (margin - edge), as a
+    # share of the reference less 1.05, with the boundary 20 tolerances past the guess
+    edge, k = GUESS, 0.05 * 20 * TOLERANCE
+    boundary = edge + 20 * TOLERANCE
+    calls = []
+
+    def probe(offset):
+        calls.append(offset)
+        if offset <= edge:
+            return False, None
+        distance = k / (offset - edge) - 0.05
+        return distance <= 0, distance
+
+    found = search(probe, guess=GUESS + 10 * TOLERANCE, tolerance=TOLERANCE,
+                   width=4 * TOLERANCE)
+    assert found.passing >= boundary > found.failing
+    assert len(calls) <= 8
+
+
+@pytest.mark.parametrize("short", [True, False])
+def test_a_short_miss_goes_to_the_reach_before_doubling(short):
+    # no doubling allowed: the reach itself must still be tried after a short estimate
+    boundary = GUESS - 3.5 * TOLERANCE
+    calls = []
+
+    def probe(offset):
+        calls.append(offset)
+        distance = -(offset - boundary) * (0.25 if short else 1.0)
+        return offset >= boundary, distance
+
+    found = search(probe, guess=GUESS, tolerance=TOLERANCE, width=4 * TOLERANCE,
+                   slope=-1.0, max_doublings=0)
+    assert found.passing >= boundary > found.failing
+    assert GUESS - 4 * TOLERANCE in calls or not short

@@ -5,8 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from flop_slack.flop import (REST_DRIFT, STAYS_STRETCH, FlopBench, LatchBench, PointError,
-                             UnsettledError)
+from flop_slack.flop import REST_DRIFT, STAYS_STRETCH, FlopBench, LatchBench
 from flop_slack.measure import MeasureError, Thresholds, still
 
 FO4 = 110e-12
@@ -66,13 +65,14 @@ def test_drift_inside_the_band_is_run_again_with_a_longer_wait(name, second, hol
 
 
 @pytest.mark.parametrize("name", BENCHES)
-def test_drift_after_the_longer_wait_fails_the_point(name):
+def test_drift_after_the_longer_wait_fails_the_run(name):
+    # not shown to keep its value, so the run fails and is listed
     make, start = BENCHES[name]
     runs = EndingRuns(["drift", "drift"], start)
-    _, run = make(runs)
-    with pytest.raises(UnsettledError, match="still moving"):
-        run()
-    assert issubclass(UnsettledError, PointError)
+    bench, run = make(runs)
+    assert run()[1] is False
+    assert len(runs.stops) == 2
+    assert "still moving" in bench.undecided[0]
 
 
 @pytest.mark.parametrize("name", BENCHES)

@@ -70,13 +70,27 @@ Python packages (numpy, liberty-parser, pytest) come from PyPI into `.venv`.
 | path | contents |
 |---|---|
 | config/ | the cell list and the corner table |
-| flop_slack/ | the kit: extraction, ngspice session, measurement, bisection, Liberty writer |
+| flop_slack/ | the kit: extraction, ngspice session, measurement, the benches by arc kind, search, warm-start seeds, Liberty writer |
 | flop_slack/decks/ | ngspice deck templates, one per cell and bench |
 | signoff/ | signoff configurations and the list of open items |
 | samples/ | the per-cell libraries of the sample and of the CI subset, committed with the run that made them |
 | doc/ | design, review table and results |
 | scripts/ | one-off comparison runs that doc/results.rst quotes, outside the flow and CI |
 | tests/ | tests; inputs we write are in tests/cases; files taken from elsewhere will go in tests/fixtures, which does not exist yet |
+
+## Lower voltages
+
+A cv outside the sample is named in `SWEEP_CVS`, and `WARM=1` starts each constraint and
+pulse-width search from the same part 0.1 V above where that part passed, for example
+
+```
+make build/char/tt_0v70/sky130_fd_sc_hd__dfxtp_1.json \
+     build/char/tt_0v70/sky130_fd_sc_hd__dfxtp_1.unseen.json SWEEP_CVS=tt_0v70 WARM=1
+```
+
+The part above is read if it is there and never built for it, and every record says whether
+it ran warm or cold. The sample, `make cells` and CI always run cold. `flop-slack budget
+tt_1v80 tt_0v80 --warm tt_0v70` estimates one corner's sweep from the measured costs.
 
 ## Running on a cluster
 
