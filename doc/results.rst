@@ -3,19 +3,22 @@ Results
 
 These are the results of the sample, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_2 and
 sky130_fd_sc_hd__dlxtp_1 at tt_1v80 and tt_0v80. Unless a paragraph names another run, every
-figure comes from one run: ``make cells`` and ``make subset-libraries`` in a clone on the
-sources of commit 1ab5183, on the 8-core development machine, whose libraries are the ones
-committed under samples/ by the commit after it, and ``signoff run
-signoff/sample_committed.toml`` on those committed files. The same clone had run ``make
-cells`` twice before: on the sources of commit 59cafc3 for about ten minutes, stopped, and
-then in full on those of commit 48ef410. The simulation cache, which is keyed by the circuit,
-its parameters and the simulator, kept their transients, and the run of 1ab5183 took every
-one it needed again from it. Only its quarter-step checks, which now start from the table's
-own node, simulated anew. Every table and limit it wrote equals that of the run of 48ef410
-to the last digit, and only the recorded input digests differ. The tables in results_tables.rst
-were generated from that build by ``flop-slack results``. Costs come from the first pass of
-the full run of commit 5311787, whose transients were all simulated, and from the CI runs
-named under Cost.
+figure comes from one run: ``make -j8 cells`` and ``make subset-libraries`` in a clone on the
+sources of commit 794be58, started from an empty cache on the 8-core development machine,
+whose libraries are the ones committed under samples/ by the commit after it, and ``signoff
+run signoff/sample_committed.toml`` on those committed files. The tables in
+results_tables.rst were generated from that build by ``flop-slack results``. The cost figures
+also come from a side-by-side run of the code of commits 59cafc3 and 795b55b, and from a warm
+and a cold run of dfxtp_1 at tt_0v70, each named under Cost.
+
+The run of 794be58 is the first with the search of doc/design.rst (Search), shared
+references, the cut windows and the coarser search step. Read at the committed index points
+of the samples it replaced (made by the run of 1ab5183) with OpenSTA's interpolation, its
+libraries agree with them within half of each point's unseen-point bound at all 2588 points
+of both cvs (``scripts/sample_agreement.py``). The largest difference is 0.49 of that half
+bound, dfxtp_1's hold_rising fall_constraint at tt_0v80 (407.1 ps), and at tt_1v80 it is 0.32
+of it (dfrtp_2's hold_rising fall_constraint, 2.66 ps). The delays and transitions moved by
+at most 0.09 of their half bound.
 
 Sign-off
 --------
@@ -63,8 +66,8 @@ Sign-off
      - 21 of 21
 
 signoff's liberty check notes one arc left out, dlxtp_1's setup of D at tt_0v80, which is
-listed (below). Its direct runs of delay and slew agree with our tables within 2.81% at every
-item (last table of results_tables.rst). For dfrtp_2's clear arc it ran both CLK levels. Every
+listed (below). Its direct runs of delay and slew agree with our tables at every item (last
+table of results_tables.rst). For dfrtp_2's clear arc it ran both CLK levels. Every
 table value of that arc now lies inside the range it gives, but the middle point's delay at
 tt_1v80, 0.05% above it (239.5 ps against 235.7 to 239.4 ps), and each transition sits at the
 top of its range, as each table takes its own slower level. It judged every setup, hold,
@@ -72,13 +75,10 @@ recovery, removal and pulse width roughly, at one grid point each, and all passe
 widths it chose the first grid point (10 ps at tt_1v80), where no pulse is clipped.
 
 The median error of delays and slews against the kit's tt_025C_1v80 tables is 7.61% over 912
-entries of the three cells, against the specification's 10%. dfxtp_1 is furthest, at 8.49%,
-as before. The run of 5311787 gave 6.63% over 1004 entries. The clear tables at tt_1v80 now
-hold 8 × 8 points instead of 11 × 10, because refinement no longer meets the jumps between
-clock levels that the old tables had, and their entries lay nearer the kit than the median.
-By table kind, and as a histogram with the shared bin edges, the comparison is in
+entries of the three cells, against the specification's 10%, as in the run of 1ab5183. By
+table kind, and as a histogram with the shared bin edges, the comparison is in
 results_tables.rst. rise_transition is still the kind furthest from the kit, 16.7% slower at
-the median, for the reason given below. signoff puts our constraints 19% from the kit's at the
+the median, for the reason given below. signoff puts our constraints 18% from the kit's at the
 median and does not judge them.
 
 Left out and unmet
@@ -89,24 +89,27 @@ error:
 
 * dlxtp_1 D setup_falling at tt_0v80. After two rounds of refinement, the midpoint at a GATE
   slew of 31.65 ns and a D slew of 13.16 ns missed the unseen-point bound on the written
-  rise_constraint table by 2524.9 ps against 2071.7 ps (1.22 times).
+  rise_constraint table by 2485.1 ps against 2070.9 ps (1.20 times). The run of 1ab5183 left
+  it out at the same point, 1.22 times.
 
-Eleven written groups still have interval midpoints over the 2% refinement limit after two
-rounds, all within the accuracy bound. The worst is 2.11 times the limit (dlxtp_1's
-hold_falling rise_constraint at tt_0v80). Each is listed as a ``/refinement`` row. dfrtp_2's
-clear tables moved from that list at tt_1v80 to it at tt_0v80 (5 midpoints, worst 1.13 times
-the limit), because both now take each table's own worse level. ``make check-unseen`` held
-every written constraint and pulse-width table to its refinement misses and to its unseen
-points, 153 points in all, every one within its bound.
+Twelve written groups still have interval midpoints over the 2% refinement limit after two
+rounds, all within the accuracy bound, one more than before (dfrtp_2's setup_rising at
+tt_0v80, one midpoint at the limit). The worst is 2.25 times the limit (dlxtp_1's
+hold_falling rise_constraint at tt_0v80). Each is listed as a ``/refinement`` row. ``make
+check-unseen`` held every written constraint and pulse-width table to its refinement misses
+and to its unseen points, 152 points in all, every one within its bound. One latch hold run
+at tt_0v80 (dlxtp_1's hold_rise) was still moving inside its band after six settling times,
+and counted as failing (doc/design.rst, Pass rules).
 
 Quarter-step checks
 -------------------
 
 Every quarter-step check passed at both cvs (the quarter-step table of results_tables.rst).
-No bisected value moved at tt_1v80, because both bisections, to a hundredth of the bound,
-ended on the same step. At tt_0v80 the largest move was 23.4 ps on dfrtp_2's removal, against
-a limit of 187.2 ps, and the new checks of recovery (11.7 ps), the RESET_B pulse (9.8 ps) and
-the GATE pulse (12.1 ps) moved less.
+The searched kinds now run at twice the clock-to-Q step, so their checks compare an eighth of
+FO4 with a thirty-second. At tt_1v80 the largest move of a searched value was 0.33 ps, on
+dlxtp_1's setup_rise, against a limit of 1.78 ps. At tt_0v80 it was 35.1 ps on dfrtp_2's
+removal, against 187.2 ps, and the clock-to-Q and transition checks moved at most 62% of
+their limit (dlxtp_1's fall_transition, 6.83 ps against 10.94 ps).
 
 Stays runs
 ----------
@@ -147,21 +150,23 @@ hold records the run of 1ab5183 repeats from the cache.
      - none
 
 The rest check moves removal by 0.16 ns and the D-rising latch hold by 0.49 ns, both to the
-safe side, and twelve settling times give the same value as six. The written middle values
-moved the same way, removal from 38.08 to 38.26 ns and the latch hold from −18.66 to
-−18.17 ns. The review of main at 59cafc3 found −18.16 ns with 500 ns more run, which our latch
-hold now meets within 0.02 ns. Its removal, 38.69 ns with 500 ns more, lies 0.43 ns above
-ours, but it also gave 38.59 ns at a normal run's end, where we had 38.08 ns, so most of that
-gap is between its deck and ours and not in the run length.
+safe side, and twelve settling times give the same value as six. The script was not run again
+on the search of 794be58. The written middle values of that run are 38.14 ns for removal and
+−18.29 ns for the latch hold, within 0.13 ns (7% of the bound) of the values of 1ab5183,
+38.26 ns and −18.17 ns. The review of main at 59cafc3 found −18.16 ns for the latch hold with
+500 ns more run, and 38.69 ns for removal, but it also gave 38.59 ns for removal at a normal
+run's end, where we had 38.08 ns, so most of that gap is between its deck and ours and not in
+the run length.
 
 New arcs
 --------
 
 The constraints at the middle point of each table beside the kit's are in the last table but
 one of results_tables.rst. Removal and the latch's setup and hold lie within 6% of the kit's
-values there, but dfrtp_2's recovery, which lets RESET_B release 179 ps after
+values there, but dfrtp_2's recovery, which lets RESET_B release 178 ps after
 the clock edge where the kit allows 220 ps. A removal or latch hold passes only when Q keeps
-its value, so its own rule and the pass-fail rule give the same value.
+its value, so its own rule and the pass-fail rule give the same value within the search
+tolerance.
 
 The clear arc of dfrtp_2 runs both CLK levels at the middle and the corner point and uses one
 level only where it gives the larger value of both tables at both points. At tt_1v80 the
@@ -173,10 +178,10 @@ each table took its own larger value. At tt_0v80 the library of 59cafc3 had writ
 low transition there.
 
 Every pulse-width table runs over the seven slews of the NLDM index. At tt_1v80 the least
-width at 10 ps slew is 164.6 ps (dfxtp_1, CLK high) and 241.7 ps (CLK low), 169.8 and
-245.8 ps on dfrtp_2, 301.2 ps for RESET_B low and 179.0 ps for GATE high. From about 120 ps
+width at 10 ps slew is 164.1 ps (dfxtp_1, CLK high) and 242.1 ps (CLK low), 170.1 and
+246.2 ps on dfrtp_2, 300.2 ps for RESET_B low and 179.0 ps for GATE high. From about 120 ps
 slew on the least pulse is narrower than its own ramps, a clipped triangle that turns back
-before the rail: at 1.5 ns slew a GATE pulse of 391.6 ps with its peak at 58% of the swing
+before the rail: at 1.5 ns slew a GATE pulse of 392.3 ps with its peak at 58% of the swing
 still passes D to Q, against a full pulse of 2.5 ns. The table of every width and peak is in
 results_tables.rst.
 
@@ -331,42 +336,120 @@ netlist or model version its tables were made with, so we cannot take this furth
 Cost
 ----
 
+Every part now records its CPU seconds, the transients it simulated and took from the
+cache, the time steps per simulated transient, and the simulated transients by role. The
+per-part tables are in results_tables.rst, and the runs compared below are in
+results_cost.rst.
+
+**Side by side.** The code of 59cafc3 and that of 795b55b characterised dfxtp_1 cold at
+tt_1v80 and tt_0v80, every part and its unseen points, in two clones on the same 8 cores at
+once (``make -j4`` each), each from an empty cache, with every simulating recipe timed by
+``/usr/bin/time``. At tt_1v80 the new code took 1656 CPU-seconds against 3668 (0.45) and 1520
+simulated transients against 2234. At tt_0v80 its hold_fall part failed after 42 runs (T11 in
+doc/design_review.rst), so only the other parts compare: 1234 against 3213 CPU-seconds (0.38).
+The old code's parts alone took 3394 CPU-seconds at tt_1v80, 0.86 of the 3956 of the first
+pass of 5311787, so that first pass ran about 15% slower than this machine runs the same work
+today.
+
+**The run of 794be58.** With T11 and T12 repaired, the cold run of 794be58 took these
+CPU-seconds, with 8 targets on 8 cores as in the first pass of 5311787:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - cv
+     - parts, first pass of 5311787
+     - parts, 794be58
+     - share
+     - with unseen points, 794be58
+   * - dfxtp_1
+     - tt_1v80
+     - 3956
+     - 1204
+     - 0.30
+     - 1347
+   * - dfxtp_1
+     - tt_0v80
+     - 5738
+     - 1798
+     - 0.31
+     - 2001
+   * - dfrtp_2
+     - tt_1v80
+     - 7932
+     - 3504
+     - 0.44
+     - 3766
+   * - dfrtp_2
+     - tt_0v80
+     - 10055
+     - 5329
+     - 0.53
+     - 5676
+   * - dlxtp_1
+     - tt_1v80
+     - 2526
+     - 1183
+     - 0.47
+     - 1303
+   * - dlxtp_1
+     - tt_0v80
+     - 3756
+     - 1434
+     - 0.38
+     - 1576
+
+None of the six meets the target of a quarter. A constraint table took 10.5 to 15.0 simulated
+transients per grid node, 12.1 at the median over the 28 tables, against 16 to 20 before and
+the target of 7. By role, a table's trials took about 4 runs a node, its node searches about
+4.3, its misses about 2 and its references about 1 (the role table of results_tables.rst).
+The trials alone set a floor near 4.3 (doc/design.rst, Cost). The means were measured on
+their own in probe runs of dfxtp_1's setup_rise at tt_1v80 on the work tree before 795b55b:
+the first form of the search with shared references simulated 313 transients where the first
+pass of 5311787 had simulated 431, and the search step of an eighth FO4 then halved the time
+steps per transient, from 1483 to 774. The clock-to-Q tables, which keep a
+sixteenth and take 7 × 7 nodes and 84 trials, are now the largest single part of dfxtp_1
+(322 s of 1383 s at tt_1v80), and dfrtp_2's clear table, whose points run both clock levels,
+takes 715 and 1503 s.
+
+**Warm start.** dfxtp_1 at tt_0v70 ran warm from the records of the run of 794be58 at
+tt_0v80, and cold in a second build beside it, each as ``make -j2`` on the same machine, in
+the clone of that run. The five constraint and pulse parts took their seeds, and the nldm,
+pins and load parts have none. The warm cell took 1518 CPU-seconds by its records against
+1651 s cold (0.92), and 1413 simulated transients against 1656. Its seeded searches missed by
+1.9 to 7.5 tolerances at the median per table and by up to 113 at the worst, where the pulse
+widths bend at slow slews. With two runs for each of its 64 seeded searches it would have
+taken 1316 s, the floor of doc/design.rst (Warm start), which is larger than an eighth of
+dfxtp_1's first-pass cost at tt_0v80 (717 s), so the floor is the target and 1518 s misses it
+by 15%. Most of the cost lies where no seed reaches: the clock-to-Q table took 380 s and the
+unseen points 155 s.
+
+**Budget.** ``flop-slack budget tt_1v80 tt_0v80 --warm tt_0v70`` on that build estimates one
+ss sweep of ten cells, five cold and fifteen warm cvs, at 75.4 CPU-hours, 9.4 hours on 8
+cores, against the goal of 2 hours. It stands in signoff/pending as
+``flop-slack:budget:sweep-cost``, with the cold, per-node and warm figures above in three
+more budget rows.
+
+**Agreement with the samples before.** The new libraries were read at the committed index
+points of the samples made by the run of 1ab5183 (``scripts/sample_agreement.py``), as the
+first section says. No point differs by half of its unseen-point bound, so none is listed.
+
+**CI.** CI_PARAGRAPH
+
 .. list-table::
    :header-rows: 1
 
    * - run
      - figure
-   * - first pass of the full run of commit 5311787, 8 parallel targets on 8 cores beside
-       other test runs
-     - 83 minutes of wall time. Characterisation parts took 34 000 CPU-seconds: 3956, 7932
-       and 2526 s for dfxtp_1, dfrtp_2 and dlxtp_1 at tt_1v80, and 5738, 10055 and 3756 s at
-       tt_0v80 (the cost table of the first pass in results_tables.rst)
-   * - ``.ci/run`` on a clean clone of commit 996575a, 2 cores (``taskset -c 2,3``), with
-       the tests beside the subset
-     - 2619 s, green. ``make test`` took 670 s beside the subset
-   * - ``.ci/run`` on a clean clone of commit ffc6709, 2 cores (``taskset -c 0,1``), with the
-       new quarter-step checks and the rest check of stays runs in the subset
-     - 2438 s, green, with ``SIGNOFF PASS`` for both configurations. ``make test`` gave 726
-       passed and 6 expected failures in 620 s beside the subset
-   * - ``.ci/run`` on a clean clone of commit be24046, 2 cores (``taskset -c 0,1``), with the
-       constraint step checks starting from the table's own node
+   * - ``.ci/run`` on a clean clone of commit be24046, 2 cores (``taskset -c 0,1``), with
+       the constraint step checks starting from the table's own node
      - 2020 s, green, with ``SIGNOFF PASS`` for both configurations. ``make test`` gave 732
        passed and 6 expected failures in 681 s beside the subset
    * - ``make test`` alone on the sources of commit ffc6709, in the clone of the full run
        (``taskset -c 2-7``)
      - 726 passed and 6 expected failures in 406 s
 
-The subset's parts are costed one by one in the last table of results_tables.rst, from the
-2-core run of be24046, which started without a cache. Its parts took 3080 CPU-seconds, against
-3803 in the run of ffc6709 and about 4250 in the run of 996575a. Against 996575a, the
-quarter-step checks and the reruns of stays runs added 13 transients to removal, 14 to
-recovery, 14 to the latch's setup_rise and 14 to the GATE pulse width, and dfrtp_2's clear
-table, with 8 × 8 points instead of 11 × 10, took 401 transients instead of 683. Starting the
-constraint step checks from the table's node saved 12 to 14 transients in each of them against
-ffc6709. The clear arc is still among the dearest parts, because its side-level pick disagrees
-and every point runs both clock levels. A constraint table costs 16 to 20 runs per grid node,
-as for dfxtp_1. A pulse-width table on seven slews costs about 180 transients, 14 bisection
-runs a slew and side level. The cost table of the full run shows how few of its transients
-were simulated again.
+.. include:: results_cost.rst
 
 .. include:: results_tables.rst

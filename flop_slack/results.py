@@ -218,15 +218,23 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
     rows = []
     for cv in cvs:
         fo4 = json.loads((BUILD / "char" / cv / "fo4.json").read_text())
-        steps = [record["step"] for cell in cells for record in _records(cv, cell).values()
-                 if "step" in record]
-        if not steps:
-            raise ResultsError(f"{cv}: no part record gives the bench step")
-        step = steps[0]
+        # the clock-to-Q step, and the searches' step
+        steps = {}
+        for cell in cells:
+            for name, record in _records(cv, cell).items():
+                if name.endswith(".unseen") or "step" not in record:
+                    continue
+                kind = cell_spec(cell).part(name).kind
+                if kind in ("nldm", "constraint", "pulse"):
+                    steps.setdefault("search" if kind != "nldm" else "delay", record["step"])
+        if set(steps) != {"delay", "search"}:
+            raise ResultsError(f"{cv}: no part record gives the clock-to-Q and search steps")
         rows.append((cv, f"{fo4['fo4'] * 1e12:.1f}", f"{fo4['rise_slew'] * 1e12:.1f}",
-                     f"{fo4['fall_slew'] * 1e12:.1f}", f"{step * 1e12:.2f}"))
+                     f"{fo4['fall_slew'] * 1e12:.1f}", f"{steps['delay'] * 1e12:.2f}",
+                     f"{steps['search'] * 1e12:.2f}"))
     lines += _table("FO4 and time step", ("cv", "FO4 ps", "FO4 rise slew ps",
-                                          "FO4 fall slew ps", "max step ps"), rows)
+                                          "FO4 fall slew ps", "clock-to-Q max step ps",
+                                          "search max step ps"), rows)
 
     # own output limits
     rows = []
