@@ -435,7 +435,9 @@ more budget rows.
 points of the samples made by the run of 1ab5183 (``scripts/sample_agreement.py``), as the
 first section says. No point differs by half of its unseen-point bound, so none is listed.
 
-**CI.** CI_PARAGRAPH
+**CI.** The CI subset is unchanged. Its parts took 1981 CPU-seconds in the 2-core run of
+799baf6 (2195 with their unseen points), against 3080 in that of be24046 (the last tables of
+results_tables.rst), and the whole of ``.ci/run`` took 1306 s.
 
 .. list-table::
    :header-rows: 1
@@ -446,9 +448,14 @@ first section says. No point differs by half of its unseen-point bound, so none 
        the constraint step checks starting from the table's own node
      - 2020 s, green, with ``SIGNOFF PASS`` for both configurations. ``make test`` gave 732
        passed and 6 expected failures in 681 s beside the subset
-   * - ``make test`` alone on the sources of commit ffc6709, in the clone of the full run
-       (``taskset -c 2-7``)
-     - 726 passed and 6 expected failures in 406 s
+   * - ``.ci/run`` on a clean clone of commit 799baf6, 2 cores (``taskset -c 0,1``), empty
+       HOME, with the search, the cut windows and the doubling tests
+     - 1306 s, green, with ``SIGNOFF PASS`` for both configurations, unseen-point gate 40 of
+       40 and limit gate 2 of 2. ``make test`` gave 943 passed and 6 expected failures in
+       847 s beside the subset
+   * - ``make test`` alone on the tree of commit 799baf6, in the development tree with
+       nothing else running on its 8 cores
+     - 943 passed and 6 expected failures in 611 s
 
 .. include:: results_cost.rst
 

@@ -43,6 +43,22 @@ def _records(cv_name, cell, build=None):
     return parts
 
 
+def step_columns(cv, records) -> list:
+    """The clock-to-Q step and the searches' step in ps, from {cell: part records}, with "-"
+    for a kind that no record gives, as in a subset. A cv with neither fails."""
+    steps = {}
+    for cell, parts in records.items():
+        for name, record in parts.items():
+            if name.endswith(".unseen") or "step" not in record:
+                continue
+            kind = cell_spec(cell).part(name).kind
+            if kind in ("nldm", "constraint", "pulse"):
+                steps.setdefault("search" if kind != "nldm" else "delay", record["step"])
+    if not steps:
+        raise ResultsError(f"{cv}: no part record gives a bench step")
+    return [f"{steps[kind] * 1e12:.2f}" if kind in steps else "-" for kind in ("delay", "search")]
+
+
 def _table(title, header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -218,20 +234,9 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
     rows = []
     for cv in cvs:
         fo4 = json.loads((BUILD / "char" / cv / "fo4.json").read_text())
-        # the clock-to-Q step, and the searches' step
-        steps = {}
-        for cell in cells:
-            for name, record in _records(cv, cell).items():
-                if name.endswith(".unseen") or "step" not in record:
-                    continue
-                kind = cell_spec(cell).part(name).kind
-                if kind in ("nldm", "constraint", "pulse"):
-                    steps.setdefault("search" if kind != "nldm" else "delay", record["step"])
-        if set(steps) != {"delay", "search"}:
-            raise ResultsError(f"{cv}: no part record gives the clock-to-Q and search steps")
+        shown = step_columns(cv, {cell: _records(cv, cell) for cell in cells})
         rows.append((cv, f"{fo4['fo4'] * 1e12:.1f}", f"{fo4['rise_slew'] * 1e12:.1f}",
-                     f"{fo4['fall_slew'] * 1e12:.1f}", f"{steps['delay'] * 1e12:.2f}",
-                     f"{steps['search'] * 1e12:.2f}"))
+                     f"{fo4['fall_slew'] * 1e12:.1f}", *shown))
     lines += _table("FO4 and time step", ("cv", "FO4 ps", "FO4 rise slew ps",
                                           "FO4 fall slew ps", "clock-to-Q max step ps",
                                           "search max step ps"), rows)

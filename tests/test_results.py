@@ -319,3 +319,20 @@ def test_role_rows_need_counts(tmp_path):
     del records["hold_rise"]["transients"]
     with pytest.raises(ResultsError, match="hold_rise: no transient counts"):
         role_rows([("tt_1v80", FLOP, write_cost(tmp_path, records))])
+
+
+@pytest.mark.parametrize("parts, shown", [
+    ({"nldm": {"step": 4.29e-12}, "setup_rise": {"step": 8.58e-12}}, ["4.29", "8.58"]),
+    ({"setup_rise": {"step": 8.58e-12}, "nldm": {"step": 4.29e-12}}, ["4.29", "8.58"]),
+    # a subset without clock-to-Q tables
+    ({"setup_rise": {"step": 8.58e-12}, "pins": {"step": 4.29e-12}}, ["-", "8.58"]),
+])
+def test_step_columns_take_each_kind(parts, shown):
+    from flop_slack.results import step_columns
+    assert step_columns("tt_1v80", {FLOP: parts}) == shown
+
+
+def test_step_columns_without_any_step_fail():
+    from flop_slack.results import ResultsError, step_columns
+    with pytest.raises(ResultsError, match="no part record"):
+        step_columns("tt_1v80", {FLOP: {"pins": {}, "setup_rise.unseen": {"step": 1e-12}}})
