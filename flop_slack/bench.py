@@ -79,6 +79,16 @@ class Bench:
     on_role: Callable[[str], None] | None = None
     windows: dict = field(default_factory=dict)
 
+    # what the bench has learnt in this part: reference runs, their sharing, the slopes of
+    # finished searches, stays runs left undecided, finer steps per load, the current role
+    _references: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+    _reference_runs: int = field(default=0, init=False, repr=False, compare=False)
+    reference_log: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+    _slopes: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+    undecided: list = field(default_factory=list, init=False, repr=False, compare=False)
+    _step_hints: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+    _current_role: str = field(default="other", init=False, repr=False, compare=False)
+
     def window(self, name: str) -> float:
         if name not in ("store", "wait", "move", "hold"):
             raise ValueError(f"no window {name!r}")
@@ -92,7 +102,7 @@ class Bench:
         if self.on_role is None:
             yield
             return
-        before = getattr(self, "_current_role", "other")
+        before = self._current_role
         self._current_role = name
         self.on_role(name)
         try:

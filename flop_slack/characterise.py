@@ -565,7 +565,7 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
                  "low": entry["low"] * 1e9, "high": entry["high"] * 1e9,
                  "gain": entry["gain"], "shared": entry["shared"]}
                 for (kind, rising, held), entry in sorted(
-                    getattr(bench, "reference_log", {}).items())]
+                    bench.reference_log.items())]
             if part.step_check:
                 with bench.role("step_check"):
                     result["step_check"] = constraint_step_check(
@@ -615,7 +615,7 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
         result["failed"].append(part_failure(spec, part, str(error)))
         result.pop("arcs", None)
 
-    result["undecided"] = list(getattr(bench, "undecided", []))
+    result["undecided"] = list(bench.undecided)
     result["seconds"] = time.time() - started
     result["transients"] = session.stats()
     return result
@@ -638,8 +638,7 @@ def pulse_table(bench, pulse, levels, slews, seed=None) -> dict:
                 options["guess"] = seed(slew) + bias[level]
             elif len(before) >= 2:
                 (a, first), (b, second) = before[-2], before[-1]
-                options["guess"] = second["value"] + (second["value"] - first["value"]) \
-                    * (slew - b) / (b - a)
+                options["guess"] = _line(a, first["value"], b, second["value"], slew)
             elif before:
                 options["guess"] = before[-1][1]["value"]
             if before:
@@ -667,6 +666,11 @@ def pulse_table(bench, pulse, levels, slews, seed=None) -> dict:
                             "largest": seed_errors[-1]} if seed_errors else None)}
 
 
+def _line(a, first, b, second, at):
+    """The straight line through (a, first) and (b, second), read at `at`."""
+    return second + (second - first) * (at - b) / (b - a)
+
+
 def _trend(done, x, y):
     """A guess at (x, y) from the nodes already taken on its grid lines: a straight line
     through the two nearest before it along axis 2, else along axis 1, else the nearest one.
@@ -677,8 +681,7 @@ def _trend(done, x, y):
                       and (at[1] < y if axis == 2 else at[0] < x))
         if len(line) >= 2:
             (a, first), (b, second) = line[-2], line[-1]
-            where = y if axis == 2 else x
-            guess = second["value"] + (second["value"] - first["value"]) * (where - b) / (b - a)
+            guess = _line(a, first["value"], b, second["value"], y if axis == 2 else x)
             return guess, second.get("slope")
         if line:
             return line[-1][1]["value"], line[-1][1].get("slope")

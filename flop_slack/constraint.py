@@ -142,7 +142,7 @@ class ConstraintArcs:
             holds = self._stays(time, q, start, schedule, target)
             if holds is not None:
                 return found, holds, reference
-        self.__dict__.setdefault("undecided", []).append(
+        self.undecided.append(
             f"{label}: Q still moving inside its band {STAYS_STRETCH:g} settling times after "
             f"the last input edge")
         return found, False, reference
@@ -176,7 +176,7 @@ class ConstraintArcs:
         return self._reference_run(reference_kind, data_rising, clock_slew, data_slew, step)
 
     def _reference_run(self, reference_kind, data_rising, clock_slew, data_slew, step):
-        memo = self.__dict__.setdefault("_references", {})
+        memo = self._references
         key = (reference_kind, data_rising, clock_slew, data_slew, step)
         if key in memo:
             return memo[key]
@@ -184,7 +184,7 @@ class ConstraintArcs:
         with self.role("reference"):
             found, holds, reference = self.constraint_run(reference_kind, data_rising, clock_slew,
                                                           data_slew, long, step)
-        self.__dict__["_reference_runs"] = self.__dict__.get("_reference_runs", 0) + 1
+        self._reference_runs += 1
         if not found.found or not holds:
             raise PointError(f"{reference_kind} reference run with {long:g} s margin does not "
                              f"switch Q ({found.count} Q crossings, settled {holds})")
@@ -207,27 +207,25 @@ class ConstraintArcs:
                 return self._reference_run(reference_kind, data_rising, clock_slew, slew, None)
             return self._reference_run(reference_kind, data_rising, slew, data_slew, None)
 
-        ends = at(low), at(high)
-        held = clock_slew if self.shared_axis == "data" else data_slew
-        limit = SHARE_LIMIT * bound(min(ends))
         # Under the pushout rule a reference off by d moves the boundary by 1.05 d over the
         # slope of clock-to-Q against the margin, taken at the nearest node searched so far.
+        held = clock_slew if self.shared_axis == "data" else data_slew
         gain = None
         if self._kind(kind)[1] == "pushout":
-            slopes = self.__dict__.get("_slopes", {}).get((kind, data_rising), [])
+            slopes = self._slopes.get((kind, data_rising), [])
             if not slopes:
                 return None
             gain = PUSHOUT / min(slopes, key=lambda entry: abs(entry[0] - held))[1]
+        ends = at(low), at(high)
         moved = abs(ends[0] - ends[1]) * (gain or 1.0)
-        shared = moved <= limit
-        log = self.__dict__.setdefault("reference_log", {})
-        log[(kind, data_rising, held)] = {"low": ends[0], "high": ends[1], "gain": gain,
-                                          "shared": shared}
+        shared = moved <= SHARE_LIMIT * bound(min(ends))
+        self.reference_log[(kind, data_rising, held)] = {"low": ends[0], "high": ends[1],
+                                                         "gain": gain, "shared": shared}
         return ends[0] if shared else None
 
     def reference_runs(self) -> int:
         """Reference runs made so far, memoised ones counted once."""
-        return self.__dict__.get("_reference_runs", 0)
+        return self._reference_runs
 
     # pass rules
     def _probe(self, kind, data_rising, clock_slew, data_slew, reference_cq, rule, step):
@@ -290,7 +288,7 @@ class ConstraintArcs:
                              f"{clock_slew:g} s, data slew {data_slew:g} s: {error}")
         if boundary.slope is not None and step is None:
             held = clock_slew if self.shared_axis == "data" else data_slew
-            self.__dict__.setdefault("_slopes", {}).setdefault((kind, data_rising), []).append(
+            self._slopes.setdefault((kind, data_rising), []).append(
                 (held, -boundary.slope * reference_cq))
         return {"value": boundary.value, "reference_cq": reference_cq, "bound": limit,
                 "runs": boundary.runs + self.reference_runs() - before,

@@ -25,7 +25,7 @@ class DelayArcs:
         sets the load back to the bench step."""
         if step is not None:
             return self._retried(run, slew, load, step)
-        hints = self.__dict__.setdefault("_step_hints", {})
+        hints = self._step_hints
         first = hints.get(load, self.step)
         result = self._retried(run, slew, load, first)
         fastest = min(result[key] for key in ("rise_transition", "fall_transition") if key in result)

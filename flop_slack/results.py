@@ -59,12 +59,22 @@ def step_columns(cv, records) -> list:
     return [f"{steps[kind] * 1e12:.2f}" if kind in steps else "-" for kind in ("delay", "search")]
 
 
-def _table(title, header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+def rst_table(header, rows, strip=True) -> list:
+    """A reStructuredText simple table. The committed result tables keep their trailing
+    blanks (strip False), so that a regenerated file matches them."""
+    rows = [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(cell) for cell in column) for column in zip(map(str, header), *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [title, "", rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)), rule]
-    lines += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)) for row in rows]
-    return lines + [rule, ""]
+
+    def line(cells):
+        text = "  ".join(cell.ljust(width) for cell, width in zip(map(str, cells), widths))
+        return text.rstrip() if strip else text
+
+    return [rule, line(header), rule, *(line(row) for row in rows), rule, ""]
+
+
+def _table(title, header, rows):
+    return [title, "", *rst_table(header, rows, strip=False)]
 
 
 # Kit delay and slew comparison

@@ -165,9 +165,6 @@ def unseen_part(cell, cv, name, char_dir):
     transients = empty_counts()
     if record.get("arcs"):
         bench, session = flop_bench(cell, conditions(cv), record["constraint_load"], part)
-        # The bench puts back its own role after each of its nested runs, so the unseen role
-        # is set through the bench as well as on the session.
-        session.role = "unseen"
         with bench.role("unseen"):
             for arc in record["arcs"]:
                 if part.kind == "pulse":

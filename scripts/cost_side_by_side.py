@@ -15,6 +15,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from flop_slack.results import rst_table
+
 # positional arguments of each command we expect behind RUN
 CELL_COMMANDS = {"characterise": ("cell", "cv", "part"), "load": ("cell", "cv"),
                  "unseen": ("cell", "cv", "part")}
@@ -135,15 +137,6 @@ def record_counts(run: Run, cell: str, cv: str, part: str) -> tuple:
 
 
 # Report
-
-def rst_table(header, rows) -> list:
-    rows = [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
-
 
 def seconds(value) -> str:
     return "-" if value is None else f"{value:.1f}"

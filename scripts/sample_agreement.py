@@ -14,9 +14,10 @@ import sys
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
-from liberty.types import EscapedString
 
 from flop_slack.flop import BOUND_PCT, BOUND_PS, bound
+from flop_slack.liberty import shipped
+from flop_slack.results import rst_table
 from flop_slack.table import TableError, bilinear, linear
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -34,9 +35,7 @@ class AgreementError(RuntimeError):
 # Liberty reading
 
 def _word(value) -> str:
-    if isinstance(value, EscapedString):
-        value = value.value
-    return str(value).strip().strip('"')
+    return shipped._word(value)
 
 
 def _name(group, where: str) -> str:
@@ -53,25 +52,10 @@ def _one(group, name: str, where: str, required: bool = True):
 
 
 def _rows(group, name: str, where: str) -> list:
-    # liberty-parser's get_array stops quietly at a field it cannot read, so we convert
-    # every field ourselves
-    values = group.get_attributes(name)
-    if len(values) != 1:
-        raise AgreementError(f"{where}: {len(values)} {name} attributes, not one")
-    strings = values[0] if isinstance(values[0], list) else [values[0]]
-    rows = []
-    for item in strings:
-        row = []
-        for field in _word(item).replace("\\\n", "").split(","):
-            try:
-                number = float(field)
-            except ValueError:
-                raise AgreementError(f"{where} {name}: {field.strip()!r} is not a number") from None
-            if not math.isfinite(number):
-                raise AgreementError(f"{where} {name}: {field.strip()!r} is not a finite number")
-            row.append(number)
-        rows.append(row)
-    return rows
+    try:
+        return shipped._rows(group, name, where)
+    except shipped.LibertyError as error:
+        raise AgreementError(str(error)) from None
 
 
 def _table(group, templates: dict, where: str) -> dict:
@@ -341,15 +325,6 @@ def compare(old_dir, new_dir, char_dir, cv: str) -> tuple:
 
 
 # Report
-
-def rst_table(header, rows) -> list:
-    rows = [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
-
 
 def report(old_dir, new_dir, char_dir, cv, rows, over, problems) -> list:
     lines = [f"Agreement at {cv} of the libraries in {new_dir} (new) with those in {old_dir} (old),",
