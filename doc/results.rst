@@ -5,8 +5,11 @@ These are the results of the sample, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__
 sky130_fd_sc_hd__dlxtp_1 at tt_1v80 and tt_0v80. Unless a paragraph names another run, every
 figure comes from one run: ``make -j8 cells`` and ``make subset-libraries`` in a clone on the
 sources of commit 794be58, started from an empty cache on the 8-core development machine,
-whose libraries are the ones committed under samples/ by the commit after it, and ``signoff
-run signoff/sample_committed.toml`` on those committed files. The tables in
+and ``signoff run signoff/sample_committed.toml`` on the libraries it wrote. Commit ff53e01
+then tidied the benches without changing a stimulus, so ``make cells`` was run again in the
+same clone on its sources. Every transient of the sample cvs came from the cache, and the
+libraries it wrote, committed under samples/, equal those of 794be58 but for the recorded
+input digests. signoff ran again on them with the same result. The tables in
 results_tables.rst were generated from that build by ``flop-slack results``. The cost figures
 also come from a side-by-side run of the code of commits 59cafc3 and 795b55b, and from a warm
 and a cold run of dfxtp_1 at tt_0v70, each named under Cost.
