@@ -17,9 +17,12 @@ SWEEP_CVS ?=
 # (flop_slack/seed.py). That record is read when it is there and is never a prerequisite.
 # `cells` and `ci-sample` clear it, so the committed samples and CI's run cold.
 WARM ?=
-CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtp_1
+CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtp_1 \
+	sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__clkbuf_4 \
+	sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__inv_1 \
+	sky130_fd_sc_hd__nand2_1
 SAMPLE_CELLS := $(CELLS)
-EXTRACTED := sky130_fd_sc_hd__inv_1 $(CELLS)
+EXTRACTED := $(CELLS)
 PINCAP_CV := tt_1v80
 
 # Each cell's parts, and those whose tables the unseen-point check runs on, as
@@ -32,13 +35,29 @@ UNSEEN_sky130_fd_sc_hd__dfrtp_2 := setup_rise setup_fall hold_rise hold_fall rec
 	removal_rise pulse_clk pulse_reset
 PARTS_sky130_fd_sc_hd__dlxtp_1 := nldm data setup_rise setup_fall hold_rise hold_fall pulse_gate pins
 UNSEEN_sky130_fd_sc_hd__dlxtp_1 := setup_rise setup_fall hold_rise hold_fall pulse_gate
+PARTS_sky130_fd_sc_hd__sdfxtp_1 := nldm D_setup_rise D_setup_fall D_hold_rise D_hold_fall \
+	SCD_setup_rise SCD_setup_fall SCD_hold_rise SCD_hold_fall SCE_setup_rise SCE_setup_fall \
+	SCE_hold_rise SCE_hold_fall pulse_clk pins
+UNSEEN_sky130_fd_sc_hd__sdfxtp_1 := D_setup_rise D_setup_fall D_hold_rise D_hold_fall \
+	SCD_setup_rise SCD_setup_fall SCD_hold_rise SCD_hold_fall SCE_setup_rise SCE_setup_fall \
+	SCE_hold_rise SCE_hold_fall pulse_clk
+PARTS_sky130_fd_sc_hd__edfxtp_1 := nldm D_setup_rise D_setup_fall D_hold_rise D_hold_fall \
+	DE_setup_rise DE_setup_fall DE_hold_rise DE_hold_fall pulse_clk pins
+UNSEEN_sky130_fd_sc_hd__edfxtp_1 := D_setup_rise D_setup_fall D_hold_rise D_hold_fall \
+	DE_setup_rise DE_setup_fall DE_hold_rise DE_hold_fall pulse_clk
+# combinational cells: an arc a part, and no constraint tables
+PARTS_sky130_fd_sc_hd__clkbuf_4 := arc_A pins
+PARTS_sky130_fd_sc_hd__mux2_2 := arc_A0 arc_A1 arc_S_positive arc_S_negative pins
+PARTS_sky130_fd_sc_hd__a21oi_1 := arc_A1 arc_A2 arc_B1 pins
+PARTS_sky130_fd_sc_hd__inv_1 := arc_A pins
+PARTS_sky130_fd_sc_hd__nand2_1 := arc_A arc_B pins
 
 # What the characterisation parts are made from, and what the library step adds. Both
 # lists are the inputs whose SHA-256 each per-cell library records (flop_slack/provenance.py);
 # the command line, gates, merge and result tables are not among them.
 SOURCES := $(addprefix flop_slack/,__init__.py bench.py bisect.py cells.py characterise.py config.py \
-	constraint.py delay.py flop.py kit.py latch.py measure.py pulse.py seed.py stimulus.py table.py \
-	unseen.py) $(wildcard flop_slack/spice/*.py \
+	constraint.py delay.py flop.py function.py kit.py latch.py logic.py measure.py pulse.py seed.py \
+	stimulus.py table.py unseen.py) $(wildcard flop_slack/spice/*.py \
 	flop_slack/decks/*.sp) flop_slack/liberty/__init__.py flop_slack/liberty/shipped.py \
 	config/cells.toml config/corners.toml
 LIBRARY_SOURCES := flop_slack/library.py flop_slack/liberty/writer.py flop_slack/provenance.py
@@ -48,11 +67,13 @@ EXTRACT_SOURCES := flop_slack/extract.py flop_slack/kit.py flop_slack/templates/
 corner_of = $(firstword $(subst _, ,$(1)))
 
 .PHONY: sample cells ci-sample subset-libraries samples test libraries extract check-unseen check-limits check-pending check-pincap \
+	check-mapping \
 	check-inputs clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
-sample: libraries check-unseen check-limits check-pending $(if $(filter $(PINCAP_CV),$(SAMPLE_CVS)),check-pincap)
+sample: libraries check-unseen check-limits check-pending check-mapping \
+	$(if $(filter $(PINCAP_CV),$(SAMPLE_CVS)),check-pincap)
 
 # every cell at every sample cv, outside CI
 cells:
@@ -151,6 +172,10 @@ check-limits: libraries | $(SETUP)
 check-pending: libraries | $(SETUP)
 	$(FLOP) check-pending $(SAMPLE_CVS)
 
+# Yosys maps a counter onto each written library and Icarus compares it with the RTL
+check-mapping: libraries | $(SETUP)
+	$(FLOP) check-mapping $(foreach cv,$(SAMPLE_CVS),$(BUILD)/lib/$(cv).lib)
+
 # After `make cells` and `make subset-libraries`: the files to commit under samples/, with
 # the netlists they were made from
 samples:
@@ -171,6 +196,13 @@ FORCE:
 PINCAP_PINS_sky130_fd_sc_hd__dfxtp_1 := D CLK
 PINCAP_PINS_sky130_fd_sc_hd__dfrtp_2 := RESET_B
 PINCAP_PINS_sky130_fd_sc_hd__dlxtp_1 := GATE
+PINCAP_PINS_sky130_fd_sc_hd__sdfxtp_1 := SCE
+PINCAP_PINS_sky130_fd_sc_hd__edfxtp_1 := DE
+PINCAP_PINS_sky130_fd_sc_hd__clkbuf_4 := A
+PINCAP_PINS_sky130_fd_sc_hd__mux2_2 := S
+PINCAP_PINS_sky130_fd_sc_hd__a21oi_1 := B1
+PINCAP_PINS_sky130_fd_sc_hd__inv_1 := A
+PINCAP_PINS_sky130_fd_sc_hd__nand2_1 := B
 
 check-pincap: $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/char/$(PINCAP_CV)/$(cell).json) \
 		$(BUILD)/extract/sky130_fd_sc_hd__inv_1.spice | $(SETUP)

@@ -11,13 +11,15 @@ naming style. Every table and pin capacitance in that file comes from our own ru
 shipped Liberty is read only for its conventions and cell groups, and signoff compares
 against it where the kit ships the corner.
 
-The sample holds three cells at tt_1v80 and tt_0v80: the flop sky130_fd_sc_hd__dfxtp_1, the
-flop with asynchronous clear sky130_fd_sc_hd__dfrtp_2 and the latch sky130_fd_sc_hd__dlxtp_1.
-``make cells`` builds all of them. ``make sample`` builds the cells of ``SAMPLE_CELLS`` at the
-cvs of ``SAMPLE_CVS``, which default to the same three cells and two cvs, and CI narrows both
-(see Sign-off). sky130_fd_sc_hd__inv_1 is extracted as well, because it is the FO4 reference
-and drives the pins in the second capacitance measure. The other cells of
-``config/cells.toml`` and the other corners are listed as not built yet in signoff/pending.
+The sample holds the ten cells of ``config/cells.toml`` at tt_1v80 and tt_0v80: the flops
+sky130_fd_sc_hd__dfxtp_1, __dfrtp_2 (asynchronous clear), __sdfxtp_1 (scan) and __edfxtp_1
+(enable), the latch __dlxtp_1, and the combinational cells __clkbuf_4, __mux2_2 and __a21oi_1
+that the paths use, with __inv_1 and __nand2_1, which every library holds so that Yosys can
+map logic onto it. inv_1 is also the FO4 reference and drives the pins in the second
+capacitance measure. ``make cells`` builds all of them. ``make sample`` builds the cells of
+``SAMPLE_CELLS`` at the cvs of ``SAMPLE_CVS``, which default to the same ten cells and two
+cvs, and CI narrows both (see Sign-off). The other corners and voltages are listed as not
+built yet in signoff/pending.
 
 Each process corner takes its model section, temperature and Liberty conventions from
 ``config/corners.toml``. sf and fs have no shipped library, so they borrow the typical header.
@@ -284,7 +286,9 @@ home directory, since that file would change results behind the cache key.
 A run fails, with the deck, its parameters and the ngspice lines, on any of these:
 
 * any line on stderr, warnings included, because ngspice reports floating nodes and gmin or
-  source stepping there
+  source stepping there. The one exception is a dynamic gmin stepping that completes: the
+  operating point of sdfxtp_1 with SCE = 1 and CLK = 0 needs it, and that point is only the
+  start of a run whose storing edge or settling wait overwrites it
 * any other line holding "error", "abort", "too small", "cannot" or "undefined"
 * ngspice unloading the circuit, a transient that does not start at 0 or reach its stop time,
   a missing vector, vectors of unequal length, or a NaN or infinite sample
@@ -474,6 +478,109 @@ Setup passes when Q reaches the new value with a D-to-Q, counted from the D edge
 latch closed. Hold passes when Q stays within 10% of the swing of the stored value from the
 start of the D ramp (or from the closing edge, if that comes first) to the end of the run.
 The bound of both scales with the D-to-Q of the setup run at the long margin.
+
+Scan and enable flops
+---------------------
+
+sdfxtp_1 and edfxtp_1 run on the flop bench with further sources on SCD and SCE, or on DE.
+Each constrained pin is measured only in side states where it is selected, so that its edge
+changes what the clock stores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - side states
+     - Q after the measured edge
+   * - sdfxtp_1 D
+     - SCE = 0, SCD = 0 or 1
+     - follows D
+   * - sdfxtp_1 SCD
+     - SCE = 1, D = 0 or 1
+     - follows SCD
+   * - sdfxtp_1 SCE
+     - D = 0 and SCD = 1, or D = 1 and SCD = 0
+     - follows SCE in the first state, inverts it in the second
+   * - edfxtp_1 D
+     - DE = 1
+     - follows D
+   * - edfxtp_1 DE
+     - D = 1 with 0 stored, or D = 0 with 1 stored
+     - D where DE is 1 at the edge, the stored value where it is 0
+
+The bench works out what Q holds from the cell's next-state function (``Cell.next_state``,
+held equal to the shipped ff group's ``next_state`` by ``tests/test_states.py``), so a state in
+which SCE's rise makes Q fall is measured with a falling Q. The DE states need a stored value
+that differs from D. The storing edge is therefore taken with DE = 1 and D at the old value
+(the state's prelude), and once Q has settled and while the clock is still high, D moves to
+the new value and DE to the level the schedule starts from. The clock's first high phase is
+lengthened by that ramp and 2 FO4.
+
+DE has two pass rules. Where DE rises before the edge or falls after it (DE setup_rise and
+hold_fall) Q must switch, and the 5% pushout rule applies. Where DE falls before the edge or
+rises after it (DE setup_fall and hold_rise) the correct result is that Q keeps its stored
+value, and the run passes when Q stays within 10% of the swing of that value from the clock
+edge to the end of the run, decided only once Q has settled at either rail, as for removal.
+The bound of a keep point scales with the clock-to-Q of the switching run of the same edge
+at the long margin: DE falling the long margin after the clock for setup_fall, DE rising the
+long margin before it for hold_rise.
+
+Each constraint table picks its own worst side state. Every state is searched at the middle
+node and at the top corner node of the 3×3 table, and the state with the larger value at
+both is the one the table is built on, with those two nodes reused. If the two nodes pick
+different states, every node, check and unseen point of that table takes the largest value
+over all states (``constraint.WorstOf``): a bracket check passes when every state passes at
+the table plus the limit and one fails at the table less the limit. The pick and its values
+are kept in the part's record, and the unseen-point check uses the states the table was
+built on.
+
+Clock-to-Q of sdfxtp_1 has four states that move Q: D moving with SCE = 0 and SCD at either
+level, and SCD moving with SCE = 1 and D at either level. They are picked per table as for
+the clear arc. edfxtp_1's clock-to-Q moves D with DE = 1. The pulse widths of both cells take
+the functional path only (SCE = 0 and SCD = 0, or DE = 1), and so does the top load.
+
+Combinational cells
+-------------------
+
+clkbuf_4, mux2_2, a21oi_1, inv_1 and nand2_1 run on ``LogicBench`` (flop_slack/logic.py), one
+part an arc. The moved input rises and then falls, each edge after the output has settled,
+and the other inputs are held in a side state. The arcs and their unateness are the shipped
+cell's timing groups, so mux2_2 has two arcs from S, one positive and one negative unate.
+The side states of an arc are every level of the other inputs under which the input moves
+the output with the arc's sense, found from the cell's function (``function.sensitising_states``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - side states
+   * - mux2_2
+     - A0, A1
+     - S selects the pin, the other data pin 0 or 1
+   * - mux2_2
+     - S positive, S negative
+     - A0 = 0 and A1 = 1, A0 = 1 and A1 = 0
+   * - a21oi_1
+     - A1, A2
+     - the other A pin 1, B1 = 0
+   * - a21oi_1
+     - B1
+     - A1 and A2 not both 1 (three states)
+   * - nand2_1
+     - A, B
+     - the other pin 1
+
+The timing groups carry no ``when``, so each of the four tables of an arc takes its own
+slowest state, picked at the middle and corner points and run in every state where the two
+disagree, exactly as for the clear arc. Delays run from the input's threshold crossing to the
+output's, and with a slow input and a light load the output can cross first, so a delay can be
+negative. The output's limits are those of a flop's Q: the load at which the slowest edge
+over every arc and side state reaches the top of the slew index at the middle input slew.
+
+A scan flop with SCE = 1 and CLK = 0 at time zero needs ngspice's dynamic gmin stepping to
+find its operating point, which the session accepts only when the stepping completes (see
+ngspice session).
 
 Minimum pulse width
 -------------------
@@ -1017,6 +1124,27 @@ cell and pin attribute must be equal, each template of the subset must stand in 
 file, and each timing group of the subset must stand once in the same pin of the full file.
 Our own gates run in CI on the subset at tt_1v80, and on every cell at both cvs only in
 ``make cells``. Only a last line of ``SIGNOFF PASS`` means the models are signed off.
+
+Yosys mapping
+-------------
+
+Every written library must serve synthesis. ``make check-mapping`` (``flop_slack/mapping.py``)
+has Yosys map ``tests/cases/counter_arst.v``, a 4-bit counter with enable, load, a compare
+output and an asynchronous active-low reset, onto each library that holds dfrtp_2, and
+``tests/cases/counter_srst.v``, the same counter with a synchronous reset, onto any other.
+The script runs ``synth``, ``dfflibmap -liberty`` and ``abc -liberty`` and writes the netlist.
+The check fails when the library lacks inv_1 or nand2_1, when Yosys stops, or when the
+netlist holds a cell that is not in the library, any unmapped internal cell or no flop of the
+library. Icarus Verilog then simulates the RTL and the mapped netlist side by side, with the
+kit's own cell Verilog models, for 200 cycles of inputs from a fixed seed with reset asserted
+at the start and in the middle, and any mismatch or unknown output fails.
+
+ABC refuses a library with fewer than three combinational cell classes, and a library of the
+CI subset can hold only inv_1 and nand2_1. ABC is therefore given a copy of the library with
+one more cell, a buffer with an area of 10⁶, which it never picks. Should it appear in the
+netlist, the check fails like any other foreign cell. In CI the check runs on the library
+just rebuilt and on the committed per-cell libraries of each sample cv, joined into one file
+(``merge.join_files``).
 
 Pending list
 ------------

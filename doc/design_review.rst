@@ -913,3 +913,84 @@ were repaired before the samples were made.
      - Such a run has not shown that Q keeps its value, so it fails, which moves the boundary
        to the safe side. The part's record lists it.
      - tests/test_stays.py ``test_drift_after_the_longer_wait_fails_the_run``.
+
+Review of the scan, enable and combinational cells
+--------------------------------------------------
+
+Adding sdfxtp_1, edfxtp_1, the five combinational cells and the mapping check changed the
+plan (side states, the storing prelude of edfxtp_1, the keep rule of DE, the combinational
+bench, the acceptance of a completed gmin stepping and the mapping check), so one reviewer
+who saw only the specification, the architecture, the issue and those sections of
+doc/design.rst looked for faults in it. The reviewer ran ngspice and Yosys on the extracted
+netlists at tt and 25 °C in a folder of its own, and its figures come from those runs. It
+found every Q level of the side-state table, every pushout reference and both ends of the
+DE keep rule as the plan gives them, the combinational side states equal to what a tool
+taking the slowest state allowed by ``when`` would run, and for a21oi_1 B1 the same state
+slowest at all 49 points of a 7×7 grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - A library with no dfrtp_2 and no plain flop (only inv_1 and nand2_1, or with only
+       sdfxtp_1 or dlxtp_1) cannot map counter_srst: Yosys stops with "D flip-flops are not
+       supported". With only edfxtp_1 it maps onto four edfxtp_1 and simulates clean.
+     - medium
+     - ``mapping.pick_case`` takes counter_arst where dfrtp_2 is written, counter_srst where
+       dfxtp_1 or edfxtp_1 is, and otherwise fails the check with that reason. Every written
+       library of the sample holds dfxtp_1 or dfrtp_2, and so does the CI subset.
+     - tests/test_mapping.py ``test_case_follows_the_reset_flop``.
+   * - U2
+     - The path gate would compare a table built on a21oi_1 B1's slowest state (A1 = 1,
+       A2 = 0, 212.6 ps at the middle point) with a path whose side inputs are tied
+       A1 = A2 = 0 (156.2 ps), so STA is 56 ps slow on that stage, about the whole path
+       tolerance of a 500 ps path.
+     - medium
+     - Not built yet, because the path set does not exist. The row
+       ``flop-slack:unbuilt:paths`` now says that the generator must tie each logic cell's
+       side inputs to the state its table was built on, which every part record keeps.
+     - The path gate, when built.
+   * - U3
+     - Under ngspice's default solver a floating input gives no message, so a deck with an
+       input left open would pass.
+     - medium
+     - The session's header already sets ``.options noinit klu``, under which the same deck
+       reports a singular matrix and failed stepping on stderr, which fails the run. The
+       gmin exception accepts exactly the two lines of a completed dynamic gmin stepping,
+       and nothing else.
+     - tests/test_session.py ``test_completed_gmin_stepping_is_accepted`` and
+       ``test_other_stepping_and_stderr_lines_fail``.
+   * - U4
+     - The DC point is not a stored value: with CLK high the DC Q disagreed with next_state
+       in 4 of 8 input states, and with CLK low Q sat at 1.14 V in one state. An SCE hold
+       bench that stored with SCE at its start level would store the wrong value.
+     - low
+     - None needed. Every flop bench stores its old value with an edge before it measures:
+       with the constrained pin at its start level for setup and at its final level for
+       hold, the side pins at the state's levels and any prelude. The value Q must take is
+       worked out from the cell's next state, and a reference run that does not switch Q
+       fails the point.
+     - tests/test_states.py ``test_negative_sense_captures_the_other_level``,
+       ``test_enable_stimulus_stores_then_moves``, ``test_storing_edge_must_set_q``.
+   * - U5
+     - A near tie switches a table to running every state: mux2_2 A0's cell_fall picks
+       A1 = 1 at the middle point and A1 = 0 at the corner, 0.23 ps apart in 1368 ps.
+     - low
+     - None yet. It costs runs, not accuracy, and the combinational parts are the cheapest
+       of a cell. A tie margin would also change the pick of dfrtp_2's clear arc, so it
+       waits for the next cost pass.
+     - The side-state table of doc/results_tables.rst shows where every state was run.
+   * - U6
+     - The plan's ten-cell budget does not follow from its own basis, and sdfxtp_1 has 132
+       node searches against dfxtp_1's 36, so "twice dfxtp_1" is low. No CI cost was given
+       for the new parts.
+     - low
+     - The measured cost of every cell is in doc/results.rst, ``flop-slack budget`` now takes
+       all ten cells from their records, and the CI subset was chosen from those figures.
+     - doc/results.rst, Cost.

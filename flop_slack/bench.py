@@ -45,6 +45,7 @@ class Schedule:
     active_edges: list  # 50% times of the rising clock edges, in order
     falling_edges: list
     settle: float = 0.0  # wait for Q after the last input edge
+    others: dict = field(default_factory=dict)  # waveforms of further pins
 
 
 def constraint_reference(schedule: Schedule) -> float:
@@ -72,10 +73,16 @@ class Bench:
     thresholds: Thresholds
     step: float
     constraint_load: float
-    # deck names of the clock and the moved data pin, and the levels of pins held still
-    clock_pin: str = "clk"
+    # deck names of the clock, the moved data pin and the output, and the levels of pins
+    # held still; a combinational cell has no clock
+    clock_pin: str | None = "clk"
     data_pin: str = "d"
     held: dict = field(default_factory=dict)
+    output: str = "q"
+    # the cell's next state from pin levels and the stored value, and the levels that differ
+    # at the edge storing Q's old value (cells.Cell, cells.State)
+    next_state: Callable | None = None
+    prelude: dict = field(default_factory=dict)
     on_role: Callable[[str], None] | None = None
     windows: dict = field(default_factory=dict)
 
@@ -140,15 +147,17 @@ class Bench:
         """One transient. `others` gives waveforms of further pins; the rest of `held` stay still."""
         params = {"vdd": self.vdd, "cload": load}
         pins = {name: Waveform(level) for name, level in self.held.items()}
+        pins.update(schedule.others)
         pins.update(others or {})
-        pins[self.clock_pin] = schedule.clock
+        if self.clock_pin is not None:
+            pins[self.clock_pin] = schedule.clock
         pins[self.data_pin] = schedule.data
         for name, wave in pins.items():
             params.update(wave.params(name, schedule.stop))
         return self.simulate(params, step or self.step, schedule.stop)
 
     def _q(self, waves):
-        return waves["time"], waves["v(q)"]
+        return waves["time"], waves[f"v({self.output})"]
 
     def _q_settle(self, load: float) -> float:
         """Wait for Q to cross and settle after the clock. settled() catches a wait that is too short."""
@@ -190,14 +199,15 @@ class Bench:
         start = 4 * self.fo4
         moving = Waveform(0.0).ramp(start, ramp, 1.0).ramp(start + ramp + settle, ramp, 0.0)
         stop = start + 2 * (ramp + settle)
-        names = {self.clock_pin, self.data_pin, *self.held}
+        names = {self.data_pin, *self.held} | ({self.clock_pin} if self.clock_pin else set())
         if pin not in names:
             raise ValueError(f"no pin {pin}")
         if set(side) != names - {pin}:
             raise ValueError(f"side levels {sorted(side)} do not name every other pin of {sorted(names)}")
         waves = {name: Waveform(level) for name, level in side.items()}
         waves[pin] = moving
-        schedule = Schedule(waves.pop(self.clock_pin), waves.pop(self.data_pin), stop, [], [])
+        clock = waves.pop(self.clock_pin) if self.clock_pin else Waveform(0.0)
+        schedule = Schedule(clock, waves.pop(self.data_pin), stop, [], [])
         waves = self._run(schedule, self.constraint_load, None, waves)
         time = waves["time"]
         current = waves[f"i(v{pin})"]

@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from . import config
-from .cells import Cell, Part, bench_pins, cell as cell_spec
+from .cells import Cell, Part, State, bench_pins, cell as cell_spec
+from .constraint import WorstOf
 from .flop import FlopBench, LatchBench, PointError, pin_capacitances
+from .logic import LogicBench
 from .seed import SeedError, part_seed
 from .liberty import shipped
 from .measure import Thresholds, edge
@@ -357,13 +359,17 @@ def limits_of(cell: str, cv: config.CornerVoltage) -> dict:
 
 
 def flop_bench(cell: str, where: Conditions, constraint_load: float | None = None,
-               part: Part | None = None):
-    """The cell's bench for one part, and its session. The part sets which deck pin moves
-    as data and which are held."""
+               part: Part | None = None, state: State | None = None,
+               session: Session | None = None):
+    """The cell's bench for one part and side state, and its session. The part and the
+    state set which deck pin moves as data and which are held. Benches of one part's
+    states share its session."""
     spec: Cell = cell_spec(cell)
-    session = open_session(f"{cell}.sp", [cell], where.cv)
+    session = session or open_session(f"{cell}.sp", [cell], where.cv)
     deck_pins = list(spec.pins.values())
-    saved = [f"v({pin})" for pin in deck_pins] + ["v(q)"] + [f"i(v{pin})" for pin in deck_pins]
+    output = spec.output.lower()
+    saved = ([f"v({pin})" for pin in deck_pins] + [f"v({output})"]
+             + [f"i(v{pin})" for pin in deck_pins])
 
     def simulate(params, step, stop):
         return session.run(params, step, stop, saved)
@@ -371,12 +377,21 @@ def flop_bench(cell: str, where: Conditions, constraint_load: float | None = Non
     def on_role(name):
         session.role = name
 
-    data, held = bench_pins(spec, part or spec.part("nldm"))
-    kind = LatchBench if spec.latch else FlopBench
-    bench = kind(simulate, where.cv.volts, where.fo4["fo4"], where.thresholds,
-                 bench_step(where, part),
-                 constraint_load=constraint_load, clock_pin=spec.clock, data_pin=data, held=held,
-                 on_role=on_role)
+    part = part or next(entry for entry in spec.parts if entry.kind in ("nldm", "logic"))
+    if part.kind == "logic" and state is None and part.states:
+        state = part.states[0]
+    data, held, prelude = bench_pins(spec, part, state)
+    options = dict(constraint_load=constraint_load, clock_pin=spec.clock, data_pin=data,
+                   held=held, on_role=on_role, output=output)
+    if spec.clock is None:
+        bench = LogicBench(simulate, where.cv.volts, where.fo4["fo4"], where.thresholds,
+                           bench_step(where, part), sense=part.sense or "positive_unate",
+                           **options)
+    else:
+        kind = LatchBench if spec.latch else FlopBench
+        bench = kind(simulate, where.cv.volts, where.fo4["fo4"], where.thresholds,
+                     bench_step(where, part), next_state=spec.next_state, prelude=prelude,
+                     **options)
     if part is not None and part.kind == "constraint":
         bench.shared_span = (where.slews[0], where.slews[-1])
     return bench, session
@@ -386,20 +401,18 @@ def load_part(cell: str, cv: config.CornerVoltage) -> dict:
     """Q's own limits at a cv: the load at which its slower edge reaches the top of the slew
     index at the middle clock slew."""
     where = conditions(cv)
-    bench, session = flop_bench(cell, where)
+    spec = cell_spec(cell)
     started = time.time()
     target = where.slews[-1]
     result = {"cell": cell, "cv": cv.name, "part": "load", "clock_slew": where.middle_slew,
-              "failed": []}
-
-    def transition(load):
-        point = bench.delay_point(where.middle_slew, load)
-        return max(point["rise_transition"], point["fall_transition"])
+              "pin": spec.output, "failed": []}
+    transition, session = output_transition(cell, where)
 
     try:
         found = top_load(transition, target)
     except (PointError, SpiceError) as error:
-        result["failed"].append({"pin": "Q", "timing_type": "limits", "reason": str(error)})
+        result["failed"].append({"pin": spec.output, "timing_type": "limits",
+                                 "reason": str(error)})
     else:
         result.update({"max_capacitance": found["load"], "max_transition": target,
                        "transition": found["transition"], "tolerance": found["tolerance"],
@@ -407,6 +420,25 @@ def load_part(cell: str, cv: config.CornerVoltage) -> dict:
     result["seconds"] = time.time() - started
     result["transients"] = session.stats()
     return result
+
+
+def output_transition(cell: str, where: Conditions):
+    """(transition(load), session): the output's slower transition at the middle input slew
+    and `load`. A combinational output takes the slowest edge over every arc and side state,
+    a flop's Q that of clock-to-Q."""
+    spec = cell_spec(cell)
+    bench, session = flop_bench(cell, where)
+    if spec.clock is None:
+        measures = [flop_bench(cell, where, None, part, state, session)[0].logic_point
+                    for part in spec.parts if part.kind == "logic" for state in part.states]
+    else:
+        measures = [bench.delay_point]
+
+    def transition(load):
+        points = [measure(where.middle_slew, load) for measure in measures]
+        return max(max(point["rise_transition"], point["fall_transition"]) for point in points)
+
+    return transition, session
 
 
 def part_failure(spec: Cell, part: Part, reason: str) -> dict:
@@ -515,9 +547,41 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
     label = {"pin": part.pin, "related_pin": part.related, "timing_type": part.timing_type}
 
     try:
-        if part.kind in ("nldm", "data", "clear"):
+        if part.kind in ("nldm", "data", "clear", "logic"):
             keys = part.tables
-            if part.kind == "nldm":
+            if part.kind == "logic":
+                label["timing_sense"] = part.sense
+            if part.kind == "logic" and len(part.states) == 1:
+                measure = bench.logic_point
+            elif part.kind == "logic":
+                # each table takes its own slowest side state, as for the clear arc
+                benches = {state: flop_bench(cell, where, loads[2], part, state, session)[0]
+                           for state in part.states}
+
+                def logic_at(state, point, step=None):
+                    return benches[state].logic_point(*point, step=step)
+
+                with bench.role("pick"):
+                    pick = worst_state(logic_at, part.states,
+                                       [(slews[3], loads[3]), (slews[6], loads[6])], keys)
+                result["side_state"] = {"pin": part.related, **state_names(pick)}
+                chosen = [pick["state"]] if pick["state"] is not None else list(part.states)
+                measure = slowest(logic_at, chosen, keys)
+            elif part.kind == "nldm" and part.states:
+                # every side state that moves Q, picked per table as for the clear arc
+                benches = {state: flop_bench(cell, where, loads[2], part, state, session)[0]
+                           for state in part.states}
+
+                def delay_at(state, point, step=None):
+                    return benches[state].delay_point(*point, step=step)
+
+                with bench.role("pick"):
+                    pick = worst_state(delay_at, part.states,
+                                       [(slews[3], loads[3]), (slews[6], loads[6])], keys)
+                result["side_state"] = {"pin": "Q", **state_names(pick)}
+                chosen = [pick["state"]] if pick["state"] is not None else list(part.states)
+                measure = slowest(delay_at, chosen, keys)
+            elif part.kind == "nldm":
                 measure = bench.delay_point
             elif part.kind == "data":
                 measure = bench.data_delay_point
@@ -550,22 +614,31 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
                                                                   (slews[0], loads[0])], keys)
 
         elif part.kind == "constraint":
+            nodes = {}
+            if len(part.states) == 1:
+                bench = state_benches(cell, where, loads[2], part, session)[part.states[0].name]
+                result["side_state"] = {"pin": part.pin, "state": part.states[0].name,
+                                        "chosen": [part.states[0].name]}
+            elif part.states:
+                benches = state_benches(cell, where, loads[2], part, session)
+                bench, nodes, result["side_state"] = constraint_states(benches, part,
+                                                                       constraint_slews)
             table = constraint_table(bench, part.constraint, part.data_rising, constraint_slews,
-                                     constraint_slews, seed=seeds.get(part.table))
+                                     constraint_slews, seed=seeds.get(part.table), nodes=nodes)
             result["arcs"] = [{**label,
                                "tables": {part.table: {k: table[k] for k in
                                                        ("index_1", "index_2", "values")}},
                                "reference_cq": {part.table: table["reference_cq"]},
                                "refinement": {part.table: table["refinement"]}}]
             result["passfail"] = [dict(table["passfail"], table=part.table)]
-            result["runs"] = table["runs"]
+            result["runs"] = table["runs"] + result.get("side_state", {}).get("runs", 0)
             result["seed_error"] = {part.table: table["seed_error"]}
             result["references"] = [
                 {"kind": kind, "data_rising": rising, "held_slew": held * 1e9,
                  "low": entry["low"] * 1e9, "high": entry["high"] * 1e9,
                  "gain": entry["gain"], "shared": entry["shared"]}
-                for (kind, rising, held), entry in sorted(
-                    bench.reference_log.items())]
+                for (kind, rising, held, *_), entry in sorted(
+                    bench.reference_log.items(), key=lambda item: str(item[0]))]
             if part.step_check:
                 with bench.role("step_check"):
                     result["step_check"] = constraint_step_check(
@@ -619,6 +692,57 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
     result["seconds"] = time.time() - started
     result["transients"] = session.stats()
     return result
+
+
+def state_names(pick: dict) -> dict:
+    """A worst_state pick with each state by name, for the record."""
+    def name(state):
+        return state.name if isinstance(state, State) else state
+    return {"state": None if pick["state"] is None else name(pick["state"]),
+            "picks": {key: [name(state) for state in states]
+                      for key, states in pick["picks"].items()},
+            "values": pick["values"], "states": [name(state) for state in pick["states"]]}
+
+
+def state_benches(cell, where, constraint_load, part, session, names=None) -> dict:
+    """A bench for each of the part's side states (those named, when given), by name."""
+    states = [state for state in part.states if names is None or state.name in names]
+    if names is not None and len(states) != len(set(names)):
+        raise ValueError(f"{part.name} has no side states {sorted(set(names) - {s.name for s in states})}")
+    return {state.name: flop_bench(cell, where, constraint_load, part, state, session)[0]
+            for state in states}
+
+
+def constraint_states(benches: dict, part: Part, slews):
+    """The bench a constraint table is built on, from the benches of its side states by
+    name: the worst state, found at the middle node and confirmed at the top corner node,
+    or the worst of every state where the two disagree. Returns the bench, the nodes
+    already searched and the record of the pick."""
+    points = [(slews[len(slews) // 2],) * 2, (slews[-1],) * 2]
+    found = {}
+
+    def search(name, point):
+        bench = benches[name]
+        with bench.role("pick"):
+            found[(name, point)] = bench.constraint_point(part.constraint, part.data_rising,
+                                                          *point)
+        return {"value": found[(name, point)]["value"]}
+
+    pick = worst_state(search, list(benches), points, "value")
+    runs = sum(entry["runs"] for entry in found.values())
+    record = {"pin": part.pin, **state_names(pick), "runs": runs}
+    if pick["state"] is not None:
+        chosen = pick["state"]
+        nodes = {point: dict(found[(chosen, point)], runs=0) for point in points}
+        record["chosen"] = [chosen]
+        return benches[chosen], nodes, record
+    nodes = {}
+    for point in points:
+        worst = max(benches, key=lambda name: found[(name, point)]["value"])
+        nodes[point] = dict(found[(worst, point)], runs=0, state=worst,
+                            states={name: found[(name, point)]["value"] for name in benches})
+    record["chosen"] = list(benches)
+    return WorstOf(benches), nodes, record
 
 
 def pulse_table(bench, pulse, levels, slews, seed=None) -> dict:
@@ -688,18 +812,23 @@ def _trend(done, x, y):
     return None, None
 
 
-def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2, seed=None) -> dict:
+def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2, seed=None,
+                     nodes=None) -> dict:
     """A constraint table on clock slews `index_1` and data slews `index_2`, refined by
     bracket checks, with the pass-fail value at its middle point. Seconds here, ns in the record.
 
     A node starts its search from the runs of a check made at the same point, else from the
     coarser table on a refill, else from `seed(x, y)` (a warm start) moved by the error of
     the last seeded node, else from a straight line through the nodes before it. The error of
-    each seeded guess is recorded in tolerances."""
+    each seeded guess is recorded in tolerances. `nodes` are points searched already (the
+    side-state pick), taken as they are."""
     done, checks, seed_errors = {}, {}, []
     bias = [0.0]
 
     def node(x, y, guess):
+        if (x, y) in (nodes or {}):
+            done[(x, y)] = nodes[(x, y)]
+            return nodes[(x, y)]
         check = checks.get((x, y))
         options = {}
         trend, slope = _trend(done, x, y)

@@ -92,6 +92,34 @@ def command_merge_liberty(args):
     write_json(BUILD / "lib" / f"{cv.name}.left_out.json", left_out)
 
 
+def command_check_mapping(args):
+    import tempfile
+
+    from .mapping import check_library
+    from .merge import MergeError, join_files
+    failed = 0
+    with tempfile.TemporaryDirectory(prefix="flop_slack_join_") as folder:
+        for path in args.libraries:
+            # a folder of per-cell libraries is joined into one first
+            library = path
+            if path.is_dir():
+                library = Path(folder) / f"{path.name}.lib"
+                try:
+                    join_files(str(path), list(path.glob("*.lib")), library)
+                except MergeError as error:
+                    print(f"FAIL {path}: {error}")
+                    failed += 1
+                    continue
+            record = check_library(library)
+            cells = " ".join(f"{name.split('__')[-1]}={count}"
+                             for name, count in sorted(record["cells"].items())) or "-"
+            case = Path(record["case"]).name if record["case"] else "-"
+            print(f"{'pass' if record['passed'] else 'FAIL'} {path} {case} {cells}: "
+                  f"{record['reason']}")
+            failed += not record["passed"]
+    sys.exit(1 if failed else 0)
+
+
 def command_check_subset(args):
     from .merge import check_subset
     problems = []
@@ -212,7 +240,7 @@ def main(argv=None):
     sub.add_argument("cell")
     sub.add_argument("cv")
     sub.add_argument("--name", default="", help="a subset's name: CELL.NAME records, build/lib/NAME/")
-    sub.add_argument("--parts", nargs="+", help="merge only the unseen records of these parts")
+    sub.add_argument("--parts", nargs="*", help="merge only the unseen records of these parts")
     sub.set_defaults(run=command_merge_unseen)
 
     sub = commands.add_parser("liberty", help="write one cell's library at a corner-voltage")
@@ -225,6 +253,13 @@ def main(argv=None):
     sub.add_argument("cv")
     sub.add_argument("cells", nargs="+")
     sub.set_defaults(run=command_merge_liberty)
+
+    sub = commands.add_parser("check-mapping",
+                              help="Yosys maps a counter onto each library, Icarus compares it "
+                                   "with its RTL")
+    sub.add_argument("libraries", nargs="+", type=Path,
+                     help="a library, or a folder of per-cell libraries to join first")
+    sub.set_defaults(run=command_check_mapping)
 
     sub = commands.add_parser("check-subset",
                               help="each subset library is its full library less some groups")

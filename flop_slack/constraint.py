@@ -36,6 +36,9 @@ FLOP_KINDS = {
     "hold": ("hold", "pushout", "hold"),
     "recovery": ("setup", "pushout", "recovery"),
     "removal": ("hold", "stays", "recovery"),
+    # an enable pin that leaves Q at its stored value: falling before the edge, rising after
+    "setup_keep": ("setup", "stays", "hold"),
+    "hold_keep": ("hold", "stays", "setup"),
 }
 
 
@@ -65,19 +68,21 @@ class ConstraintArcs:
         """
         long = LONG_MARGIN_FO4 * self.fo4
         data_ramp = self.thresholds.ramp_time(data_slew)
+        before_edge = 0.0 if data_rising else 1.0
 
         # The low time before a setup edge and the wait after a hold edge shrink with the
         # margin. The low time stays at SHORTEST_LOW_FO4 or more to keep the clock pulse wide.
         if kind == "setup":
-            captured = 1.0 if data_rising else 0.0
+            stored_level, active_level = before_edge, 1.0 - before_edge
             before = max(SHORTEST_LOW_FO4 * self.fo4, margin) + data_ramp
             after = 0.0
         elif kind == "hold":
-            captured = 0.0 if data_rising else 1.0
+            stored_level, active_level = 1.0 - before_edge, before_edge
             before = long + 2 * data_ramp
             after = max(margin, 0.0) + data_ramp
         else:
             raise ValueError(f"unknown constraint kind {kind!r}")
+        captured = self._captured(stored_level, active_level)
         q_settle = self._q_settle(self.constraint_load)
         settle = q_settle + self.thresholds.ramp_time(clock_slew)
         wait = settle + (stretch - 1.0) * q_settle
@@ -86,21 +91,44 @@ class ConstraintArcs:
                 raise ValueError(f"cutoff {cutoff!r} is not a finite positive time")
             wait = min(wait, cutoff + self.window("wait") * q_settle)
         store = self.window("store") * q_settle
-        halves = [store, before + 2 * self.fo4, after + wait]
+        # side pins move from their storing levels while the clock is still high
+        moved = {pin: level for pin, level in self.prelude.items()
+                 if level != (stored_level if pin == self.data_pin else self.held[pin])}
+        fast = self.thresholds.ramp_time(FAST_FO4 * self.fo4)
+        prelude_time = fast + 2 * self.fo4 if moved else 0.0
+        halves = [store + prelude_time, before + 2 * self.fo4, after + wait]
         clock, rising, falling = self._clock_train(clock_slew, halves, 4 * self.fo4,
                                                    first_slew=FAST_FO4 * self.fo4)
         reference = constraint_reference(Schedule(clock, Waveform(0.0), 0.0, rising, falling))
         stop = reference + after + wait
+        move_time = 4 * self.fo4 + fast + store
+        others = {pin: Waveform(level).ramp(move_time, fast, self.held[pin])
+                  for pin, level in moved.items() if pin != self.data_pin}
 
-        # D waveform
-        data = Waveform(1.0 - captured)
+        # data pin waveform
+        if self.data_pin in moved:
+            data = Waveform(moved[self.data_pin]).ramp(move_time, fast, stored_level)
+        else:
+            data = Waveform(stored_level)
         if kind == "setup":
-            self._data_ramp(data, reference - margin, data_slew, captured)
+            self._data_ramp(data, reference - margin, data_slew, active_level)
         else:
             # captured value, then hold edge
-            self._data_ramp(data, reference - long - data_ramp, data_slew, captured)
-            self._data_ramp(data, reference + margin, data_slew, 1.0 - captured)
-        return Schedule(clock, data, stop, rising, falling, wait), captured, reference
+            self._data_ramp(data, reference - long - data_ramp, data_slew, active_level)
+            self._data_ramp(data, reference + margin, data_slew, stored_level)
+        return Schedule(clock, data, stop, rising, falling, wait, others), captured, reference
+
+    def _captured(self, stored_level: float, active_level: float) -> float:
+        """Q's level after the active edge when the data pin is at `active_level` there,
+        having stored with it at `stored_level` (and the prelude's levels). Without a
+        next_state the data pin is D itself."""
+        if self.next_state is None:
+            return active_level
+        storing = {**self.held, self.data_pin: stored_level, **self.prelude}
+        stored = self.next_state(storing, None)
+        if stored is None:
+            raise ValueError(f"the storing edge leaves Q unknown with levels {storing}")
+        return float(self.next_state({**self.held, self.data_pin: active_level}, stored))
 
     def _kind(self, kind: str) -> tuple:
         if kind not in self.kinds:
@@ -318,3 +346,65 @@ class ConstraintArcs:
         return {"passed": above[0] and not below[0], "reference_cq": reference_cq,
                 "limit": width, "passes_above": above[0], "passes_below": below[0],
                 "probes": probes, "runs": len(probes) + self.reference_runs() - before}
+
+
+class WorstOf:
+    """Constraint points as the worst over several side states, each on its own bench.
+
+    A boundary is the largest of the states' boundaries. A check passes when every state
+    passes at table + limit and one fails at table - limit, each against its own limit. The
+    benches share one session, so the first one's role serves all."""
+
+    def __init__(self, benches: dict):
+        if len(benches) < 2:
+            raise ValueError("the worst of side states needs two or more")
+        self.benches = dict(benches)
+        first = next(iter(self.benches.values()))
+        self.step = first.step
+        self.role = first.role
+
+    @property
+    def undecided(self) -> list:
+        return [entry for bench in self.benches.values() for entry in bench.undecided]
+
+    @property
+    def reference_log(self) -> dict:
+        log = {}
+        for name, bench in self.benches.items():
+            for (kind, rising, held), entry in bench.reference_log.items():
+                log[(kind, rising, held, name)] = entry
+        return log
+
+    def constraint_point(self, kind, data_rising, clock_slew, data_slew, known=None,
+                         **options) -> dict:
+        points = {}
+        for name, bench in self.benches.items():
+            own = (known or {}).get(name, ()) if isinstance(known, dict) else ()
+            points[name] = bench.constraint_point(kind, data_rising, clock_slew, data_slew,
+                                                  known=own, **options)
+        worst = max(points, key=lambda name: points[name]["value"])
+        return {**points[worst], "state": worst,
+                "states": {name: point["value"] for name, point in points.items()},
+                "runs": sum(point["runs"] for point in points.values())}
+
+    def constraint_check(self, kind, data_rising, clock_slew, data_slew, table, limit,
+                         step=None) -> dict:
+        checks, runs = {}, 0
+        above, below, binding = True, True, None
+        for name, bench in self.benches.items():
+            check = bench.constraint_check(kind, data_rising, clock_slew, data_slew, table,
+                                           limit, step)
+            checks[name] = check
+            runs += check["runs"]
+            if not check["passes_above"]:
+                above, binding = False, name
+                break
+            if not check["passes_below"] and binding is None:
+                below, binding = False, name
+        binding = binding or max(checks, key=lambda name: checks[name]["reference_cq"])
+        chosen = checks[binding]
+        return {"passed": above and not below, "reference_cq": chosen["reference_cq"],
+                "limit": chosen["limit"], "passes_above": above,
+                "passes_below": below if above else None,
+                "probes": {name: check["probes"] for name, check in checks.items()},
+                "runs": runs, "state": binding}

@@ -162,6 +162,9 @@ def left_out_keys(cv_name: str, record: dict) -> set:
             continue
         for item in entry["left_out"]:
             key = f"flop-slack:miss:{cv_name}/{cell}/{item['pin']}/{item['timing_type']}"
+            # a combinational arc by its input and sense (mux2_2 has two from S)
+            if item.get("related_pin"):
+                key += f":{item['related_pin']}:{item['timing_sense']}"
             if item.get("check"):
                 key += f"/{item['check']}"
             keys.add(key)
@@ -186,7 +189,8 @@ def built(key: str, cvs, build) -> bool:
         parts = cell_spec(fields[1]).parts
     except KeyError:
         return True
-    return any(part.name in merged and (part.pin, part.timing_type) == (fields[2], fields[3])
+    return any(part.name in merged
+               and (part.pin, part.timing_type) == (fields[2], fields[3].split(":")[0])
                for part in parts)
 
 
@@ -295,12 +299,10 @@ def judge_limit(transition: float, max_transition: float) -> dict:
 
 
 def flop_transition(cell: str, cv, load: float) -> float:
-    """Q's slower transition at the middle clock slew and `load`, one direct run."""
-    from .characterise import conditions, flop_bench
-    where = conditions(cv)
-    bench = flop_bench(cell, where)[0]
-    point = bench.delay_point(where.middle_slew, load)
-    return max(point["rise_transition"], point["fall_transition"])
+    """The output's slower transition at the middle input slew and `load`, by direct runs:
+    Q's clock-to-Q edges, or every arc and side state of a combinational cell."""
+    from .characterise import conditions, output_transition
+    return output_transition(cell, conditions(cv))[0](load)
 
 
 def check_limits(cvs, build=None, transition=flop_transition) -> int:

@@ -11,16 +11,28 @@ LOAD = "load"
 PINS = "pins"
 
 
+def group_key(pin, related, timing_type, sense=None) -> tuple:
+    """A timing group: a flop's by pin and type, a combinational arc's also by related pin
+    and sense (mux2_2 has two from S)."""
+    if timing_type == "combinational":
+        return (pin, timing_type, related, sense)
+    return (pin, timing_type)
+
+
 def group_tables(cell: str) -> dict:
-    """{(pin, timing_type): (tables a written group needs, whether it is a constraint)}."""
+    """{group key: (tables a written group needs, whether it is a constraint)}."""
     groups = {}
     for part in cell_spec(cell).parts:
         if part.kind in ("load", "pins"):
             continue
-        key = (part.pin, part.timing_type)
+        key = group_key(part.pin, part.related, part.timing_type, part.sense)
         tables, _ = groups.get(key, (set(), False))
         groups[key] = (tables | set(part.tables), part.kind in ("constraint", "pulse"))
     return groups
+
+
+def _arc_key(arc: dict) -> tuple:
+    return group_key(arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("timing_sense"))
 
 
 def unseen_parts(cell: str) -> list:
@@ -65,8 +77,8 @@ def merge_cell(char_dir: Path, cell: str, parts=None) -> dict:
         merged["passfail"].extend(record.get("passfail", []))
         merged["step_check"].extend(record.get("step_check", []))
         if part == LOAD and not record.get("failed"):
-            merged["limits"] = {"Q": {"max_capacitance": record["max_capacitance"],
-                                      "max_transition": record["max_transition"]}}
+            merged["limits"] = {spec.output: {"max_capacitance": record["max_capacitance"],
+                                              "max_transition": record["max_transition"]}}
         if part == PINS and "pins" in record:
             merged["pins"] = record["pins"]
         if part != LOAD:
@@ -88,7 +100,8 @@ def merge_cell(char_dir: Path, cell: str, parts=None) -> dict:
 
 
 def _same_group(first: dict, second: dict) -> bool:
-    return all(first[k] == second[k] for k in ("pin", "related_pin", "timing_type"))
+    return all(first.get(k) == second.get(k)
+               for k in ("pin", "related_pin", "timing_type", "timing_sense"))
 
 
 def _add_arc(arcs: list, arc: dict) -> None:
@@ -146,6 +159,8 @@ def _refinement_outcome(arc: dict, tables: dict) -> tuple[list, list]:
     """
     over, unmet = [], []
     label = {"pin": arc["pin"], "timing_type": arc["timing_type"]}
+    if arc["timing_type"] == "combinational" and arc.get("timing_sense"):
+        label.update(related_pin=arc["related_pin"], timing_sense=arc["timing_sense"])
     for name, entry in sorted((arc.get("refinement") or {}).items()):
         remaining = entry.get("remaining") if isinstance(entry, dict) else None
         if not remaining:
@@ -213,9 +228,11 @@ def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None,
     groups = group_tables(merged["cell"])
     for arc in merged["arcs"]:
         label = {"pin": arc["pin"], "timing_type": arc["timing_type"]}
-        if (arc["pin"], arc["timing_type"]) not in groups:
+        if arc["timing_type"] == "combinational" and arc.get("timing_sense"):
+            label.update(related_pin=arc["related_pin"], timing_sense=arc["timing_sense"])
+        if _arc_key(arc) not in groups:
             raise ValueError(f"{merged['cell']}: no part makes {arc['pin']} {arc['timing_type']!r}")
-        needed, constraint = groups[(arc["pin"], arc["timing_type"])]
+        needed, constraint = groups[_arc_key(arc)]
         if set(arc["tables"]) != needed:
             missing = sorted(needed - set(arc["tables"]))
             left_out.append({**label, "reason": f"timing group left out, {missing} failed"})
@@ -236,7 +253,8 @@ def written_cell(merged: dict, unseen_record: dict | None) -> tuple[dict | None,
             left_out.extend(over)
             continue
         left_out.extend(unmet)
-        arcs.append({k: arc[k] for k in ("pin", "related_pin", "timing_type", "tables")})
+        arcs.append({k: arc[k] for k in ("pin", "related_pin", "timing_type", "timing_sense",
+                                         "tables") if k in arc})
 
     # OpenSTA 3.1 reads a required pulse width of 0 from a cell that has no setup, hold,
     # recovery or removal group, so a pulse-width group is not written alone.

@@ -94,7 +94,19 @@ def merge(cv_name: str, cells: list, folder: Path, output: Path) -> dict:
             left_out[cell] = {"written": outcome["written"], "left_out": outcome["left_out"]}
     if not parts:
         raise MergeError(f"no cell was written at {cv_name}")
+    _join(cv_name, parts, output)
+    return left_out
 
+
+def join_files(label: str, libraries: list, output: Path) -> None:
+    """Join per-cell libraries written by flop-slack (committed samples, say) into one, as
+    the merge does, with no outcome files to consult."""
+    if not libraries:
+        raise MergeError(f"no libraries to join for {label}")
+    _join(label, [_blocks(Path(path)) for path in sorted(libraries)], output)
+
+
+def _join(cv_name: str, parts: list, output: Path) -> None:
     # one header, the union of templates, every cell
     header = parts[0]["header"]
     templates = {}
@@ -120,7 +132,6 @@ def merge(cv_name: str, cells: list, folder: Path, output: Path) -> dict:
             lines += block
     lines.append("}")
     _replace(output, "\n".join(lines) + "\n")
-    return left_out
 
 
 def _written(items) -> list:

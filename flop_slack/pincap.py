@@ -18,7 +18,7 @@ LOWEST_RATIO, HIGHEST_RATIO = 0.6, 1.2
 
 DRIVER = "sky130_fd_sc_hd__inv_1"
 SUPPLIES = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
-OUTPUTS = ("Q", "Q_N")
+OUTPUTS = ("Q", "Q_N", "X", "Y")
 
 # The driven pin is node pin; every other input has a DC source named after its deck pin.
 DECK = Template("""\

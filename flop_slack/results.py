@@ -313,17 +313,17 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
     for cv, cell, parts in records():
         for part, record in parts.items():
             pick = record.get("side_state")
-            if not pick:
+            if not pick or "values" not in pick:
                 continue
             for key, by_point in pick["values"].items():
                 seen = " ; ".join(" / ".join(f"{value * 1e12:.1f}" for value in values)
                                   for values in by_point)
                 rows.append((cv, cell, part, key, pick["pin"],
-                             " / ".join(f"{state:g}" for state in pick["states"]), seen,
-                             "all states" if pick["state"] is None else f"{pick['state']:g}"))
+                             " / ".join(_state(state) for state in pick["states"]), seen,
+                             "all states" if pick["state"] is None else _state(pick["state"])))
     lines += _table("Side state of each arc, picked at the middle point and confirmed at the "
                     "corner for every table (values in ps, middle ; corner)",
-                    ("cv", "cell", "part", "table", "side pin", "levels", "value by level ps",
+                    ("cv", "cell", "part", "table", "side pin", "states", "value by state ps",
                      "used"), rows)
 
     # refinement
@@ -448,6 +448,11 @@ def signoff_rows(data) -> list:
 
 
 # Cost of the parts
+
+def _state(state) -> str:
+    """A side state as a clock level (clear arc) or by its name."""
+    return f"{state:g}" if isinstance(state, (int, float)) else str(state)
+
 
 # Run roles in the order of a constraint node's work. A record's other roles go before "other".
 ROLES = ("reference", "node", "check", "miss", "passfail", "step_check", "other")

@@ -154,7 +154,8 @@ def worst_error(record) -> dict:
 def unseen_part(cell, cv, name, char_dir):
     """The unseen-point record of one constraint or pulse part of a cell at a cv."""
     from .cells import cell as cell_spec
-    from .characterise import conditions, flop_bench
+    from .characterise import conditions, flop_bench, state_benches
+    from .constraint import WorstOf
 
     started = time.time()
     record = load(char_dir / f"{cell}.{name}.json")
@@ -164,7 +165,16 @@ def unseen_part(cell, cv, name, char_dir):
     arcs = []
     transients = empty_counts()
     if record.get("arcs"):
-        bench, session = flop_bench(cell, conditions(cv), record["constraint_load"], part)
+        where = conditions(cv)
+        bench, session = flop_bench(cell, where, record["constraint_load"], part)
+        # the side states the table was built on
+        if part.states:
+            chosen = (record.get("side_state") or {}).get("chosen")
+            if not chosen:
+                raise ValueError(f"{cell} {name} record names no side state")
+            benches = state_benches(cell, where, record["constraint_load"], part, session,
+                                    chosen)
+            bench = benches[chosen[0]] if len(chosen) == 1 else WorstOf(benches)
         with bench.role("unseen"):
             for arc in record["arcs"]:
                 if part.kind == "pulse":

@@ -46,7 +46,7 @@ class Runs:
         return self.last
 
     def bench(self, part):
-        data, held = bench_pins(self.spec, self.spec.part(part))
+        data, held, _ = bench_pins(self.spec, self.spec.part(part))
         kind = LatchBench if self.spec.latch else FlopBench
         return kind(self, VDD, FO4, Thresholds(), FO4 / 16, LOAD, clock_pin=self.spec.clock,
                     data_pin=data, held=held)

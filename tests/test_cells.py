@@ -35,7 +35,7 @@ def test_continuation_lines_are_joined():
 def test_parts_match(make, name):
     spec = cells.cell(name)
     assert make[f"PARTS_{name}"] == [part for part in spec.part_names() if part != "load"]
-    assert make[f"UNSEEN_{name}"] == spec.part_names("constraint", "pulse")
+    assert make.get(f"UNSEEN_{name}", []) == spec.part_names("constraint", "pulse")
     assert spec.part_names()[0] == "load"
 
 
@@ -78,4 +78,4 @@ def test_unknown_cell_fails():
 ])
 def test_bench_pins_of_the_clear_flop(part, data, held):
     spec = cells.cell("sky130_fd_sc_hd__dfrtp_2")
-    assert cells.bench_pins(spec, spec.part(part)) == (data, held)
+    assert cells.bench_pins(spec, spec.part(part)) == (data, held, {})

@@ -485,6 +485,35 @@ def test_flop_transition_takes_the_slower_edge(monkeypatch, rise, fall):
     assert bench.calls == [(0.1e-9, 47.1e-15)]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_combinational_transition_takes_the_slowest_arc_and_state(monkeypatch, order):
+    # a21oi_1: B1 has three side states, A1 and A2 one each
+    slow = {("arc_B1", "A1=0 A2=1"): 0.70e-9, ("arc_A2", "A1=1 B1=0"): 0.66e-9}
+    where = type("Where", (), {"middle_slew": 0.1e-9})()
+    calls = []
+
+    class Arc:
+        def __init__(self, key):
+            self.key = key
+
+        def logic_point(self, slew, load):
+            calls.append(self.key)
+            value = slow.get(self.key, 0.5e-9)
+            return {"rise_transition": value, "fall_transition": 0.4e-9}
+
+    def bench(cell, where, load=None, part=None, state=None, session=None):
+        return (Arc((part.name, state.name)) if part is not None else None), None
+
+    from flop_slack import cells
+    spec = cells.cell("sky130_fd_sc_hd__a21oi_1")
+    reordered = cells.Cell(**{**spec.__dict__, "parts": spec.parts[::order]})
+    monkeypatch.setattr("flop_slack.characterise.conditions", lambda cv: where)
+    monkeypatch.setattr("flop_slack.characterise.flop_bench", bench)
+    monkeypatch.setattr("flop_slack.characterise.cell_spec", lambda name: reordered)
+    assert gates.flop_transition("sky130_fd_sc_hd__a21oi_1", CV, 20e-15) == 0.70e-9
+    assert len(calls) == 5
+
+
 def test_limit_gate_counts(tmp_path, case, capsys):
     write(tmp_path / "lib" / f"{CV.name}.lib", case["cells"], case)
     assert gates.check_limits([CV], tmp_path, linear_transition()) == 1

@@ -197,7 +197,11 @@ def test_makefile_checks_one_pin_of_every_cell():
     text = (Path(__file__).parent.parent / "Makefile").read_text()
     found = dict(re.findall(r"^PINCAP_PINS_(\S+) := (.+)$", text, re.MULTILINE))
     assert {cell: pins.split() for cell, pins in found.items()} == {
-        DFXTP: ["D", "CLK"], DFRTP: ["RESET_B"], DLXTP: ["GATE"]}
+        DFXTP: ["D", "CLK"], DFRTP: ["RESET_B"], DLXTP: ["GATE"],
+        "sky130_fd_sc_hd__sdfxtp_1": ["SCE"], "sky130_fd_sc_hd__edfxtp_1": ["DE"],
+        "sky130_fd_sc_hd__clkbuf_4": ["A"], "sky130_fd_sc_hd__mux2_2": ["S"],
+        "sky130_fd_sc_hd__a21oi_1": ["B1"], "sky130_fd_sc_hd__inv_1": ["A"],
+        "sky130_fd_sc_hd__nand2_1": ["B"]}
     assert sorted(found) == sorted(CELLS)
     for cell, pins in found.items():
         for pin in pins.split():
@@ -225,7 +229,7 @@ def charge_states(cell, pin, netlist, cache):
     def simulate(params, step, stop):
         return session.run(params, step, stop, saved)
 
-    data, held = bench_pins(spec, spec.part("pins"))
+    data, held, _ = bench_pins(spec, spec.part("pins"))
     kind = LatchBench if spec.latch else FlopBench
     bench = kind(simulate, 1.8, FO4, Thresholds(), FO4 / 16, LOAD, clock_pin=spec.clock,
                  data_pin=data, held=held)

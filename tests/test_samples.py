@@ -126,7 +126,7 @@ def fresh(extracted, tmp_path_factory):
                           includes=[netlists[cell]], section="tt", temp=25.0, cache_dir=cache)
         pins = list(spec.pins.values())
         vectors = [f"v({pin})" for pin in pins] + ["v(q)"] + [f"i(v{pin})" for pin in pins]
-        data, held = bench_pins(spec, spec.part(part_name))
+        data, held, _ = bench_pins(spec, spec.part(part_name))
         kind = LatchBench if spec.latch else FlopBench
         return kind(lambda params, step, stop: session.run(params, step, stop, vectors),
                     cv.volts, record["fo4"], thresholds(cv), time_step(record),

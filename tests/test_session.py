@@ -10,7 +10,7 @@ import pytest
 
 from flop_slack.kit import KitError
 from flop_slack.spice.cache import Cache, CacheError
-from flop_slack.spice.session import Session, SpiceError
+from flop_slack.spice.session import Session, SpiceError, failures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -373,3 +373,22 @@ def test_seed_reaches_ngspice(tmp_path):
     again = draw(Session(deck, name="seed_1", seed=1, cache_dir=tmp_path / "again"), 1.0)
     assert other != one
     assert again == one
+
+
+# ngspice messages that fail a run
+GMIN = ["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]
+
+
+def test_completed_gmin_stepping_is_accepted():
+    assert failures(["stdout Doing analysis at TEMP = 25.000000", *GMIN, "stat --ready--"]) == []
+
+
+@pytest.mark.parametrize("lines", [
+    GMIN[:1],
+    [GMIN[0], "stderr Warning: Dynamic gmin stepping failed"],
+    [*GMIN, "stderr Note: Starting true gmin stepping"],
+    [*GMIN, "stderr Warning: singular matrix:  check node q"],
+    ["stdout Error: timestep too small"],
+])
+def test_other_stepping_and_stderr_lines_fail(lines):
+    assert failures(lines)

@@ -83,8 +83,14 @@ def test_new_kinds_carry_a_step_check():
 
 @pytest.mark.parametrize("name", CELLS)
 def test_every_cell_has_a_delay_and_a_constraint_step_check(name):
-    kinds = {part.kind for part in cell_spec(name).parts if part.step_checked}
-    assert "nldm" in kinds and "constraint" in kinds
+    spec = cell_spec(name)
+    kinds = {part.kind for part in spec.parts if part.step_checked}
+    if spec.clock is None:
+        # every arc of a combinational cell is its own delay part
+        assert all(part.step_checked for part in spec.parts if part.kind == "logic")
+        assert "logic" in kinds
+    else:
+        assert "nldm" in kinds and "constraint" in kinds
 
 
 # garbled bracket width of a pulse bisection

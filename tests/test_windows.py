@@ -46,7 +46,7 @@ def benches(extracted, tmp_path_factory):
             def simulate(params, step, stop):
                 return session.run(params, step, stop, vectors)
 
-            data, held = bench_pins(spec, spec.part(part))
+            data, held, _ = bench_pins(spec, spec.part(part))
             kind = LatchBench if spec.latch else FlopBench
             made[(cell, part, vdd)] = kind(simulate, vdd, fo4, Thresholds(), fo4 / 16, LOAD,
                                            clock_pin=spec.clock, data_pin=data, held=held)

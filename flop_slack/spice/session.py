@@ -61,11 +61,21 @@ def parameter_text(params: Mapping[str, float]) -> str:
     return " ".join(f"{name}={value!r}" for name, value in sorted(params.items()))
 
 
+# The operating point of a flop whose scan mux selects SCD (SCE = 1, CLK = 0) needs ngspice's
+# dynamic gmin stepping. The stepping only finds the start point, which every bench's own
+# storing edge or settling wait then overwrites, so a completed one is accepted.
+GMIN_STEPPING = ("stderr Note: Starting dynamic gmin stepping",
+                 "stderr Note: Dynamic gmin stepping completed")
+
+
 def failures(lines: Sequence[str]) -> list[str]:
-    # Every stderr line fails the run, because ngspice reports floating nodes and gmin or
-    # source stepping there.
-    return [line for line in lines
-            if line.startswith("stderr") or (not line.startswith("stat") and ERROR_WORDS.search(line))]
+    # Every other stderr line fails the run, because ngspice reports floating nodes, failed
+    # gmin stepping and source stepping there.
+    found = [line for line in lines
+             if line.startswith("stderr") or (not line.startswith("stat") and ERROR_WORDS.search(line))]
+    if all(note in lines for note in GMIN_STEPPING):
+        found = [line for line in found if line not in GMIN_STEPPING]
+    return found
 
 
 class VectorInfo(ctypes.Structure):

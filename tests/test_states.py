@@ -1,0 +1,334 @@
+"""Side states: the flops' pick per constraint table, the worst over states, the schedules of
+the scan and enable flops, and the combinational arcs' states."""
+
+import math
+
+import pytest
+
+from flop_slack import cells
+from flop_slack.cells import State, bench_pins, cell as cell_spec
+from flop_slack.characterise import constraint_states, slowest, worst_of, worst_state
+from flop_slack.constraint import WorstOf
+from flop_slack.flop import FlopBench
+from flop_slack.function import evaluate
+from flop_slack.liberty import shipped
+from flop_slack.measure import Thresholds
+
+SLEWS = [10e-12, 120e-12, 1.5e-9]
+MIDDLE, CORNER = (SLEWS[1], SLEWS[1]), (SLEWS[2], SLEWS[2])
+SCAN = "sky130_fd_sc_hd__sdfxtp_1"
+ENABLE = "sky130_fd_sc_hd__edfxtp_1"
+
+
+class StateBench:
+    """A stand-in bench whose boundary is a fixed value per point, with bracket checks
+    against it. `references` gives each point's clock-to-Q."""
+
+    def __init__(self, values, reference=300e-12):
+        self.values = values
+        self.reference = reference
+        self.calls = []
+        self.undecided = []
+        self.reference_log = {}
+        self.step = 1e-12
+
+    def role(self, name):
+        from contextlib import nullcontext
+        return nullcontext()
+
+    def boundary(self, x, y):
+        return self.values.get((x, y), self.values.get("else"))
+
+    def constraint_point(self, kind, data_rising, x, y, known=(), **options):
+        self.calls.append(("point", (x, y)))
+        return {"value": self.boundary(x, y), "reference_cq": self.reference,
+                "bound": 15e-12, "runs": 5, "slope": None}
+
+    def constraint_check(self, kind, data_rising, x, y, table, limit, step=None):
+        self.calls.append(("check", (x, y)))
+        width = limit(self.reference)
+        above = self.boundary(x, y) <= table + width
+        below = self.boundary(x, y) <= table - width if above else None
+        return {"passed": above and not below, "reference_cq": self.reference,
+                "limit": width, "passes_above": above, "passes_below": below,
+                "probes": [(table + width, above, None)], "runs": 1 if not above else 2}
+
+
+# pick of a constraint table's state
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_takes_the_larger_value_at_both_points(order):
+    names = ["SCD=0", "SCD=1"][::order]
+    benches = {"SCD=0": StateBench({MIDDLE: 150e-12, CORNER: 400e-12}),
+               "SCD=1": StateBench({MIDDLE: 152e-12, CORNER: 401e-12})}
+    benches = {name: benches[name] for name in names}
+    part = cell_spec(SCAN).part("D_setup_rise")
+    bench, nodes, record = constraint_states(benches, part, SLEWS)
+    assert bench is benches["SCD=1"]
+    assert record["state"] == "SCD=1" and record["chosen"] == ["SCD=1"]
+    assert nodes[MIDDLE]["value"] == 152e-12 and nodes[CORNER]["value"] == 401e-12
+    # searched nodes are not counted twice
+    assert nodes[MIDDLE]["runs"] == 0 and record["runs"] == 20
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_split_between_middle_and_corner_takes_every_state(order):
+    benches = {"SCD=0": StateBench({MIDDLE: 153e-12, CORNER: 400e-12, "else": 200e-12}),
+               "SCD=1": StateBench({MIDDLE: 152e-12, CORNER: 401e-12, "else": 210e-12})}
+    benches = dict(list(benches.items())[::order])
+    part = cell_spec(SCAN).part("D_setup_rise")
+    bench, nodes, record = constraint_states(benches, part, SLEWS)
+    assert isinstance(bench, WorstOf)
+    assert record["state"] is None and sorted(record["chosen"]) == ["SCD=0", "SCD=1"]
+    assert nodes[MIDDLE]["value"] == 153e-12 and nodes[MIDDLE]["state"] == "SCD=0"
+    assert nodes[CORNER]["value"] == 401e-12 and nodes[CORNER]["state"] == "SCD=1"
+    # every other node is the larger of the two
+    assert bench.constraint_point("setup", True, SLEWS[0], SLEWS[0])["value"] == 210e-12
+
+
+def test_pick_of_a_garbled_value_fails():
+    benches = {"SCD=0": StateBench({MIDDLE: math.nan, CORNER: 400e-12}),
+               "SCD=1": StateBench({MIDDLE: 152e-12, CORNER: 401e-12})}
+    with pytest.raises(Exception, match="nan"):
+        constraint_states(benches, cell_spec(SCAN).part("D_setup_rise"), SLEWS)
+
+
+# bracket check over states
+def limit(reference):
+    return 10e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_check_passes_when_the_worst_state_is_bracketed(order):
+    benches = {"a": StateBench({"else": 200e-12}), "b": StateBench({"else": 195e-12})}
+    worst = WorstOf(dict(list(benches.items())[::order]))
+    assert worst.constraint_check("setup", True, *MIDDLE, 201e-12, limit)["passed"]
+    # the milder state alone would pass at 196 ps, the worst does not
+    found = worst.constraint_check("setup", True, *MIDDLE, 189e-12, limit)
+    assert not found["passed"] and found["passes_above"] is False and found["state"] == "a"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_check_misses_when_every_state_passes_below(order):
+    benches = {"a": StateBench({"else": 150e-12}), "b": StateBench({"else": 160e-12})}
+    worst = WorstOf(dict(list(benches.items())[::order]))
+    found = worst.constraint_check("setup", True, *MIDDLE, 185e-12, limit)
+    assert not found["passed"] and found["passes_above"] and found["passes_below"]
+    # just inside: 169.9 - 10 = 159.9 ps lies below the worst state's 160 ps
+    assert worst.constraint_check("setup", True, *MIDDLE, 169.9e-12, limit)["passed"]
+    assert not worst.constraint_check("setup", True, *MIDDLE, 170.1e-12, limit)["passed"]
+
+
+def test_worst_of_one_state_is_refused():
+    with pytest.raises(ValueError):
+        WorstOf({"a": StateBench({"else": 1e-12})})
+
+
+def test_worst_point_hands_each_state_its_own_probes():
+    benches = {"a": StateBench({"else": 1e-12}), "b": StateBench({"else": 2e-12})}
+    seen = {}
+
+    def record(name):
+        def point(kind, rising, x, y, known=(), **options):
+            seen[name] = known
+            return {"value": benches[name].values["else"], "reference_cq": 1e-10,
+                    "bound": 2e-12, "runs": 1}
+        return point
+
+    for name in benches:
+        benches[name].constraint_point = record(name)
+    WorstOf(benches).constraint_point("setup", True, *MIDDLE, known={"a": [1], "b": [2]})
+    assert seen == {"a": [1], "b": [2]}
+
+
+# combinational arcs: worst side state per table
+A21OI_B1 = {
+    "A1=0 A2=0": {"cell_rise": 80e-12, "rise_transition": 60e-12, "step": 1e-12},
+    "A1=0 A2=1": {"cell_rise": 84e-12, "rise_transition": 58e-12, "step": 1e-12},
+    "A1=1 A2=0": {"cell_rise": 83e-12, "rise_transition": 61e-12, "step": 0.5e-12},
+}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_logic_arc_delay_and_transition_take_different_states(order):
+    records = [dict(record, state=name) for name, record in A21OI_B1.items()][::order]
+    worst = worst_of(records, ("cell_rise", "rise_transition"))
+    assert worst["cell_rise"] == 84e-12 and worst["state"]["cell_rise"] == "A1=0 A2=1"
+    assert worst["rise_transition"] == 61e-12
+    assert worst["state"]["rise_transition"] == "A1=1 A2=0"
+    assert worst["step"] == 0.5e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_logic_arc_pick_in_both_orders(order):
+    names = list(A21OI_B1)[::order]
+
+    def measure(state, point, step=None):
+        scale = 1.0 if point == MIDDLE else 2.0
+        return {key: value * scale for key, value in A21OI_B1[state].items()}
+
+    pick = worst_state(measure, names, [MIDDLE, CORNER], ("cell_rise",))
+    assert pick["state"] == "A1=0 A2=1"
+    split = worst_state(measure, names, [MIDDLE, CORNER], ("cell_rise", "rise_transition"))
+    assert split["state"] is None
+    at = slowest(measure, names, ("cell_rise", "rise_transition"))
+    assert at(*CORNER)["rise_transition"] == 122e-12
+
+
+# states of the cells
+def test_scan_states_select_their_pin():
+    spec = cell_spec(SCAN)
+    for pin in ("D", "SCD", "SCE"):
+        part = spec.part(f"{pin}_setup_rise")
+        for state in part.states:
+            data, held, prelude = bench_pins(spec, part, state)
+            assert data == pin.lower() and prelude == {}
+            low = spec.next_state({**held, data: 0.0}, None)
+            high = spec.next_state({**held, data: 1.0}, None)
+            assert low != high, (pin, state.name)
+    # SCE is taken with D and SCD apart, so it stores either level
+    senses = {state.name: spec.next_state({**bench_pins(spec, part, state)[1], "sce": 1.0}, None)
+              for state in spec.part("SCE_setup_rise").states}
+    assert sorted(senses.values()) == [0.0, 1.0]
+
+
+def test_enable_states_store_the_other_value():
+    spec = cell_spec(ENABLE)
+    for state in spec.part("DE_setup_rise").states:
+        data, held, prelude = bench_pins(spec, spec.part("DE_setup_rise"), state)
+        stored = spec.next_state({**held, **prelude}, None)
+        assert stored is not None and stored != held["d"]
+
+
+@pytest.mark.parametrize("cell", [SCAN, ENABLE])
+def test_next_state_is_the_shipped_one(cell):
+    spec = cell_spec(cell)
+    reference = shipped.read_cell("sky130_fd_sc_hd__tt_025C_1v80", cell)
+    function = reference["sequential"]["attributes"]["next_state"]
+    inputs = [pin for pin in spec.pins if pin != "CLK"]
+    for number in range(2 ** (len(inputs) + 1)):
+        levels = {pin: (number >> k) & 1 for k, pin in enumerate(inputs)}
+        stored = (number >> len(inputs)) & 1
+        ours = spec.next_state({spec.pins[pin]: float(level) for pin, level in levels.items()},
+                               float(stored))
+        assert ours == evaluate(function, {**levels, "IQ": stored}), (levels, stored)
+
+
+@pytest.mark.parametrize("cell", sorted(cells.LOGIC_CELLS))
+def test_logic_cells_match_the_shipped_arcs(cell):
+    reference = shipped.read_cell("sky130_fd_sc_hd__tt_025C_1v80", cell)
+    spec = cell_spec(cell)
+    output = reference["pins"][spec.output]
+    assert output["function"] == spec.function
+    shipped_arcs = sorted((timing["related_pin"], timing["timing_sense"])
+                          for timing in output["timing"])
+    ours = sorted((part.related, part.sense) for part in spec.parts if part.kind == "logic")
+    assert ours == shipped_arcs
+    assert list(spec.pins) == [name for name, pin in reference["pins"].items()
+                               if pin["direction"] == "input"]
+
+
+def test_logic_states_sensitise_their_arc():
+    spec = cell_spec("sky130_fd_sc_hd__mux2_2")
+    names = {part.name: [state.name for state in part.states] for part in spec.parts
+             if part.kind == "logic"}
+    assert names == {"arc_A0": ["A1=0 S=0", "A1=1 S=0"], "arc_A1": ["A0=0 S=1", "A0=1 S=1"],
+                     "arc_S_positive": ["A0=0 A1=1"], "arc_S_negative": ["A0=1 A1=0"]}
+
+
+def test_a_state_holding_the_moving_pin_is_refused():
+    spec = cell_spec(SCAN)
+    with pytest.raises(ValueError, match="moving pin"):
+        bench_pins(spec, spec.part("D_setup_rise"), State((("D", 0.0),)))
+
+
+# schedules of the scan and enable flops
+def stand_in(**options):
+    thresholds = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    return FlopBench(lambda params, step, stop: {}, 1.8, 20e-12, thresholds, 1e-12,
+                     constraint_load=2e-15, **options)
+
+
+def test_negative_sense_captures_the_other_level():
+    spec = cell_spec(SCAN)
+    part = spec.part("SCE_setup_rise")
+    state = next(state for state in part.states if dict(state.levels)["D"] == 1.0)
+    data, held, prelude = bench_pins(spec, part, state)
+    bench = stand_in(data_pin=data, held=held, prelude=prelude, next_state=spec.next_state)
+    schedule, captured, _ = bench.constraint_schedule("setup", True, 50e-12, 50e-12, 100e-12)
+    # SCE rises, so SCD = 0 replaces D = 1
+    assert captured == 0.0 and schedule.data.initial == 0.0
+
+
+@pytest.mark.parametrize("kind, rising, stays_at", [("setup", False, "old"),
+                                                    ("hold", True, "old"),
+                                                    ("setup", True, "new"),
+                                                    ("hold", False, "new")])
+def test_enable_stimulus_stores_then_moves(kind, rising, stays_at):
+    spec = cell_spec(ENABLE)
+    part = spec.part("DE_setup_rise")
+    state = part.states[0]
+    data, held, prelude = bench_pins(spec, part, state)
+    bench = stand_in(data_pin=data, held=held, prelude=prelude, next_state=spec.next_state)
+    schedule, captured, reference = bench.constraint_schedule(kind, rising, 50e-12, 50e-12,
+                                                              100e-12)
+    old, new = prelude["d"], held["d"]
+    assert captured == (old if stays_at == "old" else new)
+    # D is at its old level for the storing edge and moves before the clock falls
+    store_edge = schedule.active_edges[0]
+    assert schedule.others["d"].level_at(store_edge) == old
+    assert schedule.others["d"].level_at(schedule.falling_edges[0]) == new
+    assert schedule.data.level_at(store_edge) == 1.0
+
+
+def test_storing_edge_must_set_q():
+    spec = cell_spec(ENABLE)
+    bench = stand_in(data_pin="de", held={"d": 1.0}, next_state=spec.next_state)
+    with pytest.raises(ValueError, match="unknown"):
+        bench.constraint_schedule("setup", True, 50e-12, 50e-12, 100e-12)
+
+
+# the enable flop's two pass rules in ngspice
+class EnableRuns:
+    def __init__(self, netlist, cache):
+        from flop_slack.characterise import DECKS
+        from flop_slack.spice.session import Session
+        self.session = Session((DECKS / f"{ENABLE}.sp").read_text(), name=ENABLE,
+                               includes=[netlist], section="tt", temp=25.0, cache_dir=cache)
+
+    def __call__(self, params, step, stop):
+        return self.session.run(params, step, stop, ["v(clk)", "v(d)", "v(de)", "v(q)"])
+
+
+@pytest.fixture(scope="module")
+def enable(extracted, tmp_path_factory):
+    runs = EnableRuns(extracted(ENABLE), tmp_path_factory.mktemp("cache"))
+    spec = cell_spec(ENABLE)
+
+    def bench(part_name):
+        part = spec.part(part_name)
+        data, held, prelude = bench_pins(spec, part, part.states[0])
+        fo4 = 110e-12
+        return FlopBench(runs, 1.8, fo4, Thresholds(), fo4 / 8, 3.4e-15, data_pin=data,
+                         held=held, prelude=prelude, next_state=spec.next_state), part
+
+    return bench
+
+
+@pytest.mark.parametrize("part_name, rule", [("DE_setup_rise", "pushout"),
+                                             ("DE_setup_fall", "stays")])
+def test_enable_pass_rules_at_ample_margin_and_deep_violation(enable, part_name, rule):
+    bench, part = enable(part_name)
+    assert bench.kinds[part.constraint][1] == rule
+    long = 20 * bench.fo4
+    found, holds, reference = bench.constraint_run(part.constraint, part.data_rising, 100e-12,
+                                                   100e-12, long)
+    assert holds
+    # Q switches where DE rises in time, and keeps its value where DE falls in time
+    assert found.found == (rule == "pushout")
+    found, holds, _ = bench.constraint_run(part.constraint, part.data_rising, 100e-12, 100e-12,
+                                           -long / 2)
+    assert not holds
+    passes = bench._probe(part.constraint, part.data_rising, 100e-12, 100e-12,
+                          bench.reference_delay(part.constraint, part.data_rising, 100e-12,
+                                                100e-12), None, None)
+    assert passes(long)[0] and not passes(-long / 2)[0]

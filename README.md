@@ -1,8 +1,8 @@
 # flop-slack
 
 flop-slack tells a chip team whether its hold sign-off still holds when the supply drops.
-It re-characterises sky130_fd_sc_hd flip-flops from our own Magic RC extractions with
-ngspice, at a falling supply, and writes one Liberty library per corner-voltage
+It re-characterises sky130_fd_sc_hd flip-flops, a latch and the cells on their paths from
+our own Magic RC extractions with ngspice, at a falling supply, and writes one Liberty library per corner-voltage
 (`tt_0v80` is the tt corner at 0.80 V). The design is in doc/design.rst and its review in
 doc/design_review.rst. What is built so far, and what is not, is listed in
 signoff/pending.
@@ -18,14 +18,16 @@ make test
 ```
 
 `make sample` creates a virtual environment in `.venv`, extracts the cells, measures FO4,
-finds each cell's own top load, and characterises sky130_fd_sc_hd__dfxtp_1,
-sky130_fd_sc_hd__dfrtp_2 and sky130_fd_sc_hd__dlxtp_1 at tt_1v80 and tt_0v80. It runs the
-direct unseen-point checks, writes one library per cell and cv under `build/lib/CV/`, and
-merges them into `build/lib/tt_1v80.lib` and `build/lib/tt_0v80.lib`. It ends with four
-checks: the unseen-point gate on every written constraint and pulse width, a direct run at
-every written max_capacitance, a comparison of every part left out of a library with
-signoff/pending, and the second measure of pin capacitance. A run that fails any of them
-fails `make`. `make cells` is the same run. The results and the run that made them are in
+finds each cell's own top load, and characterises the ten cells of config/cells.toml at
+tt_1v80 and tt_0v80: the flops sky130_fd_sc_hd__dfxtp_1, __dfrtp_2, __sdfxtp_1 and
+__edfxtp_1, the latch __dlxtp_1, and __clkbuf_4, __mux2_2, __a21oi_1, __inv_1 and
+__nand2_1. It runs the direct unseen-point checks, writes one library per cell and cv under
+`build/lib/CV/`, and merges them into `build/lib/tt_1v80.lib` and `build/lib/tt_0v80.lib`.
+It ends with five checks: the unseen-point gate on every written constraint and pulse width,
+a direct run at every written max_capacitance, a comparison of every part left out of a
+library with signoff/pending, the second measure of pin capacitance, and the mapping of a
+small counter onto each library by Yosys, simulated against its RTL in Icarus Verilog. A run
+that fails any of them fails `make`. `make cells` is the same run. The results and the run that made them are in
 doc/results.rst.
 
 The sign-off of the written models is a separate step:
@@ -59,9 +61,10 @@ The flow uses the tools of the machine image, where they lie:
 | Magic 8.3 | RC and C-only extraction of each cell |
 | ngspice 45 (libngspice) | every simulation, through ctypes |
 | OpenSTA 3.1 (`sta`) | reading the written Liberty in the tests |
-| Yosys 0.69 | reading the written Liberty in the tests |
+| Yosys 0.69 with ABC | reading the written Liberty in the tests, and mapping a counter onto each library |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | simulating the mapped counter with the kit's cell Verilog models |
 | `signoff` | sign-off of the written models against fresh ngspice runs and the kit's tables |
-| sky130A in `$PDK_ROOT` | layouts, device models (`libs.tech/combined`) and the shipped Liberty headers |
+| sky130A in `$PDK_ROOT` | layouts, device models (`libs.tech/combined`), the shipped Liberty headers and the cells' Verilog models |
 
 Python packages (numpy, liberty-parser, pytest) come from PyPI into `.venv`.
 
