@@ -81,12 +81,18 @@ cells:
 
 # The CI subset: the parts that .ci/run rebuilds at CI_CV, chosen by measured cost so that
 # CI ends within 45 minutes on 2 cores (doc/results.rst). It holds the clear, recovery,
-# removal, latch setup, latch hold and GATE pulse-width groups, and the clear arc's tables
-# give the kit comparison at tt_1v80. A constraint group needs both of its parts.
+# removal, latch setup, latch hold and GATE pulse-width groups, edfxtp_1's DE setup group
+# (both pass rules over two side states) and the arcs of the two support cells, so that
+# Yosys can map onto the rebuilt library. The clear arc's and the support cells' tables give
+# the kit comparison at tt_1v80. A constraint group needs both of its parts.
 CI_CV := tt_1v80
-CI_CELLS := sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtp_1
+CI_CELLS := sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__edfxtp_1 \
+	sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
 CI_PARTS_sky130_fd_sc_hd__dfrtp_2 := clear recovery_rise removal_rise pins
 CI_PARTS_sky130_fd_sc_hd__dlxtp_1 := setup_rise setup_fall hold_rise hold_fall pulse_gate pins
+CI_PARTS_sky130_fd_sc_hd__edfxtp_1 := DE_setup_rise DE_setup_fall pins
+CI_PARTS_sky130_fd_sc_hd__inv_1 := arc_A pins
+CI_PARTS_sky130_fd_sc_hd__nand2_1 := arc_A arc_B pins
 ci_overrides = $(foreach cell,$(CI_CELLS),PARTS_$(cell)="$(CI_PARTS_$(cell))" \
 	UNSEEN_$(cell)="$(filter $(UNSEEN_$(cell)),$(CI_PARTS_$(cell)))")
 

@@ -429,9 +429,14 @@ the slower transition. At tt_1v80, 10 ps RESET_B slew and 95.81 fF on Q, the rev
 at commit 59cafc3 ran 422.81 ps and 238.70 ps of transition with CLK low and 422.48 ps and
 255.43 ps with CLK high. The level is picked by ``characterise.worst_state``: both levels run
 at the middle grid point and at the corner point (the last slew at the top load), and one
-level is used only when it gives the larger value of both tables at both points. Otherwise
+level is used only when it is among the slowest of both tables at both points. A level
+counts as among the slowest when it lies within a tenth of the accuracy bound (0.2 ps or
+0.5%) of the largest value, so in the example CLK high is used alone: its delay is 0.33 ps
+short of CLK low's, inside the 2.1 ps margin, and its transition is the larger. Otherwise
 every point of the table runs both levels, and each table takes its own larger value there
 (``characterise.worst_of``). The record keeps the pick and the values it was made from.
+Every side-state pick of a delay, transition or constraint table follows the same rule, with
+a constraint's margin a tenth of the bound at its point.
 
 Latch testbench
 ---------------
@@ -526,9 +531,9 @@ at the long margin: DE falling the long margin after the clock for setup_fall, D
 long margin before it for hold_rise.
 
 Each constraint table picks its own worst side state. Every state is searched at the middle
-node and at the top corner node of the 3×3 table, and the state with the larger value at
-both is the one the table is built on, with those two nodes reused. If the two nodes pick
-different states, every node, check and unseen point of that table takes the largest value
+node and at the top corner node of the 3×3 table, and a state within a tenth of the bound of
+the largest value at both (the search tolerance) is the one the table is built on, with
+those two nodes reused. If no state is, every node, check and unseen point of that table takes the largest value
 over all states (``constraint.WorstOf``): a bracket check passes when every state passes at
 the table plus the limit and one fails at the table less the limit. The pick and its values
 are kept in the part's record, and the unseen-point check uses the states the table was
@@ -1054,7 +1059,7 @@ Sign-off
 --------
 
 ``signoff/sample.toml`` is kind ``models`` with kit ``sky130hd``. It names the corner
-tt_1v80 with ``build/ci/lib/tt_1v80.lib``, the cells dfrtp_2 and dlxtp_1, and
+tt_1v80 with ``build/ci/lib/tt_1v80.lib``, the cells of the CI subset, and
 ``netlist = "build/ci/extract/{cell}.spice"``, so signoff simulates exactly our netlist with the
 same combined models. For kind models, signoff reads each library in OpenSTA and Yosys,
 checks that voltage, temperature, pins, area and senses fit, simulates each delay and slew
@@ -1071,8 +1076,10 @@ This configuration judges the CI subset, which ``make ci-sample`` rebuilds at tt
 with those of a full run, whose part lists differ. It holds the cells of ``CI_CELLS``, each with only the parts of
 ``CI_PARTS_<cell>`` and the unseen-point checks among them, so each rebuilt library holds only
 those timing groups. A constraint group is written only with both of its tables, so the
-subset takes whole groups: latch setup and latch hold each need two parts, while recovery and
-removal have one table each. The clear arc's tables give the kit comparison at tt_1v80.
+subset takes whole groups: latch setup, latch hold and DE setup each need two parts, while
+recovery and removal have one table each. The clear arc's tables and the arcs of inv_1 and
+nand2_1 give the kit comparison at tt_1v80, and the two support cells let Yosys map the
+counter onto the rebuilt library.
 
 .. list-table::
    :header-rows: 1
@@ -1083,16 +1090,22 @@ removal have one table each. The clear arc's tables give the kit comparison at t
      - clear, recovery_rise, removal_rise, pins
    * - dlxtp_1
      - setup_rise, setup_fall, hold_rise, hold_fall, pulse_gate, pins
+   * - edfxtp_1
+     - DE_setup_rise (pushout), DE_setup_fall (keep), pins
+   * - inv_1
+     - arc_A, pins
+   * - nand2_1
+     - arc_A, arc_B, pins
 
 The subset was chosen by measured cost, so that ``.ci/run`` ends within 45 minutes on 2
-cores. The costs are in doc/results.rst. Two ``[[rebuilt]]`` entries hold the committed
+cores. The costs are in doc/results.rst. Five ``[[rebuilt]]`` entries hold the committed
 ``samples/subset/tt_1v80/CELL.lib`` to the per-cell files just rebuilt in
 ``build/ci/lib/tt_1v80/``, with signoff's tolerance on Liberty figures. ``make subset-libraries``
 writes those subset files from the records of a full run. It merges only the CI parts of each
 cell under the name subset and writes the libraries to ``build/lib/subset/tt_1v80/``, from
 where they are committed.
 
-``signoff/sample_committed.toml`` judges every committed per-cell library, the three cells of
+``signoff/sample_committed.toml`` judges every committed per-cell library, the ten cells of
 a full ``make cells`` under ``samples/tt_1v80`` and ``samples/tt_0v80``. Its variables
 ``high`` and ``low`` name the two folders, and
 ``-D high=build/lib/tt_1v80 -D low=build/lib/tt_0v80`` points it at a fresh build instead.

@@ -982,10 +982,14 @@ slowest at all 49 points of a 7×7 grid.
      - A near tie switches a table to running every state: mux2_2 A0's cell_fall picks
        A1 = 1 at the middle point and A1 = 0 at the corner, 0.23 ps apart in 1368 ps.
      - low
-     - None yet. It costs runs, not accuracy, and the combinational parts are the cheapest
-       of a cell. A tie margin would also change the pick of dfrtp_2's clear arc, so it
-       waits for the next cost pass.
-     - The side-state table of doc/results_tables.rst shows where every state was run.
+     - A state within a tenth of the accuracy bound of the largest value counts as among
+       the slowest, and one state is used when it is among the slowest of every table at
+       both points. The first run without it bore this out on sdfxtp_1's clock-to-Q, whose
+       four states lie within 0.1 ps of each other and all ran at every point (1706
+       CPU-seconds at tt_1v80). dfrtp_2's clear arc now runs CLK high alone.
+     - tests/test_states.py ``test_delay_pick_ties_within_a_tenth_of_the_bound``,
+       ``test_pick_takes_a_state_within_a_tolerance_of_the_worst`` and
+       ``test_pick_split_between_middle_and_corner_takes_every_state``.
    * - U6
      - The plan's ten-cell budget does not follow from its own basis, and sdfxtp_1 has 132
        node searches against dfxtp_1's 36, so "twice dfxtp_1" is low. No CI cost was given

@@ -10,10 +10,8 @@ from .cells import CELLS, cell as cell_spec
 
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
-# sdfxtp_1 and edfxtp_1 are not built yet and are each costed as twice dfxtp_1, so dfxtp_1
-# stands for five of the ten cells.
-WEIGHTS = {FLOP: 5, "sky130_fd_sc_hd__dfrtp_2": 1, "sky130_fd_sc_hd__dlxtp_1": 1}
-COMBINATIONAL = ("clkbuf_4", "mux2_2", "a21oi_1", "inv_1", "nand2_1")
+# every cell of the list once, each from its own records
+WEIGHTS = {cell: 1 for cell in CELLS}
 
 GOAL_HOURS = 2.0
 KEY = "flop-slack:budget:sweep-cost"
@@ -187,8 +185,7 @@ def reason(result: dict, corner: str = "ss") -> str:
         text += (f", warm cv {result['warm_hours']:.2f} from {short(FLOP)} at {result['warm_cv']} "
                  f"({result['ratio']:.2f} of its cold CPU, {warm['seeded']} of {warm['parts']} "
                  f"parts seeded, {warm['parts'] - warm['seeded']} cold)")
-    return text + (f"; sdfxtp_1 and edfxtp_1 costed as twice {short(FLOP)}, the five "
-                   f"combinational cells not costed")
+    return text
 
 
 def row(result: dict, corner: str = "ss") -> str:
@@ -234,8 +231,8 @@ def run(cold_cvs, warm_cv=None, build=None, cold_count=5, warm_count=15, cores=8
               f"{result['sweep_hours']:.1f} CPU-hours, {result['wall_hours']:.2f} hours on "
               f"{result['cores']} cores")
         print(f"The hours assume that all {result['cores']} cores are busy for the whole sweep.")
-        print(f"sdfxtp_1 and edfxtp_1 are costed as twice {short(FLOP)}. The five combinational "
-              f"cells ({', '.join(COMBINATIONAL)}) are not costed yet.")
+        print(f"Every cell is costed from its own records. A warm cv is scaled by "
+              f"{short(FLOP)} alone.")
         if result["warm"] is None:
             print("No warm cv was given, so a warm cv is costed as a cold one.")
         else:

@@ -451,13 +451,16 @@ def part_failure(spec: Cell, part: Part, reason: str) -> dict:
     return failure
 
 
-def worst_state(measure, states, points, keys) -> dict:
+def worst_state(measure, states, points, keys, margin=None) -> dict:
     """The side state with the largest value of every table in `keys` at the first point,
     confirmed at the second.
 
-    `measure(state, point)` returns a record. Returns the picked state, or None when the
-    two points, or two tables, pick different states (then every state must be run at every
-    point), with the values seen, by table, point and state."""
+    `measure(state, point)` returns a record. `margin(key, record)`, when given, is how far
+    below the largest value of a table a state may lie and still count as the slowest, so
+    that states a few tenths of a picosecond apart do not force every state to run. Returns
+    the picked state, or None when no one state is among the slowest of every table at both
+    points (then every state must be run at every point), with the values seen, by table,
+    point and state, and the strict largest of each."""
     if len(states) < 2 or len(points) != 2:
         raise ValueError("a pick needs two or more states and two points")
     keys = (keys,) if isinstance(keys, str) else tuple(keys)
@@ -465,6 +468,8 @@ def worst_state(measure, states, points, keys) -> dict:
         raise ValueError("a pick needs one or more tables")
     seen = {key: [] for key in keys}
     picks = {key: [] for key in keys}
+    slowest = set(range(len(states)))
+    wins = [0] * len(states)
     for point in points:
         records = [measure(state, point) for state in states]
         for key in keys:
@@ -473,10 +478,28 @@ def worst_state(measure, states, points, keys) -> dict:
                 if not math.isfinite(value):
                     raise PointError(f"{key} {value!r} in state {state!r} at {point!r}")
             seen[key].append(values)
-            picks[key].append(states[int(np.argmax(values))])
-    chosen = {pick for key in keys for pick in picks[key]}
-    return {"state": chosen.pop() if len(chosen) == 1 else None, "picks": picks,
+            largest = int(np.argmax(values))
+            picks[key].append(states[largest])
+            wins[largest] += 1
+            allowed = 0.0 if margin is None else margin(key, records[largest])
+            if not (math.isfinite(allowed) and allowed >= 0):
+                raise ValueError(f"tie margin {allowed!r} of {key} is not a finite positive time")
+            slowest &= {number for number, value in enumerate(values)
+                        if value >= values[largest] - allowed}
+    # among states slowest everywhere, the one most often strictly slowest, then the first
+    chosen = max(sorted(slowest), key=lambda number: wins[number], default=None)
+    return {"state": None if chosen is None else states[chosen], "picks": picks,
             "values": seen, "states": list(states)}
+
+
+def tenth_of_bound(key, record) -> float:
+    """Tie margin of a delay or transition: a tenth of its accuracy bound, 0.2 ps or 0.5%."""
+    return max(0.2e-12, 0.005 * abs(record[key]))
+
+
+def tenth_of_point_bound(key, record) -> float:
+    """Tie margin of a constraint: a tenth of the bound at its point, the search tolerance."""
+    return record["bound"] / 10
 
 
 def worst_of(records: list, keys) -> dict:
@@ -563,7 +586,8 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
 
                 with bench.role("pick"):
                     pick = worst_state(logic_at, part.states,
-                                       [(slews[3], loads[3]), (slews[6], loads[6])], keys)
+                                       [(slews[3], loads[3]), (slews[6], loads[6])], keys,
+                                       tenth_of_bound)
                 result["side_state"] = {"pin": part.related, **state_names(pick)}
                 chosen = [pick["state"]] if pick["state"] is not None else list(part.states)
                 measure = slowest(logic_at, chosen, keys)
@@ -577,7 +601,8 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
 
                 with bench.role("pick"):
                     pick = worst_state(delay_at, part.states,
-                                       [(slews[3], loads[3]), (slews[6], loads[6])], keys)
+                                       [(slews[3], loads[3]), (slews[6], loads[6])], keys,
+                                       tenth_of_bound)
                 result["side_state"] = {"pin": "Q", **state_names(pick)}
                 chosen = [pick["state"]] if pick["state"] is not None else list(part.states)
                 measure = slowest(delay_at, chosen, keys)
@@ -594,7 +619,7 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
                     return bench.clear_point(*point, step=step, clock_level=state)
 
                 pick = worst_state(clear_at, states, [(slews[3], loads[3]), (slews[6], loads[6])],
-                                   keys)
+                                   keys, tenth_of_bound)
                 result["side_state"] = {"pin": "CLK", **pick}
                 chosen = [pick["state"]] if pick["state"] is not None else list(states)
                 measure = slowest(clear_at, chosen, keys)
@@ -726,9 +751,9 @@ def constraint_states(benches: dict, part: Part, slews):
         with bench.role("pick"):
             found[(name, point)] = bench.constraint_point(part.constraint, part.data_rising,
                                                           *point)
-        return {"value": found[(name, point)]["value"]}
+        return {"value": found[(name, point)]["value"], "bound": found[(name, point)]["bound"]}
 
-    pick = worst_state(search, list(benches), points, "value")
+    pick = worst_state(search, list(benches), points, "value", tenth_of_point_bound)
     runs = sum(entry["runs"] for entry in found.values())
     record = {"pin": part.pin, **state_names(pick), "runs": runs}
     if pick["state"] is not None:

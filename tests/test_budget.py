@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from flop_slack import budget
-from flop_slack.cells import cell as cell_spec
+from flop_slack.cells import CELLS, cell as cell_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
@@ -39,15 +39,27 @@ def write_cell(build, cv, cell, seconds, seeded=0):
         path.write_text(json.dumps({"seconds": share, "arcs": []}))
 
 
-def write_cold(build, cv, flop, reset, latch):
+SCAN = "sky130_fd_sc_hd__sdfxtp_1"
+ENABLE = "sky130_fd_sc_hd__edfxtp_1"
+LOGIC = [name for name in CELLS if cell_spec(name).clock is None]
+
+
+def write_cold(build, cv, flop, reset, latch, scan=None, enable=None, logic=None):
+    """Every cell's records; the scan and enable flops take twice and once the flop's
+    seconds and each combinational cell a tenth of it, unless given."""
     write_cell(build, cv, FLOP, flop)
     write_cell(build, cv, RESET, reset)
     write_cell(build, cv, LATCH, latch)
+    write_cell(build, cv, SCAN, 2 * flop if scan is None else scan)
+    write_cell(build, cv, ENABLE, flop if enable is None else enable)
+    for name in LOGIC:
+        write_cell(build, cv, name, flop / 10 if logic is None else logic)
 
 
 @pytest.fixture
 def build(tmp_path):
-    # CPU-hours: dfxtp_1 1 and 1.5, dfrtp_2 2 and 2.5, dlxtp_1 0.5 and 0.75, warm dfxtp_1 0.5
+    # CPU-hours: dfxtp_1 1 and 1.5, dfrtp_2 2 and 2.5, dlxtp_1 0.5 and 0.75, sdfxtp_1 2 and
+    # 3, edfxtp_1 1 and 1.5, each combinational cell 0.1 and 0.15, warm dfxtp_1 0.5
     write_cold(tmp_path, "tt_1v80", 3600, 7200, 1800)
     write_cold(tmp_path, "tt_0v80", 5400, 9000, 2700)
     write_cell(tmp_path, "tt_0v70", FLOP, 1800, seeded=6)
@@ -59,34 +71,35 @@ def build(tmp_path):
 @pytest.mark.parametrize("order", [1, -1])
 def test_estimate_by_hand(build, order):
     result = budget.estimate(["tt_1v80", "tt_0v80"][::order], "tt_0v70", build)
-    # ten cells: 5 x 1 + 2 + 0.5 = 7.5 and 5 x 1.5 + 2.5 + 0.75 = 10.75, mean 9.125
-    assert result["cold"]["tt_1v80"]["hours"] == pytest.approx(7.5)
-    assert result["cold"]["tt_0v80"]["hours"] == pytest.approx(10.75)
-    assert result["cold_hours"] == pytest.approx(9.125)
+    # ten cells: 1 + 2 + 0.5 + 2 + 1 + 5 x 0.1 = 7 and 1.5 + 2.5 + 0.75 + 3 + 1.5 + 5 x 0.15
+    # = 10, mean 8.5
+    assert result["cold"]["tt_1v80"]["hours"] == pytest.approx(7.0)
+    assert result["cold"]["tt_0v80"]["hours"] == pytest.approx(10.0)
+    assert result["cold_hours"] == pytest.approx(8.5)
     assert result["dearest"] == "tt_0v80"
     # warm: 0.5 / 1.25 of a cold cv
     assert result["ratio"] == pytest.approx(0.4)
-    assert result["warm_hours"] == pytest.approx(3.65)
+    assert result["warm_hours"] == pytest.approx(3.4)
     assert result["warm"] == {"seconds": pytest.approx(1800), "parts": 8, "seeded": 6,
                               "floor": pytest.approx(1800), "searches": 0}
-    # 5 x 9.125 + 15 x 3.65; swapped counts would give 155.125
-    assert result["sweep_hours"] == pytest.approx(100.375)
-    assert result["wall_hours"] == pytest.approx(12.546875)
+    # 5 x 8.5 + 15 x 3.4; swapped counts would give 144.5
+    assert result["sweep_hours"] == pytest.approx(93.5)
+    assert result["wall_hours"] == pytest.approx(11.6875)
     assert not result["within"]
 
 
 def test_counts_and_cores_are_arguments(build):
     result = budget.estimate(["tt_1v80", "tt_0v80"], "tt_0v70", build, cold_count=1,
                              warm_count=15, cores=4)
-    assert result["sweep_hours"] == pytest.approx(9.125 + 54.75)
-    assert result["wall_hours"] == pytest.approx(63.875 / 4)
+    assert result["sweep_hours"] == pytest.approx(8.5 + 51.0)
+    assert result["wall_hours"] == pytest.approx(59.5 / 4)
 
 
 def test_without_warm_cv_warm_is_cold(build, capsys):
     assert budget.run(["tt_1v80"], build=build) == 1
     out = capsys.readouterr().out
-    # 20 cvs of 7.5 CPU-hours
-    assert "150.0 CPU-hours, 18.75 hours on 8 cores" in out
+    # 20 cvs of 7 CPU-hours
+    assert "140.0 CPU-hours, 17.50 hours on 8 cores" in out
     assert "a warm cv is costed as a cold one" in out
     assert "warm cv taken equal to cold" in out
 
@@ -96,12 +109,12 @@ def test_report_names_its_inputs(build, capsys):
     lines = capsys.readouterr().out.splitlines()
     row = lines[-1]
     assert row.startswith("flop-slack:budget:sweep-cost ")
-    assert "(ss: 5 cold and 15 warm cvs) is estimated at 100.4 CPU-hours, 12.55 hours" in row
+    assert "(ss: 5 cold and 15 warm cvs) is estimated at 93.5 CPU-hours, 11.69 hours" in row
     assert f"the mean of tt_1v80 and tt_0v80 in {build}" in row
-    assert "(10.75 at tt_0v80)" in row
+    assert "(10.00 at tt_0v80)" in row
     assert "6 of 8 parts seeded, 2 cold" in row
     assert any("all 8 cores are busy" in line for line in lines)
-    assert any("not costed yet" in line for line in lines)
+    assert any("Every cell is costed from its own records" in line for line in lines)
     assert any(line.split()[:2] == ["tt_0v70", "warm"] for line in lines)
 
 
@@ -115,9 +128,9 @@ def test_row_alone(build, capsys):
 
 @pytest.mark.parametrize("hours, code", [(1.999, 0), (2.001, 1)])
 def test_either_side_of_the_goal(tmp_path, capsys, hours, code):
-    # every cell alike: 20 cvs x 7 cells x seconds / 8 cores
-    seconds = hours * 3600 * 8 / 140
-    write_cold(tmp_path, "tt_1v80", seconds, seconds, seconds)
+    # every cell alike: 20 cvs x 10 cells x seconds / 8 cores
+    seconds = hours * 3600 * 8 / 200
+    write_cold(tmp_path, "tt_1v80", seconds, seconds, seconds, seconds, seconds, seconds)
     assert budget.run(["tt_1v80"], build=tmp_path) == code
     out = capsys.readouterr().out
     assert ("within" if code == 0 else "over") + " the 2-hour goal" in out
@@ -183,7 +196,7 @@ def test_command_reads_the_build_folder(build):
     done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True,
                           timeout=120)
     assert done.returncode == 1, done.stderr
-    assert "(ss: 1 cold and 15 warm cvs) is estimated at 63.9 CPU-hours, 7.98 hours" in done.stdout
+    assert "(ss: 1 cold and 15 warm cvs) is estimated at 59.5 CPU-hours, 7.44 hours" in done.stdout
     assert str(build) in done.stdout
 
 

@@ -7,7 +7,8 @@ import pytest
 
 from flop_slack import cells
 from flop_slack.cells import State, bench_pins, cell as cell_spec
-from flop_slack.characterise import constraint_states, slowest, worst_of, worst_state
+from flop_slack.characterise import (constraint_states, slowest, tenth_of_bound, worst_of,
+                                     worst_state)
 from flop_slack.constraint import WorstOf
 from flop_slack.flop import FlopBench
 from flop_slack.function import evaluate
@@ -72,17 +73,32 @@ def test_pick_takes_the_larger_value_at_both_points(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_pick_split_between_middle_and_corner_takes_every_state(order):
-    benches = {"SCD=0": StateBench({MIDDLE: 153e-12, CORNER: 400e-12, "else": 200e-12}),
-               "SCD=1": StateBench({MIDDLE: 152e-12, CORNER: 401e-12, "else": 210e-12})}
+    # 1.6 ps apart each way, just past a tenth of the 15 ps bound
+    benches = {"SCD=0": StateBench({MIDDLE: 153.6e-12, CORNER: 400e-12, "else": 200e-12}),
+               "SCD=1": StateBench({MIDDLE: 152e-12, CORNER: 401.6e-12, "else": 210e-12})}
     benches = dict(list(benches.items())[::order])
     part = cell_spec(SCAN).part("D_setup_rise")
     bench, nodes, record = constraint_states(benches, part, SLEWS)
     assert isinstance(bench, WorstOf)
     assert record["state"] is None and sorted(record["chosen"]) == ["SCD=0", "SCD=1"]
-    assert nodes[MIDDLE]["value"] == 153e-12 and nodes[MIDDLE]["state"] == "SCD=0"
-    assert nodes[CORNER]["value"] == 401e-12 and nodes[CORNER]["state"] == "SCD=1"
+    assert nodes[MIDDLE]["value"] == 153.6e-12 and nodes[MIDDLE]["state"] == "SCD=0"
+    assert nodes[CORNER]["value"] == 401.6e-12 and nodes[CORNER]["state"] == "SCD=1"
     # every other node is the larger of the two
     assert bench.constraint_point("setup", True, SLEWS[0], SLEWS[0])["value"] == 210e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_takes_a_state_within_a_tolerance_of_the_worst(order):
+    # 1.4 ps apart each way, inside a tenth of the 15 ps bound: one table, one state
+    benches = {"SCD=0": StateBench({MIDDLE: 153.4e-12, CORNER: 400e-12}),
+               "SCD=1": StateBench({MIDDLE: 152e-12, CORNER: 401.4e-12})}
+    benches = dict(list(benches.items())[::order])
+    bench, nodes, record = constraint_states(benches, cell_spec(SCAN).part("D_setup_rise"),
+                                             SLEWS)
+    assert not isinstance(bench, WorstOf)
+    assert record["state"] == record["chosen"][0] in ("SCD=0", "SCD=1")
+    assert record["picks"]["value"] == ["SCD=0", "SCD=1"]
+    assert bench is benches[record["state"]]
 
 
 def test_pick_of_a_garbled_value_fails():
@@ -156,6 +172,30 @@ def test_logic_arc_delay_and_transition_take_different_states(order):
     assert worst["rise_transition"] == 61e-12
     assert worst["state"]["rise_transition"] == "A1=1 A2=0"
     assert worst["step"] == 0.5e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("apart, tied", [(0.49e-12, True), (0.51e-12, False)])
+def test_delay_pick_ties_within_a_tenth_of_the_bound(order, apart, tied):
+    # a tenth of the bound of a 100 ps delay is 0.5 ps
+    values = {"a": {MIDDLE: 100e-12, CORNER: 100e-12 + apart},
+              "b": {MIDDLE: 100e-12 + apart, CORNER: 100e-12}}
+    names = ["a", "b"][::order]
+
+    def measure(state, point, step=None):
+        return {"cell_rise": values[state][point]}
+
+    pick = worst_state(measure, names, [MIDDLE, CORNER], ("cell_rise",), tenth_of_bound)
+    assert (pick["state"] is not None) == tied
+    assert worst_state(measure, names, [MIDDLE, CORNER], ("cell_rise",))["state"] is None
+
+
+def test_tie_margin_must_be_a_time():
+    def measure(state, point, step=None):
+        return {"cell_rise": 1e-10}
+    with pytest.raises(ValueError, match="margin"):
+        worst_state(measure, ["a", "b"], [MIDDLE, CORNER], ("cell_rise",),
+                    lambda key, record: math.nan)
 
 
 @pytest.mark.parametrize("order", [1, -1])
