@@ -5,7 +5,7 @@ from typing import Callable
 
 from .bench import (FAST_FO4, LONG_MARGIN_FO4, PUSHOUT, PointError, Schedule, bound,
                     constraint_reference)
-from .bisect import search
+from .bisect import BisectError, search
 from .measure import edge, settled, stays, still
 from .stimulus import Waveform
 
@@ -308,12 +308,15 @@ class ConstraintArcs:
         else:
             # the long margin passes by definition
             start, reach = min(max(guess, floor), long), width or SEED_REACH * tolerance
+        label = (f"{kind} {'rise' if data_rising else 'fall'} at clock slew {clock_slew:g} s, "
+                 f"data slew {data_slew:g} s")
         try:
             boundary = search(passes, start, tolerance, reach, floor=floor, slope=slope,
                               known=known, max_doublings=doublings)
+        except BisectError as error:
+            boundary = self._below_floor(kind, passes, error, floor, tolerance, doublings, label)
         except RuntimeError as error:
-            raise PointError(f"{kind} {'rise' if data_rising else 'fall'} at clock slew "
-                             f"{clock_slew:g} s, data slew {data_slew:g} s: {error}")
+            raise PointError(f"{label}: {error}")
         if boundary.slope is not None and step is None:
             held = clock_slew if self.shared_axis == "data" else data_slew
             self._slopes.setdefault((kind, data_rising), []).append(
@@ -322,6 +325,24 @@ class ConstraintArcs:
                 "runs": boundary.runs + self.reference_runs() - before,
                 "history": boundary.history, "slope": boundary.slope,
                 "probes": boundary.probes}
+
+    def _below_floor(self, kind, passes, error, floor, tolerance, doublings, label):
+        """A hold that still passes at the floor of minus half the long margin is searched
+        again down to the long margin itself, the least offset the hold schedule can place
+        while its two data ramps do not overlap. A slow data ramp at a low supply puts the
+        hold of the enable flop there (edfxtp_1 at tt_0v80, 161 ns of D slew)."""
+        long = LONG_MARGIN_FO4 * self.fo4
+        deepest = -long + tolerance
+        if not (str(error).startswith(f"passes at the floor {floor:g}")
+                and self._kind(kind)[0] == "hold" and deepest < floor):
+            raise PointError(f"{label}: {error}")
+        try:
+            boundary = search(passes, floor, tolerance, floor - deepest, floor=deepest,
+                              known=[(floor, True, None)], max_doublings=doublings)
+        except RuntimeError as again:
+            raise PointError(f"{label}: {error}; below the floor: {again}")
+        boundary.history = list(error.history) + boundary.history
+        return boundary
 
     def constraint_check(self, kind, data_rising, clock_slew, data_slew, table,
                          limit: Callable[[float], float], step=None) -> dict:
@@ -386,6 +407,24 @@ class WorstOf:
         return {**points[worst], "state": worst,
                 "states": {name: point["value"] for name, point in points.items()},
                 "runs": sum(point["runs"] for point in points.values())}
+
+    def _below_floor(self, kind, passes, error, floor, tolerance, doublings, label):
+        """A hold that still passes at the floor of minus half the long margin is searched
+        again down to the long margin itself, the least offset the hold schedule can place
+        while its two data ramps do not overlap. A slow data ramp at a low supply puts the
+        hold of the enable flop there (edfxtp_1 at tt_0v80, 161 ns of D slew)."""
+        long = LONG_MARGIN_FO4 * self.fo4
+        deepest = -long + tolerance
+        if not (str(error).startswith(f"passes at the floor {floor:g}")
+                and self._kind(kind)[0] == "hold" and deepest < floor):
+            raise PointError(f"{label}: {error}")
+        try:
+            boundary = search(passes, floor, tolerance, floor - deepest, floor=deepest,
+                              known=[(floor, True, None)], max_doublings=doublings)
+        except RuntimeError as again:
+            raise PointError(f"{label}: {error}; below the floor: {again}")
+        boundary.history = list(error.history) + boundary.history
+        return boundary
 
     def constraint_check(self, kind, data_rising, clock_slew, data_slew, table, limit,
                          step=None) -> dict:

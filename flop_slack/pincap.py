@@ -137,9 +137,11 @@ def check_pin(cell, pin, cv) -> int:
     # deck from the cell's own port order
     cell_netlist = netlist(cell)
     deck = pin_deck(cell, pin, subckt_ports(cell_netlist, cell))
-    session = Session(deck, name=f"pincap_{cell.split('__')[1]}_{pin}",
-                      includes=[netlist(DRIVER), cell_netlist], section=cv.corner.section,
-                      temp=cv.corner.temp, cache_dir=BUILD / "cache")
+    # inv_1 is both the driver and, for its own pin, the cell; its netlist is read once
+    includes = [netlist(DRIVER)] + ([cell_netlist] if cell != DRIVER else [])
+    session = Session(deck, name=f"pincap_{cell.split('__')[1]}_{pin}", includes=includes,
+                      section=cv.corner.section, temp=cv.corner.temp,
+                      cache_dir=BUILD / "cache")
 
     where = conditions(cv)
     equal_delay = equivalent_load(session, cv.volts, side, where.thresholds, where.fo4["fo4"])

@@ -10,7 +10,7 @@ from flop_slack.cells import State, bench_pins, cell as cell_spec
 from flop_slack.characterise import (constraint_states, slowest, tenth_of_bound, worst_of,
                                      worst_state)
 from flop_slack.constraint import WorstOf
-from flop_slack.flop import FlopBench
+from flop_slack.flop import FlopBench, PointError
 from flop_slack.function import evaluate
 from flop_slack.liberty import shipped
 from flop_slack.measure import Thresholds
@@ -372,3 +372,43 @@ def test_enable_pass_rules_at_ample_margin_and_deep_violation(enable, part_name,
                           bench.reference_delay(part.constraint, part.data_rising, 100e-12,
                                                 100e-12), None, None)
     assert passes(long)[0] and not passes(-long / 2)[0]
+
+
+# a hold below the usual floor
+def deep_bench(boundary_fo4):
+    """A stand-in flop whose runs pass at margins above `boundary_fo4` FO4."""
+    bench = stand_in()
+    bench.reference_delay = lambda *args, **options: 2e-9
+    runs = []
+
+    def probe(kind, rising, clock, data, reference, rule, step):
+        def passes(margin):
+            runs.append(margin)
+            return margin > boundary_fo4 * bench.fo4, None
+        return passes
+
+    bench._probe = probe
+    return bench, runs
+
+
+@pytest.mark.parametrize("boundary", [-15.0, -18.0])
+def test_hold_below_the_floor_is_searched_to_the_long_margin(boundary):
+    bench, runs = deep_bench(boundary)
+    point = bench.constraint_point("hold", False, 1e-9, 1e-9)
+    assert point["value"] == pytest.approx(boundary * bench.fo4, abs=point["bound"] / 10)
+    assert min(runs) >= -20 * bench.fo4
+    assert point["runs"] == len(runs)
+
+
+def test_hold_passing_at_the_long_margin_fails():
+    bench, _ = deep_bench(-25.0)
+    with pytest.raises(PointError, match="below the floor"):
+        bench.constraint_point("hold", False, 1e-9, 1e-9)
+
+
+@pytest.mark.parametrize("kind", ["setup", "setup_keep"])
+def test_setup_passing_at_the_floor_is_not_searched_deeper(kind):
+    bench, runs = deep_bench(-15.0)
+    with pytest.raises(PointError, match="passes at the floor"):
+        bench.constraint_point(kind, True, 1e-9, 1e-9)
+    assert min(runs) >= -10 * bench.fo4 - 1e-18
