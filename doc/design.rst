@@ -734,7 +734,11 @@ every run to the same side. Without both rules the first cold run of commit 795b
 towards dfxtp_1's and dfrtp_2's hold_fall at tt_0v80 (1.07 ns clock slew, 161 ns data slew)
 in ever smaller steps from below and failed after 42 runs. It never goes below minus half the long margin (a constraint) or
 the narrowest pulse the bench drives (a width). Without a guess the search starts at the long
-margin and reaches down to that floor. Runs already made at the point with the same rule and
+margin and reaches down to that floor. A hold (or removal, or DE keep after the edge) that
+still passes at the floor is searched once more from there down to the long margin itself,
+the least offset at which the hold schedule's two data ramps do not overlap. edfxtp_1's D and
+DE hold_fall at tt_0v80 need it at the same point of 161 ns data slew, where the first run
+of this issue failed both at the floor. Runs already made at the point with the same rule and
 reference are used and not run again. A point whose runs pass below a failing one, that
 cannot be bracketed, or that does not converge within 42 runs fails with its history, and
 its arc is left out of the library. A tolerance, width or guess that is not a finite number,

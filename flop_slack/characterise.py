@@ -942,7 +942,11 @@ def delay_step_check(measure, points, keys=NLDM_KEYS):
 def constraint_step_check(bench, slew, kind="hold", data_rising=False, table="fall_constraint",
                           first=None):
     """A constraint at the middle slews of both pins, at the step and at a quarter of it.
-    `first` is the table's own node there, when the table has one."""
+    `first` is the table's own node there, when the table has one. A table over every side
+    state checks the state that gave its node, because the narrow searches of the check
+    cannot reach a milder state's boundary far below it."""
+    if isinstance(bench, WorstOf) and first is not None and first.get("state") in bench.benches:
+        bench = bench.benches[first["state"]]
     def point(**options):
         return bench.constraint_point(kind, data_rising, slew, slew, **options)
     return _bisected_step_check(point, bench.step, f"{kind} {table}", first, slew=slew)

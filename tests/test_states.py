@@ -412,3 +412,20 @@ def test_setup_passing_at_the_floor_is_not_searched_deeper(kind):
     with pytest.raises(PointError, match="passes at the floor"):
         bench.constraint_point(kind, True, 1e-9, 1e-9)
     assert min(runs) >= -10 * bench.fo4 - 1e-18
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_check_of_every_state_takes_the_state_of_the_node(order):
+    # As with the enable flop's DE setup_fall at tt_0v80, where the two states' boundaries
+    # lay at 33.1 and 14.3 ns, a narrow search from the worse cannot bracket the milder one.
+    from flop_slack.characterise import constraint_step_check
+    boundaries = {"D=1": 8.0, "D=0": -6.0}
+    benches = {}
+    for name, boundary in list(boundaries.items())[::order]:
+        benches[name] = deep_bench(boundary)[0]
+    worst = WorstOf(benches)
+    first = worst.constraint_point("setup_keep", False, 1e-9, 1e-9)
+    assert first["state"] == "D=1"
+    entry = constraint_step_check(worst, 1e-9, "setup_keep", False, "fall_constraint",
+                                  first=first)[0]
+    assert entry["passed"], entry
