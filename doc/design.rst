@@ -431,8 +431,10 @@ at commit 59cafc3 ran 422.81 ps and 238.70 ps of transition with CLK low and 422
 at the middle grid point and at the corner point (the last slew at the top load), and one
 level is used only when it is among the slowest of both tables at both points. A level
 counts as among the slowest when it lies within a tenth of the accuracy bound (0.2 ps or
-0.5%) of the largest value, so in the example CLK high is used alone: its delay is 0.33 ps
-short of CLK low's, inside the 2.1 ps margin, and its transition is the larger. Otherwise
+0.5%) of the largest value. At tt_1v80 CLK low is used alone: at the middle point it is
+slower in both tables (295.7 against 288.2 ps of delay), and at the corner CLK high's larger
+values (1341.6 against 1339.2 ps, 637.5 against 637.2 ps) lie inside the 6.7 and 3.2 ps
+margins. At tt_0v80 the corner's transitions differ by 13% and every point runs both. Otherwise
 every point of the table runs both levels, and each table takes its own larger value there
 (``characterise.worst_of``). The record keeps the pick and the values it was made from.
 Every side-state pick of a delay, transition or constraint table follows the same rule, with
