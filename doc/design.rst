@@ -943,10 +943,10 @@ Every part and unseen-point record keeps its CPU seconds (one process, one threa
 time is CPU time), the transients simulated and the cache hits, the time steps per
 simulated transient, and the simulated transients by role: reference, node, check, miss,
 passfail, step_check, delay, pulse and unseen. ``flop-slack results`` tables them per part,
-and ``flop-slack budget`` estimates one corner's sweep of ten cells from them, as five times
-dfxtp_1 plus dfrtp_2 plus dlxtp_1 per cv (sdfxtp_1 and edfxtp_1 costed as twice dfxtp_1, the
-five combinational cells not costed yet), cold cvs at the mean cold cost and warm cvs at the
-measured warm share, over 8 cores. ss holds five cold cvs (1.80 V and four kit voltages) and
+and ``flop-slack budget`` estimates one corner's sweep of ten cells from them, every cell
+from its own records, cold cvs at the mean cold cost and warm cvs at the warm share measured
+on dfxtp_1, over 8 cores. A record of a part that took its transients from the cache holds
+only the time it took to read them, so the estimate must read the records of cold runs. ss holds five cold cvs (1.80 V and four kit voltages) and
 15 warm ones. The row ``flop-slack:budget:sweep-cost`` in signoff/pending holds that estimate
 until it is within 2 hours.
 

@@ -998,3 +998,13 @@ slowest at all 49 points of a 7×7 grid.
      - The measured cost of every cell is in doc/results.rst, ``flop-slack budget`` now takes
        all ten cells from their records, and the CI subset was chosen from those figures.
      - doc/results.rst, Cost.
+
+Two faults showed in the first run of these cells rather than in the review. edfxtp_1's D and
+DE hold_fall at tt_0v80 still passed at the search floor of minus half the long margin, at
+161 ns of data slew, so the cell was left out there; a hold that passes at that floor is now
+searched on down to the long margin (doc/design.rst, Search), and D's hold there is −132.2 ns
+(tests/test_states.py ``test_hold_below_the_floor_is_searched_to_the_long_margin``). The
+quarter-step check of DE setup_fall at tt_0v80, a table over both DE states, searched both
+states narrowly around the worse state's node and could not bracket the milder one, 18.7 ns
+below it; the check now searches the state that gave the node
+(``test_step_check_of_every_state_takes_the_state_of_the_node``).

@@ -1,118 +1,122 @@
 Results
 =======
 
-These are the results of the sample, sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_2 and
-sky130_fd_sc_hd__dlxtp_1 at tt_1v80 and tt_0v80. Unless a paragraph names another run, every
-figure comes from one run: ``make -j8 cells`` and ``make subset-libraries`` in a clone on the
-sources of commit 794be58, started from an empty cache on the 8-core development machine,
-and ``signoff run signoff/sample_committed.toml`` on the libraries it wrote. Commit ff53e01
-then tidied the benches without changing a stimulus, so ``make cells`` was run again in the
-same clone on its sources. Every transient of the sample cvs came from the cache, and the
-libraries it wrote, committed under samples/, equal those of 794be58 but for the recorded
-input digests. signoff ran again on them with the same result. The tables in
-results_tables.rst were generated from that build by ``flop-slack results``. The cost figures
-also come from a side-by-side run of the code of commits 59cafc3 and 795b55b, and from a warm
-and a cold run of dfxtp_1 at tt_0v70, each named under Cost.
-
-The run of 794be58 is the first with the search of doc/design.rst (Search), shared
-references, the cut windows and the coarser search step. Read at the committed index points
-of the samples it replaced (made by the run of 1ab5183) with OpenSTA's interpolation, its
-libraries agree with them within half of each point's unseen-point bound at all 2588 points
-of both cvs (``scripts/sample_agreement.py``). The largest difference is 0.49 of that half
-bound, dfxtp_1's hold_rising fall_constraint at tt_0v80 (407.1 ps), and at tt_1v80 it is 0.32
-of it (dfrtp_2's hold_rising fall_constraint, 2.66 ps). The delays and transitions moved by
-at most 0.09 of their half bound.
+These are the results of the sample, the ten cells of config/cells.toml at tt_1v80 and
+tt_0v80. Unless a paragraph names another run, every figure comes from one build: ``make -j8
+cells`` and ``make subset-libraries`` in a clone on the sources of commit 512684c, and
+``signoff run signoff/sample_committed.toml`` on the libraries it wrote. That clone held the
+cache of the cold run of commit 794be58, so dfxtp_1, dfrtp_2 and dlxtp_1 took every
+transient from it, and their libraries equal that run's but for the recorded input digests
+and dfrtp_2's clear arc at tt_1v80, which the new side-state rule now builds on CLK low
+alone. The seven new cells were simulated in the same clone in a first pass on the sources
+of d98bb1c and in passes on each later commit of the series, each taking the runs of the one
+before from the cache. The tables in results_tables.rst were generated from that build by
+``flop-slack results``. The cost of the new cells comes from a separate cold run, named under
+Cost.
 
 Sign-off
 --------
 
 ``signoff run signoff/sample_committed.toml`` on the committed per-cell libraries ended in
-``SIGNOFF PASS``.
+``SIGNOFF PASS``: the liberty check 68 of 68 items, the logic check 20 of 20 (every cell at
+both cvs, on our netlists), the reference check 1 of 1 and the arc check 420 of 420. Its
+direct runs of delay and slew agree with our tables at every item, on and between grid
+points (last table of results_tables.rst). Its liberty check notes one arc left out,
+dlxtp_1's setup of D at tt_0v80, which is listed (below). It judged every setup, hold,
+recovery, removal and pulse width roughly, at one grid point each, and all passed, the setup
+and hold of SCE storing either level.
 
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - cv
-     - logic
-     - liberty
-     - arc items passed
-   * - dfxtp_1
-     - tt_1v80
-     - pass
-     - pass
-     - 16 of 16
-   * - dfxtp_1
-     - tt_0v80
-     - pass
-     - pass
-     - 16 of 16
-   * - dfrtp_2
-     - tt_1v80
-     - pass
-     - pass
-     - 24 of 24
-   * - dfrtp_2
-     - tt_0v80
-     - pass
-     - pass
-     - 30 of 30
-   * - dlxtp_1
-     - tt_1v80
-     - pass
-     - pass
-     - 23 of 23
-   * - dlxtp_1
-     - tt_0v80
-     - pass
-     - pass
-     - 21 of 21
-
-signoff's liberty check notes one arc left out, dlxtp_1's setup of D at tt_0v80, which is
-listed (below). Its direct runs of delay and slew agree with our tables at every item (last
-table of results_tables.rst). For dfrtp_2's clear arc it ran both CLK levels. Every
-table value of that arc now lies inside the range it gives, but the middle point's delay at
-tt_1v80, 0.05% above it (239.5 ps against 235.7 to 239.4 ps), and each transition sits at the
-top of its range, as each table takes its own slower level. It judged every setup, hold,
-recovery, removal and pulse width roughly, at one grid point each, and all passed. For pulse
-widths it chose the first grid point (10 ps at tt_1v80), where no pulse is clipped.
-
-The median error of delays and slews against the kit's tt_025C_1v80 tables is 7.61% over 912
-entries of the three cells, against the specification's 10%, as in the run of 1ab5183. By
-table kind, and as a histogram with the shared bin edges, the comparison is in
-results_tables.rst. rise_transition is still the kind furthest from the kit, 16.7% slower at
-the median, for the reason given below. signoff puts our constraints 18% from the kit's at the
-median and does not judge them.
+The median error of delays and slews against the kit's tt_025C_1v80 tables is 7.20% over
+5444 entries of the ten cells, against the specification's 10%. By cell it is 4.45%
+(clkbuf_4), 5.25% (dfrtp_2), 6.88% (a21oi_1), 7.47% (mux2_2), 7.55% (sdfxtp_1), 7.60%
+(nand2_1), 7.95% (dlxtp_1), 8.49% (dfxtp_1), 9.13% (inv_1) and 10.14% (edfxtp_1). The
+specification's bound is on the median of the corner, not of a cell. By table kind, and as a
+histogram with the shared bin edges, the comparison is in results_tables.rst. rise_transition
+is still the kind furthest from the kit, 12.6% slower at the median, for the reason given
+below. signoff puts our constraints 18.8% from the kit's at the median and does not judge
+them.
 
 Left out and unmet
 ------------------
 
-One timing group is left out of a written library, and stands in signoff/pending with its
-error:
+Every cell is written at both cvs. One timing group is left out of a written library, and
+stands in signoff/pending with its error:
 
 * dlxtp_1 D setup_falling at tt_0v80. After two rounds of refinement, the midpoint at a GATE
   slew of 31.65 ns and a D slew of 13.16 ns missed the unseen-point bound on the written
-  rise_constraint table by 2485.1 ps against 2070.9 ps (1.20 times). The run of 1ab5183 left
-  it out at the same point, 1.22 times.
+  rise_constraint table by 2485.1 ps against 2070.9 ps (1.20 times), as in the run of 794be58.
 
-Twelve written groups still have interval midpoints over the 2% refinement limit after two
-rounds, all within the accuracy bound, one more than before (dfrtp_2's setup_rising at
-tt_0v80, one midpoint at the limit). The worst is 2.25 times the limit (dlxtp_1's
-hold_falling rise_constraint at tt_0v80). Each is listed as a ``/refinement`` row. ``make
-check-unseen`` held every written constraint and pulse-width table to its refinement misses
-and to its unseen points, 152 points in all, every one within its bound. One latch hold run
-at tt_0v80 (dlxtp_1's hold_rise) was still moving inside its band after six settling times,
-and counted as failing (doc/design.rst, Pass rules).
+Twenty-five written groups still have interval midpoints over the 2% refinement limit after
+two rounds, all within the accuracy bound, thirteen of them new: six of sdfxtp_1 at each cv
+(worst 1.66 times the limit, SCE hold_rising rise_constraint at tt_1v80), edfxtp_1's D
+setup_rising at tt_1v80 (1.00 times) and clkbuf_4's delay at tt_0v80 (one midpoint, 1.05
+times). Each is listed as a ``/refinement`` row. ``make check-unseen`` held every written
+constraint and pulse-width table to its refinement misses and to its unseen points, 348
+points in all, every one within its bound. Of the new cells the largest share of the bound
+was 0.66 (sdfxtp_1's SCE hold_rising rise_constraint at tt_1v80) and 0.50 for edfxtp_1. The
+direct run at every written max_capacitance gave max_transition within its bound at all 20
+outputs, the largest miss 4.4 ps against 75 ps (a21oi_1 at tt_1v80).
 
 Quarter-step checks
 -------------------
 
-Every quarter-step check passed at both cvs (the quarter-step table of results_tables.rst).
-The searched kinds now run at twice the clock-to-Q step, so their checks compare an eighth of
-FO4 with a thirty-second. At tt_1v80 the largest move of a searched value was 0.33 ps, on
-dlxtp_1's setup_rise, against a limit of 1.78 ps. At tt_0v80 it was 35.1 ps on dfrtp_2's
-removal, against 187.2 ps, and the clock-to-Q and transition checks moved at most 62% of
-their limit (dlxtp_1's fall_transition, 6.83 ps against 10.94 ps).
+Every quarter-step check passed at both cvs (the quarter-step table of results_tables.rst),
+those of the new cells included: every arc of the five combinational cells, the clock-to-Q,
+D hold_fall and pulse widths of both new flops, and edfxtp_1's DE setup_fall, the keep rule.
+The first pass failed that last check at tt_0v80 only because it searched the milder of the
+two DE states there, whose boundary lies 18.7 ns below the table's node, and so could not
+bracket it. The check now searches the state that gave the node.
+
+Scan and enable flops
+---------------------
+
+Each constraint table picked its own side state at its middle and top corner nodes. The
+states and the values they gave are in the side-state table of results_tables.rst. Of the
+20 sdfxtp_1 and edfxtp_1 tables at each cv, these ran every state at every node, because no
+one state was within a tenth of the bound of the worst at both points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cv
+     - tables over every state
+   * - tt_1v80
+     - sdfxtp_1 SCE setup_rise, SCE hold_rise; edfxtp_1 DE hold_rise
+   * - tt_0v80
+     - sdfxtp_1 SCE setup_fall, SCE setup_rise, SCE hold_rise; edfxtp_1 DE setup_rise,
+       DE setup_fall, DE hold_rise, DE hold_fall
+
+SCE's two states store opposite levels, and their values lie far apart: at tt_0v80, DE's
+setup_fall kept Q at 33.05 ns with D = 1 and at 14.34 ns with D = 0 at the middle node, while
+at the corner D = 0 was the worse by 2.0 ns. The D and SCD tables took one state each.
+sdfxtp_1's four clock-to-Q states lie within 0.1 ps of one another at both points, and one of
+them (SCD moving with SCE = 1 and D = 0) serves the whole table at both cvs. In the first
+pass, before the tie margin, all four ran at every point and took 1706 CPU-seconds at tt_1v80.
+
+edfxtp_1's D and DE hold_fall at tt_0v80 still passed at the floor of minus half the long
+margin at the point of 1.07 ns clock slew and 161 ns data slew, and the first pass left the
+cell out there. With the search carried on to the long margin, D's hold there is −132.2 ns,
+20 ns below the old floor. The middle point of each table beside the kit's, and the
+pass-fail offsets, are in results_tables.rst.
+
+Combinational cells
+-------------------
+
+All 11 arcs of the five cells are written at both cvs, each from 7 × 7 nodes refined as a
+clock-to-Q table is. mux2_2's A0 and A1 arcs ran both levels of the other data pin at every
+point at both cvs, because the delay and the transition of one edge picked different levels.
+At tt_1v80, 122.5 ps input slew, A0's X falls 324.4 ps after it with A1 = 1 and 305.8 ps with
+A1 = 0, but its fall transition is 80.4 ps with A1 = 0 and 75.1 ps with A1 = 1, so each
+table takes its own state, as signoff's slowest-state rule asks of every table. a21oi_1's B1 took A1 = 1 and A2 = 0 alone at
+both cvs. The second measure of pin capacitance (below) covers one input of each.
+
+Yosys mapping
+-------------
+
+``make check-mapping`` mapped ``tests/cases/counter_arst.v`` onto both written libraries with
+4 dfrtp_2, 30 nand2_1, 19 inv_1 and 7 a21oi_1, and Icarus Verilog found the mapped netlist
+equal to the RTL at all 400 samples of 200 cycles. CI runs the same check on the library it
+rebuilds and on the committed per-cell libraries of each cv, joined.
 
 Stays runs
 ----------
@@ -172,13 +176,13 @@ its value, so its own rule and the pass-fail rule give the same value within the
 tolerance.
 
 The clear arc of dfrtp_2 runs both CLK levels at the middle and the corner point and uses one
-level only where it gives the larger value of both tables at both points. At tt_1v80 the
-delay was larger with CLK low at the middle point (295.7 against 288.2 ps) and with CLK high
-at the corner (1341.6 against 1339.2 ps). At tt_0v80 the delay picked CLK low at both, but the
-fall transition picked CLK low at the middle (4524.0 against 3991.5 ps) and CLK high at the
-corner (13253.8 against 11521.1 ps, 15% more). So at both cvs every point ran both levels, and
-each table took its own larger value. At tt_0v80 the library of 59cafc3 had written the CLK
-low transition there.
+level where it is among the slowest of both tables at both points, within a tenth of the
+bound. At tt_1v80 the delay was larger with CLK low at the middle point (295.7 against
+288.2 ps) and with CLK high at the corner by 2.4 ps (1341.6 against 1339.2 ps), inside the
+6.7 ps margin, so CLK low now serves the table. At tt_0v80 the fall transition picked CLK
+low at the middle (4524.0 against 3991.5 ps) and CLK high at the corner (13253.8 against
+11521.1 ps, 15% more), so every point ran both levels, and each table took its own larger
+value.
 
 Every pulse-width table runs over the seven slews of the NLDM index. At tt_1v80 the least
 width at 10 ps slew is 164.1 ps (dfxtp_1, CLK high) and 242.1 ps (CLK low), 170.1 and
@@ -203,20 +207,45 @@ Output limits
    * - dfrtp_2
      - 274.10 fF
      - 220.55 fF
+   * - sdfxtp_1
+     - 138.42 fF
+     - 109.92 fF
+   * - edfxtp_1
+     - 140.48 fF
+     - 109.88 fF
    * - dlxtp_1
      - 138.00 fF
      - 109.93 fF
+   * - clkbuf_4
+     - 493.40 fF
+     - 440.04 fF
+   * - mux2_2
+     - 266.19 fF
+     - 220.21 fF
+   * - a21oi_1
+     - 66.00 fF
+     - 48.13 fF
+   * - inv_1
+     - 141.58 fF
+     - 110.00 fF
+   * - nand2_1
+     - 140.50 fF
+     - 108.84 fF
 
-max_transition is the top of the slew index, 1500 ps at tt_1v80 and 161.13 ns at tt_0v80.
-Each search took 4 runs. The direct run at every written max_capacitance gave max_transition
-within 3.8 ps at tt_0v80 and 1.7 ps at tt_1v80, against bounds of 8.06 ns and 75 ps.
+max_transition is the top of the slew index, 1500 ps at tt_1v80 and 161.13 ns at tt_0v80. A
+combinational output takes the load at which its slowest edge over every arc and side state
+reaches it. Each search took 3 or 4 runs of every arc and state. The direct runs at every
+written max_capacitance are under Left out and unmet.
 
 Pin capacitance
 ---------------
 
-Every input takes the largest value over every level of the other inputs. The side states
-change it by less than 0.01 fF on every pin (results_tables.rst). The second measure, the capacitor that gives an inv_1 the same
-delay, came out at these ratios to the charge value at tt_1v80:
+Every input takes the largest value over every level of the other inputs. On dfxtp_1,
+dfrtp_2 and dlxtp_1 the side states change it by less than 0.01 fF on every pin, but on the
+new cells by up to 0.87 fF: a21oi_1's B1 draws 2.57 fF where its edge switches Y and about a
+third less where A1 and A2 hold Y low, and sdfxtp_1's SCE draws 4.22 fF with D = 0 and
+SCD = 1 against 3.53 fF with D = 1 and SCD = 0 (results_tables.rst). The second measure, the capacitor that gives an inv_1 the same
+delay, came out at these ratios to the charge value at tt_1v80, one pin of every cell:
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +270,34 @@ delay, came out at these ratios to the charge value at tt_1v80:
      - D 0
      - 0.820
      - 0.744
+   * - sdfxtp_1 SCE
+     - CLK 1, D 0, SCD 1
+     - 0.804
+     - 0.735
+   * - edfxtp_1 DE
+     - CLK 0, D 1
+     - 0.848
+     - 0.767
+   * - clkbuf_4 A
+     - none
+     - 0.880
+     - 0.722
+   * - mux2_2 S
+     - A0 0, A1 1
+     - 0.875
+     - 0.787
+   * - a21oi_1 B1
+     - A1 1, A2 0
+     - 0.821
+     - 0.757
+   * - inv_1 A
+     - none
+     - 0.881
+     - 0.779
+   * - nand2_1 B
+     - A 1
+     - 0.892
+     - 0.805
 
 The check passes ratios from 0.6 to 1.2. RESET_B comes nearer 1, because less of its charge is
 Miller charge drawn after its 50% crossing. The charge is taken with Q in whatever state the
@@ -341,8 +398,9 @@ Cost
 
 Every part now records its CPU seconds, the transients it simulated and took from the
 cache, the time steps per simulated transient, and the simulated transients by role. The
-per-part tables are in results_tables.rst, and the runs compared below are in
-results_cost.rst.
+per-part tables of the sample's build are in results_tables.rst, where the three older cells'
+parts show only cache reads; those of the cold run of 794be58 are in that file as commit
+811870b holds it. The runs compared below are in results_cost.rst.
 
 **Side by side.** The code of 59cafc3 and that of 795b55b characterised dfxtp_1 cold at
 tt_1v80 and tt_0v80, every part and its unseen points, in two clones on the same 8 cores at
@@ -406,7 +464,8 @@ CPU-seconds, with 8 targets on 8 cores as in the first pass of 5311787:
 None of the six meets the target of a quarter. A constraint table took 10.5 to 15.0 simulated
 transients per grid node, 12.1 at the median over the 28 tables, against 16 to 20 before and
 the target of 7. By role, a table's trials took about 4 runs a node, its node searches about
-4.3, its misses about 2 and its references about 1 (the role table of results_tables.rst).
+4.3, its misses about 2 and its references about 1 (the role table of results_tables.rst at
+commit 811870b).
 The trials alone set a floor near 4.3 (doc/design.rst, Cost). The means were measured on
 their own in probe runs of dfxtp_1's setup_rise at tt_1v80 on the work tree before 795b55b:
 the first form of the search with shared references simulated 313 transients where the first
@@ -428,19 +487,89 @@ dfxtp_1's first-pass cost at tt_0v80 (717 s), so the floor is the target and 151
 by 15%. Most of the cost lies where no seed reaches: the clock-to-Q table took 380 s and the
 unseen points 155 s.
 
-**Budget.** ``flop-slack budget tt_1v80 tt_0v80 --warm tt_0v70`` on that build estimates one
-ss sweep of ten cells, five cold and fifteen warm cvs, at 75.4 CPU-hours, 9.4 hours on 8
-cores, against the goal of 2 hours. It stands in signoff/pending as
-``flop-slack:budget:sweep-cost``, with the cold, per-node and warm figures above in three
-more budget rows.
+**The seven new cells.** The build that made the samples took most of its transients from
+the cache, so the new cells were characterised once more, cold, in a clone on the sources of
+commit ce9315b with an empty cache (``make -j6`` of every part and unseen record of the seven
+cells at both cvs, every simulating recipe timed by ``/usr/bin/time``). That code still
+stopped edfxtp_1's D and DE hold_fall at tt_0v80 at the old floor and searched both DE states
+in the DE setup_fall quarter-step check, so those three parts and their unseen points were
+run once more, cold, in a second clone on the sources of 7014de1. CPU-seconds and simulated
+transients, parts and unseen points together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt_1v80 CPU-s
+     - tt_1v80 transients
+     - tt_0v80 CPU-s
+     - tt_0v80 transients
+   * - sdfxtp_1
+     - 6854
+     - 5127
+     - 8083
+     - 5876
+   * - edfxtp_1
+     - 4000
+     - 3304
+     - 6697
+     - 4361
+   * - mux2_2
+     - 723
+     - 1146
+     - 796
+     - 1089
+   * - a21oi_1
+     - 288
+     - 972
+     - 435
+     - 1269
+   * - clkbuf_4
+     - 160
+     - 204
+     - 281
+     - 295
+   * - nand2_1
+     - 215
+     - 877
+     - 244
+     - 851
+   * - inv_1
+     - 102
+     - 443
+     - 119
+     - 536
+
+The CPU figures at tt_1v80 overstate the cost. Those parts ran while the sample's own build
+kept the other cores busy, up to 15 processes on 8 cores, and they took about twice the CPU
+of the same parts in the sample build's first pass with 8 processes (sdfxtp_1's D
+setup_rise 348 against 173 s, D hold_rise 502 against 252 s). The tt_0v80 parts ran 6
+processes on 6 cores. The transients do not depend on the load. sdfxtp_1 simulates about 3.4
+times the transients of dfxtp_1 and edfxtp_1 about 2.2 times (1520 at tt_1v80 in the
+side-by-side run), against the plan's twice each. A constraint table with one side state took
+10.5 to 14.0 simulated transients per grid node, as dfxtp_1's did, the side-state pick's four
+searches included, and one over both states 25.8 to 31.5. Ten of the 32 tables with a choice
+of state ran over both, so the tie margin of the pick (doc/design.rst, Clear flop testbench) is now the
+largest lever on the new flops' cost.
+
+**Budget.** With every cell costed from its own cold records, the old three from the run of
+794be58 and the new seven from the runs above, a cold cv of the ten cells takes 22 300
+CPU-seconds at the mean of tt_1v80 and tt_0v80, 6.20 CPU-hours, an upper figure because of the
+tt_1v80 load. With warm cvs at dfxtp_1's measured 0.91 of its cold cost, one ss sweep of five
+cold and fifteen warm cvs comes to 115 CPU-hours, 14.4 hours on 8 cores, against the goal of
+2 hours. The estimate was worked by hand from the two runs' records, since
+``flop-slack budget`` reads one build and the sample build's records of the old cells hold
+cache reads. It stands in signoff/pending as ``flop-slack:budget:sweep-cost``, with the cold,
+per-node and warm figures in three more budget rows.
 
 **Agreement with the samples before.** The new libraries were read at the committed index
 points of the samples made by the run of 1ab5183 (``scripts/sample_agreement.py``), as the
 first section says. No point differs by half of its unseen-point bound, so none is listed.
 
-**CI.** The CI subset is unchanged. Its parts took 1981 CPU-seconds in the 2-core run of
-799baf6 (2195 with their unseen points), against 3080 in that of be24046 (the last tables of
-results_tables.rst), and the whole of ``.ci/run`` took 1306 s.
+**CI.** The CI subset gained edfxtp_1's DE setup group (both pass rules, two side states)
+and the arcs of inv_1 and nand2_1. In the 2-core run of 7014de1 its parts and unseen points
+took 3416 process-seconds beside the tests, 979 of them the new parts, and the whole of
+``.ci/run`` took 2214 s, within the 45 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -459,6 +588,13 @@ results_tables.rst), and the whole of ``.ci/run`` took 1306 s.
    * - ``make test`` alone on the tree of commit 799baf6, in the development tree with
        nothing else running on its 8 cores
      - 943 passed and 6 expected failures in 611 s
+   * - ``.ci/run`` on a clean clone of commit 7014de1, 2 cores (``taskset -c 0,1``), empty
+       HOME, with the new cells in the CI subset, while another job kept the other six cores
+       busy
+     - 2214 s, green, with ``SIGNOFF PASS`` for both configurations (48 of 48 and 420 of 420
+       arc items), unseen-point gate 47 of 47, limit gate 5 of 5, and the mapping check
+       passed on the rebuilt library and on both cvs of the committed ones. ``make test``
+       gave 1132 passed and 6 expected failures in 974 s beside the subset
 
 .. include:: results_cost.rst
 

@@ -47,8 +47,9 @@ failing item stands in signoff/pending with its reason, and `SIGNOFF FAIL` means
 failed that is not on that list. CI (`.ci/run`) runs the tests, checks that every committed
 per-cell library still matches the sources, netlists and grid it records
 (`make check-inputs`), rebuilds the CI subset of the Makefile at tt_1v80 (chosen by measured
-cost, doc/results.rst), runs every `signoff/sample*.toml`, prints signoff/pending and fails
-if an accuracy check stands in it. A change to any recorded input therefore needs a full
+cost, doc/results.rst) with its gates and the mapping check, maps the counter onto the
+committed libraries of each cv as well, runs every `signoff/sample*.toml`, prints
+signoff/pending and fails if an accuracy check stands in it. A change to any recorded input therefore needs a full
 `make cells` and new samples (samples/README.md). signoff/pending still lists every part of
 the flow that is not built yet, so the project as a whole is not ready for a release.
 
