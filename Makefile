@@ -97,10 +97,14 @@ ci_overrides = $(foreach cell,$(CI_CELLS),PARTS_$(cell)="$(CI_PARTS_$(cell))" \
 	UNSEEN_$(cell)="$(filter $(UNSEEN_$(cell)),$(CI_PARTS_$(cell)))")
 
 # Its own build folder keeps its records and libraries apart from a full run's, whose part
-# lists differ. It shares the full run's netlists.
-ci-sample: extract
-	mkdir -p $(BUILD)/ci
-	ln -sfn ../extract $(BUILD)/ci/extract
+# lists differ. It simulates the committed netlists, which make check-inputs holds to a fresh
+# extraction, because Magic moves the sixth digit between extractions and a refinement
+# midpoint at its limit then comes and goes between CI runs.
+ci-sample: | $(SETUP)
+	rm -rf $(BUILD)/ci/extract
+	mkdir -p $(BUILD)/ci/extract
+	cp $(foreach cell,$(sort $(CI_CELLS) sky130_fd_sc_hd__inv_1),samples/netlists/$(cell).spice) \
+		$(BUILD)/ci/extract/
 	$(MAKE) sample BUILD=$(BUILD)/ci SAMPLE_CVS=$(CI_CV) SAMPLE_CELLS="$(CI_CELLS)" WARM= \
 		$(ci_overrides)
 

@@ -1123,7 +1123,10 @@ committed library still matches the tree. CI (``.ci/run``) stops if any tool of 
 missing, then runs ``make check-inputs``, the tests beside ``make ci-sample`` (pytest keeps
 one core busy, and the subset fills the rest), and ``signoff run`` on every
 ``signoff/sample*.toml``, checks the pending list, and fails if any of them fails.
-``make ci-sample`` shares the netlists that ``make check-inputs`` extracted.
+``make ci-sample`` simulates the committed netlists of ``samples/netlists``, which ``make
+check-inputs`` has just held to a fresh extraction within 1e-4. A fresh extraction moves in
+the sixth digit, and that once turned a refinement midpoint of edfxtp_1's DE setup_rise,
+at its limit in the sample build, into an unlisted row in one CI run of two.
 
 signoff finds a constraint of a committed file wrong only when the cell fails at its value or
 still works 30% short of it, so a table a few picoseconds stale would pass.
