@@ -67,12 +67,12 @@ EXTRACT_SOURCES := flop_slack/extract.py flop_slack/kit.py flop_slack/templates/
 corner_of = $(firstword $(subst _, ,$(1)))
 
 .PHONY: sample cells ci-sample subset-libraries samples test libraries extract check-unseen check-limits check-pending check-pincap \
-	check-mapping \
+	check-mapping check-states committed-states \
 	check-inputs clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
-sample: libraries check-unseen check-limits check-pending check-mapping \
+sample: libraries check-unseen check-limits check-pending check-mapping check-states \
 	$(if $(filter $(PINCAP_CV),$(SAMPLE_CVS)),check-pincap)
 
 # every cell at every sample cv, outside CI
@@ -155,8 +155,15 @@ $(foreach part,$(PARTS_$(2)),$(BUILD)/char/$(1)/$(2).$(part).json): \
 $(BUILD)/char/$(1)/$(2).json: $(foreach part,load $(PARTS_$(2)),$(BUILD)/char/$(1)/$(2).$(part).json)
 	$$(FLOP) merge $(2) $(1) --parts $(PARTS_$(2))
 
-$(BUILD)/char/$(1)/$(2).unseen.json: $(foreach part,$(UNSEEN_$(2)),$(BUILD)/char/$(1)/$(2).$(part).unseen.json)
+# a combinational cell has no unseen parts, so this rule needs the venv of its own
+$(BUILD)/char/$(1)/$(2).unseen.json: $(foreach part,$(UNSEEN_$(2)),$(BUILD)/char/$(1)/$(2).$(part).unseen.json) \
+		| $(SETUP)
 	$$(FLOP) merge-unseen $(2) $(1) --parts $(UNSEEN_$(2))
+
+# every side state of the cell's written groups that stand for two or more, at their grid
+# nodes; with STATES_LIB set, against the per-cell libraries in that folder
+$(BUILD)/states/$(1)/$(2).json: $(if $(STATES_LIB),$(BUILD)/char/$(1)/$(2).load.json,$(BUILD)/lib/$(1)/$(2).json)
+	$$(RUN) $$(FLOP) states $(2) $(1) $(if $(STATES_LIB),--library $(STATES_LIB)/$(1)/$(2).lib)
 
 # the cell's own library and its outcome; the outcome is the target, as a cell left out
 # has no library
@@ -181,6 +188,24 @@ check-limits: libraries | $(SETUP)
 
 check-pending: libraries | $(SETUP)
 	$(FLOP) check-pending $(SAMPLE_CVS)
+
+# The cells whose groups stand for two or more side states, as flop_slack/states.py finds
+# them (tests/test_states_check.py holds the two equal)
+STATE_CELLS := sky130_fd_sc_hd__dfrtp_2 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 \
+	sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__a21oi_1
+STATES_LIB ?=
+checked_states = $(filter $(STATE_CELLS),$(SAMPLE_CELLS))
+
+# every side state against the written groups; a miss stands in signoff/pending
+check-states: $(foreach cv,$(SAMPLE_CVS),$(foreach cell,$(checked_states),$(BUILD)/states/$(cv)/$(cell).json)) | $(SETUP)
+	$(FLOP) check-states $(SAMPLE_CVS) --cells $(checked_states)
+
+# the same check on the committed samples, simulated on the netlists they were made from
+committed-states: | $(SETUP)
+	rm -rf $(BUILD)/committed/extract
+	mkdir -p $(BUILD)/committed/extract
+	cp samples/netlists/*.spice $(BUILD)/committed/extract/
+	$(MAKE) check-states BUILD=$(BUILD)/committed STATES_LIB=samples
 
 # Yosys maps a counter onto each written library and Icarus compares it with the RTL
 check-mapping: libraries | $(SETUP)

@@ -156,6 +156,20 @@ def command_check_pending(args):
     sys.exit(check_pending([_cv(name) for name in args.cvs], Path(args.pending)))
 
 
+def command_states(args):
+    from .characterise import BUILD, write_json
+    from .states import check_cell
+    cv = _cv(args.cv)
+    library = Path(args.library) if args.library else BUILD / "lib" / cv.name / f"{args.cell}.lib"
+    write_json(BUILD / "states" / cv.name / f"{args.cell}.json",
+               check_cell(args.cell, cv, library))
+
+
+def command_check_states(args):
+    from .states import check_states
+    sys.exit(check_states([_cv(name) for name in args.cvs], args.cells, Path(args.pending)))
+
+
 def command_check_list(args):
     from .gates import check_list
     sys.exit(check_list(Path(args.pending)))
@@ -285,6 +299,20 @@ def main(argv=None):
     sub.add_argument("--pending", default="signoff/pending")
     sub.add_argument("cvs", nargs="+")
     sub.set_defaults(run=command_check_pending)
+
+    sub = commands.add_parser("states", help="every side state of a cell's written groups at "
+                                             "their grid nodes")
+    sub.add_argument("cell")
+    sub.add_argument("cv")
+    sub.add_argument("--library", help="the per-cell library (default build/lib/CV/CELL.lib)")
+    sub.set_defaults(run=command_states)
+
+    sub = commands.add_parser("check-states",
+                              help="every side state's miss stands in the pending list")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub.add_argument("--cells", nargs="+", required=True)
+    sub.add_argument("cvs", nargs="+")
+    sub.set_defaults(run=command_check_states)
 
     sub = commands.add_parser("check-list", help="no accuracy check stands in the pending list")
     sub.add_argument("pending", nargs="?", default="signoff/pending")

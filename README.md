@@ -23,10 +23,12 @@ tt_1v80 and tt_0v80: the flops sky130_fd_sc_hd__dfxtp_1, __dfrtp_2, __sdfxtp_1 a
 __edfxtp_1, the latch __dlxtp_1, and __clkbuf_4, __mux2_2, __a21oi_1, __inv_1 and
 __nand2_1. It runs the direct unseen-point checks, writes one library per cell and cv under
 `build/lib/CV/`, and merges them into `build/lib/tt_1v80.lib` and `build/lib/tt_0v80.lib`.
-It ends with five checks: the unseen-point gate on every written constraint and pulse width,
+It ends with six checks: the unseen-point gate on every written constraint and pulse width,
 a direct run at every written max_capacitance, a comparison of every part left out of a
-library with signoff/pending, the second measure of pin capacitance, and the mapping of a
-small counter onto each library by Yosys, simulated against its RTL in Icarus Verilog. A run
+library with signoff/pending, every side state of each group that stands for two or more run
+at the grid nodes of its written tables (a miss must stand in signoff/pending), the second
+measure of pin capacitance, and the mapping of a small counter onto each library by Yosys,
+simulated against its RTL in Icarus Verilog. A run
 that fails any of them fails `make`. `make cells` is the same run. The results and the run that made them are in
 doc/results.rst.
 
