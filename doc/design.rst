@@ -427,18 +427,9 @@ delay runs from its input-threshold crossing to Q's. The arc has no ``when``, so
 two tables must cover both clock levels, and the level with the slower delay need not give
 the slower transition. At tt_1v80, 10 ps RESET_B slew and 95.81 fF on Q, the review of main
 at commit 59cafc3 ran 422.81 ps and 238.70 ps of transition with CLK low and 422.48 ps and
-255.43 ps with CLK high. The level is picked by ``characterise.worst_state``: both levels run
-at the middle grid point and at the corner point (the last slew at the top load), and one
-level is used only when it is among the slowest of both tables at both points. A level
-counts as among the slowest when it lies within a tenth of the accuracy bound (0.2 ps or
-0.5%) of the largest value. At tt_1v80 CLK low is used alone: at the middle point it is
-slower in both tables (295.7 against 288.2 ps of delay), and at the corner CLK high's larger
-values (1341.6 against 1339.2 ps, 637.5 against 637.2 ps) lie inside the 6.7 and 3.2 ps
-margins. At tt_0v80 the corner's transitions differ by 13% and every point runs both. Otherwise
-every point of the table runs both levels, and each table takes its own larger value there
-(``characterise.worst_of``). The record keeps the pick and the values it was made from.
-Every side-state pick of a delay, transition or constraint table follows the same rule, with
-a constraint's margin a tenth of the bound at its point.
+255.43 ps with CLK high. Every point of the table therefore runs both levels, and each table
+takes its own larger value there (``characterise.worst_of``), as every table of two or more
+side states does (Side states, below).
 
 Latch testbench
 ---------------
@@ -532,18 +523,14 @@ The bound of a keep point scales with the clock-to-Q of the switching run of the
 at the long margin: DE falling the long margin after the clock for setup_fall, DE rising the
 long margin before it for hold_rise.
 
-Each constraint table picks its own worst side state. Every state is searched at the middle
-node and at the top corner node of the 3×3 table, and a state within a tenth of the bound of
-the largest value at both (the search tolerance) is the one the table is built on, with
-those two nodes reused. If no state is, every node, check and unseen point of that table takes the largest value
-over all states (``constraint.WorstOf``): a bracket check passes when every state passes at
-the table plus the limit and one fails at the table less the limit. The pick and its values
-are kept in the part's record, and the unseen-point check uses the states the table was
-built on.
+A constraint table over two or more side states takes the largest value over all of them at
+every node, refinement midpoint and unseen point (``constraint.WorstOf``, Side states below):
+a bracket check passes when every state passes at the table plus the limit and one fails at
+the table less the limit.
 
 Clock-to-Q of sdfxtp_1 has four states that move Q: D moving with SCE = 0 and SCD at either
-level, and SCD moving with SCE = 1 and D at either level. They are picked per table as for
-the clear arc. edfxtp_1's clock-to-Q moves D with DE = 1. The pulse widths of both cells take
+level, and SCD moving with SCE = 1 and D at either level. Each table takes its own slowest
+state at every point, as the clear arc's do. edfxtp_1's clock-to-Q moves D with DE = 1. The pulse widths of both cells take
 the functional path only (SCE = 0 and SCD = 0, or DE = 1), and so does the top load.
 
 Combinational cells
@@ -579,8 +566,7 @@ the output with the arc's sense, found from the cell's function (``function.sens
      - the other pin 1
 
 The timing groups carry no ``when``, so each of the four tables of an arc takes its own
-slowest state, picked at the middle and corner points and run in every state where the two
-disagree, exactly as for the clear arc. Delays run from the input's threshold crossing to the
+slowest state at every point of its grid, as the clear arc's do. Delays run from the input's threshold crossing to the
 output's, and with a slow input and a light load the output can cross first, so a delay can be
 negative. The output's limits are those of a flop's Q: the load at which the slowest edge
 over every arc and side state reaches the top of the slew index at the middle input slew.
@@ -588,6 +574,27 @@ over every arc and side state reaches the top of the slew index at the middle in
 A scan flop with SCE = 1 and CLK = 0 at time zero needs ngspice's dynamic gmin stepping to
 find its operating point, which the session accepts only when the stepping completes (see
 ngspice session).
+
+Side states
+-----------
+
+A timing group without a ``when`` stands for the worst side state at every point, so every
+table of a part with two or more side states runs all of them at every point it measures:
+grid nodes, refinement midpoints and, for constraints, the unseen points. Each table takes its
+own largest value there. States cross inside a table, away from any one or two points that
+could pick a state: the slower one can change with a fast clock and a slow data edge (sdfxtp_1's
+SCE setup at tt_1v80), or with a slow input into a light load (a21oi_1's B1 at tt_0v80).
+
+``make check-states`` (flop_slack/states.py) holds the written libraries to this. For every
+group of two or more side states in a per-cell library it runs each state with our own bench
+at every node of the grid the table was built on: the 3×3 grid of a constraint table and the
+7×7 grid of a delay table, before refinement. A constraint misses where a state fails at the
+written value plus its bound, and a delay or transition where a state's direct value lies
+above the written one by more than its own bound (2 ps or 5%). A miss is searched for the value
+that state needs. Every group with a miss must stand in signoff/pending as
+``flop-slack:states:CV/CELL/PIN/TIMING_TYPE``, and a listed group that no longer misses fails
+the check. ``make committed-states`` runs it on the committed samples, simulated on the
+netlists they were made from.
 
 Minimum pulse width
 -------------------

@@ -451,57 +451,6 @@ def part_failure(spec: Cell, part: Part, reason: str) -> dict:
     return failure
 
 
-def worst_state(measure, states, points, keys, margin=None) -> dict:
-    """The side state with the largest value of every table in `keys` at the first point,
-    confirmed at the second.
-
-    `measure(state, point)` returns a record. `margin(key, record)`, when given, is how far
-    below the largest value of a table a state may lie and still count as the slowest, so
-    that states a few tenths of a picosecond apart do not force every state to run. Returns
-    the picked state, or None when no one state is among the slowest of every table at both
-    points (then every state must be run at every point), with the values seen, by table,
-    point and state, and the strict largest of each."""
-    if len(states) < 2 or len(points) != 2:
-        raise ValueError("a pick needs two or more states and two points")
-    keys = (keys,) if isinstance(keys, str) else tuple(keys)
-    if not keys:
-        raise ValueError("a pick needs one or more tables")
-    seen = {key: [] for key in keys}
-    picks = {key: [] for key in keys}
-    slowest = set(range(len(states)))
-    wins = [0] * len(states)
-    for point in points:
-        records = [measure(state, point) for state in states]
-        for key in keys:
-            values = [record[key] for record in records]
-            for state, value in zip(states, values):
-                if not math.isfinite(value):
-                    raise PointError(f"{key} {value!r} in state {state!r} at {point!r}")
-            seen[key].append(values)
-            largest = int(np.argmax(values))
-            picks[key].append(states[largest])
-            wins[largest] += 1
-            allowed = 0.0 if margin is None else margin(key, records[largest])
-            if not (math.isfinite(allowed) and allowed >= 0):
-                raise ValueError(f"tie margin {allowed!r} of {key} is not a finite positive time")
-            slowest &= {number for number, value in enumerate(values)
-                        if value >= values[largest] - allowed}
-    # among states slowest everywhere, the one most often strictly slowest, then the first
-    chosen = max(sorted(slowest), key=lambda number: wins[number], default=None)
-    return {"state": None if chosen is None else states[chosen], "picks": picks,
-            "values": seen, "states": list(states)}
-
-
-def tenth_of_bound(key, record) -> float:
-    """Tie margin of a delay or transition: a tenth of its accuracy bound, 0.2 ps or 0.5%."""
-    return max(0.2e-12, 0.005 * abs(record[key]))
-
-
-def tenth_of_point_bound(key, record) -> float:
-    """Tie margin of a constraint: a tenth of the bound at its point, the search tolerance."""
-    return record["bound"] / 10
-
-
 def worst_of(records: list, keys) -> dict:
     """Every table of `keys` at its own worst, the largest value over the side states'
     `records`, with the state that gave it. An arc without a `when` must cover every state,
@@ -576,53 +525,32 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
                 label["timing_sense"] = part.sense
             if part.kind == "logic" and len(part.states) == 1:
                 measure = bench.logic_point
-            elif part.kind == "logic":
-                # each table takes its own slowest side state, as for the clear arc
+            elif part.kind == "logic" or (part.kind == "nldm" and part.states):
+                # Each table takes its own slowest side state at every point: the group has
+                # no `when`, and states cross within a table (doc/design.rst, Side states).
                 benches = {state: flop_bench(cell, where, loads[2], part, state, session)[0]
                            for state in part.states}
+                method = "logic_point" if part.kind == "logic" else "delay_point"
 
-                def logic_at(state, point, step=None):
-                    return benches[state].logic_point(*point, step=step)
+                def state_at(state, point, step=None):
+                    return getattr(benches[state], method)(*point, step=step)
 
-                with bench.role("pick"):
-                    pick = worst_state(logic_at, part.states,
-                                       [(slews[3], loads[3]), (slews[6], loads[6])], keys,
-                                       tenth_of_bound)
-                result["side_state"] = {"pin": part.related, **state_names(pick)}
-                chosen = [pick["state"]] if pick["state"] is not None else list(part.states)
-                measure = slowest(logic_at, chosen, keys)
-            elif part.kind == "nldm" and part.states:
-                # every side state that moves Q, picked per table as for the clear arc
-                benches = {state: flop_bench(cell, where, loads[2], part, state, session)[0]
-                           for state in part.states}
-
-                def delay_at(state, point, step=None):
-                    return benches[state].delay_point(*point, step=step)
-
-                with bench.role("pick"):
-                    pick = worst_state(delay_at, part.states,
-                                       [(slews[3], loads[3]), (slews[6], loads[6])], keys,
-                                       tenth_of_bound)
-                result["side_state"] = {"pin": "Q", **state_names(pick)}
-                chosen = [pick["state"]] if pick["state"] is not None else list(part.states)
-                measure = slowest(delay_at, chosen, keys)
+                measure = slowest(state_at, part.states, keys)
+                result["side_state"] = every_state(
+                    part.related if part.kind == "logic" else "Q", part.states)
             elif part.kind == "nldm":
                 measure = bench.delay_point
             elif part.kind == "data":
                 measure = bench.data_delay_point
             else:
-                # Each table takes its own worst clock level, picked at the middle point and
-                # confirmed at the corner for both tables.
+                # each table takes its own slowest clock level at every point
                 states = (0.0, 1.0)
 
                 def clear_at(state, point, step=None):
                     return bench.clear_point(*point, step=step, clock_level=state)
 
-                pick = worst_state(clear_at, states, [(slews[3], loads[3]), (slews[6], loads[6])],
-                                   keys, tenth_of_bound)
-                result["side_state"] = {"pin": "CLK", **pick}
-                chosen = [pick["state"]] if pick["state"] is not None else list(states)
-                measure = slowest(clear_at, chosen, keys)
+                measure = slowest(clear_at, states, keys)
+                result["side_state"] = every_state("CLK", states)
 
             with bench.role("delay"):
                 refined = refine_nldm(measure, slews, loads, keys=keys)
@@ -639,24 +567,20 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
                                                                   (slews[0], loads[0])], keys)
 
         elif part.kind == "constraint":
-            nodes = {}
-            if len(part.states) == 1:
-                bench = state_benches(cell, where, loads[2], part, session)[part.states[0].name]
-                result["side_state"] = {"pin": part.pin, "state": part.states[0].name,
-                                        "chosen": [part.states[0].name]}
-            elif part.states:
-                benches = state_benches(cell, where, loads[2], part, session)
-                bench, nodes, result["side_state"] = constraint_states(benches, part,
-                                                                       constraint_slews)
+            if part.states:
+                # A table over two or more side states takes the worst of them at every node,
+                # check and unseen point (doc/design.rst, Side states).
+                bench = states_bench(state_benches(cell, where, loads[2], part, session))
+                result["side_state"] = every_state(part.pin, part.states)
             table = constraint_table(bench, part.constraint, part.data_rising, constraint_slews,
-                                     constraint_slews, seed=seeds.get(part.table), nodes=nodes)
+                                     constraint_slews, seed=seeds.get(part.table))
             result["arcs"] = [{**label,
                                "tables": {part.table: {k: table[k] for k in
                                                        ("index_1", "index_2", "values")}},
                                "reference_cq": {part.table: table["reference_cq"]},
                                "refinement": {part.table: table["refinement"]}}]
             result["passfail"] = [dict(table["passfail"], table=part.table)]
-            result["runs"] = table["runs"] + result.get("side_state", {}).get("runs", 0)
+            result["runs"] = table["runs"]
             result["seed_error"] = {part.table: table["seed_error"]}
             result["references"] = [
                 {"kind": kind, "data_rising": rising, "held_slew": held * 1e9,
@@ -719,14 +643,18 @@ def flop_part(cell: str, cv: config.CornerVoltage, name: str, warm: bool = False
     return result
 
 
-def state_names(pick: dict) -> dict:
-    """A worst_state pick with each state by name, for the record."""
-    def name(state):
-        return state.name if isinstance(state, State) else state
-    return {"state": None if pick["state"] is None else name(pick["state"]),
-            "picks": {key: [name(state) for state in states]
-                      for key, states in pick["picks"].items()},
-            "values": pick["values"], "states": [name(state) for state in pick["states"]]}
+def every_state(pin: str, states) -> dict:
+    """The record of a part whose tables take the worst over all its side states."""
+    names = [state.name if isinstance(state, State) else state for state in states]
+    return {"pin": pin, "states": names}
+
+
+def states_bench(benches: dict):
+    """The bench a constraint table is built on, from its side states' benches by name: the
+    one state's, or the worst over two or more at every point (WorstOf)."""
+    if not benches:
+        raise ValueError("a constraint part with side states needs one bench or more")
+    return WorstOf(benches) if len(benches) > 1 else next(iter(benches.values()))
 
 
 def state_benches(cell, where, constraint_load, part, session, names=None) -> dict:
@@ -736,38 +664,6 @@ def state_benches(cell, where, constraint_load, part, session, names=None) -> di
         raise ValueError(f"{part.name} has no side states {sorted(set(names) - {s.name for s in states})}")
     return {state.name: flop_bench(cell, where, constraint_load, part, state, session)[0]
             for state in states}
-
-
-def constraint_states(benches: dict, part: Part, slews):
-    """The bench a constraint table is built on, from the benches of its side states by
-    name: the worst state, found at the middle node and confirmed at the top corner node,
-    or the worst of every state where the two disagree. Returns the bench, the nodes
-    already searched and the record of the pick."""
-    points = [(slews[len(slews) // 2],) * 2, (slews[-1],) * 2]
-    found = {}
-
-    def search(name, point):
-        bench = benches[name]
-        with bench.role("pick"):
-            found[(name, point)] = bench.constraint_point(part.constraint, part.data_rising,
-                                                          *point)
-        return {"value": found[(name, point)]["value"], "bound": found[(name, point)]["bound"]}
-
-    pick = worst_state(search, list(benches), points, "value", tenth_of_point_bound)
-    runs = sum(entry["runs"] for entry in found.values())
-    record = {"pin": part.pin, **state_names(pick), "runs": runs}
-    if pick["state"] is not None:
-        chosen = pick["state"]
-        nodes = {point: dict(found[(chosen, point)], runs=0) for point in points}
-        record["chosen"] = [chosen]
-        return benches[chosen], nodes, record
-    nodes = {}
-    for point in points:
-        worst = max(benches, key=lambda name: found[(name, point)]["value"])
-        nodes[point] = dict(found[(worst, point)], runs=0, state=worst,
-                            states={name: found[(name, point)]["value"] for name in benches})
-    record["chosen"] = list(benches)
-    return WorstOf(benches), nodes, record
 
 
 def pulse_table(bench, pulse, levels, slews, seed=None) -> dict:
@@ -837,23 +733,19 @@ def _trend(done, x, y):
     return None, None
 
 
-def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2, seed=None,
-                     nodes=None) -> dict:
+def constraint_table(bench, kind, data_rising, index_1, index_2, rounds=2,
+                     seed=None) -> dict:
     """A constraint table on clock slews `index_1` and data slews `index_2`, refined by
     bracket checks, with the pass-fail value at its middle point. Seconds here, ns in the record.
 
     A node starts its search from the runs of a check made at the same point, else from the
     coarser table on a refill, else from `seed(x, y)` (a warm start) moved by the error of
     the last seeded node, else from a straight line through the nodes before it. The error of
-    each seeded guess is recorded in tolerances. `nodes` are points searched already (the
-    side-state pick), taken as they are."""
+    each seeded guess is recorded in tolerances."""
     done, checks, seed_errors = {}, {}, []
     bias = [0.0]
 
     def node(x, y, guess):
-        if (x, y) in (nodes or {}):
-            done[(x, y)] = nodes[(x, y)]
-            return nodes[(x, y)]
         check = checks.get((x, y))
         options = {}
         trend, slope = _trend(done, x, y)

@@ -408,24 +408,6 @@ class WorstOf:
                 "states": {name: point["value"] for name, point in points.items()},
                 "runs": sum(point["runs"] for point in points.values())}
 
-    def _below_floor(self, kind, passes, error, floor, tolerance, doublings, label):
-        """A hold that still passes at the floor of minus half the long margin is searched
-        again down to the long margin itself, the least offset the hold schedule can place
-        while its two data ramps do not overlap. A slow data ramp at a low supply puts the
-        hold of the enable flop there (edfxtp_1 at tt_0v80, 161 ns of D slew)."""
-        long = LONG_MARGIN_FO4 * self.fo4
-        deepest = -long + tolerance
-        if not (str(error).startswith(f"passes at the floor {floor:g}")
-                and self._kind(kind)[0] == "hold" and deepest < floor):
-            raise PointError(f"{label}: {error}")
-        try:
-            boundary = search(passes, floor, tolerance, floor - deepest, floor=deepest,
-                              known=[(floor, True, None)], max_doublings=doublings)
-        except RuntimeError as again:
-            raise PointError(f"{label}: {error}; below the floor: {again}")
-        boundary.history = list(error.history) + boundary.history
-        return boundary
-
     def constraint_check(self, kind, data_rising, clock_slew, data_slew, table, limit,
                          step=None) -> dict:
         checks, runs = {}, 0

@@ -308,23 +308,17 @@ def report(cvs, cells, signoff_reports=(), reference_csvs=(), kit_constraints=()
                     ("cv", "cell", "pin", "rise fF", "fall fF", "side states",
                      "least rise fF", "least fall fF"), rows)
 
-    # side-state picks
+    # side states
     rows = []
     for cv, cell, parts in records():
         for part, record in parts.items():
-            pick = record.get("side_state")
-            if not pick or "values" not in pick:
-                continue
-            for key, by_point in pick["values"].items():
-                seen = " ; ".join(" / ".join(f"{value * 1e12:.1f}" for value in values)
-                                  for values in by_point)
-                rows.append((cv, cell, part, key, pick["pin"],
-                             " / ".join(_state(state) for state in pick["states"]), seen,
-                             "all states" if pick["state"] is None else _state(pick["state"])))
-    lines += _table("Side state of each arc, picked at the middle point and confirmed at the "
-                    "corner for every table (values in ps, middle ; corner)",
-                    ("cv", "cell", "part", "table", "side pin", "states", "value by state ps",
-                     "used"), rows)
+            states = (record.get("side_state") or {}).get("states") or []
+            if len(states) > 1:
+                rows.append((cv, cell, part, record["side_state"]["pin"],
+                             " / ".join(_state(state) for state in states)))
+    lines += _table("Side states of each part with more than one, whose worst every table "
+                    "takes at every point",
+                    ("cv", "cell", "part", "side pin", "states"), rows)
 
     # refinement
     rows = []

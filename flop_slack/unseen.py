@@ -154,8 +154,7 @@ def worst_error(record) -> dict:
 def unseen_part(cell, cv, name, char_dir):
     """The unseen-point record of one constraint or pulse part of a cell at a cv."""
     from .cells import cell as cell_spec
-    from .characterise import conditions, flop_bench, state_benches
-    from .constraint import WorstOf
+    from .characterise import conditions, flop_bench, state_benches, states_bench
 
     started = time.time()
     record = load(char_dir / f"{cell}.{name}.json")
@@ -167,14 +166,10 @@ def unseen_part(cell, cv, name, char_dir):
     if record.get("arcs"):
         where = conditions(cv)
         bench, session = flop_bench(cell, where, record["constraint_load"], part)
-        # the side states the table was built on
+        # every side state, whose worst the table must cover at every point
         if part.states:
-            chosen = (record.get("side_state") or {}).get("chosen")
-            if not chosen:
-                raise ValueError(f"{cell} {name} record names no side state")
-            benches = state_benches(cell, where, record["constraint_load"], part, session,
-                                    chosen)
-            bench = benches[chosen[0]] if len(chosen) == 1 else WorstOf(benches)
+            bench = states_bench(state_benches(cell, where, record["constraint_load"], part,
+                                               session))
         with bench.role("unseen"):
             for arc in record["arcs"]:
                 if part.kind == "pulse":

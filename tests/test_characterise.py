@@ -6,8 +6,8 @@ import pytest
 
 from flop_slack import config
 from flop_slack.characterise import (LOAD_FIRST, constraint_step_check, delay_step_check,
-                                     measure_fo4, pulse_table, refine_limit, slowest, top_load,
-                                     worst_of, worst_state)
+                                     measure_fo4, pulse_table, refine_limit, refine_nldm, slowest,
+                                     top_load, worst_of)
 from flop_slack.flop import PointError
 from flop_slack.measure import Thresholds
 
@@ -143,37 +143,6 @@ def by_state(values):
     return measure
 
 
-@pytest.mark.parametrize("states", [(0.0, 1.0), (1.0, 0.0)])
-@pytest.mark.parametrize("slow", [0.0, 1.0])
-def test_worst_state_takes_the_larger(states, slow):
-    values = {slow: {MIDDLE: 301e-12, CORNER: 602e-12},
-              1.0 - slow: {MIDDLE: 300e-12, CORNER: 600e-12}}
-    pick = worst_state(by_state(values), states, [MIDDLE, CORNER], "cell_fall")
-    assert pick["state"] == slow and pick["picks"] == {"cell_fall": [slow, slow]}
-    assert pick["states"] == list(states)
-    assert pick["values"]["cell_fall"][0] == [values[state][MIDDLE] for state in states]
-
-
-def test_worst_state_split_pick_gives_none():
-    values = {0.0: {MIDDLE: 301e-12, CORNER: 600e-12}, 1.0: {MIDDLE: 300e-12, CORNER: 602e-12}}
-    pick = worst_state(by_state(values), (0.0, 1.0), [MIDDLE, CORNER], "cell_fall")
-    assert pick["state"] is None and pick["picks"] == {"cell_fall": [0.0, 1.0]}
-
-
-def test_worst_state_nan_fails():
-    values = {0.0: {MIDDLE: 301e-12, CORNER: math.nan}, 1.0: {MIDDLE: 300e-12, CORNER: 602e-12}}
-    with pytest.raises(PointError, match="nan"):
-        worst_state(by_state(values), (0.0, 1.0), [MIDDLE, CORNER], "cell_fall")
-
-
-@pytest.mark.parametrize("states, points", [((0.0,), [MIDDLE, CORNER]), ((), [MIDDLE, CORNER]),
-                                            ((0.0, 1.0), [MIDDLE])])
-def test_worst_state_needs_two_states_and_two_points(states, points):
-    values = {0.0: {MIDDLE: 301e-12, CORNER: 602e-12}, 1.0: {MIDDLE: 300e-12, CORNER: 600e-12}}
-    with pytest.raises(ValueError):
-        worst_state(by_state(values), states, points, "cell_fall")
-
-
 @pytest.mark.parametrize("slow", [0.0, 1.0])
 def test_slowest_takes_the_larger_at_each_point(slow):
     values = {slow: {MIDDLE: 301e-12, CORNER: 599e-12},
@@ -181,6 +150,34 @@ def test_slowest_takes_the_larger_at_each_point(slow):
     at = slowest(by_state(values), (0.0, 1.0), ("cell_fall",))
     assert at(*MIDDLE) == {"cell_fall": 301e-12, "state": {"cell_fall": slow}, "step": 1e-12}
     assert at(*CORNER)["state"] == {"cell_fall": 1.0 - slow}
+
+
+# Two side states that cross away from the diagonal of a delay table: the first is slower
+# at the middle and at both ends of the diagonal, the second at the fastest slew into the
+# largest load, as the clear arc's fall transition does.
+CROSS_SLEWS = [10e-12, 100e-12, 1e-9]
+CROSS_LOADS = [1e-15, 4e-15, 16e-15]
+
+
+def crossing(state, point, step=None):
+    slew, load = point
+    base = 100e-12 + 0.1 * slew + 5e3 * load
+    extra = 20e-12 if (state == "b") == (slew < 50e-12 and load > 8e-15) else 0.0
+    return {"cell_fall": base + extra, "fall_transition": base, "step": 1e-12}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_delay_table_takes_the_other_state_where_states_cross(order):
+    refined = refine_nldm(slowest(crossing, ("a", "b")[::order], ("cell_fall",)),
+                          CROSS_SLEWS, CROSS_LOADS, rounds=0, keys=("cell_fall",))
+    table = refined["tables"]["cell_fall"]
+    # the off-diagonal corner is the second state's, 20 ps above the first's
+    assert table[0][-1] == pytest.approx(crossing("b", (10e-12, 16e-15))["cell_fall"])
+    assert table[0][-1] - crossing("a", (10e-12, 16e-15))["cell_fall"] == pytest.approx(20e-12)
+    # and the diagonal is the first state's
+    for i in range(3):
+        assert table[i][i] == pytest.approx(crossing("a", (CROSS_SLEWS[i], CROSS_LOADS[i]))
+                                            ["cell_fall"])
 
 
 # The clear arc at tt_1v80, RESET_B slew 10 ps, 95.81 fF: CLK low is 0.33 ps slower, and CLK
@@ -207,18 +204,6 @@ def test_slowest_clear_point_takes_the_transition_of_the_other_state(order):
 
     at = slowest(measure, (0.0, 1.0)[::order], ("cell_fall", "fall_transition"))
     assert at(*MIDDLE)["fall_transition"] == 255.43e-12
-
-
-def test_worst_state_needs_every_table_to_agree():
-    records = {0.0: {MIDDLE: CLEAR_LOW, CORNER: CLEAR_LOW},
-               1.0: {MIDDLE: CLEAR_HIGH, CORNER: CLEAR_HIGH}}
-    pick = worst_state(lambda state, point: records[state][point], (0.0, 1.0),
-                       [MIDDLE, CORNER], ("cell_fall", "fall_transition"))
-    assert pick["state"] is None
-    assert pick["picks"] == {"cell_fall": [0.0, 0.0], "fall_transition": [1.0, 1.0]}
-    agreed = worst_state(lambda state, point: records[state][point], (0.0, 1.0),
-                         [MIDDLE, CORNER], ("cell_fall",))
-    assert agreed["state"] == 0.0
 
 
 @pytest.mark.parametrize("records", [

@@ -1,5 +1,5 @@
-"""Side states: the flops' pick per constraint table, the worst over states, the schedules of
-the scan and enable flops, and the combinational arcs' states."""
+"""Side states: the worst over states of the flops' constraint tables, the schedules of the
+scan and enable flops, and the combinational arcs' states."""
 
 import math
 
@@ -7,8 +7,7 @@ import pytest
 
 from flop_slack import cells
 from flop_slack.cells import State, bench_pins, cell as cell_spec
-from flop_slack.characterise import (constraint_states, slowest, tenth_of_bound, worst_of,
-                                     worst_state)
+from flop_slack.characterise import constraint_table, slowest, states_bench, worst_of
 from flop_slack.constraint import WorstOf
 from flop_slack.flop import FlopBench, PointError
 from flop_slack.function import evaluate
@@ -55,57 +54,47 @@ class StateBench:
                 "probes": [(table + width, above, None)], "runs": 1 if not above else 2}
 
 
-# pick of a constraint table's state
-@pytest.mark.parametrize("order", [1, -1])
-def test_pick_takes_the_larger_value_at_both_points(order):
-    names = ["SCD=0", "SCD=1"][::order]
-    benches = {"SCD=0": StateBench({MIDDLE: 150e-12, CORNER: 400e-12}),
-               "SCD=1": StateBench({MIDDLE: 152e-12, CORNER: 401e-12})}
-    benches = {name: benches[name] for name in names}
-    part = cell_spec(SCAN).part("D_setup_rise")
-    bench, nodes, record = constraint_states(benches, part, SLEWS)
-    assert bench is benches["SCD=1"]
-    assert record["state"] == "SCD=1" and record["chosen"] == ["SCD=1"]
-    assert nodes[MIDDLE]["value"] == 152e-12 and nodes[CORNER]["value"] == 401e-12
-    # searched nodes are not counted twice
-    assert nodes[MIDDLE]["runs"] == 0 and record["runs"] == 20
+# a constraint table over side states
+# The first state needs more at the middle node and along the diagonal; the second at the
+# fastest clock slew with the slowest data slew, as edfxtp_1's DE setup did at tt_1v80.
+def crossing_benches(order):
+    first = {(x, y): 100e-12 + 50 * x + 20 * y for x in SLEWS for y in SLEWS}
+    second = {point: value - 10e-12 for point, value in first.items()}
+    second[(SLEWS[0], SLEWS[2])] = first[(SLEWS[0], SLEWS[2])] + 80e-12
+    for values in (first, second):
+        values["else"] = None
+    benches = {"D=1": StateBench(first), "D=0": StateBench(second)}
+    return dict(list(benches.items())[::order]), first, second
+
+
+def grid_value(table, x, y):
+    return table["values"][table["index_1"].index(x * 1e9)][table["index_2"].index(y * 1e9)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_pick_split_between_middle_and_corner_takes_every_state(order):
-    # 1.6 ps apart each way, just past a tenth of the 15 ps bound
-    benches = {"SCD=0": StateBench({MIDDLE: 153.6e-12, CORNER: 400e-12, "else": 200e-12}),
-               "SCD=1": StateBench({MIDDLE: 152e-12, CORNER: 401.6e-12, "else": 210e-12})}
-    benches = dict(list(benches.items())[::order])
-    part = cell_spec(SCAN).part("D_setup_rise")
-    bench, nodes, record = constraint_states(benches, part, SLEWS)
-    assert isinstance(bench, WorstOf)
-    assert record["state"] is None and sorted(record["chosen"]) == ["SCD=0", "SCD=1"]
-    assert nodes[MIDDLE]["value"] == 153.6e-12 and nodes[MIDDLE]["state"] == "SCD=0"
-    assert nodes[CORNER]["value"] == 401.6e-12 and nodes[CORNER]["state"] == "SCD=1"
-    # every other node is the larger of the two
-    assert bench.constraint_point("setup", True, SLEWS[0], SLEWS[0])["value"] == 210e-12
+def test_constraint_table_takes_the_worst_state_at_every_node(order):
+    benches, first, second = crossing_benches(order)
+    # a bench that knows only the grid nodes: refinement midpoints fall back to the worst node
+    for bench, values in zip(benches.values(), (first, second)[::order]):
+        bench.boundary = (lambda values: lambda x, y: values.get(
+            (x, y), max(v for v in values.values() if v is not None)))(values)
+    table = constraint_table(states_bench(benches), "setup", True, SLEWS, SLEWS, rounds=0)
+    assert grid_value(table, SLEWS[0], SLEWS[2]) == pytest.approx(
+        second[(SLEWS[0], SLEWS[2])] * 1e9)
+    assert grid_value(table, *MIDDLE) == pytest.approx(first[MIDDLE] * 1e9)
+    assert grid_value(table, *CORNER) == pytest.approx(first[CORNER] * 1e9)
+    # every state ran at every node
+    for bench in benches.values():
+        points = {at for kind, at in bench.calls if kind == "point"}
+        assert {(x, y) for x in SLEWS for y in SLEWS} <= points
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_pick_takes_a_state_within_a_tolerance_of_the_worst(order):
-    # 1.4 ps apart each way, inside a tenth of the 15 ps bound: one table, one state
-    benches = {"SCD=0": StateBench({MIDDLE: 153.4e-12, CORNER: 400e-12}),
-               "SCD=1": StateBench({MIDDLE: 152e-12, CORNER: 401.4e-12})}
-    benches = dict(list(benches.items())[::order])
-    bench, nodes, record = constraint_states(benches, cell_spec(SCAN).part("D_setup_rise"),
-                                             SLEWS)
-    assert not isinstance(bench, WorstOf)
-    assert record["state"] == record["chosen"][0] in ("SCD=0", "SCD=1")
-    assert record["picks"]["value"] == ["SCD=0", "SCD=1"]
-    assert bench is benches[record["state"]]
-
-
-def test_pick_of_a_garbled_value_fails():
-    benches = {"SCD=0": StateBench({MIDDLE: math.nan, CORNER: 400e-12}),
-               "SCD=1": StateBench({MIDDLE: 152e-12, CORNER: 401e-12})}
-    with pytest.raises(Exception, match="nan"):
-        constraint_states(benches, cell_spec(SCAN).part("D_setup_rise"), SLEWS)
+def test_one_state_is_its_own_bench():
+    bench = StateBench({"else": 1e-10})
+    assert states_bench({"D=1": bench}) is bench
+    assert isinstance(states_bench({"a": bench, "b": StateBench({"else": 2e-10})}), WorstOf)
+    with pytest.raises(ValueError):
+        states_bench({})
 
 
 # bracket check over states
@@ -175,43 +164,16 @@ def test_logic_arc_delay_and_transition_take_different_states(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("apart, tied", [(0.49e-12, True), (0.51e-12, False)])
-def test_delay_pick_ties_within_a_tenth_of_the_bound(order, apart, tied):
-    # a tenth of the bound of a 100 ps delay is 0.5 ps
-    values = {"a": {MIDDLE: 100e-12, CORNER: 100e-12 + apart},
-              "b": {MIDDLE: 100e-12 + apart, CORNER: 100e-12}}
-    names = ["a", "b"][::order]
-
-    def measure(state, point, step=None):
-        return {"cell_rise": values[state][point]}
-
-    pick = worst_state(measure, names, [MIDDLE, CORNER], ("cell_rise",), tenth_of_bound)
-    assert (pick["state"] is not None) == tied
-    assert worst_state(measure, names, [MIDDLE, CORNER], ("cell_rise",))["state"] is None
-
-
-def test_tie_margin_must_be_a_time():
-    def measure(state, point, step=None):
-        return {"cell_rise": 1e-10}
-    with pytest.raises(ValueError, match="margin"):
-        worst_state(measure, ["a", "b"], [MIDDLE, CORNER], ("cell_rise",),
-                    lambda key, record: math.nan)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_logic_arc_pick_in_both_orders(order):
+def test_logic_arc_takes_each_tables_worst_state_at_every_point(order):
     names = list(A21OI_B1)[::order]
 
     def measure(state, point, step=None):
         scale = 1.0 if point == MIDDLE else 2.0
         return {key: value * scale for key, value in A21OI_B1[state].items()}
 
-    pick = worst_state(measure, names, [MIDDLE, CORNER], ("cell_rise",))
-    assert pick["state"] == "A1=0 A2=1"
-    split = worst_state(measure, names, [MIDDLE, CORNER], ("cell_rise", "rise_transition"))
-    assert split["state"] is None
     at = slowest(measure, names, ("cell_rise", "rise_transition"))
     assert at(*CORNER)["rise_transition"] == 122e-12
+    assert at(*CORNER)["cell_rise"] == 168e-12
 
 
 # states of the cells
