@@ -677,12 +677,11 @@ code of 59cafc3, which was checked by running the new tests against that tree.
        422.81 ps and 238.70 ps of transition and CLK high 422.48 ps and 255.43 ps, so the
        library wrote a transition 6.5% under the other level's, 1.31 times the slew bound.
      - medium
-     - Each table takes its own worst level at each point (``characterise.worst_of``). One
-       level is used alone only when it gives the larger value of both tables at the middle
-       and the corner point. The dfrtp_2 samples were made again.
+     - Each table takes its own worst level at every point (``characterise.worst_of``). The
+       dfrtp_2 samples were made again.
      - tests/test_characterise.py ``test_each_table_takes_its_own_worst_state``,
        ``test_slowest_clear_point_takes_the_transition_of_the_other_state`` (the code of
-       59cafc3 gives 238.70 ps there), ``test_worst_state_needs_every_table_to_agree``.
+       59cafc3 gives 238.70 ps there), ``test_delay_table_takes_the_other_state_where_states_cross``.
    * - H2
      - A part that failed never made its quarter-step check, and the merge judged only the
        checks that existed, so the cell was still written.
@@ -954,7 +953,8 @@ slowest at all 49 points of a 7×7 grid.
      - medium
      - Not built yet, because the path set does not exist. The row
        ``flop-slack:unbuilt:paths`` now says that the generator must tie each logic cell's
-       side inputs to the state its table was built on, which every part record keeps.
+       side inputs to the arc's slowest state at the path's slew and load, which the table
+       stands for there.
      - The path gate, when built.
    * - U3
      - Under ngspice's default solver a floating input gives no message, so a deck with an
@@ -982,14 +982,11 @@ slowest at all 49 points of a 7×7 grid.
      - A near tie switches a table to running every state: mux2_2 A0's cell_fall picks
        A1 = 1 at the middle point and A1 = 0 at the corner, 0.23 ps apart in 1368 ps.
      - low
-     - A state within a tenth of the accuracy bound of the largest value counts as among
-       the slowest, and one state is used when it is among the slowest of every table at
-       both points. The first run without it bore this out on sdfxtp_1's clock-to-Q, whose
-       four states lie within 0.1 ps of each other and all ran at every point (1706
-       CPU-seconds at tt_1v80). dfrtp_2's clear arc now runs CLK high alone.
-     - tests/test_states.py ``test_delay_pick_ties_within_a_tenth_of_the_bound``,
-       ``test_pick_takes_a_state_within_a_tolerance_of_the_worst`` and
-       ``test_pick_split_between_middle_and_corner_takes_every_state``.
+     - No state is picked. Every table of two or more side states runs all of them at every
+       point and takes its own largest value (doc/design.rst, Side states), at the cost given
+       in doc/results.rst.
+     - tests/test_states.py ``test_constraint_table_takes_the_worst_state_at_every_node``,
+       tests/test_characterise.py ``test_delay_table_takes_the_other_state_where_states_cross``.
    * - U6
      - The plan's ten-cell budget does not follow from its own basis, and sdfxtp_1 has 132
        node searches against dfxtp_1's 36, so "twice dfxtp_1" is low. No CI cost was given
@@ -1008,3 +1005,66 @@ quarter-step check of DE setup_fall at tt_0v80, a table over both DE states, sea
 states narrowly around the worse state's node and could not bracket the milder one, 18.7 ns
 below it; the check now searches the state that gave the node
 (``test_step_check_of_every_state_takes_the_state_of_the_node``).
+
+Review of the side-state rule
+-----------------------------
+
+Running every side state at every point changed the plan (doc/design.rst, Side states), so one
+reviewer who saw only the specification and those sections of doc/design.rst looked for
+faults in it. It read flop_slack/states.py, constraint.py and characterise.py, and ran
+ngspice on one core on the committed netlists of a21oi_1 and sdfxtp_1 at tt, 1.80 V and
+25 °C. Its figures come from those runs. It found the largest value the right sense for
+setup, hold, recovery, removal, both keep tables of DE and negative delays. The first row is
+the fault that led to the change, found by ``make committed-states``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V0
+     - Tables built on one side state missed the other away from the two pick points:
+       sdfxtp_1 SCE setup at tt_1v80 needed 707.1 ps where 648.3 ps was written.
+     - high
+     - Every state at every point.
+     - ``make check-states``.
+   * - V1
+     - A hold check reads the same slowest-state table. a21oi_1 B1 into 20 fF gives Y
+       rising in 290.9 ps with A1 = A2 = 0 and 408.6 ps with A1 = 1, A2 = 0, so a short
+       path with A1 = A2 = 0 is timed 118 ps late and its hold slack is too generous.
+     - high
+     - Not in this change. The when-less groups keep the slowest state, which signoff asks
+       for. Groups with ``when`` per state, tied by ``set_case_analysis``, or a second
+       library of the least values for ``read_liberty -min``, belong to the path work.
+     - Not built yet: ``flop-slack:unbuilt:path-gate``.
+   * - V2
+     - On a fresh build ``check-states`` reruns the build's own runs at the build's own
+       nodes, so it cannot fail there. Cell centres and refined nodes are not run.
+     - medium
+     - It is kept as the guard of written libraries against code that builds a table on
+       fewer states, which it caught on the samples of 1ad78b0. Constraint unseen points
+       already run every state in the unseen-point gate. Pulse widths take the largest
+       over their side levels at every slew by construction.
+     - tests/test_states_check.py.
+   * - V3
+     - The largest of two crossing states has a kink, and interpolation sits above it by up
+       to half the smaller gap. The two-sided unseen-point gate counts that as error.
+     - medium
+     - Not changed. In the cold run of 9d1dda3 every one of the 353 unseen and refinement
+       points was within its bound, the largest share 0.66 on sdfxtp_1 and 0.69 on edfxtp_1,
+       and no group was left out for it. edfxtp_1's DE setup_rising is listed with
+       refinement midpoints at 1.71 times the 2% limit.
+     - ``make check-unseen``.
+   * - V4
+     - Every state at every point costs more, sdfxtp_1's four clock-to-Q states among them,
+       which lie within 0.1 ps of each other.
+     - medium
+     - Measured, not pruned. In the cold run of 9d1dda3 sdfxtp_1 simulated 8123
+       transients at tt_1v80 against 5127 before, and a cold cv of the ten cells took 4.09
+       CPU-hours (doc/results.rst, Cost). Dropping a tied state from the midpoints is not
+       built.
+     - ``flop-slack:budget:sweep-cost``.

@@ -2,17 +2,14 @@ Results
 =======
 
 These are the results of the sample, the ten cells of config/cells.toml at tt_1v80 and
-tt_0v80. Unless a paragraph names another run, every figure comes from one build: ``make -j8
-cells`` and ``make subset-libraries`` in a clone on the sources of commit 512684c, and
-``signoff run signoff/sample_committed.toml`` on the libraries it wrote. That clone held the
-cache of the cold run of commit 794be58, so dfxtp_1, dfrtp_2 and dlxtp_1 took every
-transient from it, and their libraries equal that run's but for the recorded input digests
-and dfrtp_2's clear arc at tt_1v80, which the new side-state rule now builds on CLK low
-alone. The seven new cells were simulated in the same clone in a first pass on the sources
-of d98bb1c and in passes on each later commit of the series, each taking the runs of the one
-before from the cache. The tables in results_tables.rst were generated from that build by
-``flop-slack results``. The cost of the new cells comes from a separate cold run, named under
-Cost.
+tt_0v80. Unless a paragraph names another run, every figure comes from one build, the cold run
+of commit 9d1dda3: ``make -j7 cells`` in a clone on its sources with an empty cache, ``make -j8
+cells`` once more for the merges and gates (the first pass ran the merges of the combinational
+cells before the venv existed, which 4cbf61d repaired), ``make subset-libraries``, and
+``signoff run signoff/sample_committed.toml`` on the libraries it wrote. For its first 30
+minutes the side-state check on the committed samples of 1ad78b0 (``make -j2
+committed-states``) ran beside it, so nine or ten processes shared the 8 cores. The tables in
+results_tables.rst were generated from that build by ``flop-slack results``.
 
 Sign-off
 --------
@@ -26,15 +23,16 @@ dlxtp_1's setup of D at tt_0v80, which is listed (below). It judged every setup,
 recovery, removal and pulse width roughly, at one grid point each, and all passed, the setup
 and hold of SCE storing either level.
 
-The median error of delays and slews against the kit's tt_025C_1v80 tables is 7.20% over
+The median error of delays and slews against the kit's tt_025C_1v80 tables is 7.24% over
 5444 entries of the ten cells, against the specification's 10%. By cell it is 4.45%
-(clkbuf_4), 5.25% (dfrtp_2), 6.88% (a21oi_1), 7.47% (mux2_2), 7.55% (sdfxtp_1), 7.60%
+(clkbuf_4), 6.83% (dfrtp_2), 6.88% (a21oi_1), 7.47% (mux2_2), 7.55% (sdfxtp_1), 7.60%
 (nand2_1), 7.95% (dlxtp_1), 8.49% (dfxtp_1), 9.13% (inv_1) and 10.14% (edfxtp_1). The
-specification's bound is on the median of the corner, not of a cell. By table kind, and as a
-histogram with the shared bin edges, the comparison is in results_tables.rst. rise_transition
-is still the kind furthest from the kit, 12.6% slower at the median, for the reason given
-below. signoff puts our constraints 18.8% from the kit's at the median and does not judge
-them.
+specification's bound is on the median of the corner, not of a cell. dfrtp_2 moved from
+5.25% in the samples of 1ad78b0 because its clear arc's fall transition now takes CLK high's
+larger value at every point. By table kind, and as a histogram with the shared bin edges,
+the comparison is in results_tables.rst. rise_transition is still the kind furthest from the
+kit, 12.6% slower at the median, for the reason given below. signoff puts our constraints
+18.8% from the kit's at the median and does not judge them.
 
 Left out and unmet
 ------------------
@@ -46,69 +44,89 @@ stands in signoff/pending with its error:
   slew of 31.65 ns and a D slew of 13.16 ns missed the unseen-point bound on the written
   rise_constraint table by 2485.1 ps against 2070.9 ps (1.20 times), as in the run of 794be58.
 
-Twenty-five written groups still have interval midpoints over the 2% refinement limit after
-two rounds, all within the accuracy bound, thirteen of them new: six of sdfxtp_1 at each cv
-(worst 1.66 times the limit, SCE hold_rising rise_constraint at tt_1v80), edfxtp_1's D
-setup_rising at tt_1v80 (1.00 times) and clkbuf_4's delay at tt_0v80 (one midpoint, 1.05
-times). Each is listed as a ``/refinement`` row. ``make check-unseen`` held every written
-constraint and pulse-width table to its refinement misses and to its unseen points, 348
-points in all, every one within its bound. Of the new cells the largest share of the bound
-was 0.66 (sdfxtp_1's SCE hold_rising rise_constraint at tt_1v80) and 0.50 for edfxtp_1. The
-direct run at every written max_capacitance gave max_transition within its bound at all 20
-outputs, the largest miss 4.4 ps against 75 ps (a21oi_1 at tt_1v80).
+Twenty-nine written groups still have interval midpoints over the 2% refinement limit after
+two rounds, all within the accuracy bound, each listed as a ``/refinement`` row. The worst is
+2.13 times the limit (dlxtp_1's D hold_falling at tt_0v80). Four are new in this run, all at
+tt_1v80: edfxtp_1's DE setup_rising (1.71 times) and DE hold_rising, both now over both DE
+states, and edfxtp_1's D hold_rising and dfrtp_2's D hold_rising (1.00 times each), which sit
+at the limit and crossed it with the fresh extraction. ``make check-unseen`` held every
+written constraint and pulse-width table to its refinement misses and to its unseen points,
+353 points in all, every one within its bound. The largest share of the bound was 0.85
+(dlxtp_1's D hold_falling at tt_0v80), 0.66 on sdfxtp_1 and 0.69 on edfxtp_1. The direct
+run at every written max_capacitance gave max_transition within its bound at all 20 outputs,
+the largest miss 4.4 ps against 75 ps (a21oi_1 at tt_1v80).
 
 Quarter-step checks
 -------------------
 
 Every quarter-step check passed at both cvs (the quarter-step table of results_tables.rst),
 those of the new cells included: every arc of the five combinational cells, the clock-to-Q,
-D hold_fall and pulse widths of both new flops, and edfxtp_1's DE setup_fall, the keep rule.
-The first pass failed that last check at tt_0v80 only because it searched the milder of the
-two DE states there, whose boundary lies 18.7 ns below the table's node, and so could not
-bracket it. The check now searches the state that gave the node.
+D hold_fall and pulse widths of both new flops, and edfxtp_1's DE setup_fall, the keep rule,
+which searches the state that gave the node.
 
 Scan and enable flops
 ---------------------
 
-Each constraint table picked its own side state at its middle and top corner nodes. The
-states and the values they gave are in the side-state table of results_tables.rst. Of the
-20 sdfxtp_1 and edfxtp_1 tables at each cv, these ran every state at every node, because no
-one state was within a tenth of the bound of the worst at both points:
+Every table of sdfxtp_1 and edfxtp_1 with a choice of side state ran all of its states at
+every node, refinement midpoint and unseen point, and took the larger value at each (the
+side-state table of results_tables.rst lists the states of every part). ``make
+check-states`` then ran every state once more at every node of the 3×3 grid of each written
+table, 18 state-nodes a table, and found none that needs more than the written value by over
+its bound. The samples of 1ad78b0, whose tables stood on one state picked at two nodes, missed
+there in three groups at tt_1v80 (``make committed-states``):
 
 .. list-table::
    :header-rows: 1
 
-   * - cv
-     - tables over every state
-   * - tt_1v80
-     - sdfxtp_1 SCE setup_rise, SCE hold_rise; edfxtp_1 DE hold_rise
-   * - tt_0v80
-     - sdfxtp_1 SCE setup_fall, SCE setup_rise, SCE hold_rise; edfxtp_1 DE setup_rise,
-       DE setup_fall, DE hold_rise, DE hold_fall
+   * - group
+     - state and node
+     - needs
+     - 1ad78b0 wrote
+     - bound
+     - written now
+   * - sdfxtp_1 SCE setup_rising, fall_constraint
+     - D = 0, SCD = 1; CLK 10 ps, SCE 1500 ps
+     - 707.1 ps
+     - 648.3 ps
+     - 15.4 ps
+     - 707.2 ps
+   * - edfxtp_1 DE setup_rising, fall_constraint
+     - D = 0 stored with D = 1; CLK 1500 ps, DE 122.5 ps
+     - 170.8 ps
+     - 83.9 ps
+     - 29.0 ps
+     - 169.9 ps
+   * - edfxtp_1 DE hold_rising, fall_constraint
+     - D = 1 stored with D = 0; CLK 1500 ps, DE 122.5 ps
+     - −70.7 ps
+     - −162.4 ps
+     - 28.3 ps
+     - −70.4 ps
 
-SCE's two states store opposite levels, and their values lie far apart: at tt_0v80, DE's
-setup_fall kept Q at 33.05 ns with D = 1 and at 14.34 ns with D = 0 at the middle node, while
-at the corner D = 0 was the worse by 2.0 ns. The D and SCD tables took one state each.
-sdfxtp_1's four clock-to-Q states lie within 0.1 ps of one another at both points, and one of
-them (SCD moving with SCE = 1 and D = 0) serves the whole table at both cvs. In the first
-pass, before the tie margin, all four ran at every point and took 1706 CPU-seconds at tt_1v80.
+Between the nodes the same tables moved by up to 7.7 times half the unseen-point bound
+against the samples of 1ad78b0 (``scripts/sample_agreement.py``); every other constraint
+table of the two flops stayed within half its bound. sdfxtp_1's four clock-to-Q states lie
+within 0.1 ps of one another, so its clock-to-Q tables lie within a twentieth of half
+the bound of the former ones.
 
-edfxtp_1's D and DE hold_fall at tt_0v80 still passed at the floor of minus half the long
-margin at the point of 1.07 ns clock slew and 161 ns data slew, and the first pass left the
-cell out there. With the search carried on to the long margin, D's hold there is −132.2 ns,
-20 ns below the old floor. The middle point of each table beside the kit's, and the
-pass-fail offsets, are in results_tables.rst.
+edfxtp_1's D and DE hold_fall at tt_0v80 pass at the floor of minus half the long margin at
+the point of 1.07 ns clock slew and 161 ns data slew, and are searched on down to the long
+margin. The middle point of each table beside the kit's, and the pass-fail offsets, are in
+results_tables.rst.
 
 Combinational cells
 -------------------
 
 All 11 arcs of the five cells are written at both cvs, each from 7 × 7 nodes refined as a
-clock-to-Q table is. mux2_2's A0 and A1 arcs ran both levels of the other data pin at every
-point at both cvs, because the delay and the transition of one edge picked different levels.
-At tt_1v80, 122.5 ps input slew, A0's X falls 324.4 ps after it with A1 = 1 and 305.8 ps with
-A1 = 0, but its fall transition is 80.4 ps with A1 = 0 and 75.1 ps with A1 = 1, so each
-table takes its own state, as signoff's slowest-state rule asks of every table. a21oi_1's B1 took A1 = 1 and A2 = 0 alone at
-both cvs. The second measure of pin capacitance (below) covers one input of each.
+clock-to-Q table is. mux2_2's A0 and A1 arcs and a21oi_1's B1 ran every state at every point,
+and each table took its own slowest state. At tt_1v80, 122.5 ps input slew, A0's X falls
+324.4 ps after it with A1 = 1 and 305.8 ps with A1 = 0 in the run of 512684c, but its
+fall transition is 80.4 ps with A1 = 0 and 75.1 ps with A1 = 1, so the two tables take
+different states. a21oi_1's B1 rise transition at tt_0v80 is the one table of these cells
+that moved against the samples of 1ad78b0, which had taken A1 = 1 and A2 = 0 alone: at
+161.1 ns of B1 slew and 0.5 fF, A1 = 0 and A2 = 1 needs 29.70 ns where 26.55 ns was written
+(``make committed-states``), 2.1 times the bound, and seven grid nodes missed so. The second
+measure of pin capacitance (below) covers one input of each.
 
 Yosys mapping
 -------------
@@ -175,14 +193,11 @@ the clock edge where the kit allows 220 ps. A removal or latch hold passes only 
 its value, so its own rule and the pass-fail rule give the same value within the search
 tolerance.
 
-The clear arc of dfrtp_2 runs both CLK levels at the middle and the corner point and uses one
-level where it is among the slowest of both tables at both points, within a tenth of the
-bound. At tt_1v80 the delay was larger with CLK low at the middle point (295.7 against
-288.2 ps) and with CLK high at the corner by 2.4 ps (1341.6 against 1339.2 ps), inside the
-6.7 ps margin, so CLK low now serves the table. At tt_0v80 the fall transition picked CLK
-low at the middle (4524.0 against 3991.5 ps) and CLK high at the corner (13253.8 against
-11521.1 ps, 15% more), so every point ran both levels, and each table took its own larger
-value.
+The clear arc of dfrtp_2 runs both CLK levels at every point, and each of its two tables
+takes its own larger value. At tt_1v80, 10 ps RESET_B slew and 95.81 fF, the written delay,
+422.8 ps, is CLK low's, and the fall transition, 255.4 ps, is CLK high's. The samples of
+1ad78b0 had built the table on CLK low alone there and wrote 238.7 ps of fall transition, which
+missed CLK high by 1.3 times the bound at five slews of that load.
 
 Every pulse-width table runs over the seven slews of the NLDM index. At tt_1v80 the least
 width at 10 ps slew is 164.1 ps (dfxtp_1, CLK high) and 242.1 ps (CLK low), 170.1 and
@@ -398,9 +413,9 @@ Cost
 
 Every part now records its CPU seconds, the transients it simulated and took from the
 cache, the time steps per simulated transient, and the simulated transients by role. The
-per-part tables of the sample's build are in results_tables.rst, where the three older cells'
-parts show only cache reads; those of the cold run of 794be58 are in that file as commit
-811870b holds it. The runs compared below are in results_cost.rst.
+per-part tables of the sample's build, which ran cold, are in results_tables.rst. Those of the
+cold run of 794be58 are in that file as commit 811870b holds it. The runs compared below are
+in results_cost.rst.
 
 **Side by side.** The code of 59cafc3 and that of 795b55b characterised dfxtp_1 cold at
 tt_1v80 and tt_0v80, every part and its unseen points, in two clones on the same 8 cores at
@@ -546,25 +561,94 @@ of the same parts in the sample build's first pass with 8 processes (sdfxtp_1's 
 setup_rise 348 against 173 s, D hold_rise 502 against 252 s). The tt_0v80 parts ran 6
 processes on 6 cores. The transients do not depend on the load. sdfxtp_1 simulates about 3.4
 times the transients of dfxtp_1 and edfxtp_1 about 2.2 times (1520 at tt_1v80 in the
-side-by-side run), against the plan's twice each. A constraint table with one side state took
-10.5 to 14.0 simulated transients per grid node, as dfxtp_1's did, the side-state pick's four
-searches included, and one over both states 25.8 to 31.5. Ten of the 32 tables with a choice
-of state ran over both, so the tie margin of the pick (doc/design.rst, Clear flop testbench) is now the
-largest lever on the new flops' cost.
+side-by-side run), against the plan's twice each.
 
-**Budget.** With every cell costed from its own cold records, the old three from the run of
-794be58 and the new seven from the runs above, a cold cv of the ten cells takes 22 300
-CPU-seconds at the mean of tt_1v80 and tt_0v80, 6.20 CPU-hours, an upper figure because of the
-tt_1v80 load. With warm cvs at dfxtp_1's measured 0.91 of its cold cost, one ss sweep of five
-cold and fifteen warm cvs comes to 115 CPU-hours, 14.4 hours on 8 cores, against the goal of
-2 hours. The estimate was worked by hand from the two runs' records, since
-``flop-slack budget`` reads one build and the sample build's records of the old cells hold
-cache reads. It stands in signoff/pending as ``flop-slack:budget:sweep-cost``, with the cold,
-per-node and warm figures in three more budget rows.
+**The run of 9d1dda3.** The build of this page was cold, so every cell is costed from its own
+records, parts and unseen points together (``make -j7``, every part one process):
 
-**Agreement with the samples before.** The new libraries were read at the committed index
-points of the samples made by the run of 1ab5183 (``scripts/sample_agreement.py``), as the
-first section says. No point differs by half of its unseen-point bound, so none is listed.
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt_1v80 CPU-s
+     - tt_1v80 transients
+     - tt_0v80 CPU-s
+     - tt_0v80 transients
+   * - dfxtp_1
+     - 805
+     - 1668
+     - 942
+     - 1672
+   * - dfrtp_2
+     - 1967
+     - 2870
+     - 2495
+     - 3018
+   * - dlxtp_1
+     - 869
+     - 1897
+     - 819
+     - 1895
+   * - sdfxtp_1
+     - 6840
+     - 8605
+     - 6666
+     - 8842
+   * - edfxtp_1
+     - 2515
+     - 4520
+     - 3513
+     - 4305
+   * - clkbuf_4
+     - 62
+     - 204
+     - 168
+     - 295
+   * - mux2_2
+     - 305
+     - 1146
+     - 457
+     - 1089
+   * - a21oi_1
+     - 218
+     - 1853
+     - 479
+     - 2467
+   * - inv_1
+     - 38
+     - 443
+     - 65
+     - 536
+   * - nand2_1
+     - 94
+     - 877
+     - 133
+     - 851
+
+sdfxtp_1 simulated 8123 transients at tt_1v80 against 5127 in the cold run of ce9315b, and
+edfxtp_1 4203 against 3304, because every table with a choice of state now runs both. A
+constraint table with one side state took 10.4 to 14.2 simulated transients per grid node,
+the median 11.8 at tt_1v80 and 12.6 at tt_0v80 over 18 tables, and one over both states 21.7
+to 31.1, the median 24.8 and 26.9 over 16 tables. The CPU figures at tt_1v80 are lower than
+those of the earlier cold runs above for the same code (dfxtp_1 805 s against 1347 s in the
+run of 794be58), so this machine ran the work faster than those did, and the ratios to the
+first pass of 5311787 are not comparable across the two.
+
+**Budget.** ``flop-slack budget tt_1v80 tt_0v80`` on this build gives a cold cv of the ten
+cells at 3.81 CPU-hours at tt_1v80 and 4.37 at tt_0v80, 4.09 at the mean, sdfxtp_1 alone 1.88
+of them. It reads no warm cv, so it costs a warm cv as a cold one and one ss sweep of five
+cold and fifteen warm cvs at 81.8 CPU-hours, 10.2 hours on 8 cores. With warm cvs at
+dfxtp_1's measured 0.91 of its cold cost (the warm run above), worked by hand, the sweep
+comes to 76.3 CPU-hours, 9.5 hours on 8 cores, against the goal of 2 hours. It stands in
+signoff/pending as ``flop-slack:budget:sweep-cost``, with the cold, per-node and warm figures
+in three more budget rows.
+
+**Agreement with the samples before.** ``scripts/sample_agreement.py`` read the new
+libraries at the index points of the samples of 1ad78b0. At tt_1v80, 36 of 6349 points differ
+by more than half of their bound, all in the four groups that now take the other state:
+dfrtp_2's clear fall transition, sdfxtp_1's SCE setup_rising and edfxtp_1's DE setup_rising
+and hold_rising fall_constraint tables. At tt_0v80, 10 of 6634 do, all in a21oi_1's B1 rise
+transition. Every other table stays within half its bound.
 
 **CI.** The CI subset gained edfxtp_1's DE setup group (both pass rules, two side states)
 and the arcs of inv_1 and nand2_1. In the 2-core run of 7014de1 its parts and unseen points

@@ -390,10 +390,10 @@ C74 Q.t3 VGND 0.00806594f
 C75 Q.t3 VNB 0.00194545f
 C76 Q.t3 VPB 0.000482014f
 C77 Q.t3 VPWR 0.0123867f
-C78 RESET_B VGND 0.0718309f
+C78 RESET_B VGND 0.0718308f
 C79 RESET_B VNB 0.04676f
 C80 RESET_B VPB 0.0339342f
-C81 RESET_B VPWR 0.0169598f
+C81 RESET_B VPWR 0.0169597f
 C82 RESET_B a_1108_47.n2 0.2366f
 C83 RESET_B a_1283_21.n4 0.28121f
 C84 RESET_B a_1462_47.t1 0.00309f
@@ -404,7 +404,7 @@ C88 RESET_B a_639_47.t0 0.00176f
 C89 RESET_B a_651_413.n0 0.01386f
 C90 RESET_B a_761_289.n2 0.1691f
 C91 RESET_B a_805_47.t1 0.00396f
-C92 RESET_B.n0 VGND 0.00985543f
+C92 RESET_B.n0 VGND 0.00985544f
 C93 RESET_B.n0 VNB 0.00641563f
 C94 RESET_B.n0 VPB 0.00465589f
 C95 RESET_B.n0 VPWR 0.00232694f
@@ -414,15 +414,15 @@ C98 RESET_B.n1 VPB 0.00430073f
 C99 RESET_B.n1 VPWR 0.00214943f
 C100 RESET_B.n2 VGND 0.028365f
 C101 RESET_B.n2 VNB 0.0184649f
-C102 RESET_B.n2 VPB 0.0134001f
+C102 RESET_B.n2 VPB 0.0134002f
 C103 RESET_B.n2 VPWR 0.00669717f
-C104 RESET_B.n3 VGND 0.006125f
+C104 RESET_B.n3 VGND 0.00612501f
 C105 RESET_B.n3 VNB 0.00398722f
-C106 RESET_B.n3 VPB 0.00289356f
+C106 RESET_B.n3 VPB 0.00289357f
 C107 RESET_B.n3 VPWR 0.00144616f
 C108 RESET_B.n4 VGND 0.00470059f
 C109 RESET_B.n4 VNB 0.00305996f
-C110 RESET_B.n4 VPB 0.00222064f
+C110 RESET_B.n4 VPB 0.00222065f
 C111 RESET_B.n4 VPWR 0.00110984f
 C112 RESET_B.n5 VGND 0.0111644f
 C113 RESET_B.n5 VNB 0.00726771f
@@ -430,29 +430,29 @@ C114 RESET_B.n5 VPB 0.00527425f
 C115 RESET_B.n5 VPWR 0.00263598f
 C116 RESET_B.n6 VGND 0.0296285f
 C117 RESET_B.n6 VNB 0.0192874f
-C118 RESET_B.n6 VPB 0.013997f
+C118 RESET_B.n6 VPB 0.0139971f
 C119 RESET_B.n6 VPWR 0.00699549f
 C120 RESET_B.n7 VGND 0.0332362f
 C121 RESET_B.n7 VNB 0.0216359f
 C122 RESET_B.n7 VPB 0.0157014f
-C123 RESET_B.n7 VPWR 0.0078473f
-C124 RESET_B.n8 VGND 0.0415847f
+C123 RESET_B.n7 VPWR 0.00784731f
+C124 RESET_B.n8 VGND 0.0415848f
 C125 RESET_B.n8 VNB 0.0270706f
 C126 RESET_B.n8 VPB 0.0196454f
-C127 RESET_B.n8 VPWR 0.00981844f
-C128 RESET_B.t0 VGND 0.00915805f
-C129 RESET_B.t0 VNB 0.00596165f
-C130 RESET_B.t0 VPB 0.00432643f
+C127 RESET_B.n8 VPWR 0.00981845f
+C128 RESET_B.t0 VGND 0.00915806f
+C129 RESET_B.t0 VNB 0.00596166f
+C130 RESET_B.t0 VPB 0.00432644f
 C131 RESET_B.t0 VPWR 0.00216228f
 C132 RESET_B.t1 VGND 0.00713044f
 C133 RESET_B.t1 VNB 0.00464173f
 C134 RESET_B.t1 VPB 0.00336855f
-C135 RESET_B.t1 VPWR 0.00168354f
+C135 RESET_B.t1 VPWR 0.00168355f
 C136 RESET_B.t2 VGND 0.0145414f
-C137 RESET_B.t2 VNB 0.00946607f
-C138 RESET_B.t2 VPB 0.00686962f
-C139 RESET_B.t2 VPWR 0.00343332f
-C140 RESET_B.t3 VGND 0.0167057f
+C137 RESET_B.t2 VNB 0.00946608f
+C138 RESET_B.t2 VPB 0.00686963f
+C139 RESET_B.t2 VPWR 0.00343333f
+C140 RESET_B.t3 VGND 0.0167058f
 C141 RESET_B.t3 VNB 0.010875f
 C142 RESET_B.t3 VPB 0.0078921f
 C143 RESET_B.t3 VPWR 0.00394434f
@@ -509,13 +509,13 @@ C193 VGND a_27_47.t1 0.0100048f
 C194 VGND a_27_47.t2 0.00425379f
 C195 VGND a_27_47.t3 0.00330533f
 C196 VGND a_27_47.t4 0.0071535f
-C197 VGND a_27_47.t5 0.00503806f
+C197 VGND a_27_47.t5 0.00503807f
 C198 VGND a_27_47.t6 0.0108809f
 C199 VGND a_27_47.t7 0.0068885f
 C200 VGND a_448_47.n0 0.0391217f
 C201 VGND a_448_47.n1 0.0187136f
-C202 VGND a_448_47.t0 0.00332236f
-C203 VGND a_448_47.t1 0.00309184f
+C202 VGND a_448_47.t0 0.00332237f
+C203 VGND a_448_47.t1 0.00309182f
 C204 VGND a_448_47.t2 0.00256296f
 C205 VGND a_448_47.t3 0.000927493f
 C206 VGND a_543_47.n0 0.00856503f
@@ -590,13 +590,13 @@ C274 VNB a_27_47.t1 0.0152797f
 C275 VNB a_27_47.t2 0.00649653f
 C276 VNB a_27_47.t3 0.00504801f
 C277 VNB a_27_47.t4 0.0109251f
-C278 VNB a_27_47.t5 0.00769429f
+C278 VNB a_27_47.t5 0.00769431f
 C279 VNB a_27_47.t6 0.0166176f
 C280 VNB a_27_47.t7 0.0105203f
-C281 VNB a_448_47.n0 0.0068206f
+C281 VNB a_448_47.n0 0.00682061f
 C282 VNB a_448_47.n1 0.00326259f
 C283 VNB a_448_47.t0 0.000579231f
-C284 VNB a_448_47.t1 0.00053904f
+C284 VNB a_448_47.t1 0.000539038f
 C285 VNB a_448_47.t2 0.000446834f
 C286 VNB a_448_47.t3 0.000161702f
 C287 VNB a_543_47.n0 0.00840621f
@@ -666,14 +666,14 @@ C350 VPB a_27_47.t1 0.0102535f
 C351 VPB a_27_47.t2 0.00435954f
 C352 VPB a_27_47.t3 0.0033875f
 C353 VPB a_27_47.t4 0.00733134f
-C354 VPB a_27_47.t5 0.00516331f
+C354 VPB a_27_47.t5 0.00516332f
 C355 VPB a_27_47.t6 0.0111514f
 C356 VPB a_27_47.t7 0.00705975f
 C357 VPB a_448_47.n0 0.00890548f
 C358 VPB a_448_47.n1 0.00425987f
 C359 VPB a_448_47.t0 0.000756287f
-C360 VPB a_448_47.t1 0.00070381f
-C361 VPB a_448_47.t2 0.000583419f
+C360 VPB a_448_47.t1 0.000703808f
+C361 VPB a_448_47.t2 0.00058342f
 C362 VPB a_448_47.t3 0.00021113f
 C363 VPB a_543_47.n0 0.00657642f
 C364 VPB a_543_47.n1 0.00645787f
@@ -745,13 +745,13 @@ C429 VPWR a_27_47.t1 0.00603814f
 C430 VPWR a_27_47.t2 0.00256727f
 C431 VPWR a_27_47.t3 0.00199485f
 C432 VPWR a_27_47.t4 0.00431732f
-C433 VPWR a_27_47.t5 0.00304059f
+C433 VPWR a_27_47.t5 0.0030406f
 C434 VPWR a_27_47.t6 0.00656687f
 C435 VPWR a_27_47.t7 0.00415738f
 C436 VPWR a_448_47.n0 0.0399649f
 C437 VPWR a_448_47.n1 0.0191169f
 C438 VPWR a_448_47.t0 0.00339397f
-C439 VPWR a_448_47.t1 0.00315847f
+C439 VPWR a_448_47.t1 0.00315846f
 C440 VPWR a_448_47.t2 0.0026182f
 C441 VPWR a_448_47.t3 0.000947484f
 C442 VPWR a_543_47.n0 0.00696593f

@@ -358,7 +358,7 @@ C137 VNB a_1059_315.n3 0.0400926f
 C138 VNB a_1059_315.t0 0.0207166f
 C139 VNB a_1059_315.t1 0.0131485f
 C140 VNB a_1059_315.t2 0.00595211f
-C141 VNB a_1059_315.t3 0.00856706f
+C141 VNB a_1059_315.t3 0.00856705f
 C142 VNB a_1059_315.t4 0.00947876f
 C143 VNB a_1059_315.t5 0.00403457f
 C144 VNB a_193_47.n0 0.0316193f

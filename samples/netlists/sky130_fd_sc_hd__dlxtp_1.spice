@@ -248,7 +248,7 @@ C85 VGND a_27_47.t5 0.00780681f
 C86 VGND a_299_47.n0 0.0121398f
 C87 VGND a_299_47.n1 0.0443529f
 C88 VGND a_299_47.t0 0.01462f
-C89 VGND a_299_47.t1 0.00807322f
+C89 VGND a_299_47.t1 0.00807323f
 C90 VGND a_299_47.t2 0.0031885f
 C91 VGND a_299_47.t3 0.0080456f
 C92 VGND a_465_47.t0 0.0044177f
@@ -296,7 +296,7 @@ C133 VNB a_27_47.t5 0.011779f
 C134 VNB a_299_47.n0 0.0119827f
 C135 VNB a_299_47.n1 0.043779f
 C136 VNB a_299_47.t0 0.0144308f
-C137 VNB a_299_47.t1 0.00796876f
+C137 VNB a_299_47.t1 0.00796877f
 C138 VNB a_299_47.t2 0.00314724f
 C139 VNB a_299_47.t3 0.0079415f
 C140 VNB a_560_47.n0 0.00942559f
@@ -339,7 +339,7 @@ C176 VPB a_27_47.t5 0.00826633f
 C177 VPB a_299_47.n0 0.00834425f
 C178 VPB a_299_47.n1 0.0304859f
 C179 VPB a_299_47.t0 0.010049f
-C180 VPB a_299_47.t1 0.00554911f
+C180 VPB a_299_47.t1 0.00554912f
 C181 VPB a_299_47.t2 0.00219161f
 C182 VPB a_299_47.t3 0.00553013f
 C183 VPB a_560_47.n0 0.00532145f

@@ -359,7 +359,7 @@ C38 D.t1 VPWR 0.00252742f
 C39 DE VGND 0.00960749f
 C40 DE VNB 0.0351847f
 C41 DE VPB 0.0185991f
-C42 DE VPWR 0.00829605f
+C42 DE VPWR 0.00829604f
 C43 DE a_193_47.n2 0.02144f
 C44 DE a_27_47.n4 0.00862f
 C45 DE a_299_47.n2 0.02529f
@@ -389,9 +389,9 @@ C68 DE.t2 VGND 0.0070588f
 C69 DE.t2 VNB 0.0258508f
 C70 DE.t2 VPB 0.0136651f
 C71 DE.t2 VPWR 0.00609526f
-C72 DE.t3 VGND 0.00457908f
+C72 DE.t3 VGND 0.00457909f
 C73 DE.t3 VNB 0.0167696f
-C74 DE.t3 VPB 0.00886461f
+C74 DE.t3 VPB 0.00886462f
 C75 DE.t3 VPWR 0.00395403f
 C76 Q VGND 0.0552411f
 C77 Q VNB 0.0503313f
@@ -439,7 +439,7 @@ C118 VGND a_1591_413.t6 0.0096815f
 C119 VGND a_1591_413.t7 0.00843674f
 C120 VGND a_1717_47.t0 0.00267178f
 C121 VGND a_1717_47.t1 0.00237822f
-C122 VGND a_193_47.n0 0.00934096f
+C122 VGND a_193_47.n0 0.00934095f
 C123 VGND a_193_47.n1 0.00533729f
 C124 VGND a_193_47.n2 0.0233739f
 C125 VGND a_193_47.n3 0.013217f
@@ -530,12 +530,12 @@ C209 VNB a_1591_413.t6 0.013043f
 C210 VNB a_1591_413.t7 0.0113661f
 C211 VNB a_193_47.n0 0.0302335f
 C212 VNB a_193_47.n1 0.017275f
-C213 VNB a_193_47.n2 0.0756535f
-C214 VNB a_193_47.n3 0.042779f
+C213 VNB a_193_47.n2 0.0756534f
+C214 VNB a_193_47.n3 0.0427791f
 C215 VNB a_193_47.t0 0.0111168f
 C216 VNB a_193_47.t1 0.00899738f
 C217 VNB a_193_47.t2 0.00895185f
-C218 VNB a_193_47.t3 0.00722978f
+C218 VNB a_193_47.t3 0.00722979f
 C219 VNB a_193_47.t4 0.00774849f
 C220 VNB a_193_47.t5 0.00541469f
 C221 VNB a_27_47.n0 0.0185978f
@@ -615,11 +615,11 @@ C294 VPB a_1591_413.t7 0.00681863f
 C295 VPB a_193_47.n0 0.0289563f
 C296 VPB a_193_47.n1 0.0165452f
 C297 VPB a_193_47.n2 0.0724573f
-C298 VPB a_193_47.n3 0.0409717f
+C298 VPB a_193_47.n3 0.0409718f
 C299 VPB a_193_47.t0 0.0106471f
 C300 VPB a_193_47.t1 0.00861727f
 C301 VPB a_193_47.t2 0.00857366f
-C302 VPB a_193_47.t3 0.00692434f
+C302 VPB a_193_47.t3 0.00692435f
 C303 VPB a_193_47.t4 0.00742114f
 C304 VPB a_193_47.t5 0.00518594f
 C305 VPB a_27_47.n0 0.0145123f
@@ -702,14 +702,14 @@ C381 VPWR a_1591_413.t7 0.00785346f
 C382 VPWR a_1675_413.t0 0.00266f
 C383 VPWR a_1675_413.t1 0.00266f
 C384 VPWR a_193_47.n0 0.0142016f
-C385 VPWR a_193_47.n1 0.00811461f
-C386 VPWR a_193_47.n2 0.0355368f
+C385 VPWR a_193_47.n1 0.0081146f
+C386 VPWR a_193_47.n2 0.0355367f
 C387 VPWR a_193_47.n3 0.0200946f
-C388 VPWR a_193_47.t0 0.00522189f
+C388 VPWR a_193_47.t0 0.00522188f
 C389 VPWR a_193_47.t1 0.00422635f
 C390 VPWR a_193_47.t2 0.00420496f
 C391 VPWR a_193_47.t3 0.00339605f
-C392 VPWR a_193_47.t4 0.00363971f
+C392 VPWR a_193_47.t4 0.0036397f
 C393 VPWR a_193_47.t5 0.00254345f
 C394 VPWR a_27_47.n0 0.0334586f
 C395 VPWR a_27_47.n1 0.0541349f

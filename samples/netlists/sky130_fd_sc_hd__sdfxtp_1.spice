@@ -444,7 +444,7 @@ C141 VGND a_1092_183.t4 0.00398153f
 C142 VGND a_1092_183.t5 0.0103154f
 C143 VGND a_1349_413.n0 0.00738221f
 C144 VGND a_1349_413.n1 0.0234805f
-C145 VGND a_1349_413.n2 0.0066033f
+C145 VGND a_1349_413.n2 0.00660328f
 C146 VGND a_1349_413.n3 0.063557f
 C147 VGND a_1349_413.t0 0.00229593f
 C148 VGND a_1349_413.t1 0.00211371f
@@ -452,8 +452,8 @@ C149 VGND a_1349_413.t2 0.00320702f
 C150 VGND a_1349_413.t3 0.00229593f
 C151 VGND a_1349_413.t4 0.00501096f
 C152 VGND a_1349_413.t5 0.00850344f
-C153 VGND a_1478_47.t0 0.00455525f
-C154 VGND a_1478_47.t1 0.00405475f
+C153 VGND a_1478_47.t0 0.00455526f
+C154 VGND a_1478_47.t1 0.00405474f
 C155 VGND a_1520_315.n0 0.0368986f
 C156 VGND a_1520_315.n1 0.0186749f
 C157 VGND a_1520_315.n2 0.0358516f
@@ -532,7 +532,7 @@ C229 VNB a_1092_183.t4 0.00354775f
 C230 VNB a_1092_183.t5 0.00919153f
 C231 VNB a_1349_413.n0 0.00723273f
 C232 VNB a_1349_413.n1 0.0230051f
-C233 VNB a_1349_413.n2 0.00646959f
+C233 VNB a_1349_413.n2 0.00646957f
 C234 VNB a_1349_413.n3 0.06227f
 C235 VNB a_1349_413.t0 0.00224944f
 C236 VNB a_1349_413.t1 0.00207091f
@@ -613,7 +613,7 @@ C310 VPB a_1092_183.t4 0.00242391f
 C311 VPB a_1092_183.t5 0.00627988f
 C312 VPB a_1349_413.n0 0.00443882f
 C313 VPB a_1349_413.n1 0.0141185f
-C314 VPB a_1349_413.n2 0.00397047f
+C314 VPB a_1349_413.n2 0.00397046f
 C315 VPB a_1349_413.n3 0.0382159f
 C316 VPB a_1349_413.t0 0.00138051f
 C317 VPB a_1349_413.t1 0.00127094f
@@ -693,9 +693,9 @@ C390 VPWR a_1092_183.t2 0.00428212f
 C391 VPWR a_1092_183.t3 0.0051402f
 C392 VPWR a_1092_183.t4 0.00325192f
 C393 VPWR a_1092_183.t5 0.00842509f
-C394 VPWR a_1349_413.n0 0.00696579f
+C394 VPWR a_1349_413.n0 0.0069658f
 C395 VPWR a_1349_413.n1 0.022156f
-C396 VPWR a_1349_413.n2 0.00623082f
+C396 VPWR a_1349_413.n2 0.0062308f
 C397 VPWR a_1349_413.n3 0.0599718f
 C398 VPWR a_1349_413.t0 0.00216642f
 C399 VPWR a_1349_413.t1 0.00199448f
