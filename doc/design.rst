@@ -566,7 +566,10 @@ the output with the arc's sense, found from the cell's function (``function.sens
      - the other pin 1
 
 The timing groups carry no ``when``, so each of the four tables of an arc takes its own
-slowest state at every point of its grid, as the clear arc's do. Delays run from the input's threshold crossing to the
+slowest state at every point of its grid, as the clear arc's do. A hold (min-delay) check on
+these tables is therefore optimistic where a cell's side inputs hold a faster state, and a
+hold path through a21oi_1 B1 with A1 = A2 = 0 between two dfxtp_1 fails the specification's
+10% slack bound on them at tt_0v80. Delays run from the input's threshold crossing to the
 output's, and with a slow input and a light load the output can cross first, so a delay can be
 negative. The output's limits are those of a flop's Q: the load at which the slowest edge
 over every arc and side state reaches the top of the slew index at the middle input slew.

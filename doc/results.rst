@@ -679,6 +679,14 @@ took 3416 process-seconds beside the tests, 979 of them the new parts, and the w
        arc items), unseen-point gate 47 of 47, limit gate 5 of 5, and the mapping check
        passed on the rebuilt library and on both cvs of the committed ones. ``make test``
        gave 1132 passed and 6 expected failures in 974 s beside the subset
+   * - ``.ci/run`` on a clean clone of commit 39ab431, 2 cores (``taskset -c 0,1``), empty
+       HOME, with every side state at every point and the side-state check
+     - 1435 s, green, with ``SIGNOFF PASS`` for both configurations (48 of 48 and 420 of 420
+       arc items, ``[[rebuilt]]`` 5 of 5), unseen-point gate 53 of 53, limit gate 5 of 5,
+       side-state check 232 state-nodes with no miss, and the mapping check passed on the
+       rebuilt library and on both cvs of the committed ones. The subset's parts, unseen
+       points and side-state checks took 2410 process-seconds beside the tests. ``make test``
+       gave 1141 passed and 6 expected failures in 681 s beside the subset
 
 .. include:: results_cost.rst
 
