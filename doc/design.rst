@@ -569,7 +569,9 @@ The timing groups carry no ``when``, so each of the four tables of an arc takes 
 slowest state at every point of its grid, as the clear arc's do. A hold (min-delay) check on
 these tables is therefore optimistic where a cell's side inputs hold a faster state, and a
 hold path through a21oi_1 B1 with A1 = A2 = 0 between two dfxtp_1 fails the specification's
-10% slack bound on them at tt_0v80. Delays run from the input's threshold crossing to the
+10% slack bound on them at tt_0v80. That verdict was reported with issue 26. We have not
+run the path, because our path runner is not built, and the design review's V1 measured the
+delay gap behind it at 1.80 V. Delays run from the input's threshold crossing to the
 output's, and with a slow input and a light load the output can cross first, so a delay can be
 negative. The output's limits are those of a flop's Q: the load at which the slowest edge
 over every arc and side state reaches the top of the slew index at the middle input slew.

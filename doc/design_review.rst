@@ -1028,7 +1028,8 @@ the fault that led to the change, found by ``make committed-states``.
      - covered by
    * - V0
      - Tables built on one side state missed the other away from the two pick points:
-       sdfxtp_1 SCE setup at tt_1v80 needed 707.1 ps where 648.3 ps was written.
+       sdfxtp_1 SCE setup at tt_1v80 needed 707.1 ps where the samples of 1ad78b0 wrote
+       648.3 ps.
      - high
      - Every state at every point.
      - ``make check-states``.

@@ -187,7 +187,7 @@ New arcs
 --------
 
 The constraints at the middle point of each table beside the kit's are in the last table but
-one of results_tables.rst. Removal and the latch's setup and hold lie within 6% of the kit's
+one of results_tables.rst. Removal and the latch's setup and hold lie within 7.1% of the kit's
 values there, but dfrtp_2's recovery, which lets RESET_B release 178 ps after
 the clock edge where the kit allows 220 ps. A removal or latch hold passes only when Q keeps
 its value, so its own rule and the pass-fail rule give the same value within the search
@@ -365,7 +365,7 @@ What is still different from the kit
 ------------------------------------
 
 rise_transition is the kind furthest from the kit. On dfxtp_1 all 49 entries were between
-+14.5% and +19.2% in the clean-clone CI run of commit 7333b2f, and over the three cells
++14.5% and +19.2% in the clean-clone CI run of commit 7333b2f, and over dfxtp_1, dfrtp_2 and dlxtp_1
 here they lie between +11.5% and +19.2%.
 
 ``scripts/rise_transition_runs.py`` simulates dfxtp_1's Q rising directly at one kit grid

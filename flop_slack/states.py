@@ -9,7 +9,8 @@ from liberty.parser import parse_liberty
 
 from .cells import cell as cell_spec
 from .bench import BOUND_PCT, BOUND_PS
-from .characterise import BUILD, conditions, flop_bench, limits_of, load_index
+from .characterise import (BUILD, conditions, flop_bench, limits_of, load_index,
+                           open_session)
 from .flop import PointError, bound
 from .spice.session import SpiceError
 
@@ -99,11 +100,12 @@ def _state_name(state) -> str:
     return state.name if hasattr(state, "name") else f"CLK={int(state)}"
 
 
-def check_part(cell: str, cv, part, states, written: dict, where, loads) -> dict:
+def check_part(cell: str, cv, part, states, written: dict, where, loads,
+               session=None) -> dict:
     """Every state of one part at every node of the grid its written tables were built on
     (before refinement). A constraint misses where a state fails at the written value plus
     its bound, a delay or transition where a state's direct value is above the written one
-    by more than the bound of that value."""
+    by more than the bound of that value. The benches run in `session`, the cell's."""
     slews = list(where.slews)
     record = {"part": part.name, "pin": part.pin, "related_pin": part.related,
               "timing_type": part.timing_type, "timing_sense": part.sense,
@@ -113,69 +115,76 @@ def check_part(cell: str, cv, part, states, written: dict, where, loads) -> dict
         record["written"] = False
         return record
     record["written"] = True
-    constraint_load = loads[2]
-    session = None
+
+    # one bench a state; the clear arc's states are clock levels of one bench
     benches = {}
     for state in states:
-        if part.kind == "clear":
-            bench, session = flop_bench(cell, where, constraint_load, part, None, session)
-        else:
-            bench, session = flop_bench(cell, where, constraint_load, part, state, session)
+        if part.kind != "clear" or not benches:
+            bench, session = flop_bench(cell, where, loads[2], part,
+                                        None if part.kind == "clear" else state, session)
         benches[_state_name(state)] = (state, bench)
 
+    # base grid of the written tables
     if part.kind == "constraint":
         base = [slews[0], slews[len(slews) // 2], slews[-1]]
-        axes = (base, base)
-        scale = (1e-9, 1e-9)
+        axes, scale = (base, base), (1e-9, 1e-9)
     else:
-        axes = (slews, loads)
-        scale = (1e-9, 1e-12)
+        axes, scale = (slews, loads), (1e-9, 1e-12)
+    nodes = {}
     for name, (index_1, index_2, values) in sorted(written.items()):
         label = f"{cv.name} {cell} {part.name} {name}"
-        entries = []
+        record["tables"][name] = []
         for x in axes[0]:
             i = _position(index_1, x / scale[0], label)
             for y in axes[1]:
                 j = _position(index_2, y / scale[1], label)
-                table = values[i][j] * 1e-9
-                if not math.isfinite(table):
+                if not math.isfinite(values[i][j]):
                     raise StatesError(f"{label}: written value {values[i][j]!r} at ({x:g}, {y:g})")
-                for state_name, (state, bench) in benches.items():
-                    entry = _node(part, state, bench, x, y, table, name)
-                    entry.update(state=state_name, x=x, y=y, written=table)
-                    entries.append(entry)
-                    record["nodes"] += 1
-                    if entry["missed"]:
-                        record["misses"].append({"table": name, **entry})
-        record["tables"][name] = entries
-    record["transients"] = session.stats()
+                nodes.setdefault((x, y), {})[name] = values[i][j] * 1e-9
+
+    # each state once at each node, judged against every table there
+    for (x, y), tables in nodes.items():
+        for state_name, (state, bench) in benches.items():
+            for name, entry in _node(part, state, bench, x, y, tables).items():
+                entry.update(state=state_name, x=x, y=y, written=tables[name])
+                record["tables"][name].append(entry)
+                record["nodes"] += 1
+                if entry["missed"]:
+                    record["misses"].append({"table": name, **entry})
     return record
 
 
-def _node(part, state, bench, x, y, table, name) -> dict:
-    """One state at one node: whether it needs more than `table` by over the bound, and
-    what it needs (seconds)."""
+def _node(part, state, bench, x, y, tables: dict) -> dict:
+    """One state at one node against the written value of each table there: whether it
+    needs more by over the bound, and what it needs (seconds), by table."""
     if part.kind == "constraint":
-        found = bench.constraint_check(part.constraint, part.data_rising, x, y, table, bound)
-        entry = {"bound": found["limit"], "reference_cq": found["reference_cq"],
-                 "missed": not found["passes_above"], "direct": None}
-        if entry["missed"]:
-            point = bench.constraint_point(part.constraint, part.data_rising, x, y,
-                                           guess=table + found["limit"],
-                                           known=found["probes"])
-            entry["direct"] = point["value"]
-        return entry
+        found = {}
+        for name, table in tables.items():
+            check = bench.constraint_check(part.constraint, part.data_rising, x, y, table,
+                                           bound)
+            entry = {"bound": check["limit"], "reference_cq": check["reference_cq"],
+                     "missed": not check["passes_above"], "direct": None}
+            if entry["missed"]:
+                point = bench.constraint_point(part.constraint, part.data_rising, x, y,
+                                               guess=table + check["limit"],
+                                               known=check["probes"])
+                entry["direct"] = point["value"]
+            found[name] = entry
+        return found
     if part.kind == "clear":
         point = bench.clear_point(x, y, clock_level=state)
     elif part.kind == "logic":
         point = bench.logic_point(x, y)
     else:
         point = bench.delay_point(x, y)
-    direct = float(point[name])
-    if not math.isfinite(direct):
-        raise PointError(f"{name} {direct!r} at ({x:g}, {y:g})")
-    return {"bound": delay_bound(direct), "direct": direct,
-            "missed": bool(direct - table > delay_bound(direct))}
+    found = {}
+    for name, table in tables.items():
+        direct = float(point[name])
+        if not math.isfinite(direct):
+            raise PointError(f"{name} {direct!r} at ({x:g}, {y:g})")
+        found[name] = {"bound": delay_bound(direct), "direct": direct,
+                       "missed": bool(direct - table > delay_bound(direct))}
+    return found
 
 
 def delay_bound(direct: float) -> float:
@@ -205,14 +214,17 @@ def check_cell(cell: str, cv, library: Path) -> dict:
     tables = written_tables(library)
     where = conditions(cv)
     loads = load_index(limits_of(cell, cv)["max_capacitance"])
+    # every part's benches load the models once, in the cell's session
+    session = open_session(f"{cell}.sp", [cell], cv)
     for part, states in parts:
         try:
             record = check_part(cell, cv, part, states, _tables_of(tables, cell, part),
-                                where, loads)
+                                where, loads, session)
         except (PointError, SpiceError) as error:
             result["failed"].append({"part": part.name, "reason": str(error)})
             continue
         result["parts"].append(record)
+    result["transients"] = session.stats()
     result["seconds"] = time.time() - started
     return result
 

@@ -44,8 +44,10 @@ class ConstraintStand:
 class LogicStand:
     def __init__(self, delay):
         self.delay = delay
+        self.runs = 0
 
     def logic_point(self, slew, load, step=None):
+        self.runs += 1
         # numpy values, as the real bench gives
         value = np.float64(self.delay(slew, load))
         return {"cell_rise": value, "cell_fall": value, "rise_transition": value,
@@ -102,15 +104,18 @@ def test_delay_state_past_its_own_bound_is_a_miss(monkeypatch, order, share, mis
     over = written / 0.95 * share
     part = cell_spec(A21OI).part("arc_B1")
     names = [state.name for state in part.states]
-    stands(monkeypatch, {names[0]: LogicStand(lambda s, c: written),
-                         names[1]: LogicStand(lambda s, c: over if (s, c) == (SLEWS[-1], LOADS[0])
-                                              else written - 1e-12),
-                         names[2]: LogicStand(lambda s, c: written - 2e-12)})
+    stand_benches = {names[0]: LogicStand(lambda s, c: written),
+                     names[1]: LogicStand(lambda s, c: over if (s, c) == (SLEWS[-1], LOADS[0])
+                                          else written - 1e-12),
+                     names[2]: LogicStand(lambda s, c: written - 2e-12)}
+    stands(monkeypatch, stand_benches)
     ordered = tuple(part.states)[::order]
     tables = {key: delay_table(written) for key in part.tables}
     record = json.loads(json.dumps(states.check_part(A21OI, CV, part, ordered, tables, WHERE,
                                                      LOADS)))
     assert record["nodes"] == len(part.tables) * 49 * 3
+    # one run a state and node serves all four tables
+    assert [stand.runs for stand in stand_benches.values()] == [49, 49, 49]
     misses = record["misses"]
     assert bool(misses) == missed
     assert (over - written > bound(over)) == missed
@@ -217,11 +222,16 @@ def test_check_cell_writes_a_record_of_every_part(monkeypatch, tmp_path):
     needs = {names[0]: ConstraintStand(lambda x, y: 590e-12),
              names[1]: ConstraintStand(lambda x, y: 650e-12)}
 
+    # a session's counts hold nested ones, as the real session's do
+    cell_session = SimpleNamespace(stats=lambda: {"simulated": 1, "roles": {}})
+    sessions = []
+
     def bench(cell, where, load, part, state, session):
-        # a session's counts hold nested ones, as the real session's do
-        return needs[state.name], SimpleNamespace(stats=lambda: {"simulated": 1, "roles": {}})
+        sessions.append(session)
+        return needs[state.name], session
 
     monkeypatch.setattr(states, "flop_bench", bench)
+    monkeypatch.setattr(states, "open_session", lambda deck, cells, cv: cell_session)
     monkeypatch.setattr(states, "state_parts", lambda cell: [(part, part.states)])
     monkeypatch.setattr(states, "conditions", lambda cv: WHERE)
     monkeypatch.setattr(states, "limits_of", lambda cell, cv: {"max_capacitance": 32e-15})
@@ -234,6 +244,9 @@ def test_check_cell_writes_a_record_of_every_part(monkeypatch, tmp_path):
     assert record["written"] and len(record["misses"]) == 9
     assert {miss["state"] for miss in record["misses"]} == {names[1]}
     assert not result["failed"]
+    # every bench runs in the cell's one session
+    assert sessions and all(session is cell_session for session in sessions)
+    assert result["transients"] == {"simulated": 1, "roles": {}}
 
 
 def test_a_node_is_named_in_its_own_units():
